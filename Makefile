@@ -1,0 +1,39 @@
+# gridtmrgen
+
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CELLS ?=
+
+.PHONY: all cells views unit signoff pending test clean
+
+all: cells
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+cells: $(VENV)/done
+	$(PYTHON) -m gridtmrgen $(CELLS)
+
+views: cells
+	$(PYTHON) -m gridtmrgen views
+
+unit: $(VENV)/done
+	$(PYTHON) -m pytest -v tests
+
+# signoff's verdict is kept while the pending list is printed
+signoff: cells
+	status=0; PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hvlib.toml || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff
+
+clean:
+	rm -rf build
