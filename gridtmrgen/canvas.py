@@ -1,4 +1,6 @@
 # Cell canvas of the hv33 row
+import warnings
+
 from pdkmaster.technology import property_ as _prp
 from pdkmaster.design import library as _lbry
 from c4m.flexcell import factory as _fab
@@ -28,17 +30,22 @@ def make_canvas(rules):
 
     activ = tech.primitives["Activ"]
     oxide = activ.oxide[0]
-    return _fab.StdCellCanvas(
-        tech=tech,
-        nmos=_device(rules["devices.nmos"]), nmos_min_w=rules["devices.nmos_w"],
-        pmos=_device(rules["devices.pmos"]), pmos_min_w=rules["devices.pmos_w"],
-        l=rules["devices.l"],
-        cell_height=rules["row.height"],
-        cell_horplacement_grid=rules["row.site_width"],
-        m1_vssrail_width=rules["rails.width"], m1_vddrail_width=rules["rails.width"],
-        well_edge_height=rules["wells.nwell_edge"],
-        inside=oxide, inside_enclosure=_prp.Enclosure(rules["wells.tgo_enclosure"]),
-    )
+
+    # Passing the gate oxide as inside is deprecated in flexcell, but it is the
+    # only way to give ThickGateOx the rule file's enclosure of the outline.
+    with warnings.catch_warnings():
+        warnings.filterwarnings("ignore", "gate oxide should not be added", DeprecationWarning)
+        return _fab.StdCellCanvas(
+            tech=tech,
+            nmos=_device(rules["devices.nmos"]), nmos_min_w=rules["devices.nmos_w"],
+            pmos=_device(rules["devices.pmos"]), pmos_min_w=rules["devices.pmos_w"],
+            l=rules["devices.l"],
+            cell_height=rules["row.height"],
+            cell_horplacement_grid=rules["row.site_width"],
+            m1_vssrail_width=rules["rails.width"], m1_vddrail_width=rules["rails.width"],
+            well_edge_height=rules["wells.nwell_edge"],
+            inside=oxide, inside_enclosure=_prp.Enclosure(rules["wells.tgo_enclosure"]),
+        )
 
 
 def make_factory(rules, name="gridtmrgen"):

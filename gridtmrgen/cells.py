@@ -162,9 +162,13 @@ class Dff(_fab._DFF):
 
 
 class Tap(_fab._Tie):
-    """Both ties under the rails and nothing else."""
+    """Both ties under the rails and nothing else.
 
-    def __init__(self, *, name, fab, width=1):
+    Two sites wide: the contacts of a one-site tie come within 0.09 um of the
+    edge, which breaks Act.b against a neighbour, and its Activ misses Act.d.
+    """
+
+    def __init__(self, *, name, fab, width=2):
         super().__init__(name=name, fab=fab, width=width)
 
 

@@ -68,3 +68,17 @@ def check(layout, cell_name, limit_um):
                          f"({box.right * dbu:.3f}, {box.top * dbu:.3f}) is farther than "
                          f"{limit_um} um from a {tie_name}")
         raise TieError(f"{cell_name}: " + "; ".join(lines))
+
+
+def worst_distance(layout, cell_name, grid_um, upper_um):
+    """Largest diffusion-to-tie distance of the cell, to one grid step, by bisection up to upper_um."""
+    if distances(layout, cell_name, upper_um):
+        raise TieError(f"{cell_name}: a diffusion lies farther than {upper_um} um from a tie of its well")
+    low, high = 0, round(upper_um / grid_um)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if distances(layout, cell_name, middle * grid_um):
+            low = middle
+        else:
+            high = middle
+    return high * grid_um
