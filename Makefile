@@ -22,11 +22,14 @@ views: cells
 	$(PYTHON) -m gridtmrgen views
 
 unit: $(VENV)/done
-	$(PYTHON) -m pytest -v tests
+	@begin=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
+	echo "=== unit tests: $$(( $$(date +%s) - begin )) s"; exit $$status
 
 # signoff's verdict is kept while the pending list is printed
 signoff: cells
-	status=0; PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hvlib.toml || status=$$?; \
+	@begin=$$(date +%s); status=0; \
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hvlib.toml || status=$$?; \
+	echo "=== signoff run: $$(( $$(date +%s) - begin )) s"; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
