@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS ?=
 
-.PHONY: all cells views unit signoff pending test clean
+.PHONY: all cells views unit signoff pending test strike clean
 
 all: cells
 
@@ -37,6 +37,11 @@ pending:
 	@cat signoff/pending
 
 test: unit signoff
+
+# strike-width study on the extracted hvdff_x1, written to doc/studies
+strike: cells
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/hvlib.toml hvdff_x1
+	$(PYTHON) -m gridtmrgen.strike build/extracted/hvdff_x1.spice
 
 clean:
 	rm -rf build

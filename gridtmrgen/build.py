@@ -30,6 +30,7 @@ def build_cell(name, rules, factory, out):
     layout = kdb.Layout()
     layout.read(str(gds_path))
     ties.check(layout, name, rules["ties.max_distance"])
+    farthest = ties.worst_distance(layout, name, rules["grid"], rules["ties.max_distance"])
 
     # abstract and model
     lef_path = out / "lef" / f"{name}.lef"
@@ -41,7 +42,9 @@ def build_cell(name, rules, factory, out):
 
     sites = round(cell.layout.boundary.right / rules["row.site_width"])
     path = "c4m-flexcell and PDKMaster, klayout.db"
-    return f"| {name} | {sites} | {len(netlist.circuit.instances)} | {path} | {', '.join(drawn)} |"
+    farthest = "no diffusion" if farthest is None else f"{farthest:.3f}"
+    return (f"| {name} | {sites} | {len(netlist.circuit.instances)} | {farthest} | {path} | "
+            f"{', '.join(drawn)} |")
 
 
 def build(rules_path="rules/hv33.toml", out="build", names=CELLS):
@@ -62,8 +65,9 @@ def build(rules_path="rules/hv33.toml", out="build", names=CELLS):
         "",
         f"Built from {rules_path}, version {rules['version']}.",
         "",
-        "| cell | width in sites | devices | drawn by | shapes drawn with klayout.db |",
-        "|---|---|---|---|---|",
+        "| cell | width in sites | devices | farthest diffusion from a tie of its well, um | drawn by | "
+        "shapes drawn with klayout.db |",
+        "|---|---|---|---|---|---|",
         *rows,
         "",
     ]))

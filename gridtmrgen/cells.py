@@ -11,6 +11,24 @@ class Maj3(_acc.ActiveColumnsCell):
     B row can pass between their NFET and PFET stubs.
     """
 
+    def _diffusion(self, name, nnet, pnet, contact=True):
+        nsd = self.signal_nsd(name=f"{name}_n", net=nnet, with_contact=contact)
+        psd = self.signal_psd(name=f"{name}_p", net=pnet, with_contact=contact)
+        return nsd, psd, self.activecolumn(name=name, connect=False, elements=(nsd, psd))
+
+    def _rails(self, name):
+        return self.activecolumn(name=name, connect=False, elements=(
+            self.vss_sd(name=f"{name}_vss"), self.vdd_sd(name=f"{name}_vdd"),
+        ))
+
+    def _gate(self, name, net, joined, left=()):
+        """One NFET over one PFET; joined gates share a poly column, split ones stop short of the middle."""
+        nmos = self.nmos(name=f"{name}_nmos", net=net, w_size="min")
+        pmos = self.pmos(name=f"{name}_pmos", net=net, w_size="min")
+        knot = self.polyknot(name=f"{name}_knot", net=net) if joined else None
+        elements = (nmos, knot, pmos) if joined else (nmos, pmos)
+        return nmos, knot, pmos, self.activecolumn(name=name, connect=joined, elements=elements, left=left)
+
     def build_generator(self):
         ckt = self.circuit
 
@@ -25,59 +43,18 @@ class Maj3(_acc.ActiveColumnsCell):
         n1 = ckt.new_net(name="_n1", external=False)
         p1 = ckt.new_net(name="_p1", external=False)
 
-        # diffusion columns
-        x_nsd0 = self.signal_nsd(name="x_nsd0", net=x, with_contact=True)
-        px_psd0 = self.signal_psd(name="px_psd0", net=px, with_contact=True)
-        sd0 = self.activecolumn(name="sd0", connect=False, elements=(x_nsd0, px_psd0))
-
-        xb_nmos = self.nmos(name="xb_nmos", net=b, w_size="min")
-        xb_knot = self.polyknot(name="xb_knot", net=b)
-        xb_pmos = self.pmos(name="xb_pmos", net=b, w_size="min")
-        gate_xb = self.activecolumn(name="gate_xb", connect=True, elements=(xb_nmos, xb_knot, xb_pmos))
-
-        sd1 = self.activecolumn(name="sd1", connect=False, elements=(
-            self.vss_sd(name="vss_sd0"), self.vdd_sd(name="vdd_sd0"),
-        ))
-
-        xa_nmos = self.nmos(name="xa_nmos", net=a, w_size="min")
-        xa_pmos = self.pmos(name="xa_pmos", net=a, w_size="min")
-        gate_xa = self.activecolumn(name="gate_xa", connect=False, elements=(xa_nmos, xa_pmos))
-
-        x_nsd1 = self.signal_nsd(name="x_nsd1", net=x, with_contact=True)
-        px_psd1 = self.signal_psd(name="px_psd1", net=px, with_contact=True)
-        sd2 = self.activecolumn(name="sd2", connect=False, elements=(x_nsd1, px_psd1))
-
-        c_nmos = self.nmos(name="c_nmos", net=c, w_size="min")
-        c_pmos = self.pmos(name="c_pmos", net=c, w_size="min")
-        gate_c = self.activecolumn(name="gate_c", connect=False, elements=(c_nmos, c_pmos))
-
-        out_nsd = self.signal_nsd(name="out_nsd", net=out, with_contact=True)
-        out_psd = self.signal_psd(name="out_psd", net=out, with_contact=True)
-        sd3 = self.activecolumn(name="sd3", connect=False, elements=(out_nsd, out_psd))
-
-        aba_nmos = self.nmos(name="aba_nmos", net=a, w_size="min")
-        aba_pmos = self.pmos(name="aba_pmos", net=a, w_size="min")
-        gate_aba = self.activecolumn(name="gate_aba", connect=False, elements=(aba_nmos, aba_pmos))
-
-        sd4 = self.activecolumn(name="sd4", connect=False, elements=(
-            self.signal_nsd(name="n1_nsd", net=n1, with_contact=False),
-            self.signal_psd(name="p1_psd", net=p1, with_contact=False),
-        ))
-
-        abb_nmos = self.nmos(name="abb_nmos", net=b, w_size="min")
-        abb_knot = self.polyknot(name="abb_knot", net=b)
-        abb_pmos = self.pmos(name="abb_pmos", net=b, w_size="min")
-        gate_abb = self.activecolumn(name="gate_abb", connect=True, elements=(abb_nmos, abb_knot, abb_pmos))
-
-        sd5 = self.activecolumn(name="sd5", connect=False, elements=(
-            self.vss_sd(name="vss_sd1"), self.vdd_sd(name="vdd_sd1"),
-        ))
-
-        inv_nmos = self.nmos(name="inv_nmos", net=out, w_size="min")
-        inv_pmos = self.pmos(name="inv_pmos", net=out, w_size="min")
-
-        y_nsd = self.signal_nsd(name="y_nsd", net=y, with_contact=True)
-        y_psd = self.signal_psd(name="y_psd", net=y, with_contact=True)
+        # diffusion and gate columns, left to right
+        x_nsd0, px_psd0, sd0 = self._diffusion("sd0", x, px)
+        xb_nmos, xb_knot, xb_pmos, gate_xb = self._gate("gate_xb", b, joined=True)
+        sd1 = self._rails("sd1")
+        xa_nmos, _, xa_pmos, gate_xa = self._gate("gate_xa", a, joined=False)
+        x_nsd1, px_psd1, sd2 = self._diffusion("sd2", x, px)
+        c_nmos, _, c_pmos, gate_c = self._gate("gate_c", c, joined=False)
+        out_nsd, out_psd, sd3 = self._diffusion("sd3", out, out)
+        aba_nmos, _, aba_pmos, gate_aba = self._gate("gate_aba", a, joined=False)
+        _, _, sd4 = self._diffusion("sd4", n1, p1, contact=False)
+        abb_nmos, abb_knot, abb_pmos, gate_abb = self._gate("gate_abb", b, joined=True)
+        sd5 = self._rails("sd5")
 
         # poly pads
         a_npad = self.polypad(name="a_npad", net=a, left=gate_xb)
@@ -88,10 +65,8 @@ class Maj3(_acc.ActiveColumnsCell):
         inv_npad = self.polypad(name="inv_npad", net=out, left=gate_abb)
         inv_ppad = self.polypad(name="inv_ppad", net=out, left=gate_abb)
 
-        gate_inv = self.activecolumn(
-            name="gate_inv", connect=False, elements=(inv_nmos, inv_pmos), left=(inv_npad, inv_ppad),
-        )
-        sd6 = self.activecolumn(name="sd6", connect=False, elements=(y_nsd, y_psd))
+        inv_nmos, _, inv_pmos, gate_inv = self._gate("gate_inv", out, joined=False, left=(inv_npad, inv_ppad))
+        y_nsd, y_psd, sd6 = self._diffusion("sd6", y, y)
 
         # poly rows, bottom to top
         c_nrow = self.polyrow(name="c_nrow", elements=(c_nmos, c_npad))

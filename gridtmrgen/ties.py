@@ -71,7 +71,12 @@ def check(layout, cell_name, limit_um):
 
 
 def worst_distance(layout, cell_name, grid_um, upper_um):
-    """Largest diffusion-to-tie distance of the cell, to one grid step, by bisection up to upper_um."""
+    """Largest diffusion-to-tie distance of the cell, to one grid step, by bisection up to upper_um.
+
+    A cell with no transistor diffusion (a tap) gives None.
+    """
+    if not distances(layout, cell_name, 0.0):
+        return None
     if distances(layout, cell_name, upper_um):
         raise TieError(f"{cell_name}: a diffusion lies farther than {upper_um} um from a tie of its well")
     low, high = 0, round(upper_um / grid_um)

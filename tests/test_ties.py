@@ -59,7 +59,9 @@ def test_generator_refuses_cell_past_tie_distance(tmp_path):
     layout = kdb.Layout()
     layout.read(str(tmp_path / "gds" / "hvdff_x1.gds"))
     worst = ties.worst_distance(layout, "hvdff_x1", loaded["grid"], loaded["ties.max_distance"])
-    assert 0 < worst < loaded["ties.max_distance"]
+
+    # hand figure: the NFET row tops out at 0.99 + 0.76 um and the substrate tie ends at 0.405 um
+    assert worst == pytest.approx(0.99 + 0.76 - 0.405, abs=loaded["grid"])
 
     text = RULES.read_text().replace("max_distance = { value = 10.0", f"max_distance = {{ value = {worst - 0.005:.3f}")
     tight_path = tmp_path / "tight.toml"
@@ -72,3 +74,8 @@ def test_generator_refuses_cell_past_tie_distance(tmp_path):
     tight_path.write_text(text)
     exact = rules.load(tight_path)
     build.build_cell("hvdff_x1", exact, canvas.make_factory(exact), tmp_path / "exact")
+
+
+def test_worst_distance_of_a_tap():
+    layout = case_layout({"ptie": [[0.0, 0.0, 1.0, 0.5]], "ntie": [[0.0, 5.0, 1.0, 5.5]], "nwell": [[-1, 4, 2, 6]]})
+    assert ties.worst_distance(layout, "case", 0.005, 20.0) is None
