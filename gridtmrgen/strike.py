@@ -41,30 +41,29 @@ def peak_current_ma(charge_fc):
     return charge_fc / (TAU_FALL_PS - TAU_RISE_PS)
 
 
-def circuit(case, charge_fc, strike_ns):
-    name = case.name
-    pin = NETS[case.net]
+def driven_net(net, case, current):
+    """An inverter holding the net at the case's level, three flip-flop pins on it, and a current pulling it away."""
     drive_in = "0" if case.level == "high" else "vdd"
-    lines = [f"* {name}: node held {case.level} by an x{case.drive} inverter"]
-    lines.append(f"xp_{name} n_{name} {drive_in} vdd vdd sg13_hv_pmos w=0.76u l=0.45u m={case.drive}")
-    lines.append(f"xn_{name} n_{name} {drive_in} 0 0 sg13_hv_nmos w=0.76u l=0.45u m={case.drive}")
+    lines = [
+        f"x{net}_p {net} {drive_in} vdd vdd sg13_hv_pmos w=0.76u l=0.45u m={case.drive}",
+        f"x{net}_n {net} {drive_in} 0 0 sg13_hv_nmos w=0.76u l=0.45u m={case.drive}",
+    ]
     for copy in range(3):
-        ports = {"D": "0", "CK": "0", "Q": f"q{copy}_{name}"}
-        ports[pin] = f"n_{name}"
-        lines.append(f"xload{copy}_{name} {ports['D']} {ports['CK']} {ports['Q']} vdd 0 hvdff_x1")
-    source, sink = (f"n_{name}", "0") if case.level == "high" else ("vdd", f"n_{name}")
-    peak = peak_current_ma(charge_fc)
-    lines.append(f"istrike_{name} {source} {sink} EXP(0 {peak:.6g}m {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p)")
+        ports = {"D": "0", "CK": "0", "Q": f"{net}_q{copy}"}
+        ports[NETS[case.net]] = net
+        lines.append(f"x{net}_load{copy} {ports['D']} {ports['CK']} {ports['Q']} vdd 0 hvdff_x1")
+    source, sink = (net, "0") if case.level == "high" else ("vdd", net)
+    lines.append(f"i{net} {source} {sink} {current}")
+    return lines
 
-    # twin circuit with the strike's peak current held steady, for the peak voltage
-    lines.append(f"xph_{name} h_{name} {drive_in} vdd vdd sg13_hv_pmos w=0.76u l=0.45u m={case.drive}")
-    lines.append(f"xnh_{name} h_{name} {drive_in} 0 0 sg13_hv_nmos w=0.76u l=0.45u m={case.drive}")
-    for copy in range(3):
-        ports = {"D": "0", "CK": "0", "Q": f"hq{copy}_{name}"}
-        ports[pin] = f"h_{name}"
-        lines.append(f"xhload{copy}_{name} {ports['D']} {ports['CK']} {ports['Q']} vdd 0 hvdff_x1")
-    source, sink = (f"h_{name}", "0") if case.level == "high" else ("vdd", f"h_{name}")
-    lines.append(f"ihold_{name} {source} {sink} {peak:.6g}m")
+
+def circuit(case, charge_fc, strike_ns):
+    peak = peak_current_ma(charge_fc)
+    strike = f"EXP(0 {peak:.6g}m {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p)"
+    lines = [f"* {case.name}: net held {case.level} by an x{case.drive} inverter, struck once"]
+    lines += driven_net(f"n_{case.name}", case, strike)
+    lines.append("* twin with the strike's peak current held steady, for the peak voltage")
+    lines += driven_net(f"h_{case.name}", case, f"{peak:.6g}m")
     return "\n".join(lines)
 
 

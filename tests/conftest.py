@@ -8,37 +8,35 @@ RULES = ROOT / "rules" / "hv33.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def set_value(text, key, value):
-    """Replace the value of a bounded key, or a plain key, in rule-file text."""
+def _locate(lines, key):
+    """Index of the line that sets key (section.name, or a top-level name)."""
     section, name = key.split(".") if "." in key else (None, key)
-    lines = text.splitlines()
-    current = None
-    for number, line in enumerate(lines):
-        header = re.match(r"\[(\w+)\]", line)
-        if header:
-            current = header.group(1)
-            continue
-        if current == section and re.match(rf"{name}\s*=", line):
-            if "{ value =" in line:
-                lines[number] = re.sub(r"value = [^,]+,", f"value = {value},", line)
-            else:
-                lines[number] = f"{name} = {value}"
-            return "\n".join(lines) + "\n"
-    raise KeyError(key)
-
-
-def drop_key(text, key):
-    section, name = key.split(".")
-    lines = text.splitlines()
     current = None
     for number, line in enumerate(lines):
         header = re.match(r"\[(\w+)\]", line)
         if header:
             current = header.group(1)
         elif current == section and re.match(rf"{name}\s*=", line):
-            del lines[number]
-            return "\n".join(lines) + "\n"
+            return number, name
     raise KeyError(key)
+
+
+def set_value(text, key, value):
+    """Replace the value of a bounded key, or a plain key, in rule-file text."""
+    lines = text.splitlines()
+    number, name = _locate(lines, key)
+    if "{ value =" in lines[number]:
+        lines[number] = re.sub(r"value = [^,]+,", f"value = {value},", lines[number])
+    else:
+        lines[number] = f"{name} = {value}"
+    return "\n".join(lines) + "\n"
+
+
+def drop_key(text, key):
+    lines = text.splitlines()
+    number, _ = _locate(lines, key)
+    del lines[number]
+    return "\n".join(lines) + "\n"
 
 
 @pytest.fixture
