@@ -97,7 +97,10 @@ the pending list (``review:...``).
      - Each lock flip-flop takes CK and D through its own hvggf_x1, with a
        delay above the widest transient, and the copies keep the copy
        spacing. The block bench strikes the lock's shared nets.
-     - Not built yet: the block does not exist.
+     - Not built yet: the block does not exist. The strike-width study
+       (``make strike``, ``doc/studies/strike_width.md``) shows the case: one
+       1000 fC strike on the idle strobe of three hvdff_x1 flips all three
+       copies at tt and ss, with x1, x2 and x4 strobe drivers.
    * - S2
      - The 300 ps offset of ttmr_tight cannot mask a 1000 fC strike on D,
        whose transient outlasts 300 ps, so two copies sample the same wrong
@@ -106,8 +109,9 @@ the pending list (``review:...``).
      - Each copy of a temporal cell takes D through its own guard gate, as in
        hvtmrdff_x1, with a delay above the widest D transient. T stays as
        specified.
-     - Not built yet. The strike-width study (``benches/strike_width``)
-       measures the transient that sets the guard delay.
+     - Not built yet. The strike-width study shows the case: 1000 fC holds
+       a D net of three hvdff_x1 past VDD/2 for 488 ps (x4 driver) to 865 ps
+       (x1) at tt and 615 ps to 1053 ps at ss, all longer than 300 ps.
    * - S3
      - Guard delays set from strikes with an hvbuf_x2 driver are too short
        when a weaker cell (hvinv_x1) drives CK or D, or when the strike hits a
@@ -116,8 +120,10 @@ the pending list (``review:...``).
      - Guard delays come from the widest transient that any library cell can
        put on CK or D, inner nodes included. The upset benches drive the
        inputs with that worst cell.
-     - Not built yet. The strike-width study measures the width against the
-       driver's strength.
+     - Not built yet. The strike-width study shows the case: on a D net held
+       high at tt, an x1 driver leaves 865 ps, x2 653 ps and x4 488 ps, so
+       halving the driver adds about 170 ps to 210 ps. Strikes on a driver's
+       inner node are not simulated yet.
    * - S4
      - Nine strike times across the capture window step over the narrow bands
        in which a strike reaches two copies.

@@ -92,7 +92,7 @@ BOUNDED = ("row.site_width", "row.m1_pitch", "row.height", "rails.width", "track
            "devices.l", "devices.nmos_w", "devices.pmos_w", "ties.max_distance",
            "tmr.copy_spacing")
 PLAIN = ("version", "kit", "grid", "row.site", "row.m1_tracks", "rails.layer", "tracks.pin_layer",
-         "wells.digibnd", "wells.digibnd_reason", "devices.nmos", "devices.pmos")
+         "wells.digibnd", "wells.digibnd_reason", "devices.nmos", "devices.pmos", "ties.policy")
 
 
 class Rules:

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -299,24 +300,31 @@ def main(argv=None):
     if not netlist.exists():
         print(f"strike: no netlist {netlist}; run signoff extract signoff/hvlib.toml hvdff_x1", file=sys.stderr)
         return 1
-    all_rows = {}
+    out = Path("build/strike")
+
+    # every simulation in a folder and an ngspice process of its own, one worker a core
+    jobs = {
+        ("width", corner): (run, corner, netlist, out / corner, 1000.0) for corner in CORNERS
+    }
+    jobs[("width", "tt_2000fC")] = (run, "tt", netlist, out / "tt_2000fC", 2000.0)
+    jobs.update({("lock", corner): (lock_run, corner, netlist, out / f"lock_{corner}", 1000.0) for corner in CORNERS})
+    jobs[("lock", "tt_10fC")] = (lock_run, "tt", netlist, out / "lock_tt_10fC", 10.0)
+    done = {}
     try:
-        for corner in CORNERS:
-            print(f"strike: {corner} at 1000 fC", flush=True)
-            all_rows[corner] = run(corner, netlist, Path("build/strike") / corner)
-        print("strike: tt at 2000 fC", flush=True)
-        doubled = run("tt", netlist, Path("build/strike") / "tt_2000fC", 2000.0)
-        steps = charge_steps(all_rows["tt"], doubled)
+        with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+            futures = {key: pool.submit(job[0], *job[1:]) for key, job in jobs.items()}
+            for key, future in futures.items():
+                done[key] = future.result()
+                print(f"strike: {key[0]} {key[1]} done", flush=True)
+
+        all_rows = {corner: done[("width", corner)] for corner in CORNERS}
+        steps = charge_steps(all_rows["tt"], done[("width", "tt_2000fC")])
         for corner, rows in all_rows.items():
             check_peaks(rows, CORNERS[corner][1])
-        locks = {}
-        for corner in CORNERS:
-            print(f"strike: lock bit at {corner}", flush=True)
-            locks[corner] = lock_run(corner, netlist, Path("build/strike") / f"lock_{corner}")
-        print("strike: lock bit at tt, 10 fC", flush=True)
-        small = lock_run("tt", netlist, Path("build/strike") / "lock_tt_10fC", 10.0)
+        small = done[("lock", "tt_10fC")]
         if any(small.values()):
             raise StrikeError(f"10 fC flipped lock copies {small}; its peak current is below every driver's")
+        locks = {corner: done[("lock", corner)] for corner in CORNERS}
         report(all_rows, steps, locks, Path("doc/studies/strike_width.md"))
     except StrikeError as error:
         print(f"strike: {error}", file=sys.stderr)

@@ -85,6 +85,15 @@ The schematic is written from the cell's own netlist in
 Liberty, the specify blocks of the Verilog models and the datasheets follow
 once the cells are characterised.
 
+## Studies
+
+`make strike` extracts hvdff_x1 and measures how long one 1000 fC strike holds
+a CK or D net of three flip-flops past VDD/2, for HV inverter drivers of one,
+two and four fingers, at tt and ss. It also strikes the shared strobe of three
+plain flip-flops, as a lock bit without guard gates would have. The results go
+to `doc/studies/strike_width.md`, and they set the guard-gate delays of the TMR
+cells once those are drawn.
+
 ## Sign-off state
 
 `signoff/pending` lists everything that is not built or not met yet, each with
@@ -99,5 +108,6 @@ keeps the review of the plan and the test or run that covers each case.
 | `rules/` | the row template |
 | `views/` | committed CDL, LEF and Verilog, all generated |
 | `signoff/` | the sign-off configuration, the locked specification limits and the pending list |
-| `doc/` | the design review |
+| `doc/` | the design review and the studies |
+| `benches/` | SPICE decks of the studies |
 | `tests/` | unit tests, their inputs in `tests/cases`, and fault patches in `tests/faults` |

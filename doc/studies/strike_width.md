@@ -4,41 +4,61 @@
 One 1000 fC strike (5 ps rise, 150 ps fall time constant) hits a net that an HV
 inverter of 1, 2 or 4 fingers of 0.76 um holds high or low. The net is loaded by the CK
 or D pins of three extracted hvdff_x1 (`signoff extract`). The width is the time the
-net spends past VDD/2, the peak is its farthest voltage, and the driver current is
-that of the inverter at VDD/2. The step is the extra width that 2000 fC gives at tt,
-which must lie within 10% of 150 ps times ln 2 (104 ps).
+net spends past VDD/2 and the peak is its farthest voltage. A twin circuit holds the
+strike's peak current (6.9 mA) steady; the peak must reach at least
+75% of that circuit's excursion and never pass it. The step is the extra width
+that 2000 fC gives at tt, which must lie within
+10% of 150 ps times ln 2 (104 ps).
+A plain current source drives a net far past the rails, which the peaks show.
 
-| corner | net | driver | held | width ps | peak V | driver mA | step ps |
+| corner | net | driver | held | width ps | peak V | peak current held, V | step ps |
 |---|---|---|---|---|---|---|---|
-| tt | ck | x1 | high | 879 | -7.21 | 0.146 | 106 |
-| tt | ck | x1 | low | 612 | 9.98 | 0.371 | 107 |
-| tt | ck | x2 | high | 660 | -5.32 | 0.292 | 107 |
-| tt | ck | x2 | low | 445 | 7.84 | 0.743 | 107 |
-| tt | ck | x4 | high | 491 | -3.65 | 0.584 | 108 |
-| tt | ck | x4 | low | 303 | 6.11 | 1.486 | 108 |
-| tt | d | x1 | high | 865 | -7.28 | 0.146 | 106 |
-| tt | d | x1 | low | 604 | 10.10 | 0.371 | 106 |
-| tt | d | x2 | high | 653 | -5.37 | 0.292 | 107 |
-| tt | d | x2 | low | 441 | 7.90 | 0.743 | 107 |
-| tt | d | x4 | high | 488 | -3.67 | 0.584 | 107 |
-| tt | d | x4 | low | 301 | 6.13 | 1.486 | 108 |
-| ss | ck | x1 | high | 1074 | -8.35 | 0.083 |  |
-| ss | ck | x1 | low | 719 | 10.97 | 0.233 |  |
-| ss | ck | x2 | high | 809 | -6.16 | 0.167 |  |
-| ss | ck | x2 | low | 539 | 8.44 | 0.467 |  |
-| ss | ck | x4 | high | 617 | -4.19 | 0.333 |  |
-| ss | ck | x4 | low | 390 | 6.45 | 0.933 |  |
-| ss | d | x1 | high | 1053 | -8.38 | 0.083 |  |
-| ss | d | x1 | low | 709 | 11.10 | 0.233 |  |
-| ss | d | x2 | high | 800 | -6.18 | 0.167 |  |
-| ss | d | x2 | low | 533 | 8.50 | 0.467 |  |
-| ss | d | x4 | high | 615 | -4.21 | 0.333 |  |
-| ss | d | x4 | low | 387 | 6.46 | 0.933 |  |
+| tt | ck | x1 | high | 880 | -7.21 | -8.49 | 106 |
+| tt | ck | x1 | low | 612 | 9.98 | 11.70 | 107 |
+| tt | ck | x2 | high | 660 | -5.32 | -6.40 | 107 |
+| tt | ck | x2 | low | 445 | 7.84 | 9.00 | 107 |
+| tt | ck | x4 | high | 492 | -3.65 | -4.46 | 107 |
+| tt | ck | x4 | low | 303 | 6.11 | 6.96 | 108 |
+| tt | d | x1 | high | 865 | -7.28 | -8.49 | 106 |
+| tt | d | x1 | low | 604 | 10.10 | 11.70 | 106 |
+| tt | d | x2 | high | 653 | -5.37 | -6.40 | 107 |
+| tt | d | x2 | low | 441 | 7.90 | 9.00 | 107 |
+| tt | d | x4 | high | 488 | -3.67 | -4.46 | 107 |
+| tt | d | x4 | low | 301 | 6.13 | 6.96 | 108 |
+| ss | ck | x1 | high | 1074 | -8.35 | -9.85 |  |
+| ss | ck | x1 | low | 719 | 10.97 | 13.15 |  |
+| ss | ck | x2 | high | 809 | -6.16 | -7.39 |  |
+| ss | ck | x2 | low | 539 | 8.44 | 9.87 |  |
+| ss | ck | x4 | high | 617 | -4.19 | -5.15 |  |
+| ss | ck | x4 | low | 390 | 6.45 | 7.43 |  |
+| ss | d | x1 | high | 1053 | -8.38 | -9.85 |  |
+| ss | d | x1 | low | 709 | 11.10 | 13.15 |  |
+| ss | d | x2 | high | 800 | -6.18 | -7.39 |  |
+| ss | d | x2 | low | 533 | 8.50 | 9.87 |  |
+| ss | d | x4 | high | 615 | -4.21 | -5.15 |  |
+| ss | d | x4 | low | 387 | 6.46 | 7.43 |  |
 
-Widest on ck at tt: 879 ps (ck_x1_high).
+Widest on ck at tt: 880 ps (ck_x1_high).
 
 Widest on d at tt: 865 ps (d_x1_high).
 
 Widest on ck at ss: 1074 ps (ck_x1_high).
 
 Widest on d at ss: 1053 ps (d_x1_high).
+
+## Lock bit
+
+Three hvdff_x1 share one strobe net, as the plain lock bit of the plan does. A 1 is
+written at 1 ns, D falls to 0 at 3 ns, and one 1000 fC strike pushes the idle-low
+strobe up at 5 ns. The table gives the copies that hold 0 at 8 ns. Each copy must
+hold the written 1 before the strike. A second run at tt with 10 fC, whose peak current
+lies below every driver's, must flip no copy.
+
+| corner | driver | copies flipped |
+|---|---|---|
+| tt | x1 | 3 of 3 |
+| tt | x2 | 3 of 3 |
+| tt | x4 | 3 of 3 |
+| ss | x1 | 3 of 3 |
+| ss | x2 | 3 of 3 |
+| ss | x4 | 3 of 3 |
