@@ -45,7 +45,7 @@ class Maj3(_acc.ActiveColumnsCell):
 
         # diffusion and gate columns, left to right
         x_nsd0, px_psd0, sd0 = self._diffusion("sd0", x, px)
-        xb_nmos, xb_knot, xb_pmos, gate_xb = self._gate("gate_xb", b, joined=True)
+        _, xb_knot, _, gate_xb = self._gate("gate_xb", b, joined=True)
         sd1 = self._rails("sd1")
         xa_nmos, _, xa_pmos, gate_xa = self._gate("gate_xa", a, joined=False)
         x_nsd1, px_psd1, sd2 = self._diffusion("sd2", x, px)
@@ -53,7 +53,7 @@ class Maj3(_acc.ActiveColumnsCell):
         out_nsd, out_psd, sd3 = self._diffusion("sd3", out, out)
         aba_nmos, _, aba_pmos, gate_aba = self._gate("gate_aba", a, joined=False)
         _, _, sd4 = self._diffusion("sd4", n1, p1, contact=False)
-        abb_nmos, abb_knot, abb_pmos, gate_abb = self._gate("gate_abb", b, joined=True)
+        _, abb_knot, _, gate_abb = self._gate("gate_abb", b, joined=True)
         sd5 = self._rails("sd5")
 
         # poly pads
