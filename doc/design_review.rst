@@ -148,3 +148,85 @@ the pending list (``review:...``).
        the worst copy's stored node, and the constraint bench checks that all
        three copies capture at those limits.
      - Not built yet: no characteriser exists.
+
+Review of row template version 1
+--------------------------------
+
+These cases came from a reading of the requirements, the plan and version 1 of
+the row template as built (rails inside the cell edge, every device 0.76 um
+wide, a 10 um tie distance, a two-site tap, pins where the generator puts them)
+together with the strike-width study. Nothing was simulated for them beyond that
+study and one DC sweep of an HV drain below ground.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - One strike on the voter or the output buffer of a TMR cell leaves a
+       transient of up to about 1.1 ns on voted Q (the study's x1 case). A
+       register behind it whose guard delay on D is shorter stores it in all
+       copies.
+     - high
+     - Guard delays on D come from the widest transient that any library cell
+       can put on a net, the TMR cells' own outputs included (as S3).
+     - Not built yet: no TMR cell or guard gate exists. Pending row
+       ``review:q_transient_downstream``.
+   * - V2
+     - The plan builds delay lines from long-channel HV inverters, but every
+       device of the library must be drawn at L = 0.45 um.
+     - medium
+     - Delay lines and guard gates use stacked 0.45 um devices or more
+       stages, not longer channels, and their leakage is counted.
+     - Not built yet. Pending row ``review:delay_lines_at_045``.
+   * - V3
+     - A copy flipped by one strike stays flipped until the next write, so a
+       second strike on another copy flips voted Q.
+     - medium
+     - No fix in this release: the plan leaves the rewrite interval to the
+       system, and a self-correcting variant with the voter in each copy's
+       loop is planned.
+     - Stated in the plan. Not simulated.
+   * - V4
+     - Without DigiBnd, NW.c1 and NW.d1 take 0.62 um each side of the NWell
+       edge, which leaves room only for 0.76 um devices at 14 tracks, keeps
+       the PFET the weak side of every driver and makes the tap two sites
+       wide.
+     - medium
+     - No change yet: the kit's own cells draw no DigiBnd, and no drive target
+       has been set. A later version of the rule file can draw DigiBnd or move
+       to 15 tracks, with the DRC result that supports it.
+     - ``rules/hv33.toml`` (wells.digibnd and its reason).
+   * - V5
+     - Pin columns lie off the Metal2 tracks, so a Via1 on a pin blocks a
+       neighbouring track, and the kit's technology LEF gives Metal2 an
+       offset of 0 where the plan says 0.24 um.
+     - medium
+     - The generator snaps pin columns to the Metal2 tracks, and the block
+       sets its tracks explicitly.
+     - Not met yet. Pending row ``template:pins_on_m2_tracks``.
+   * - V6
+     - The strike is an ideal current source. An HV drain carries only
+       0.05 mA at 1 V below ground (DC sweep at tt), so the source drives nets
+       to -7 V and +11 V, which a struck junction would not reach, and the
+       widths of the study are probably longer than a real strike gives.
+     - medium
+     - The study reports the peak with every width. Guard delays sized from
+       these widths err on the long side. A source that collapses as its
+       junction forward-biases is an open choice for the SEU sweep.
+     - ``doc/studies/strike_width.md``. Pending row
+       ``review:strike_source_model``.
+   * - V7
+     - ThickGateOx reaches 0.27 um past the outline, so an empty gap of two
+       sites between cells leaves 0.42 um of oxide space, under TGO.e
+       (0.86 um).
+     - low
+     - The block fills every gap with hvfill cells, and no thin-oxide cell
+       sits within the overhang.
+     - Not built yet: the block and the fill cells do not exist. Pending row
+       ``review:tgo_gaps_filled``.
