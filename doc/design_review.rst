@@ -207,9 +207,15 @@ study and one DC sweep of an HV drain below ground.
        neighbouring track, and the kit's technology LEF gives Metal2 an
        offset of 0 where the plan says 0.24 um.
      - medium
-     - The generator snaps pin columns to the Metal2 tracks, and the block
-       sets its tracks explicitly.
-     - Not met yet. Pending row ``template:pins_on_m2_tracks``.
+     - The generator widens each signal pin over its nearest Metal2 track for
+       one Via1 length where Metal1 spacing allows, and reports any pin left
+       off the tracks. The block must set its Metal2 tracks to the rule
+       file's offset.
+     - ``tests/test_pins.py`` (nearest track on either side, blocked tracks,
+       a neighbour at the spacing limit and one step inside it). Every pin of
+       hvdff_x1 and hvmaj3_x1 reaches a track (``build/report/generator.md``),
+       and signoff drc, lvs and lef pass with the widened pins. The block's
+       tracks: not built yet.
    * - V6
      - The strike is an ideal current source. An HV drain carries only
        0.05 mA at 1 V below ground (DC sweep at tt), so the source drives nets

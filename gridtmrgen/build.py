@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import canvas, cells, circuits, gds, lef, rules as rule_file, ties, verilog
+from . import canvas, cells, circuits, gds, lef, pins, rules as rule_file, ties, verilog
 
 CELLS = ("hvdff_x1", "hvmaj3_x1", "hvtap")
 LEF_CLASS = {"hvtap": "CORE WELLTAP"}
@@ -21,10 +21,20 @@ def build_cell(name, rules, factory, out):
     cdl.parent.mkdir(parents=True, exist_ok=True)
     cdl.write_text(netlist.cdl())
 
-    # layout
-    cell, pins = cells.draw(factory, name)
+    # layout, with signal pins widened over the Metal2 tracks
+    cell, pin_names = cells.draw(factory, name)
     gds_path = out / "gds" / f"{name}.gds"
-    drawn = gds.export(cell, pins, gds_path)
+    layout, drawn = gds.export(cell, pin_names)
+    off_track = []
+    if any(pin not in ("VDD", "VSS") for pin in pin_names.values()):
+        kit = rule_file.kit_rules()
+        placed = pins.snap(
+            layout, name, cell.layout.boundary.right, rules["tracks.m2_pitch"], rules["tracks.m2_offset"],
+            kit["V1.a"] / 2 + kit["V1.c"], kit["V1.a"] + 2 * kit["V1.c1"], kit["M1.b"],
+        )
+        off_track = sorted(pin for pin, track in placed.items() if track is None)
+        drawn.append("Metal1 over the Metal2 tracks at pins")
+    gds.write(layout, gds_path)
 
     # R1: every diffusion near a tie of its well
     layout = kdb.Layout()
@@ -43,8 +53,8 @@ def build_cell(name, rules, factory, out):
     sites = round(cell.layout.boundary.right / rules["row.site_width"])
     path = "c4m-flexcell and PDKMaster, klayout.db"
     farthest = "no diffusion" if farthest is None else f"{farthest:.3f}"
-    return (f"| {name} | {sites} | {len(netlist.circuit.instances)} | {farthest} | {path} | "
-            f"{', '.join(drawn)} |")
+    return (f"| {name} | {sites} | {len(netlist.circuit.instances)} | {farthest} | "
+            f"{', '.join(off_track) or 'none'} | {path} | {', '.join(drawn)} |")
 
 
 def build(rules_path="rules/hv33.toml", out="build", names=CELLS):
@@ -65,9 +75,9 @@ def build(rules_path="rules/hv33.toml", out="build", names=CELLS):
         "",
         f"Built from {rules_path}, version {rules['version']}.",
         "",
-        "| cell | width in sites | devices | farthest diffusion from a tie of its well, um | drawn by | "
-        "shapes drawn with klayout.db |",
-        "|---|---|---|---|---|---|",
+        "| cell | width in sites | devices | farthest diffusion from a tie of its well, um | "
+        "pins off the Metal2 tracks | drawn by | shapes drawn with klayout.db |",
+        "|---|---|---|---|---|---|---|",
         *rows,
         "",
     ]))
@@ -88,7 +98,7 @@ def main(argv=None):
         return 0
     try:
         build(names=argv or CELLS)
-    except (rule_file.RuleError, ties.TieError, lef.LefError, ValueError) as error:
+    except (rule_file.RuleError, ties.TieError, lef.LefError, pins.PinError, ValueError) as error:
         print(f"gridtmrgen: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,8 +10,8 @@ METAL1_TEXT = (8, 25)
 BOUNDARY = (189, 0)
 
 
-def export(cell, pins, path):
-    """Write one cell to GDS with the library's pin names; return what klayout.db drew."""
+def export(cell, pins):
+    """Return one cell as a KLayout layout with the library's pin names, and what klayout.db drew."""
     layout = export2db(
         cell, gds_layers=gds_layers, textgds_layers=textgds_layers, add_pin_label=True,
     )
@@ -41,9 +41,11 @@ def export(cell, pins, path):
         kdb.Box(round(box.left / dbu), round(box.bottom / dbu), round(box.right / dbu), round(box.top / dbu)),
     )
     drawn.append("prBoundary")
+    return layout, drawn
 
+
+def write(layout, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     options = kdb.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(str(path), options)
-    return drawn

@@ -57,7 +57,7 @@ each cell.
 |---|---|
 | site | CoreSiteHV33, 0.48 um by 5.88 um |
 | rails | Metal1, 1.22 um, VSS at the bottom and VDD at the top, inside the cell edge |
-| pins | Metal1 |
+| pins | Metal1, each signal pin over a Metal2 track (x = 0.24 + k 0.48 um) for at least one Via1 |
 | NWell and pSD edge | 2.94 um from the bottom edge |
 | ThickGateOx | the whole outline grown by 0.27 um |
 | devices | L = 0.45 um, W = 0.76 um |
