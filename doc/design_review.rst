@@ -110,8 +110,9 @@ the pending list (``review:...``).
        hvtmrdff_x1, with a delay above the widest D transient. T stays as
        specified.
      - Not built yet. The strike-width study shows the case: 1000 fC holds
-       a D net of three hvdff_x1 past VDD/2 for 488 ps (x4 driver) to 865 ps
-       (x1) at tt and 615 ps to 1053 ps at ss, all longer than 300 ps.
+       a D net of three hvdff_x1 past VDD/2 for 301 ps (x4 driver, net held
+       low) to 867 ps (x1, held high) at tt and 387 ps to 1055 ps at ss, none
+       shorter than 300 ps.
    * - S3
      - Guard delays set from strikes with an hvbuf_x2 driver are too short
        when a weaker cell (hvinv_x1) drives CK or D, or when the strike hits a
@@ -121,8 +122,8 @@ the pending list (``review:...``).
        put on CK or D, inner nodes included. The upset benches drive the
        inputs with that worst cell.
      - Not built yet. The strike-width study shows the case: on a D net held
-       high at tt, an x1 driver leaves 865 ps, x2 653 ps and x4 488 ps, so
-       halving the driver adds about 170 ps to 210 ps. Strikes on a driver's
+       high at tt, an x1 driver leaves 867 ps, x2 654 ps and x4 489 ps, so
+       halving the driver adds about 165 ps to 215 ps. Strikes on a driver's
        inner node are not simulated yet.
    * - S4
      - Nine strike times across the capture window step over the narrow bands

@@ -13,38 +13,38 @@ A plain current source drives a net far past the rails, which the peaks show.
 
 | corner | net | driver | held | width ps | peak V | peak current held, V | step ps |
 |---|---|---|---|---|---|---|---|
-| tt | ck | x1 | high | 880 | -7.21 | -8.49 | 106 |
+| tt | ck | x1 | high | 881 | -7.20 | -8.49 | 106 |
 | tt | ck | x1 | low | 612 | 9.98 | 11.70 | 107 |
-| tt | ck | x2 | high | 660 | -5.32 | -6.40 | 107 |
+| tt | ck | x2 | high | 661 | -5.32 | -6.40 | 107 |
 | tt | ck | x2 | low | 445 | 7.84 | 9.00 | 107 |
 | tt | ck | x4 | high | 492 | -3.65 | -4.46 | 107 |
-| tt | ck | x4 | low | 303 | 6.11 | 6.96 | 108 |
-| tt | d | x1 | high | 865 | -7.28 | -8.49 | 106 |
-| tt | d | x1 | low | 604 | 10.10 | 11.70 | 106 |
-| tt | d | x2 | high | 653 | -5.37 | -6.40 | 107 |
-| tt | d | x2 | low | 441 | 7.90 | 9.00 | 107 |
-| tt | d | x4 | high | 488 | -3.67 | -4.46 | 107 |
-| tt | d | x4 | low | 301 | 6.13 | 6.96 | 108 |
-| ss | ck | x1 | high | 1074 | -8.35 | -9.85 |  |
-| ss | ck | x1 | low | 719 | 10.97 | 13.15 |  |
+| tt | ck | x4 | low | 304 | 6.12 | 6.96 | 108 |
+| tt | d | x1 | high | 867 | -7.27 | -8.49 | 106 |
+| tt | d | x1 | low | 605 | 10.10 | 11.70 | 106 |
+| tt | d | x2 | high | 654 | -5.37 | -6.40 | 107 |
+| tt | d | x2 | low | 442 | 7.90 | 9.00 | 107 |
+| tt | d | x4 | high | 489 | -3.67 | -4.46 | 107 |
+| tt | d | x4 | low | 301 | 6.12 | 6.96 | 108 |
+| ss | ck | x1 | high | 1074 | -8.34 | -9.85 |  |
+| ss | ck | x1 | low | 719 | 10.96 | 13.15 |  |
 | ss | ck | x2 | high | 809 | -6.16 | -7.39 |  |
 | ss | ck | x2 | low | 539 | 8.44 | 9.87 |  |
-| ss | ck | x4 | high | 617 | -4.19 | -5.15 |  |
+| ss | ck | x4 | high | 617 | -4.20 | -5.15 |  |
 | ss | ck | x4 | low | 390 | 6.45 | 7.43 |  |
-| ss | d | x1 | high | 1053 | -8.38 | -9.85 |  |
-| ss | d | x1 | low | 709 | 11.10 | 13.15 |  |
-| ss | d | x2 | high | 800 | -6.18 | -7.39 |  |
-| ss | d | x2 | low | 533 | 8.50 | 9.87 |  |
+| ss | d | x1 | high | 1055 | -8.37 | -9.85 |  |
+| ss | d | x1 | low | 710 | 11.09 | 13.15 |  |
+| ss | d | x2 | high | 801 | -6.17 | -7.39 |  |
+| ss | d | x2 | low | 534 | 8.50 | 9.87 |  |
 | ss | d | x4 | high | 615 | -4.21 | -5.15 |  |
 | ss | d | x4 | low | 387 | 6.46 | 7.43 |  |
 
-Widest on ck at tt: 880 ps (ck_x1_high).
+Widest on ck at tt: 881 ps (ck_x1_high).
 
-Widest on d at tt: 865 ps (d_x1_high).
+Widest on d at tt: 867 ps (d_x1_high).
 
 Widest on ck at ss: 1074 ps (ck_x1_high).
 
-Widest on d at ss: 1053 ps (d_x1_high).
+Widest on d at ss: 1055 ps (d_x1_high).
 
 ## Lock bit
 
