@@ -110,7 +110,7 @@ def parse(text, names):
     return values
 
 
-def results(values, vdd, charge_fc):
+def results(values, vdd):
     rows = []
     for case in CASES:
         name = case.name
@@ -243,7 +243,7 @@ def check_peaks(rows, vdd, tolerance=PEAK_TOLERANCE):
 def run(corner, netlist, folder, charge_fc=1000.0):
     names = [f"{kind}_{case.name}" for case in CASES for kind in ("peak", "away", "back", "held")]
     values = simulate(folder, deck(corner, Path(netlist).resolve(), charge_fc), names)
-    return results(values, CORNERS[corner][1], charge_fc)
+    return results(values, CORNERS[corner][1])
 
 
 def report(all_rows, steps, locks, path):

@@ -12,7 +12,7 @@ TEXT = (CASES / "strike_measures.txt").read_text()
 def test_parse_reads_every_measurement():
     values = strike.parse(TEXT, NAMES)
     assert len(values) == len(NAMES)
-    rows = strike.results(values, 3.3, 1000.0)
+    rows = strike.results(values, 3.3)
     assert all(row["width_ps"] > 0 for row in rows)
 
 
@@ -37,14 +37,14 @@ def test_node_that_stays_on_its_side():
     values = strike.parse(TEXT, NAMES)
     values["peak_ck_x1_high"] = 1.7
     with pytest.raises(strike.StrikeError, match="stays on its side"):
-        strike.results(values, 3.3, 1000.0)
+        strike.results(values, 3.3)
 
 
 def test_swapped_edges():
     values = strike.parse(TEXT, NAMES)
     values["away_d_x2_low"], values["back_d_x2_low"] = values["back_d_x2_low"], values["away_d_x2_low"]
     with pytest.raises(strike.StrikeError, match="returns before it leaves"):
-        strike.results(values, 3.3, 1000.0)
+        strike.results(values, 3.3)
 
 
 def rows(widths):
