@@ -6,34 +6,50 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import canvas, cells, circuits, gds, lef, pins, rules as rule_file, ties, verilog
+from . import canvas, cells, circuits, gds, lef, pins, rules as rule_file, straps, ties, tmr, verilog
 
-CELLS = ("hvdff_x1", "hvmaj3_x1", "hvtap")
+CELLS = ("hvdff_x1", "hvmaj3_x1", "hvtap", "hvggf_x1", "hvtmrdff_x1")
+
+# cells drawn from other cells, and the cells they take
+ASSEMBLED = {"hvtmrdff_x1": ("hvggf_x1", "hvdff_x1", "hvmaj3_x1")}
+
+# Metal3 height of the join of each net drawn in more than one Metal1 piece
+BUSES = {"hvggf_x1": {"A": 3.36, "Y": 2.52}}
 LEF_CLASS = {"hvtap": "CORE WELLTAP"}
 VIEWS = ("cdl", "lef", "verilog")
 
 
-def build_cell(name, rules, factory, out):
-    netlist = circuits.NETLISTS[name](rules)
+def build_cell(name, rules, factory, out, params):
+    netlist = circuits.NETLISTS[name](rules, params)
 
     # schematic first, from the cell's own netlist
     cdl = out / "cdl" / f"{name}.cdl"
     cdl.parent.mkdir(parents=True, exist_ok=True)
     cdl.write_text(netlist.cdl())
 
-    # layout, with signal pins widened over the Metal2 tracks
-    cell, pin_names = cells.draw(factory, name)
     gds_path = out / "gds" / f"{name}.gds"
+    if name in ASSEMBLED:
+        return build_assembled(name, rules, out, params, netlist, gds_path)
+
+    # layout, with signal pins widened over the Metal2 tracks
+    cell, pin_names = cells.draw(factory, name, params)
     layout, drawn = gds.export(cell, pin_names)
     off_track = []
     if any(pin not in ("VDD", "VSS") for pin in pin_names.values()):
         kit = rule_file.kit_rules()
-        placed = pins.snap(
+        placed = pins.landings(
             layout, name, cell.layout.boundary.right, rules["tracks.m2_pitch"], rules["tracks.m2_offset"],
             kit["V1.a"] / 2 + kit["V1.c"], kit["V1.a"] + 2 * kit["V1.c1"], kit["M1.b"],
         )
-        off_track = sorted(pin for pin, track in placed.items() if track is None)
+        off_track = sorted({pin for pin, track, _ in placed if track is None})
         drawn.append("Metal1 over the Metal2 tracks at pins")
+
+        # nets in several Metal1 pieces, joined on Metal3
+        for net, bus_y in BUSES.get(name, {}).items():
+            points = [(x, y) for pin, x, y in placed if pin == net]
+            straps.join(layout, layout.cell(name), net, points, bus_y, kit)
+        if name in BUSES:
+            drawn.append(f"Via1, Metal2, Via2 and Metal3 joining {', '.join(BUSES[name])}")
     gds.write(layout, gds_path)
 
     # R1: every diffusion near a tie of its well
@@ -53,18 +69,50 @@ def build_cell(name, rules, factory, out):
     sites = round(cell.layout.boundary.right / rules["row.site_width"])
     path = "c4m-flexcell and PDKMaster, klayout.db"
     farthest = "no diffusion" if farthest is None else f"{farthest:.3f}"
-    return (f"| {name} | {sites} | {len(netlist.circuit.instances)} | {farthest} | "
+    return (f"| {name} | {sites} | {netlist.devices()} | {netlist.nets()} | {farthest} | "
             f"{', '.join(off_track) or 'none'} | {path} | {', '.join(drawn)} |")
 
 
-def build(rules_path="rules/hv33.toml", out="build", names=CELLS):
+def build_assembled(name, rules, out, params, netlist, gds_path):
+    kit = rule_file.kit_rules()
+    layout, placement = tmr.build(name, out, rules, kit, params["tmr.copy_spacing"])
+    gds.write(layout, gds_path)
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    ties.check(layout, name, rules["ties.max_distance"])
+    farthest = ties.worst_distance(layout, name, rules["grid"], rules["ties.max_distance"])
+    lef_path = out / "lef" / f"{name}.lef"
+    lef_path.parent.mkdir(parents=True, exist_ok=True)
+    lef.write_cell(gds_path, name, netlist, rules, lef_path)
+    model = out / "verilog" / f"{name}.v"
+    model.parent.mkdir(parents=True, exist_ok=True)
+    model.write_text(verilog.model(name))
+
+    width = kdb.Region(layout.cell(name).shapes(layout.find_layer(*gds.BOUNDARY))).bbox().width() * layout.dbu
+    sites = round(width / rules["row.site_width"])
+    copies = ", ".join(f"{x:.3f}" for x in placement["copy_x_um"])
+    gaps = " and ".join(f"{gap:.3f}" for gap in placement["gaps_um"])
+    below = "" if min(placement["gaps_um"]) >= rules["tmr.copy_spacing"] - 1e-9 else ", below the rule"
+    shapes = (f"copies at x = {copies} um, diffusion gaps {gaps} um{below}; "
+              "rails, NWell, ThickGateOx, pins, Via1, Metal2, Via2 and Metal3 joins")
+    return (f"| {name} | {sites} | {netlist.devices()} | {netlist.nets()} | {farthest:.3f} | none | "
+            f"klayout.db from {', '.join(ASSEMBLED[name])} | {shapes} |")
+
+
+def build(rules_path="rules/hv33.toml", out="build", names=CELLS, params_path="rules/cells.toml"):
     out = Path(out)
     rules = rule_file.load(rules_path)
+    params = rule_file.load_params(params_path, rules["grid"])
     factory = canvas.make_factory(rules)
     rows = []
+    wanted = []
     for name in names:
+        for needed in (*ASSEMBLED.get(name, ()), name):
+            if needed not in wanted:
+                wanted.append(needed)
+    for name in wanted:
         start = time.monotonic()
-        rows.append(build_cell(name, rules, factory, out))
+        rows.append(build_cell(name, rules, factory, out, params))
         print(f"built {name} in {time.monotonic() - start:.1f} s", flush=True)
 
     lef.write_site(rules, out / "lef" / "hv33_site.lef")
@@ -73,11 +121,12 @@ def build(rules_path="rules/hv33.toml", out="build", names=CELLS):
     report.write_text("\n".join([
         "# Generator report",
         "",
-        f"Built from {rules_path}, version {rules['version']}.",
+        f"Built from {rules_path}, version {rules['version']}, and {params_path}, version {params['version']}.",
+        "Nets count every net of the flattened schematic but VDD and VSS.",
         "",
-        "| cell | width in sites | devices | farthest diffusion from a tie of its well, um | "
+        "| cell | width in sites | devices | nets | farthest diffusion from a tie of its well, um | "
         "pins off the Metal2 tracks | drawn by | shapes drawn with klayout.db |",
-        "|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|",
         *rows,
         "",
     ]))
@@ -98,7 +147,8 @@ def main(argv=None):
         return 0
     try:
         build(names=argv or CELLS)
-    except (rule_file.RuleError, ties.TieError, lef.LefError, pins.PinError, ValueError) as error:
+    except (rule_file.RuleError, ties.TieError, lef.LefError, pins.PinError, straps.StrapError, tmr.TmrError,
+            ValueError) as error:
         print(f"gridtmrgen: {error}", file=sys.stderr)
         return 1
     return 0

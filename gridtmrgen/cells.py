@@ -30,11 +30,14 @@ class Maj3(_acc.ActiveColumnsCell):
         return nmos, knot, pmos, self.activecolumn(name=name, connect=joined, elements=elements, left=left)
 
     def build_generator(self):
+        return self._body()
+
+    def _body(self, line=None):
+        """The majority body; line is a delay line to the left whose ad net drives the B gates."""
         ckt = self.circuit
 
         # nets
         a = ckt.new_net(name="a", external=True)
-        b = ckt.new_net(name="b", external=True)
         c = ckt.new_net(name="c", external=True)
         y = ckt.new_net(name="y", external=True)
         out = ckt.new_net(name="_out", external=False)
@@ -42,6 +45,11 @@ class Maj3(_acc.ActiveColumnsCell):
         px = ckt.new_net(name="_px", external=False)
         n1 = ckt.new_net(name="_n1", external=False)
         p1 = ckt.new_net(name="_p1", external=False)
+        if line is None:
+            b = ckt.new_net(name="b", external=True)
+            line_columns, line_rows, line_m1 = [], (None, None, None), ()
+        else:
+            b, b_start, line_columns, line_rows, line_m1 = line
 
         # diffusion and gate columns, left to right
         x_nsd0, px_psd0, sd0 = self._diffusion("sd0", x, px)
@@ -61,7 +69,8 @@ class Maj3(_acc.ActiveColumnsCell):
         a_ppad = self.polypad(name="a_ppad", net=a, left=gate_xb)
         c_npad = self.polypad(name="c_npad", net=c)
         c_ppad = self.polypad(name="c_ppad", net=c)
-        b_pad = self.polypad(name="b_pad", net=b, left=gate_aba)
+        if line is None:
+            b_start = self.polypad(name="b_pad", net=b, left=gate_aba)
         inv_npad = self.polypad(name="inv_npad", net=out, left=gate_abb)
         inv_ppad = self.polypad(name="inv_ppad", net=out, left=gate_abb)
 
@@ -69,10 +78,14 @@ class Maj3(_acc.ActiveColumnsCell):
         y_nsd, y_psd, sd6 = self._diffusion("sd6", y, y)
 
         # poly rows, bottom to top
+        in_nrow, in_prow, ai_row = line_rows
         c_nrow = self.polyrow(name="c_nrow", elements=(c_nmos, c_npad))
         inv_nrow = self.polyrow(name="inv_nrow", elements=(inv_npad, inv_nmos))
         a_nrow = self.polyrow(name="a_nrow", elements=(a_npad, xa_nmos, aba_nmos))
-        b_row = self.polyrow(name="b_row", elements=(xb_knot, b_pad, abb_knot))
+        if line is None:
+            b_row = self.polyrow(name="b_row", elements=(xb_knot, b_start, abb_knot))
+        else:
+            b_row = self.polyrow(name="b_row", elements=(b_start, xb_knot, abb_knot))
         a_prow = self.polyrow(name="a_prow", elements=(a_ppad, xa_pmos, aba_pmos))
         c_prow = self.polyrow(name="c_prow", elements=(c_pmos, c_ppad))
         inv_prow = self.polyrow(name="inv_prow", elements=(inv_ppad, inv_pmos))
@@ -103,30 +116,118 @@ class Maj3(_acc.ActiveColumnsCell):
         # pins
         a_pin = self.m1pin(name="a_pin", elements=(a_npad, a_ppad), bottom=x_knot1, top=px_knot1)
         c_pin = self.m1pin(name="c_pin", elements=(c_npad, c_ppad))
-        b_pin = self.m1pin(name="b_pin", elements=b_pad, bottom=out_nknot, top=out_pknot)
         y_pin = self.m1pin(name="y_pin", elements=(y_nsd, y_psd))
+        m1columns = [*(column.multim1column for column in line_m1), sd0_cols, a_pin.multim1column,
+                     sd2_cols, c_pin.multim1column, out_col.multim1column]
+        if line is None:
+            b_pin = self.m1pin(name="b_pin", elements=b_start, bottom=out_nknot, top=out_pknot)
+            m1columns.append(b_pin.multim1column)
+        m1columns.append(y_pin.multim1column)
+
+        def rows(name, *members):
+            members = [member for member in members if member is not None]
+            return self.multipolyrow(name=name, rows=members)
 
         return self.constraints(
             activecolumns=(
+                *line_columns,
                 sd0, gate_xb, sd1, gate_xa, sd2, gate_c, sd3, gate_aba, sd4, gate_abb, sd5,
                 gate_inv, sd6,
             ),
             polyrows=(
-                self.multipolyrow(name="row0", rows=(c_nrow, inv_nrow)),
+                rows("row0", in_nrow, c_nrow, inv_nrow),
                 a_nrow.multipolyrow,
-                b_row.multipolyrow,
+                rows("row2", ai_row, b_row),
                 a_prow.multipolyrow,
-                self.multipolyrow(name="row4", rows=(c_prow, inv_prow)),
+                rows("row4", in_prow, c_prow, inv_prow),
             ),
             m1rows=(
                 self.multim1row(name="m1row_n", rows=(x_row, out_nrow)),
+                *(() if line is None else (self._ad_row.multim1row,)),
                 self.multim1row(name="m1row_p", rows=(px_row, out_prow)),
             ),
-            m1columns=(
-                sd0_cols, a_pin.multim1column, sd2_cols, c_pin.multim1column,
-                out_col.multim1column, b_pin.multim1column, y_pin.multim1column,
-            ),
+            m1columns=m1columns,
         )
+
+
+class GuardGate(Maj3):
+    """Delay line into a C-element: A, an inverter to ai, one stacked inverter to ad, and the majority body.
+
+    The diffusion runs ai A vss | stack of depth gates to ad | gap | x ad vss A x Y c A n1 ad vss | Y.
+    The PFET row of the stack holds the series PFETs next to ad and spare PFETs,
+    whose sources and drains sit on VDD, next to the rail column. The body is
+    Maj3 with ad on the B gates, through the middle poly row from the ad column,
+    and Y fed back to the C gate. The A pads of the line and of the body, and
+    the C gate and Y, are joined above Metal1 after export.
+    """
+
+    def __init__(self, *, name, fab, nmos_depth, pmos_depth):
+        self.nmos_depth = nmos_depth
+        self.pmos_depth = pmos_depth
+        super().__init__(name=name, fab=fab)
+
+    def _line(self):
+        ckt = self.circuit
+        a = ckt.new_net(name="i", external=True)
+        ai = ckt.new_net(name="_ai", external=False)
+        ad = ckt.new_net(name="_ad", external=False)
+
+        # input inverter, split gates so that the ai row can pass
+        ai_nsd = self.signal_nsd(name="ai_nsd", net=ai, with_contact=True)
+        ai_psd = self.signal_psd(name="ai_psd", net=ai, with_contact=True)
+        ai_pad = self.polypad(name="ai_pad", net=ai)
+        ai_sd = self.activecolumn(name="ai_sd", connect=False, elements=(ai_nsd, ai_psd))
+        ai_col = self.m1column(name="ai_col", elements=(ai_nsd, ai_pad, ai_psd))
+        in_nmos = self.nmos(name="in_nmos", net=a, w_size="min")
+        in_pmos = self.pmos(name="in_pmos", net=a, w_size="min")
+        in_npad = self.polypad(name="in_npad", net=a)
+        in_ppad = self.polypad(name="in_ppad", net=a)
+        in_gate = self.activecolumn(name="in_gate", connect=False, elements=(in_nmos, in_pmos))
+        in_nrow = self.polyrow(name="in_nrow", elements=(in_nmos, in_npad))
+        in_prow = self.polyrow(name="in_prow", elements=(in_pmos, in_ppad))
+        in_pin = self.m1pin(name="in_pin", elements=(in_npad, in_ppad))
+        rail = self.activecolumn(name="line_rail", connect=False, elements=(
+            self.vss_sd(name="line_vss"), self.vdd_sd(name="line_vdd"),
+        ))
+
+        # stacked inverter: spare PFETs on VDD first, then the series PFETs
+        columns = [ai_sd, in_gate, rail]
+        knots = []
+        depth = self.nmos_depth
+        spare = depth - self.pmos_depth
+        for k in range(depth):
+            nmos = self.nmos(name=f"line_nmos{k}", net=ai, w_size="min")
+            knot = self.polyknot(name=f"line_knot{k}", net=ai)
+            pmos = self.pmos(name=f"line_pmos{k}", net=ai, w_size="min")
+            left = (in_npad, in_ppad) if k == 0 else ()
+            columns.append(self.activecolumn(name=f"line_gate{k}", connect=True, elements=(nmos, knot, pmos), left=left))
+            knots.append(knot)
+            if k == depth - 1:
+                break
+            nsd = self.signal_nsd(name=f"line_nsd{k}", net=ckt.new_net(name=f"_dn{k}", external=False), with_contact=False)
+            if k < spare:
+                psd = self.vdd_sd(name=f"line_cap_vdd{k}")
+            else:
+                psd = self.signal_psd(name=f"line_psd{k}", net=ckt.new_net(name=f"_dp{k}", external=False), with_contact=False)
+            columns.append(self.activecolumn(name=f"line_sd{k}", connect=False, elements=(nsd, psd)))
+        ai_row = self.polyrow(name="ai_row", elements=(ai_pad, *knots))
+
+        # ad, with the pad that starts the body's B row
+        # The pad sits right of the ad column, since a pad between two gates
+        # breaks Gat.b against the last gate of the stack.
+        ad_nsd = self.signal_nsd(name="ad_nsd", net=ad, with_contact=True)
+        ad_psd = self.signal_psd(name="ad_psd", net=ad, with_contact=True)
+        ad_sd = self.activecolumn(name="ad_sd", connect=False, elements=(ad_nsd, ad_psd))
+        ad_knot = self.m1knot(name="ad_knot", net=ad)
+        ad_pad = self.polypad(name="ad_pad", net=ad, left=ad_sd)
+        columns.append(ad_sd)
+        ad_col = self.m1column(name="ad_col", elements=(ad_nsd, ad_knot, ad_psd))
+        self._ad_row = self.m1row(name="ad_row", elements=(ad_knot, ad_pad))
+        columns.append(self.activecolumn(name="line_gap", connect=False, elements=()))
+        return ad, ad_pad, columns, (in_nrow, in_prow, ai_row), (ai_col, in_pin, ad_col)
+
+    def build_generator(self):
+        return self._body(self._line())
 
 
 class Dff(_fab._DFF):
@@ -152,9 +253,15 @@ LAYOUTS = {
     "hvdff_x1": (Dff, {"i": "D", "clk": "CK", "q": "Q", "vdd": "VDD", "vss": "VSS"}),
     "hvmaj3_x1": (Maj3, {"a": "A", "b": "B", "c": "C", "y": "Y", "vdd": "VDD", "vss": "VSS"}),
     "hvtap": (Tap, {"vdd": "VDD", "vss": "VSS"}),
+    "hvggf_x1": (GuardGate, {"i": "A", "a": "A", "c": "Y", "y": "Y", "vdd": "VDD", "vss": "VSS"}),
 }
 
 
-def draw(factory, name):
+def draw(factory, name, params=None):
     cell_class, pins = LAYOUTS[name]
-    return factory.new_cell(name=name, cell_class=cell_class), pins
+    if cell_class is GuardGate:
+        cell = factory.new_cell(name=name, cell_class=cell_class,
+                                nmos_depth=params["ggf.line_nmos"], pmos_depth=params["ggf.line_pmos"])
+    else:
+        cell = factory.new_cell(name=name, cell_class=cell_class)
+    return cell, pins

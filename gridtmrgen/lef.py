@@ -2,6 +2,7 @@
 import klayout.db as kdb
 
 from .gds import BOUNDARY, METAL1, METAL1_TEXT
+from .straps import METAL2, METAL3
 
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
@@ -17,7 +18,7 @@ def _rects(region):
         for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
             box = part.bbox()
             if kdb.Polygon(box).area() != part.area():
-                raise LefError(f"Metal1 shape {part} is not Manhattan")
+                raise LefError(f"metal shape {part} is not Manhattan")
             boxes.append(box)
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
@@ -109,11 +110,20 @@ def write_cell(gds_path, cell_name, netlist, rules, path, cell_class="CORE"):
             lines.append(f"        RECT {_fmt(box.left * dbu)} {_fmt(box.bottom * dbu)} "
                          f"{_fmt(box.right * dbu)} {_fmt(box.top * dbu)} ;")
         lines += ["    END", f"  END {port}"]
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for box in _rects(obstruction):
-            lines.append(f"      RECT {_fmt(box.left * dbu)} {_fmt(box.bottom * dbu)} "
-                         f"{_fmt(box.right * dbu)} {_fmt(box.top * dbu)} ;")
+    # Metal1 of no pin, and every join above it
+    blocked = [("Metal1", obstruction)]
+    for name, layer in (("Metal2", METAL2), ("Metal3", METAL3)):
+        index = layout.find_layer(*layer)
+        if index is not None:
+            blocked.append((name, kdb.Region(cell.begin_shapes_rec(index)).merged()))
+    blocked = [(name, region) for name, region in blocked if not region.is_empty()]
+    if blocked:
+        lines.append("  OBS")
+        for name, region in blocked:
+            lines.append(f"    LAYER {name} ;")
+            for box in _rects(region):
+                lines.append(f"      RECT {_fmt(box.left * dbu)} {_fmt(box.bottom * dbu)} "
+                             f"{_fmt(box.right * dbu)} {_fmt(box.top * dbu)} ;")
         lines.append("  END")
     lines += [f"END {cell_name}", "", "END LIBRARY", ""]
     path.write_text("\n".join(lines))

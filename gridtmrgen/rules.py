@@ -190,3 +190,37 @@ def _check(rules, kit):
         raise RuleError(f"{path}: the site width must equal the Metal2 pitch")
     if not math.isclose(rules["tracks.m2_offset"], rules["tracks.m2_pitch"] / 2):
         raise RuleError(f"{path}: tracks.m2_offset must be half the Metal2 pitch")
+
+
+# Cell parameters
+PARAMS = {
+    "ggf.line_nmos": int,
+    "ggf.line_pmos": int,
+    "tmr.copy_spacing": float,
+}
+
+
+def load_params(path="rules/cells.toml", grid=0.005):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise RuleError(f"{path}: parameter file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: not valid TOML: {error}") from None
+    params = {"version": _lookup(table, "version", path)}
+    for key, kind in PARAMS.items():
+        entry = _lookup(table, key, path)
+        if not isinstance(entry, dict) or not {"value", "reason"} <= entry.keys():
+            raise RuleError(f"{path}: {key} must be a table of value and reason")
+        if not str(entry["reason"]).strip():
+            raise RuleError(f"{path}: {key} has no reason")
+        value = entry["value"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+            raise RuleError(f"{path}: {key}.value must be {'a whole number' if kind is int else 'a number'}")
+        if value <= 0:
+            raise RuleError(f"{path}: {key} = {value} must be above zero")
+        if kind is float and _off_grid(value, grid):
+            raise RuleError(f"{path}: {key} = {value} is off the {grid} um grid")
+        params[key] = kind(value)
+    return params

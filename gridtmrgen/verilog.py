@@ -7,6 +7,11 @@ BODIES = {
     "hvmaj3_x1": ("A, B, C, Y", ["input A;", "input B;", "input C;", "output Y;", "",
                                  "assign Y = (A & B) | (B & C) | (C & A);"]),
     "hvtap": ("", []),
+    "hvggf_x1": ("A, Y", ["input A;", "output Y;", "",
+                         "// pulses on A shorter than the filter's cut-off do not reach Y",
+                         "assign Y = A;"]),
+    "hvtmrdff_x1": ("D, CK, Q", ["input D;", "input CK;", "output reg Q;", "",
+                                 "always @(posedge CK)", "  Q <= D;"]),
 }
 
 

@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "rules" / "hv33.toml"
+PARAMS = ROOT / "rules" / "cells.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 

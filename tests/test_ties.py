@@ -3,7 +3,7 @@ import tomllib
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES, RULES
+from conftest import CASES, PARAMS, RULES
 from gridtmrgen import build, canvas, rules, ties
 
 CASE_LIST = tomllib.loads((CASES / "ties.toml").read_text())["case"]
@@ -55,7 +55,8 @@ def test_worst_distance_of_a_case():
 # the generator refuses hvdff_x1 one grid step inside its own worst distance
 def test_generator_refuses_cell_past_tie_distance(tmp_path):
     loaded = rules.load(RULES)
-    build.build_cell("hvdff_x1", loaded, canvas.make_factory(loaded), tmp_path)
+    params = rules.load_params(PARAMS)
+    build.build_cell("hvdff_x1", loaded, canvas.make_factory(loaded), tmp_path, params)
     layout = kdb.Layout()
     layout.read(str(tmp_path / "gds" / "hvdff_x1.gds"))
     worst = ties.worst_distance(layout, "hvdff_x1", loaded["grid"], loaded["ties.max_distance"])
@@ -68,12 +69,12 @@ def test_generator_refuses_cell_past_tie_distance(tmp_path):
     tight_path.write_text(text)
     tight = rules.load(tight_path)
     with pytest.raises(ties.TieError, match="farther than"):
-        build.build_cell("hvdff_x1", tight, canvas.make_factory(tight), tmp_path / "tight")
+        build.build_cell("hvdff_x1", tight, canvas.make_factory(tight), tmp_path / "tight", params)
 
     text = RULES.read_text().replace("max_distance = { value = 10.0", f"max_distance = {{ value = {worst:.3f}")
     tight_path.write_text(text)
     exact = rules.load(tight_path)
-    build.build_cell("hvdff_x1", exact, canvas.make_factory(exact), tmp_path / "exact")
+    build.build_cell("hvdff_x1", exact, canvas.make_factory(exact), tmp_path / "exact", params)
 
 
 def test_worst_distance_of_a_tap():

@@ -1,7 +1,7 @@
 import klayout.db as kdb
 import pytest
 
-from conftest import RULES
+from conftest import PARAMS, RULES
 from gridtmrgen import build, canvas, circuits, gds, lef, rules, verilog
 
 
@@ -9,9 +9,10 @@ from gridtmrgen import build, canvas, circuits, gds, lef, rules, verilog
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     loaded = rules.load(RULES)
+    params = rules.load_params(PARAMS)
     factory = canvas.make_factory(loaded)
     for name in build.CELLS:
-        build.build_cell(name, loaded, factory, out)
+        build.build_cell(name, loaded, factory, out, params)
     return out, loaded
 
 
