@@ -2,7 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import PARAMS, RULES
-from gridtmrgen import build, canvas, circuits, gds, lef, rules, verilog
+from gridtmrgen import build, canvas, circuits, gds, lef, rules, spacing, tmr, verilog
 
 
 @pytest.fixture(scope="module")
@@ -112,3 +112,19 @@ def test_lef_refuses_missing_cell(built, tmp_path):
 def test_verilog_models():
     assert "always @(posedge CK)" in verilog.model("hvdff_x1")
     assert "assign Y = (A & B) | (B & C) | (C & A);" in verilog.model("hvmaj3_x1")
+
+
+# the measured copy spacing against the generator's own placement
+def test_copy_spacing_matches_placement(built):
+    out, loaded = built
+    params = rules.load_params(PARAMS)
+    _, placement = tmr.build("hvtmrdff_x1", out, loaded, rules.kit_rules(), params["tmr.copy_spacing"])
+    layout = kdb.Layout()
+    layout.read(str(out / "gds" / "hvtmrdff_x1.gds"))
+    measured = spacing.measure(layout, "hvtmrdff_x1").distance_um
+
+    # hand figure: the second gap plus the diffusion margins at both copy edges
+    x = placement["copy_x_um"]
+    hand = x[2] - (x[1] + placement["copy_width_um"]) + placement["diffusion_left_um"] + placement["diffusion_right_um"]
+    assert hand == pytest.approx(params["tmr.copy_spacing"], abs=1e-6)
+    assert measured == pytest.approx(hand, abs=1e-6)

@@ -1,0 +1,195 @@
+# Copy spacing of the TMR cells
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .ties import ACTIV, PSD
+
+GDS = Path("build/gds")
+
+# first search distance, doubled until a pair turns up
+FIRST_SEARCH_UM = 10.0
+
+
+class SpacingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Copy:
+    cell: str
+    x_um: float
+    y_um: float
+
+    def __str__(self):
+        return f"{self.cell} at ({self.x_um:.3f}, {self.y_um:.3f})"
+
+
+@dataclass(frozen=True)
+class Spacing:
+    distance_um: float
+    copies: tuple
+    kind: str
+    points_um: tuple
+
+
+def _region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index))
+
+
+def _copies(top):
+    prefix = f"{top.name}_copy"
+    found = []
+    for instance in top.each_inst():
+        if not instance.cell.name.startswith(prefix):
+            continue
+        for trans in instance.cell_inst.each_cplx_trans():
+            found.append((instance.cell, trans))
+    return sorted(found, key=lambda item: (item[0].name, item[1].disp.x, item[1].disp.y))
+
+
+def _point_gap(point, start, end):
+    """Distance from a point to a segment, and the nearest point of the segment, all in dbu."""
+    dx, dy = end[0] - start[0], end[1] - start[1]
+    px, py = point[0] - start[0], point[1] - start[1]
+    dot = px * dx + py * dy
+    length = dx * dx + dy * dy
+    if dot <= 0:
+        return math.hypot(px, py), start
+    if dot >= length:
+        return math.dist(point, end), end
+
+    # square the cross product in integers, so an axis-parallel gap comes out exact
+    cross = px * dy - py * dx
+    return math.sqrt(cross * cross / length), (start[0] + dx * dot / length, start[1] + dy * dot / length)
+
+
+def _ends(edge):
+    return (edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)
+
+
+def _edge_gap(first, second):
+    """Least distance of two edges that do not cross, with its two end points, in dbu."""
+    candidates = []
+    for point in _ends(first):
+        distance, near = _point_gap(point, *_ends(second))
+        candidates.append((distance, point, near))
+    for point in _ends(second):
+        distance, near = _point_gap(point, *_ends(first))
+        candidates.append((distance, near, point))
+    return min(candidates)
+
+
+def _least_gap(first, second, limit):
+    """Least distance from first to second below limit (dbu), or None when nothing is that close."""
+    # take overlap and abutment as zero here, because the separation check reports no overlap
+    if not first.interacting(second).is_empty():
+        centre = (first.sized(1) & second).bbox().center()
+        return 0.0, (centre.x, centre.y), (centre.x, centre.y)
+    pairs = first.separation_check(second, limit, False, kdb.Region.Euclidian, None, None, None, False)
+    best = None
+    for pair in pairs.each():
+        gap = _edge_gap(pair.first, pair.second)
+        if best is None or gap[0] < best[0]:
+            best = gap
+    return best
+
+
+def measure(layout, cell_name):
+    """Least distance between same-type diffusions of two copies of the TMR cell cell_name."""
+    top = layout.cell(cell_name)
+    if top is None:
+        raise SpacingError(f"no cell {cell_name} in the layout")
+    if _region(layout, top, ACTIV).is_empty():
+        raise SpacingError(f"{cell_name}: no Activ (layer 1/0)")
+    psd = _region(layout, top, PSD)
+    if psd.is_empty():
+        raise SpacingError(f"{cell_name}: no pSD (layer 14/0), so N+ and P+ diffusion cannot be told apart")
+    dbu = layout.dbu
+    units = round(1 / dbu)
+
+    # copy instances straight under the top cell
+    placed = _copies(top)
+    if len(placed) != 3:
+        names = ", ".join(cell.name for cell, _ in placed) or "none"
+        raise SpacingError(f"{cell_name}: {len(placed)} copy instances ({names}), "
+                           f"but a TMR cell must hold exactly three cells named {cell_name}_copy*")
+
+    # diffusions of each copy, split by pSD of the whole cell
+    copies = []
+    kinds = []
+    for cell, trans in placed:
+        copy = Copy(cell.name, trans.disp.x / units, trans.disp.y / units)
+        activ = _region(layout, cell, ACTIV).transformed(trans)
+        if activ.is_empty():
+            raise SpacingError(f"{cell_name}: copy {copy} holds no Activ")
+        copies.append(copy)
+        kinds.append({"N+": activ - psd, "P+": activ & psd})
+
+    # widen the search until some pair turns up; the cell's diagonal bounds every distance
+    box = top.bbox()
+    reach = math.ceil(math.hypot(box.width(), box.height())) + 1
+    search = min(round(FIRST_SEARCH_UM / dbu), reach)
+    while True:
+        best = None
+        for first in range(3):
+            for second in range(first + 1, 3):
+                for kind in ("N+", "P+"):
+                    gap = _least_gap(kinds[first][kind], kinds[second][kind], search)
+                    if gap is not None and (best is None or gap[0] < best[0]):
+                        best = (*gap, first, second, kind)
+        if best is not None or search >= reach:
+            break
+        search = min(2 * search, reach)
+    if best is None:
+        raise SpacingError(f"{cell_name}: no two copies hold diffusion of the same type "
+                           f"within {search / units:.3f} um of each other")
+
+    distance, near_first, near_second, first, second, kind = best
+    points = tuple((point[0] / units, point[1] / units) for point in (near_first, near_second))
+    return Spacing(distance / units, (copies[first], copies[second]), kind, points)
+
+
+def measure_file(path, cell_name):
+    path = Path(path)
+    if not path.exists():
+        raise SpacingError(f"no layout {path}; build it with make cells CELLS={cell_name}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise SpacingError(f"cannot read {path}: {error}") from error
+    return measure(layout, cell_name)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print("usage: python -m gridtmrgen.spacing CELL [CELL ...]", file=sys.stderr)
+        return 2
+    failed = False
+    for cell_name in argv:
+        path = GDS / f"{cell_name}.gds"
+        print(f"spacing: measuring {cell_name} in {path}", file=sys.stderr, flush=True)
+        try:
+            result = measure_file(path, cell_name)
+        except SpacingError as error:
+            print(f"spacing: {error}", file=sys.stderr, flush=True)
+            failed = True
+            continue
+        (x1, y1), (x2, y2) = result.points_um
+        print(f"spacing: {cell_name}: {result.distance_um} um between {result.kind} of {result.copies[0]} "
+              f"at ({x1:.3f}, {y1:.3f}) and of {result.copies[1]} at ({x2:.3f}, {y2:.3f})",
+              file=sys.stderr, flush=True)
+        print(f"{cell_name}_um = {result.distance_um:.4f}", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
