@@ -187,7 +187,7 @@ def main(argv=None):
         print(f"spacing: {cell_name}: {result.distance_um} um between {result.kind} of {result.copies[0]} "
               f"at ({x1:.3f}, {y1:.3f}) and of {result.copies[1]} at ({x2:.3f}, {y2:.3f})",
               file=sys.stderr, flush=True)
-        print(f"{cell_name}_um = {result.distance_um:.4f}", flush=True)
+        print(f"{cell_name}_um = {round(result.distance_um, 4):g}", flush=True)
     return 1 if failed else 0
 
 
