@@ -1,5 +1,7 @@
 # Copy spacing of the TMR cells
 import math
+import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +9,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from .ties import ACTIV, PSD
+
+GATPOLY = (5, 0)
 
 GDS = Path("build/gds")
 
@@ -168,6 +172,42 @@ def measure_file(path, cell_name):
     return measure(layout, cell_name)
 
 
+def netlist_devices(path, cell_name):
+    """Transistors of cell_name's subcircuit in a SPICE netlist."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpacingError(f"cannot read the netlist {path}: {error}") from None
+    count = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            count = 0 if len(words) > 1 and words[1] == cell_name else None
+        elif words[0].lower() == ".ends":
+            if count is not None:
+                return count
+        elif count is not None and words[0][0] in "XxMm" and re.search(r"\bsg13_hv_[np]mos\b", line):
+            count += 1
+    raise SpacingError(f"{path} holds no complete subcircuit {cell_name}")
+
+
+def layout_devices(layout, cell_name):
+    """Gates drawn in the flattened cell: each piece of GatPoly over Activ."""
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise SpacingError(f"no cell {cell_name} in the layout")
+    regions = []
+    for layer in (ACTIV, GATPOLY):
+        index = layout.find_layer(*layer)
+        if index is None:
+            raise SpacingError(f"{cell_name}: no layer {layer[0]}/{layer[1]}")
+        regions.append(kdb.Region(cell.begin_shapes_rec(index)))
+    return (regions[0] & regions[1]).merged().count()
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
@@ -179,6 +219,17 @@ def main(argv=None):
         print(f"spacing: measuring {cell_name} in {path}", file=sys.stderr, flush=True)
         try:
             result = measure_file(path, cell_name)
+
+            # The layout measured must be the circuit signoff extracted.
+            netlist = os.environ.get("SIGNOFF_NETLIST")
+            if netlist and cell_name == os.environ.get("SIGNOFF_CELL", cell_name):
+                layout = kdb.Layout()
+                layout.read(str(path))
+                drawn = layout_devices(layout, cell_name)
+                extracted = netlist_devices(netlist, cell_name)
+                if drawn != extracted:
+                    raise SpacingError(f"{cell_name}: {path} has {drawn} gates, the netlist {netlist} {extracted}")
+                print(f"spacing: {cell_name}: {drawn} gates, as in {netlist}", file=sys.stderr, flush=True)
         except SpacingError as error:
             print(f"spacing: {error}", file=sys.stderr, flush=True)
             failed = True

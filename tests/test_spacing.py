@@ -149,3 +149,34 @@ def test_main_on_unreadable_gds(tmp_path, monkeypatch, capsys):
 def test_main_without_cells(capsys):
     assert spacing.main([]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# device count of the extracted netlist against the gates of the layout
+def test_netlist_devices():
+    assert spacing.netlist_devices(CASES / "spacing_netlist.spice", "case") == 2
+    assert spacing.netlist_devices(CASES / "spacing_netlist.spice", "other") == 1
+
+
+def test_netlist_without_the_cell(tmp_path):
+    with pytest.raises(spacing.SpacingError, match="no complete subcircuit absent"):
+        spacing.netlist_devices(CASES / "spacing_netlist.spice", "absent")
+    cut = tmp_path / "cut.spice"
+    cut.write_text((CASES / "spacing_netlist.spice").read_text().rsplit(".ends", 1)[0])
+    with pytest.raises(spacing.SpacingError, match="no complete subcircuit case"):
+        spacing.netlist_devices(cut, "case")
+    with pytest.raises(spacing.SpacingError, match="cannot read the netlist"):
+        spacing.netlist_devices(tmp_path / "absent.spice", "case")
+
+
+def test_layout_devices():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("gates")
+    cell.shapes(layout.layer(*ties.ACTIV)).insert(kdb.Box(0, 0, 4000, 760))
+    for x in (500, 1500, 2500):
+        cell.shapes(layout.layer(*spacing.GATPOLY)).insert(kdb.Box(x, -200, x + 450, 960))
+    assert spacing.layout_devices(layout, "gates") == 3
+    with pytest.raises(spacing.SpacingError, match="no layer 5/0"):
+        empty = kdb.Layout()
+        empty.create_cell("gates").shapes(empty.layer(*ties.ACTIV)).insert(kdb.Box(0, 0, 10, 10))
+        spacing.layout_devices(empty, "gates")
