@@ -1,0 +1,365 @@
+# Cut-off of the guard-gate filter hvggf_x1
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+CELL = "hvggf_x1"
+POLARITIES = ("rise", "fall")
+BRACKET_PS = (200.0, 5000.0)
+STEPS = 9
+SHORT = 0.9
+LONG = 1.1
+
+# Ramps of 150 ps from rail to rail stand for an x1 HV inverter driving A, whose
+# edges into this cell measure 100 ps falling and 290 ps rising (10 % to 90 %, tt).
+EDGE_PS = 150.0
+MAX_STEP_PS = EDGE_PS / 10
+TAIL_PS = 5000.0
+
+# Start every cell at the pulse level and return A to rest one tail before the
+# pulse. The operating point of the line's off stacks depends on the path that
+# ngspice takes to it (at tt the inner nodes of the off PFET stack came out near
+# VDD in one deck and near 0.1 V in another), while a rest edge leaves them where
+# a write does. After milliseconds at rest they drift to their DC values, which
+# made the cut-offs 37 to 84 ps longer at tt and ss.
+RETURN_PS = 200.0
+START_PS = RETURN_PS + EDGE_PS + TAIL_PS
+
+# The cut-off came out 1 % to 6 % below line plus switching delay at tt and ss,
+# since A may return before Y has crossed VDD/2. 20 % is three times that and
+# still refuses a factor of 2.
+TOLERANCE = 0.20
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAILURE = r"failed!\s*$|timestep too small|aborted"
+TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "ggf_filter.sp"
+
+
+class FilterError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Pulse:
+    kind: str
+    polarity: str
+    width_ps: float
+    timing: bool = False
+
+    @property
+    def name(self):
+        return f"{self.kind}_{self.polarity}"
+
+
+def levels(polarity, vdd):
+    """Rest and pulse level of A. A rising pulse starts from A = 0."""
+    return (0.0, vdd) if polarity == "rise" else (vdd, 0.0)
+
+
+def stop_ps(pulses):
+    return START_PS + max(pulse.width_ps for pulse in pulses) + TAIL_PS
+
+
+def circuit(pulse, vdd):
+    if pulse.width_ps < EDGE_PS:
+        raise FilterError(f"{pulse.name}: a pulse of {pulse.width_ps:.1f} ps is shorter than its own edges")
+    rest, active = levels(pulse.polarity, vdd)
+    start, width = START_PS, pulse.width_ps
+    points = [(0.0, active), (RETURN_PS, active), (RETURN_PS + EDGE_PS, rest), (start, rest),
+              (start + EDGE_PS, active), (start + width, active), (start + width + EDGE_PS, rest)]
+    wave = " ".join(f"{moment:.3f}p {level:g}" for moment, level in points)
+    name = pulse.name
+    return "\n".join([
+        f"* {name}: {pulse.width_ps:.3f} ps at VDD/2 from A = {rest:g}, Y loaded by an x1 HV inverter",
+        f"vsupply_{name} vdd_{name} 0 {vdd:g}",
+        f"va_{name} a_{name} 0 PWL({wave})",
+        f"xdut_{name} a_{name} y_{name} vdd_{name} 0 {CELL}",
+        f"xload_{name}_p yb_{name} y_{name} vload vload sg13_hv_pmos w=0.76u l=0.45u",
+        f"xload_{name}_n yb_{name} y_{name} 0 0 sg13_hv_nmos w=0.76u l=0.45u",
+    ])
+
+
+def measures(pulse, vdd, stop):
+    name = pulse.name
+    half = vdd / 2
+    extreme = "max" if pulse.polarity == "rise" else "min"
+    edge = pulse.polarity
+    start = f"{START_PS:.3f}p"
+    lines = [
+        f"meas tran ready_{name} find v(y_{name}) at={start}",
+        f"meas tran peak_{name} {extreme} v(y_{name}) from={start}",
+        f"meas tran rest_{name} find v(y_{name}) at={stop:.3f}p",
+    ]
+    if pulse.timing:
+        lines += [
+            f"meas tran line_{name} trig v(a_{name}) val={half:g} td={start} {edge}=1 "
+            f"targ v(xdut_{name}.ad) val={half:g} td={start} {edge}=1",
+            f"meas tran switch_{name} trig v(xdut_{name}.ad) val={half:g} td={start} {edge}=1 "
+            f"targ v(y_{name}) val={half:g} td={start} {edge}=1",
+        ]
+    return lines
+
+
+def names(pulses, leakage):
+    wanted = []
+    for pulse in pulses:
+        wanted += [f"ready_{pulse.name}", f"peak_{pulse.name}", f"rest_{pulse.name}"]
+        if pulse.timing:
+            wanted += [f"line_{pulse.name}", f"switch_{pulse.name}"]
+    if leakage:
+        wanted += ["supply_a0", "supply_a1"]
+    return wanted
+
+
+def leakage_pulses(pulses):
+    """Cells with A = 0 and A = 1 at the operating point, where each stands at its pulse level."""
+    chosen = {}
+    for pulse in pulses:
+        chosen.setdefault(pulse.polarity, pulse)
+    if set(chosen) != set(POLARITIES):
+        raise FilterError("leakage needs a cell of each polarity")
+    return chosen["fall"], chosen["rise"]
+
+
+def deck(label, pulses, vdd, header, netlist, leakage=False):
+    stop = stop_ps(pulses)
+    analyses = []
+    if leakage:
+        at_zero, at_one = leakage_pulses(pulses)
+        analyses = [
+            "op",
+            f"let supply_a0 = -i(vsupply_{at_zero.name})",
+            f"let supply_a1 = -i(vsupply_{at_one.name})",
+            "print supply_a0 supply_a1",
+        ]
+    measure_lines = [line for pulse in pulses for line in measures(pulse, vdd, stop)]
+    return TEMPLATE.read_text().format(
+        label=label, header=header, netlist=netlist, vdd=f"{vdd:g}",
+        circuits="\n\n".join(circuit(pulse, vdd) for pulse in pulses),
+        analyses="\n".join(analyses), stop_ps=f"{stop:.3f}", max_step_ps=f"{MAX_STEP_PS:g}",
+        measures="\n".join(measure_lines),
+    )
+
+
+def parse(text, wanted):
+    """Values of ngspice's 'name = number' lines. An error, a failed measure or a missing name stops the bench."""
+    values = {}
+    for line in text.splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE) or re.search(FAILURE, line, re.IGNORECASE):
+            raise FilterError(f"ngspice reported: {line.strip()}")
+        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(\s|$)", line)
+        if match:
+            name = match.group(1).lower()
+            if name in values:
+                raise FilterError(f"ngspice gave {name} twice")
+            values[name] = float(match.group(2))
+        elif re.match(r"\s*\w+\s*=", line):
+            raise FilterError(f"cannot read the ngspice line {line.strip()!r}")
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise FilterError(f"ngspice gave no value for {', '.join(missing)}")
+    return values
+
+
+def passed(values, pulse, vdd):
+    peak = values[f"peak_{pulse.name}"]
+    return peak > vdd / 2 if pulse.polarity == "rise" else peak < vdd / 2
+
+
+def excursion_pct(values, pulse, vdd):
+    rest, _ = levels(pulse.polarity, vdd)
+    return abs(values[f"peak_{pulse.name}"] - rest) / vdd * 100
+
+
+def check_rest(values, pulses, vdd):
+    for pulse in pulses:
+        rest, _ = levels(pulse.polarity, vdd)
+        ready = values[f"ready_{pulse.name}"]
+        if abs(ready - rest) > 0.1 * vdd:
+            raise FilterError(f"{pulse.name}: Y is at {ready:.3f} V when the pulse starts, not at rest ({rest:g} V)")
+        final = values[f"rest_{pulse.name}"]
+        if abs(final - rest) > 0.1 * vdd:
+            raise FilterError(f"{pulse.name}: Y is at {final:.3f} V {TAIL_PS:.0f} ps after the pulse, "
+                              f"not back at rest ({rest:g} V)")
+
+
+def run(simulate, label, pulses, vdd, leakage=False):
+    values = parse(simulate(label, pulses, leakage), names(pulses, leakage))
+    check_rest(values, pulses, vdd)
+    return values
+
+
+def check_ends(narrow, wide):
+    """Passed flags of both ends of the bracket, by polarity."""
+    low, high = BRACKET_PS
+    for polarity in POLARITIES:
+        if not wide[polarity]:
+            raise FilterError(f"{polarity}: the widest pulse of the bracket, {high:.0f} ps, leaves Y on its side of "
+                              f"VDD/2, so the cut-off lies above the bracket")
+        if narrow[polarity]:
+            raise FilterError(f"{polarity}: the narrowest pulse of the bracket, {low:.0f} ps, takes Y across "
+                              f"VDD/2, so the cut-off lies below the bracket")
+
+
+def bisect(trial, report, steps=STEPS, bracket=BRACKET_PS):
+    """Narrowest passing width of each polarity, with step k of every polarity in one trial."""
+    bounds = {polarity: list(bracket) for polarity in POLARITIES}
+    for step in range(1, steps + 1):
+        widths = {polarity: (low + high) / 2 for polarity, (low, high) in bounds.items()}
+        begun = time.monotonic()
+        outcome = trial(step, widths)
+        for polarity, width in widths.items():
+            if outcome[polarity]:
+                bounds[polarity][1] = width
+            else:
+                bounds[polarity][0] = width
+        words = ", ".join(f"{polarity} {widths[polarity]:.1f} ps {'passes' if outcome[polarity] else 'is removed'}"
+                          for polarity in POLARITIES)
+        report(f"step {step} of {steps}: {words} ({time.monotonic() - begun:.1f} s)")
+    return {polarity: high for polarity, (_, high) in bounds.items()}
+
+
+def check_delays(cutoffs, line, switch, tolerance=TOLERANCE):
+    for polarity in POLARITIES:
+        expected = line[polarity] + switch[polarity]
+        if expected <= 0 or abs(cutoffs[polarity] / expected - 1) > tolerance:
+            raise FilterError(f"{polarity}: cut-off {cutoffs[polarity]:.1f} ps against line plus switching delay "
+                              f"{expected:.1f} ps, not within {tolerance:.0%}")
+
+
+def measure(simulate, vdd, report):
+    # simulate both ends first, with edge delays and leakage
+    low, high = BRACKET_PS
+    narrow = [Pulse("narrow", polarity, low) for polarity in POLARITIES]
+    wide = [Pulse("wide", polarity, high, timing=True) for polarity in POLARITIES]
+    begun = time.monotonic()
+    values = run(simulate, "ends", wide + narrow, vdd, leakage=True)
+    check_ends({pulse.polarity: passed(values, pulse, vdd) for pulse in narrow},
+               {pulse.polarity: passed(values, pulse, vdd) for pulse in wide})
+    report(f"ends: {low:.0f} ps removed and {high:.0f} ps passed in both polarities "
+           f"({time.monotonic() - begun:.1f} s)")
+    line = {pulse.polarity: values[f"line_{pulse.name}"] * 1e12 for pulse in wide}
+    switch = {pulse.polarity: values[f"switch_{pulse.name}"] * 1e12 for pulse in wide}
+    leakage = {state: values[f"supply_{state}"] * vdd * 1e12 for state in ("a0", "a1")}
+
+    # bisect both polarities in lockstep
+    def trial(step, widths):
+        pulses = [Pulse("step", polarity, width) for polarity, width in widths.items()]
+        found = run(simulate, f"step{step}", pulses, vdd)
+        return {pulse.polarity: passed(found, pulse, vdd) for pulse in pulses}
+
+    # The cut-off is the narrowest pulse of either polarity that reaches Y,
+    # since a strike can leave a pulse of either sign on CK or D.
+    cutoffs = bisect(trial, report)
+    check_delays(cutoffs, line, switch)
+    cutoff = min(cutoffs.values())
+    line_delay = min(line.values())
+
+    # try 0.9 and 1.1 times the cut-off, and 1.1 times the line delay
+    begun = time.monotonic()
+    checks = {
+        "short": [Pulse("short", polarity, SHORT * cutoff) for polarity in POLARITIES],
+        "long": [Pulse("long", polarity, LONG * cutoff) for polarity in POLARITIES],
+        "line": [Pulse("line", polarity, LONG * line_delay) for polarity in POLARITIES],
+    }
+    values = run(simulate, "checks", [pulse for group in checks.values() for pulse in group], vdd)
+    report(f"checks: {SHORT} and {LONG} times {cutoff:.1f} ps, {LONG} times {line_delay:.1f} ps "
+           f"({time.monotonic() - begun:.1f} s)")
+    excursion = {pulse.polarity: excursion_pct(values, pulse, vdd) for pulse in checks["short"]}
+
+    return {
+        "cutoff_ps": cutoff,
+        "cutoff_rise_ps": cutoffs["rise"],
+        "cutoff_fall_ps": cutoffs["fall"],
+        "line_delay_ps": line_delay,
+        "line_rise_ps": line["rise"],
+        "line_fall_ps": line["fall"],
+        "switch_ps": max(switch.values()),
+        "switch_rise_ps": switch["rise"],
+        "switch_fall_ps": switch["fall"],
+        "short_excursion_pct": max(excursion.values()),
+        "short_excursion_rise_pct": excursion["rise"],
+        "short_excursion_fall_pct": excursion["fall"],
+        "long_passed": int(all(passed(values, pulse, vdd) for pulse in checks["long"])),
+        "line_case_passed": int(all(passed(values, pulse, vdd) for pulse in checks["line"])),
+        "leakage_a0_pw": leakage["a0"],
+        "leakage_a1_pw": leakage["a1"],
+    }
+
+
+class Ngspice:
+    """One single-threaded ngspice process and one folder per run."""
+
+    def __init__(self, folder, header, netlist, vdd, kit):
+        self.folder = Path(folder)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.vdd = vdd
+        self.kit = Path(kit)
+
+    def __call__(self, label, pulses, leakage):
+        folder = self.folder / label
+        folder.mkdir(parents=True, exist_ok=True)
+        spiceinit = (self.kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+        (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+        (folder / "deck.sp").write_text(deck(label, pulses, self.vdd, self.header, self.netlist, leakage))
+        environment = dict(os.environ, PDK_ROOT=str(self.kit.parent), PDK=self.kit.name, OMP_NUM_THREADS="1")
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                  capture_output=True, text=True)
+        except OSError as error:
+            raise FilterError(f"cannot start ngspice: {error}") from error
+        (folder / "ngspice.out").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise FilterError(f"ngspice failed with code {done.returncode}, see {folder / 'ngspice.out'}")
+        return done.stdout + done.stderr
+
+
+def setting():
+    """Corner, supply, folder and files that signoff hands to the bench."""
+    needed = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise FilterError(f"{', '.join(missing)} not set; run the bench through signoff")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise FilterError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    files = {"model header": header, "netlist": netlist, "kit's .spiceinit": spiceinit}
+    for what, path in files.items():
+        if not path.is_file():
+            raise FilterError(f"no {what} at {path}")
+    if not re.search(rf"^\s*\.subckt\s+{CELL}\s", netlist.read_text(), re.IGNORECASE | re.MULTILINE):
+        raise FilterError(f"{netlist} does not define {CELL}")
+    return os.environ["SIGNOFF_CORNER"], vdd, Path(os.environ["SIGNOFF_DIR"]), header, netlist, kit
+
+
+def main():
+    begun = time.monotonic()
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    def report(text):
+        print(f"ggf {corner}: {text}", file=sys.stderr, flush=True)
+
+    try:
+        corner, vdd, folder, header, netlist, kit = setting()
+        figures = measure(Ngspice(folder, header, netlist, vdd, kit), vdd, report)
+    except FilterError as error:
+        report(f"failed: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    report(f"done in {time.monotonic() - begun:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
