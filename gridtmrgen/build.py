@@ -8,10 +8,17 @@ import klayout.db as kdb
 
 from . import canvas, cells, circuits, gds, lef, pins, rules as rule_file, straps, ties, tmr, verilog
 
-CELLS = ("hvdff_x1", "hvmaj3_x1", "hvtap", "hvggf_x1", "hvtmrdff_x1")
+CELLS = ("hvdff_x1", "hvmaj3_x1", "hvtap", "hvggf_x1", "hvtmrdff_x1", "hvttmrdff_tight_x1", "hvttmrdff_slow_x1")
 
 # cells drawn from other cells, and the cells they take
-ASSEMBLED = {"hvtmrdff_x1": ("hvggf_x1", "hvdff_x1", "hvmaj3_x1")}
+ASSEMBLED = {
+    "hvtmrdff_x1": ("hvggf_x1", "hvdff_x1", "hvmaj3_x1"),
+    "hvttmrdff_tight_x1": ("hvggf_x1", "hvdff_x1", "hvmaj3_x1"),
+    "hvttmrdff_slow_x1": ("hvggf_x1", "hvdff_x1", "hvmaj3_x1"),
+}
+
+# temporal TMR cells: the parameter of their offset line
+TEMPORAL = {"hvttmrdff_tight_x1": "ttmr_tight.line", "hvttmrdff_slow_x1": "ttmr_slow.line"}
 
 # Metal3 height of the join of each net drawn in more than one Metal1 piece
 BUSES = {"hvggf_x1": {"A": 3.36, "Y": 2.52}}
@@ -29,7 +36,7 @@ def build_cell(name, rules, factory, out, params):
 
     gds_path = out / "gds" / f"{name}.gds"
     if name in ASSEMBLED:
-        return build_assembled(name, rules, out, params, netlist, gds_path)
+        return build_assembled(name, rules, factory, out, params, netlist, gds_path)
 
     # layout, with signal pins widened over the Metal2 tracks
     cell, pin_names = cells.draw(factory, name, params)
@@ -73,9 +80,24 @@ def build_cell(name, rules, factory, out, params):
             f"{', '.join(off_track) or 'none'} | {path} | {', '.join(drawn)} |")
 
 
-def build_assembled(name, rules, out, params, netlist, gds_path):
+def build_assembled(name, rules, factory, out, params, netlist, gds_path):
     kit = rule_file.kit_rules()
-    layout, placement = tmr.build(name, out, rules, kit, params["tmr.copy_spacing"])
+    if name in TEMPORAL:
+        # the offset line is drawn as a cell of its own, for the copies to take
+        line = f"{name}_line"
+        cell = factory.new_cell(name=line, cell_class=cells.OffsetLine, stages=params[TEMPORAL[name]])
+        layout, _ = gds.export(cell, {"i": "A", "y": "Y", "vdd": "VDD", "vss": "VSS"})
+        placed = pins.landings(
+            layout, line, cell.layout.boundary.right, rules["tracks.m2_pitch"], rules["tracks.m2_offset"],
+            kit["V1.a"] / 2 + kit["V1.c"], kit["V1.a"] + 2 * kit["V1.c1"], kit["M1.b"],
+        )
+        missing = sorted({pin for pin, track, _ in placed if track is None})
+        if missing:
+            raise pins.PinError(f"{line}: no Via1 landing for {', '.join(missing)}")
+        gds.write(layout, out / "gds" / f"{line}.gds")
+        layout, placement = tmr.build(name, out, rules, kit, params["tmr.copy_spacing"], (0, 1, 2), line)
+    else:
+        layout, placement = tmr.build(name, out, rules, kit, params["tmr.copy_spacing"])
     gds.write(layout, gds_path)
     layout = kdb.Layout()
     layout.read(str(gds_path))

@@ -230,6 +230,97 @@ class GuardGate(Maj3):
         return self._body(self._line())
 
 
+class OffsetLine(_acc.ActiveColumnsCell):
+    """Two stacked inverters in series, the sampling offset of a temporal TMR copy.
+
+    The diffusion runs s | first stack, split gates on i | rails | second stack,
+    joined gates on s | y. Each stack column holds one NFET and one PFET gate.
+    Where a stack is deeper on one side, the spare gates of the other side sit
+    next to the rails with both ends on the rail, as MOS capacitors on the
+    stage's input. The middle poly row carries s over the first stack's split
+    gates to the second stack.
+    """
+
+    def __init__(self, *, name, fab, stages):
+        self.stages = stages
+        super().__init__(name=name, fab=fab)
+
+    def _sd(self, name, stage, k, nmos_depth, pmos_depth, depth):
+        """The diffusion between gate k and gate k + 1, counted from the rails."""
+        ckt = self.circuit
+        if k < depth - nmos_depth:
+            nsd = self.vss_sd(name=f"{name}_vss{k}")
+        else:
+            nsd = self.signal_nsd(name=f"{name}_nsd{k}", net=ckt.new_net(name=f"_n{stage}_{k}", external=False),
+                                  with_contact=False)
+        if k < depth - pmos_depth:
+            psd = self.vdd_sd(name=f"{name}_vdd{k}")
+        else:
+            psd = self.signal_psd(name=f"{name}_psd{k}", net=ckt.new_net(name=f"_p{stage}_{k}", external=False),
+                                  with_contact=False)
+        return self.activecolumn(name=f"{name}_sd{k}", connect=False, elements=(nsd, psd))
+
+    def build_generator(self):
+        ckt = self.circuit
+        i = ckt.new_net(name="i", external=True)
+        s = ckt.new_net(name="_s", external=False)
+        y = ckt.new_net(name="y", external=True)
+        (first_n, first_p, first_columns), (second_n, second_p, second_columns) = self.stages
+
+        # s, with the pad that starts the middle row
+        s_nsd = self.signal_nsd(name="s_nsd", net=s, with_contact=True)
+        s_psd = self.signal_psd(name="s_psd", net=s, with_contact=True)
+        s_pad = self.polypad(name="s_pad", net=s)
+        columns = [self.activecolumn(name="s_sd", connect=False, elements=(s_nsd, s_psd))]
+        s_col = self.m1column(name="s_col", elements=(s_nsd, s_pad, s_psd))
+
+        # first stack, split gates from s towards the rails
+        depth = first_columns
+        first_nmos, first_pmos = [], []
+        for k in reversed(range(depth)):
+            nmos = self.nmos(name=f"first_nmos{k}", net=i, w_size="min")
+            pmos = self.pmos(name=f"first_pmos{k}", net=i, w_size="min")
+            columns.append(self.activecolumn(name=f"first_gate{k}", connect=False, elements=(nmos, pmos)))
+            first_nmos.append(nmos)
+            first_pmos.append(pmos)
+            if k:
+                columns.append(self._sd("first", 0, k - 1, first_n, first_p, depth))
+        i_npad = self.polypad(name="i_npad", net=i)
+        i_ppad = self.polypad(name="i_ppad", net=i)
+        i_nrow = self.polyrow(name="i_nrow", elements=(*first_nmos, i_npad))
+        i_prow = self.polyrow(name="i_prow", elements=(*first_pmos, i_ppad))
+        i_pin = self.m1pin(name="i_pin", elements=(i_npad, i_ppad))
+        columns.append(self.activecolumn(name="rails", connect=False, elements=(
+            self.vss_sd(name="line_vss"), self.vdd_sd(name="line_vdd"),
+        )))
+
+        # second stack, joined gates from the rails towards y
+        depth = second_columns
+        knots = []
+        for k in range(depth):
+            nmos = self.nmos(name=f"second_nmos{k}", net=s, w_size="min")
+            knot = self.polyknot(name=f"second_knot{k}", net=s)
+            pmos = self.pmos(name=f"second_pmos{k}", net=s, w_size="min")
+            left = (i_npad, i_ppad) if k == 0 else ()
+            columns.append(self.activecolumn(name=f"second_gate{k}", connect=True, elements=(nmos, knot, pmos),
+                                             left=left))
+            knots.append(knot)
+            if k < depth - 1:
+                columns.append(self._sd("second", 1, k, second_n, second_p, depth))
+        s_row = self.polyrow(name="s_row", elements=(s_pad, *knots))
+        y_nsd = self.signal_nsd(name="y_nsd", net=y, with_contact=True)
+        y_psd = self.signal_psd(name="y_psd", net=y, with_contact=True)
+        columns.append(self.activecolumn(name="y_sd", connect=False, elements=(y_nsd, y_psd)))
+        y_pin = self.m1pin(name="y_pin", elements=(y_nsd, y_psd))
+
+        return self.constraints(
+            activecolumns=columns,
+            polyrows=(i_nrow.multipolyrow, s_row.multipolyrow, i_prow.multipolyrow),
+            m1rows=(),
+            m1columns=(s_col.multim1column, i_pin.multim1column, y_pin.multim1column),
+        )
+
+
 class Dff(_fab._DFF):
     """Flexcell's master-slave flip-flop with every device at the canvas minimum."""
 

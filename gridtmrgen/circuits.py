@@ -200,7 +200,54 @@ def hvtmrdff(rules, params, name="hvtmrdff_x1"):
     cell.subcells = [copy]
     for k in range(3):
         cell.instance(f"copy{k}", copy, ["D", "CK", f"q{k}", "VDD", "VSS"])
-    cell.instance("vote", voter, ["q0", "q1", "q2", "Q", "VDD", "VSS"])
+    cell.instance("vote", voter, ["q1", "q2", "q0", "Q", "VDD", "VSS"])
+    return cell
+
+
+def stage(cell, name, a, y, nmos_depth, pmos_depth, columns):
+    """Stacked inverter in columns gate columns; spare gates load a as MOS capacitors on their rail."""
+    stack(cell, "nmos", f"{name}_", a, y, "VSS", nmos_depth, f"{name}_n")
+    stack(cell, "pmos", f"{name}_", a, y, "VDD", pmos_depth, f"{name}_p")
+    for k in range(columns - nmos_depth):
+        cell.nmos(f"{name}_cap{k}", "VSS", a, "VSS")
+    for k in range(columns - pmos_depth):
+        cell.pmos(f"{name}_cap{k}", "VDD", a, "VDD")
+
+
+def offset_line(rules, stages, name):
+    """Two stacked inverters, the sampling offset of one temporal copy."""
+    cell = Netlist(name, ["A", "Y", "VDD", "VSS"], rules)
+    cell.directions = {"A": "I", "Y": "O"}
+    first, second = stages
+    stage(cell, "first", "A", "s", *first)
+    stage(cell, "second", "s", "Y", *second)
+    return cell
+
+
+def hvttmrdff(rules, params, name, stages):
+    """Temporal TMR: copy k samples D through k offset lines of its own, at ds."""
+    guard = hvggf(rules, params)
+    flop = hvdff(rules)
+    voter = hvmaj3(rules)
+    line = offset_line(rules, stages, f"{name}_line")
+
+    cell = Netlist(name, ["D", "CK", "Q", "VDD", "VSS"], rules)
+    cell.directions = {"D": "I", "CK": "I", "Q": "O"}
+    cell.subcells = [line]
+    for k in range(3):
+        copy = Netlist(f"{name}_copy{k}", ["D", "CK", "Q", "VDD", "VSS"], rules)
+        copy.directions = {"D": "I", "CK": "I", "Q": "O"}
+        # The lines follow the D guard gate, so that D's edge reaches every
+        # copy through the same cell and the offsets do not depend on it.
+        taps = ["dg"] + [f"dl{j + 1}" for j in range(k - 1)] + ["ds"]
+        copy.instance("gd", guard, ["D", taps[0] if k else "ds", "VDD", "VSS"])
+        for j in range(k):
+            copy.instance(f"line{j}", line, [taps[j], taps[j + 1], "VDD", "VSS"])
+        copy.instance("gc", guard, ["CK", "ckg", "VDD", "VSS"])
+        copy.instance("ff", flop, ["ds", "ckg", "Q", "VDD", "VSS"])
+        cell.subcells.append(copy)
+        cell.instance(f"copy{k}", copy, ["D", "CK", f"q{k}", "VDD", "VSS"])
+    cell.instance("vote", voter, ["q1", "q2", "q0", "Q", "VDD", "VSS"])
     return cell
 
 
@@ -210,4 +257,8 @@ NETLISTS = {
     "hvtap": lambda rules, params: hvtap(rules),
     "hvggf_x1": hvggf,
     "hvtmrdff_x1": hvtmrdff,
+    "hvttmrdff_tight_x1": lambda rules, params: hvttmrdff(
+        rules, params, "hvttmrdff_tight_x1", params["ttmr_tight.line"]),
+    "hvttmrdff_slow_x1": lambda rules, params: hvttmrdff(
+        rules, params, "hvttmrdff_slow_x1", params["ttmr_slow.line"]),
 }

@@ -197,7 +197,23 @@ PARAMS = {
     "ggf.line_nmos": int,
     "ggf.line_pmos": int,
     "tmr.copy_spacing": float,
+    "ttmr_tight.line": "stages",
+    "ttmr_slow.line": "stages",
 }
+
+
+def _stages(path, key, value):
+    """Two stages of [NFETs, PFETs] in series, each at least 1, and optionally the gate columns."""
+    words = f"{path}: {key}.value must be two stages of [NFETs, PFETs] or [NFETs, PFETs, columns], each at least 1"
+    shape = (isinstance(value, list) and len(value) == 2
+             and all(isinstance(stage, list) and len(stage) in (2, 3) for stage in value))
+    if not shape or not all(isinstance(depth, int) and not isinstance(depth, bool) and depth >= 1
+                            for stage in value for depth in stage):
+        raise RuleError(words)
+    stages = tuple((stage[0], stage[1], stage[2] if len(stage) == 3 else max(stage[:2])) for stage in value)
+    if any(columns < max(nmos, pmos) for nmos, pmos, columns in stages):
+        raise RuleError(f"{path}: {key}: a stage needs at least as many gate columns as its deeper stack")
+    return stages
 
 
 def load_params(path="rules/cells.toml", grid=0.005):
@@ -216,6 +232,9 @@ def load_params(path="rules/cells.toml", grid=0.005):
         if not str(entry["reason"]).strip():
             raise RuleError(f"{path}: {key} has no reason")
         value = entry["value"]
+        if kind == "stages":
+            params[key] = _stages(path, key, value)
+            continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
             raise RuleError(f"{path}: {key}.value must be {'a whole number' if kind is int else 'a number'}")
         if value <= 0:

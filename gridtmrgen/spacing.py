@@ -214,15 +214,31 @@ def main(argv=None):
         print("usage: python -m gridtmrgen.spacing CELL [CELL ...]", file=sys.stderr)
         return 2
     failed = False
+
+    # The layouts measured must be the circuits signoff extracted: every cell
+    # named whose subcircuit the netlist holds is checked, and one must be.
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    checked = []
+    if netlist:
+        try:
+            text = Path(netlist).read_text()
+        except OSError as error:
+            print(f"spacing: cannot read the netlist {netlist}: {error}", file=sys.stderr, flush=True)
+            return 1
+        defined = {words[1] for words in (line.split() for line in text.splitlines())
+                   if len(words) > 1 and words[0].lower() == ".subckt"}
+        checked = [cell_name for cell_name in argv if cell_name in defined]
+        if not checked:
+            print(f"spacing: {netlist} holds none of {', '.join(argv)}", file=sys.stderr, flush=True)
+            return 1
+
     for cell_name in argv:
         path = GDS / f"{cell_name}.gds"
         print(f"spacing: measuring {cell_name} in {path}", file=sys.stderr, flush=True)
         try:
             result = measure_file(path, cell_name)
 
-            # The layout measured must be the circuit signoff extracted.
-            netlist = os.environ.get("SIGNOFF_NETLIST")
-            if netlist and cell_name == os.environ.get("SIGNOFF_CELL", cell_name):
+            if cell_name in checked:
                 layout = kdb.Layout()
                 layout.read(str(path))
                 drawn = layout_devices(layout, cell_name)

@@ -20,11 +20,12 @@ def _at_least(low, high, length, grid):
     return middle - length // 2, middle + length // 2
 
 
-def join(layout, cell, net, points_um, bus_y_um, kit):
+def join(layout, cell, net, points_um, bus_y_um, kit, span_um=None):
     """Join Metal1 landings of one net with Via1, a Metal2 stub each, Via2 and one Metal3 bus.
 
     points_um holds (x, y) of each Via1 centre, on a landing that Metal1 already
-    encloses by V1.c and V1.c1. Returns the Metal2 and Metal3 drawn.
+    encloses by V1.c and V1.c1. span_um, if given, is the least stretch
+    (left, right) of the bus. Returns the Metal2 and Metal3 drawn.
     """
     if len(points_um) < 2:
         raise StrapError(f"{net}: a join needs two landings, not {len(points_um)}")
@@ -55,6 +56,8 @@ def join(layout, cell, net, points_um, bus_y_um, kit):
         low, high = _at_least(min(y, bus) - half - end, max(y, bus) + half + end, shortest, grid)
         metal2.insert(kdb.Box(x - width // 2, low, x + width // 2, high))
     left, right = _at_least(min(xs) - half - end, max(xs) + half + end, shortest, grid)
+    if span_um is not None:
+        left, right = min(left, n(span_um[0])), max(right, n(span_um[1]))
     metal3 = kdb.Region(kdb.Box(left, bus - width // 2, right, bus + width // 2))
 
     for layer, region in ((VIA1, vias1), (METAL2, metal2.merged()), (VIA2, vias2), (METAL3, metal3)):

@@ -8,7 +8,11 @@ TGO = (44, 0)
 
 # Metal3 heights of the joins, clear of the guard gate's own joins at 2.52 and 3.36 um
 COPY_BUSES = (0.84, 1.68)
-TOP_BUSES = (2.10, 2.94, 3.78, 4.20, 4.62, 5.04)
+LINE_BUS = 1.26
+TOP_BUSES = {"D": 2.10, "CK": 2.94, "q0": 4.20, "q1": 3.78, "q2": 4.20}
+
+# voter input of each copy, so that q1 is short and q0 and q2 end on either side
+VOTES = {"q0": "C", "q1": "A", "q2": "B"}
 
 
 class TmrError(Exception):
@@ -135,9 +139,11 @@ class Assembly:
         x, y = landing(self.layout, instance.cell, pin, self.pitch, self.offset, self.half, self.length)
         return instance.trans * kdb.Point(x, y)
 
-    def join(self, parent, net, points, bus_y):
+    def join(self, parent, net, points, bus_y, span=None):
         dbu = self.layout.dbu
-        straps.join(self.layout, parent, net, [(point.x * dbu, point.y * dbu) for point in points], bus_y, self.kit)
+        span_um = None if span is None else (span[0] * dbu, span[1] * dbu)
+        straps.join(self.layout, parent, net, [(point.x * dbu, point.y * dbu) for point in points], bus_y,
+                    self.kit, span_um)
 
     def row_layers(self, cell, width):
         """Rails, NWell and ThickGateOx across the whole cell, as in the row cells."""
@@ -160,57 +166,81 @@ class Assembly:
         cell.shapes(layer(*gds.METAL1_TEXT)).insert(kdb.Text(name, kdb.Trans(box.center() - kdb.Point(0, 0))))
 
 
-def copy_cell(assembly, name):
-    """One copy: a guard gate on D, one on CK, and the flip-flop."""
+def copy_cell(assembly, name, lines=0, line=None):
+    """One copy: a guard gate on D, one on CK, offset lines if any, and the flip-flop."""
     layout = assembly.layout
-    copy = layout.create_cell(f"{name}_copy")
+    copy = layout.create_cell(name)
     guard = assembly.cell("hvggf_x1")
     flop = assembly.cell("hvdff_x1")
-    step = assembly.width("hvggf_x1")
+    # The lines sit next to the flip-flop, so that the last one drives a
+    # short wire as the one before it does, and the offsets of the two
+    # copies with lines match.
     guard_d = copy.insert(kdb.CellInstArray(guard.cell_index(), kdb.Trans(0, 0)))
-    guard_ck = copy.insert(kdb.CellInstArray(guard.cell_index(), kdb.Trans(step, 0)))
-    flop_at = copy.insert(kdb.CellInstArray(flop.cell_index(), kdb.Trans(2 * step, 0)))
-    width = 2 * step + assembly.width("hvdff_x1")
+    x = assembly.width("hvggf_x1")
+    guard_ck = copy.insert(kdb.CellInstArray(guard.cell_index(), kdb.Trans(x, 0)))
+    x += assembly.width("hvggf_x1")
+    chain = [guard_d]
+    for _ in range(lines):
+        chain.append(copy.insert(kdb.CellInstArray(assembly.cell(line).cell_index(), kdb.Trans(x, 0))))
+        x += assembly.width(line)
+    flop_at = copy.insert(kdb.CellInstArray(flop.cell_index(), kdb.Trans(x, 0)))
+    width = x + assembly.width("hvdff_x1")
     assembly.row_layers(copy, width)
 
-    # guarded D and CK into the flip-flop
-    assembly.join(copy, "dg", [assembly.pin(guard_d, "Y"), assembly.pin(flop_at, "D")], COPY_BUSES[0])
+    # Guarded D leaves on the same Metal3 height in every copy, so that the
+    # guard gate drives the same wire whether a line or the flip-flop follows.
+    sinks = [(element, "A") for element in chain[1:]] + [(flop_at, "D")]
+    for k, (source, (sink, pin)) in enumerate(zip(chain, sinks)):
+        bus = COPY_BUSES[0] if k == 0 else LINE_BUS
+        assembly.join(copy, f"d{k}", [assembly.pin(source, "Y"), assembly.pin(sink, pin)], bus)
     assembly.join(copy, "ckg", [assembly.pin(guard_ck, "Y"), assembly.pin(flop_at, "CK")], COPY_BUSES[1])
     return copy, {"D": guard_d, "CK": guard_ck, "Q": flop_at}, width
 
 
-def build(name, out, rules, kit, spacing_um):
-    """Draw the TMR cell; returns the layout and the copies' diffusion gaps in um."""
+def build(name, out, rules, kit, spacing_um, lines=(0, 0, 0), line=None):
+    """Draw a TMR cell whose copy k has lines[k] offset lines; returns the layout and the placement."""
     assembly = Assembly(name, out, rules, kit)
     layout = assembly.layout
     dbu = layout.dbu
     top = layout.create_cell(name)
-    copy, parts, copy_width = copy_cell(assembly, name)
+    made = {}
+    copies = []
+    for k, count in enumerate(lines):
+        if count not in made:
+            copy_name = f"{name}_copy" if len(set(lines)) == 1 else f"{name}_copy{k}"
+            made[count] = copy_cell(assembly, copy_name, count, line)
+        copies.append(made[count])
     voter = assembly.cell("hvmaj3_x1")
     voter_width = assembly.width("hvmaj3_x1")
     site = round(rules["row.site_width"] / dbu)
 
     # copies apart by the spacing between their outermost diffusions
-    extent = _diffusion_extent(layout, copy)
-    margin = extent.left + (copy_width - extent.right)
+    extents = [_diffusion_extent(layout, copy) for copy, _, _ in copies]
+    widths = [width for _, _, width in copies]
     spacing = round(spacing_um / dbu)
-    if spacing - margin < 0:
+    margins = [extents[k].left + (widths[k - 1] - extents[k - 1].right) for k in (1, 2)]
+    if spacing - max(margins) < 0:
         raise TmrError(f"{name}: a copy spacing of {spacing_um} um is less than the copies' own edge margins")
-    first_gap = max(voter_width, spacing - margin)
-    first_gap = -(-first_gap // site) * site
-    second_gap = spacing - margin
-    starts = [0, copy_width + first_gap, 2 * copy_width + first_gap + second_gap]
-    copies = [top.insert(kdb.CellInstArray(copy.cell_index(), kdb.Trans(x, 0))) for x in starts]
-    vote = top.insert(kdb.CellInstArray(voter.cell_index(), kdb.Trans(copy_width, 0)))
-    width = -(-(starts[2] + copy_width) // site) * site
+
+    # The first gap holds the D and CK pins. The voter follows copy 1 on the
+    # next site, so that its output, the pin Q, lies on a Metal2 track.
+    first_gap = spacing - margins[0]
+    starts = [0, widths[0] + first_gap]
+    voter_x = -(-(starts[1] + widths[1]) // site) * site
+    second_gap = max(voter_x + voter_width - (starts[1] + widths[1]), spacing - margins[1])
+    starts.append(starts[1] + widths[1] + second_gap)
+    placed = [top.insert(kdb.CellInstArray(copy.cell_index(), kdb.Trans(x, 0)))
+              for (copy, _, _), x in zip(copies, starts)]
+    vote = top.insert(kdb.CellInstArray(voter.cell_index(), kdb.Trans(voter_x, 0)))
+    width = -(-(starts[2] + widths[2]) // site) * site
     assembly.row_layers(top, width)
 
-    # D and CK pins in the second gap, on Metal2 tracks
-    gap_left = starts[1] + copy_width
+    # D and CK pins in the first gap, on Metal2 tracks
+    gap_left = widths[0]
     first_track = assembly.offset + -(-(gap_left + 2 * site - assembly.offset) // assembly.pitch) * assembly.pitch
     tracks = {"D": first_track, "CK": first_track + 2 * assembly.pitch}
-    if tracks["CK"] + 2 * site > starts[2]:
-        raise TmrError(f"{name}: the second gap is too narrow for the D and CK pins")
+    if tracks["CK"] + 2 * site > starts[1]:
+        raise TmrError(f"{name}: the first gap is too narrow for the D and CK pins")
     pin_half = round(kit["M1.a"] / dbu)
     pin_low, pin_high = round(1.68 / dbu), round(4.20 / dbu)
     inputs = {}
@@ -229,23 +259,30 @@ def build(name, out, rules, kit, spacing_um):
         top.shapes(layout.layer(*gds.METAL1_PIN)).insert(box)
         top.shapes(layout.layer(*gds.METAL1_TEXT)).insert(kdb.Text(rail, kdb.Trans(box.center() - kdb.Point(0, 0))))
 
-    # shared inputs to every copy's guard gates, copies' outputs to the voter
-    def through(instance, part, pin):
-        inner = parts[part]
+    # shared inputs to every copy, copies' outputs to the voter
+    def through(k, part, pin):
+        inner = copies[k][1][part]
         x, y = landing(layout, inner.cell, pin, assembly.pitch, assembly.offset, assembly.half, assembly.length)
-        return instance.trans * inner.trans * kdb.Point(x, y)
+        return placed[k].trans * inner.trans * kdb.Point(x, y)
 
-    assembly.join(top, "D", [inputs["D"], *(through(copy_at, "D", "A") for copy_at in copies)], TOP_BUSES[0])
-    assembly.join(top, "CK", [inputs["CK"], *(through(copy_at, "CK", "A") for copy_at in copies)], TOP_BUSES[1])
-    for k, (copy_at, voter_pin) in enumerate(zip(copies, ("A", "B", "C"))):
-        assembly.join(top, f"q{k}", [through(copy_at, "Q", "Q"), assembly.pin(vote, voter_pin)], TOP_BUSES[2 + k])
+    # D and CK run the whole cell, so each copy sees the same wires above it
+    # and the copies' delays, which set the temporal cells' offsets, match.
+    # The copies' outputs run only as far as the voter, and never side by
+    # side, so that a strike on one copy's output or on CK couples little
+    # into another copy's output, which its flip-flop's keeper reads.
+    span = (site, width - site)
+    for net in ("D", "CK"):
+        assembly.join(top, net, [inputs[net], *(through(k, net, "A") for k in range(3))], TOP_BUSES[net], span)
+    for k in range(3):
+        net = f"q{k}"
+        assembly.join(top, net, [through(k, "Q", "Q"), assembly.pin(vote, VOTES[net])], TOP_BUSES[net])
 
-    gaps = [(first_gap + margin) * dbu, (second_gap + margin) * dbu]
     placement = {
-        "copy_width_um": copy_width * dbu,
+        "copy_width_um": [width * dbu for width in widths],
         "copy_x_um": [x * dbu for x in starts],
-        "diffusion_left_um": extent.left * dbu,
-        "diffusion_right_um": (copy_width - extent.right) * dbu,
-        "gaps_um": gaps,
+        "diffusion_left_um": [extent.left * dbu for extent in extents],
+        "diffusion_right_um": [(width - extent.right) * dbu for width, extent in zip(widths, extents)],
+        "gaps_um": [(first_gap + margins[0]) * dbu, (second_gap + margins[1]) * dbu],
+        "voter_x_um": voter_x * dbu,
     }
     return layout, placement

@@ -12,6 +12,10 @@ BODIES = {
                          "assign Y = A;"]),
     "hvtmrdff_x1": ("D, CK, Q", ["input D;", "input CK;", "output reg Q;", "",
                                  "always @(posedge CK)", "  Q <= D;"]),
+    "hvttmrdff_tight_x1": ("D, CK, Q", ["input D;", "input CK;", "output reg Q;", "",
+                                        "always @(posedge CK)", "  Q <= D;"]),
+    "hvttmrdff_slow_x1": ("D, CK, Q", ["input D;", "input CK;", "output reg Q;", "",
+                                       "always @(posedge CK)", "  Q <= D;"]),
 }
 
 

@@ -180,3 +180,16 @@ def test_layout_devices():
         empty = kdb.Layout()
         empty.create_cell("gates").shapes(empty.layer(*ties.ACTIV)).insert(kdb.Box(0, 0, 10, 10))
         spacing.layout_devices(empty, "gates")
+
+
+# under signoff, the cells measured must include one the netlist holds, with as many gates
+def test_main_against_the_netlist(tmp_path, monkeypatch, capsys):
+    write_case(case_named("rule_plus_step"), tmp_path)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "spacing_netlist.spice"))
+    assert spacing.main(["absent"]) == 1
+    assert "holds none of absent" in capsys.readouterr().err
+
+    # the case layout draws no GatPoly, the netlist's case has two transistors
+    assert spacing.main(["case"]) == 1
+    assert "case: no layer 5/0" in capsys.readouterr().err

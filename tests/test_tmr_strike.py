@@ -12,30 +12,37 @@ from gridtmrgen import strike
 NAMES = ["ck_peak", "before", "q_max", "q0_max", "q1_max", "q2_max", "q_end", "q0_end", "q1_end", "q2_end"]
 
 
+CELLS = ("hvtmrdff_x1", "hvttmrdff_tight_x1", "hvttmrdff_slow_x1")
+
+
 @pytest.fixture(scope="module")
-def netlist():
-    gds = ROOT / "build" / "gds" / "hvtmrdff_x1.gds"
-    if not gds.exists():
-        pytest.fail(f"{gds} is missing; run make cells first")
+def netlists():
+    for cell in CELLS:
+        gds = ROOT / "build" / "gds" / f"{cell}.gds"
+        if not gds.exists():
+            pytest.fail(f"{gds} is missing; run make cells first")
     environment = dict(os.environ, PATH=f"{ROOT / '.venv' / 'bin'}:{os.environ['PATH']}")
-    done = subprocess.run(["signoff", "extract", "signoff/hvlib.toml", "hvtmrdff_x1"], cwd=ROOT,
+    done = subprocess.run(["signoff", "extract", "signoff/hvlib.toml", *CELLS], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    return ROOT / "build" / "extracted" / "hvtmrdff_x1.spice"
+    return {cell: ROOT / "build" / "extracted" / f"{cell}.spice" for cell in CELLS}
 
 
-def run(corner, netlist, folder):
+def run(cell, corner, netlist, folder):
     process, vdd, temp = strike.CORNERS[corner]
     deck = (CASES / "tmr_ck_strike.sp").read_text().format(
-        process=process, vdd=vdd, temp=temp, netlist=netlist, peak_ma=f"{strike.peak_current_ma(1000.0):.6g}")
-    print(f"tmr ck strike: {corner} running", flush=True)
+        process=process, vdd=vdd, temp=temp, netlist=netlist, cell=cell,
+        peak_ma=f"{strike.peak_current_ma(1000.0):.6g}")
+    print(f"{cell} ck strike: {corner} running", flush=True)
     return strike.simulate(folder, deck, NAMES)
 
 
 # R2: CK idle low, D = 1 and Q = 0, the state a configuration bit waits in
-def test_ck_strike_leaves_every_copy(netlist, tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_ck_strike_leaves_every_copy(cell, netlists, tmp_path):
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {corner: pool.submit(run, corner, netlist, tmp_path / corner) for corner in strike.CORNERS}
+        futures = {corner: pool.submit(run, cell, corner, netlists[cell], tmp_path / corner)
+                   for corner in strike.CORNERS}
         values = {corner: future.result() for corner, future in futures.items()}
     for corner, found in values.items():
         vdd = strike.CORNERS[corner][1]

@@ -123,8 +123,9 @@ def test_copy_spacing_matches_placement(built):
     layout.read(str(out / "gds" / "hvtmrdff_x1.gds"))
     measured = spacing.measure(layout, "hvtmrdff_x1").distance_um
 
-    # hand figure: the second gap plus the diffusion margins at both copy edges
+    # hand figure: the first gap plus the diffusion margins at both copy edges
     x = placement["copy_x_um"]
-    hand = x[2] - (x[1] + placement["copy_width_um"]) + placement["diffusion_left_um"] + placement["diffusion_right_um"]
+    hand = (x[1] - (x[0] + placement["copy_width_um"][0])
+            + placement["diffusion_left_um"][1] + placement["diffusion_right_um"][0])
     assert hand == pytest.approx(params["tmr.copy_spacing"], abs=1e-6)
     assert measured == pytest.approx(hand, abs=1e-6)

@@ -1,4 +1,4 @@
-* hvtmrdff_x1: one 1000 fC strike on the idle CK net while D differs from Q
+* TMR flip-flop: one 1000 fC strike on the idle CK net while D differs from Q
 
 * corner
 .lib cornerMOShv.lib mos_{process}
@@ -14,7 +14,7 @@ xckp ck ckin vdd vdd sg13_hv_pmos w=0.76u l=0.45u
 xckn ck ckin 0 0 sg13_hv_nmos w=0.76u l=0.45u
 xdp d din vdd vdd sg13_hv_pmos w=0.76u l=0.45u
 xdn d din 0 0 sg13_hv_nmos w=0.76u l=0.45u
-xdut d ck q vdd 0 hvtmrdff_x1
+xdut d ck q vdd 0 {cell}
 
 * stimulus: write 0 at 2 ns, D rises at 8 ns, strike at 14 ns, write 1 at 24 ns
 vckin ckin 0 PWL(0 {vdd} 2n {vdd} 2.1n 0 6n 0 6.1n {vdd} 24n {vdd} 24.1n 0 28n 0 28.1n {vdd})
