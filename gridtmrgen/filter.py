@@ -1,11 +1,12 @@
 # Cut-off of the guard-gate filter hvggf_x1
 import os
 import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import bench
 
 CELL = "hvggf_x1"
 POLARITIES = ("rise", "fall")
@@ -302,44 +303,16 @@ class Ngspice:
         self.kit = Path(kit)
 
     def __call__(self, label, pulses, leakage):
-        folder = self.folder / label
-        folder.mkdir(parents=True, exist_ok=True)
-        spiceinit = (self.kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-        (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-        (folder / "deck.sp").write_text(deck(label, pulses, self.vdd, self.header, self.netlist, leakage))
-        environment = dict(os.environ, PDK_ROOT=str(self.kit.parent), PDK=self.kit.name, OMP_NUM_THREADS="1")
-        try:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                  capture_output=True, text=True)
-        except OSError as error:
-            raise FilterError(f"cannot start ngspice: {error}") from error
-        (folder / "ngspice.out").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise FilterError(f"ngspice failed with code {done.returncode}, see {folder / 'ngspice.out'}")
-        return done.stdout + done.stderr
+        text = deck(label, pulses, self.vdd, self.header, self.netlist, leakage)
+        return bench.ngspice(self.folder / label, text, self.kit, FilterError)
 
 
 def setting():
     """Corner, supply, folder and files that signoff hands to the bench."""
-    needed = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise FilterError(f"{', '.join(missing)} not set; run the bench through signoff")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as error:
-        raise FilterError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    files = {"model header": header, "netlist": netlist, "kit's .spiceinit": spiceinit}
-    for what, path in files.items():
-        if not path.is_file():
-            raise FilterError(f"no {what} at {path}")
+    corner, vdd, folder, header, netlist, kit = bench.setting(FilterError)
     if not re.search(rf"^\s*\.subckt\s+{CELL}\s", netlist.read_text(), re.IGNORECASE | re.MULTILINE):
         raise FilterError(f"{netlist} does not define {CELL}")
-    return os.environ["SIGNOFF_CORNER"], vdd, Path(os.environ["SIGNOFF_DIR"]), header, netlist, kit
+    return corner, vdd, folder, header, netlist, kit
 
 
 def main():

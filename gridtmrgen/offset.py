@@ -3,12 +3,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import bench
 
 CELLS = ("hvttmrdff_tight_x1", "hvttmrdff_slow_x1")
 COPIES = (0, 1, 2)
@@ -344,21 +345,8 @@ class Ngspice:
         self.kit = Path(kit)
 
     def __call__(self, label, items):
-        folder = self.folder / label
-        folder.mkdir(parents=True, exist_ok=True)
-        spiceinit = (self.kit / "libs.tech" / "ngspice" / ".spiceinit").read_text()
-        (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-        (folder / "deck.sp").write_text(deck(label, items, self.cell, self.vdd, self.header, self.netlist))
-        environment = dict(os.environ, PDK_ROOT=str(self.kit.parent), PDK=self.kit.name, OMP_NUM_THREADS="1")
-        try:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                                  capture_output=True, text=True)
-        except OSError as error:
-            raise OffsetError(f"cannot start ngspice: {error}") from error
-        (folder / "ngspice.out").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise OffsetError(f"ngspice failed with code {done.returncode}, see {folder / 'ngspice.out'}")
-        return done.stdout + done.stderr
+        text = deck(label, items, self.cell, self.vdd, self.header, self.netlist)
+        return bench.ngspice(self.folder / label, text, self.kit, OffsetError)
 
 
 def defined_cell(netlist):
@@ -373,24 +361,8 @@ def defined_cell(netlist):
 
 def setting():
     """Corner, supply, folder, files and cell that signoff hands to the bench."""
-    needed = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise OffsetError(f"{', '.join(missing)} not set; run the bench through signoff")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as error:
-        raise OffsetError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    files = {"model header": header, "netlist": netlist, "kit's .spiceinit": spiceinit}
-    for what, path in files.items():
-        if not path.is_file():
-            raise OffsetError(f"no {what} at {path}")
-    cell = defined_cell(netlist)
-    return os.environ["SIGNOFF_CORNER"], vdd, Path(os.environ["SIGNOFF_DIR"]), header, netlist, kit, cell
+    corner, vdd, folder, header, netlist, kit = bench.setting(OffsetError)
+    return corner, vdd, folder, header, netlist, kit, defined_cell(netlist)
 
 
 class Arguments(argparse.ArgumentParser):
