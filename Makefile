@@ -38,9 +38,9 @@ pending:
 
 test: unit signoff
 
-# strike-width study on the extracted hvdff_x1, written to doc/studies
+# strike-width study on the extracted library cells, written to doc/studies
 strike: cells
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/hvlib.toml hvdff_x1
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/hvlib.toml hvdff_x1 hvmaj3_x1 hvggf_x1 hvtmrdff_x1
 	$(PYTHON) -m gridtmrgen.strike build/extracted/hvdff_x1.spice
 
 clean:

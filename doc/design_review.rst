@@ -35,23 +35,36 @@ Review of the plan
      - A strike on the shared CK or D net of a TMR cell reaches every copy,
        and the strike set never held D different from Q.
      - high
-     - Guard gate on each copy's CK (and D in hvtmrdff_x1), own delay line per
-       temporal copy, strikes in all eight states and across the capture
-       window.
-     - Not covered yet: no TMR cell and no SEU sweep exist.
+     - Guard gate on each copy's CK and D, own delay line per temporal copy,
+       strikes in all eight states and across the capture window. Each guard
+       gate has its own delay line and C-element. A line shared by the copies
+       was rejected: a strike on its output just after the CK edge clocks all
+       three copies early, before a legal new D has passed the D guard gates,
+       and every copy keeps the old value.
+     - ``tests/test_tmr_strike.py`` strikes the idle CK net of the extracted
+       hvtmrdff_x1 with 1000 fC through an x1 HV driver at D = 1, Q = 0, at tt
+       and ss. Q and every copy stay below VDD/2 (at most 0.29 V at tt and
+       0.39 V at ss), and the following write reaches all three copies.
+       The temporal cells and the sweep's upsets row: not covered yet.
    * - R3
      - Temporal TMR setup read at voted Q is T short, so the last copy stays
        stale on a path timed to it.
      - high
      - Setup on the last copy, hold on the first, from their stored nodes,
        with an own constraint bench.
-     - Not covered yet: no temporal cell and no characteriser exist.
+     - Not covered yet: the temporal cells are drawn, with copy k sampling
+       guarded D through k offset lines of its own, but no characteriser or
+       constraint bench exists.
    * - R4
      - A pulse of 1.1 times the line delay cannot pass a correct filter.
      - medium
      - The cut-off is found by bisection and the 0.9 and 1.1 pulses are taken
        from it.
-     - Not covered yet: hvggf_x1 and its filter bench do not exist.
+     - The filter bench (``ggf``) at tt and ss. It prints
+       ``line_case_passed`` for pulses of 1.1 times the shorter line delay,
+       which is 0 at both corners: the case stands as a listed miss of the
+       line delay, not of the filter. A fault patch that reports the line
+       delay as the cut-off fails ``ggf_long_passed``.
    * - R5
      - The clocked-in leakage bench reads stacked nodes before they settle.
      - medium
@@ -76,9 +89,9 @@ Second review of the plan
 -------------------------
 
 These cases came from a second reading of the plan and the specification.
-Each held for the plan as written. None of the parts involved is built yet, so
-each rule below stands for the part when it is built, and each case is a row of
-the pending list (``review:...``).
+Each held for the plan as written. Each rule below stands for the part when it
+is built, and each case that is not covered yet is a row of the pending list
+(``review:...``).
 
 .. list-table::
    :header-rows: 1
@@ -109,10 +122,12 @@ the pending list (``review:...``).
      - Each copy of a temporal cell takes D through its own guard gate, as in
        hvtmrdff_x1, with a delay above the widest D transient. T stays as
        specified.
-     - Not built yet. The strike-width study shows the case: 1000 fC holds
-       a D net of three hvdff_x1 past VDD/2 for 301 ps (x4 driver, net held
-       low) to 867 ps (x1, held high) at tt and 387 ps to 1055 ps at ss, none
-       shorter than 300 ps.
+     - Built: each copy of hvttmrdff_tight_x1 and hvttmrdff_slow_x1 takes D
+       through an hvggf_x1 of its own, whose cut-off (1625 ps at tt, 2497 ps
+       at ss, filter bench) exceeds every transient of the strike-width study.
+       signoff lvs matches the guard gates. The CK strike of R2 passes on both
+       temporal cells. Strikes on D across the capture window: not covered
+       yet, since the SEU sweep does not exist.
    * - S3
      - Guard delays set from strikes with an hvbuf_x2 driver are too short
        when a weaker cell (hvinv_x1) drives CK or D, or when the strike hits a
@@ -121,10 +136,12 @@ the pending list (``review:...``).
      - Guard delays come from the widest transient that any library cell can
        put on CK or D, inner nodes included. The upset benches drive the
        inputs with that worst cell.
-     - Not built yet. The strike-width study shows the case: on a D net held
-       high at tt, an x1 driver leaves 867 ps, x2 654 ps and x4 489 ps, so
-       halving the driver adds about 165 ps to 215 ps. Strikes on a driver's
-       inner node are not simulated yet.
+     - The strike-width study (``make strike``) strikes the outputs and inner
+       nets of the x1, x2 and x4 inverters, a two-stage buffer, hvmaj3_x1,
+       hvggf_x1 and the three TMR cells, on a net of three hvdff_x1 pins. The
+       widest is the voter's state node in a TMR cell with one copy
+       disagreeing: 1079 ps at tt and 1332 ps at ss. The guard gate's default
+       cut-off is 51 % and 87 % above it. The upset benches: not built yet.
    * - S4
      - Nine strike times across the capture window step over the narrow bands
        in which a strike reaches two copies.
@@ -176,15 +193,19 @@ study and one DC sweep of an HV drain below ground.
      - high
      - Guard delays on D come from the widest transient that any library cell
        can put on a net, the TMR cells' own outputs included (as S3).
-     - Not built yet: no TMR cell or guard gate exists. Pending row
-       ``review:q_transient_downstream``.
+     - The strike-width study strikes the voter's state node (xvote_out) in
+       all eight copy states and Q where the copies agree, with Q driving three
+       hvdff_x1 pins. The widest, 1079 ps at tt and 1332 ps at ss, lies below
+       the guard gate's cut-off. A heavier load on Q widens it (W1).
    * - V2
      - The plan builds delay lines from long-channel HV inverters, but every
        device of the library must be drawn at L = 0.45 um.
      - medium
      - Delay lines and guard gates use stacked 0.45 um devices or more
        stages, not longer channels, and their leakage is counted.
-     - Not built yet. Pending row ``review:delay_lines_at_045``.
+     - hvggf_x1 delays by one stack of 12 NFETs and 8 PFETs at 0.45 um, and
+       the offset lines by a stack and an inverter. The filter bench gives the
+       guard gate's leakage, 0.91 and 1.10 pW at tt for A = 0 and 1.
    * - V3
      - A copy flipped by one strike stays flipped until the next write, so a
        second strike on another copy flips voted Q.
@@ -237,3 +258,180 @@ study and one DC sweep of an HV drain below ground.
        sits within the overhang.
      - Not built yet: the block and the fill cells do not exist. Pending row
        ``review:tgo_gaps_filled``.
+
+Review of the revised plan
+--------------------------
+
+These cases came from one reading of the requirements and the plan revised
+after the second review and the review of the row template (guard gates on CK
+and D in every copy, guard delays sized from the weakest driver, worst-copy
+limits, hardened limits, 20 ps window steps, guard gates for the lock bit).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - T1
+     - Hardened setup and hold add one transient width to the electrical
+       figures, but a filtered CK strike still inside every delay line when
+       the real edge arrives clocks all copies up to one guard delay early.
+     - high
+     - Hardened setup and hold are the electrical figures plus the guard
+       delay of the same corner. Window strikes run from one guard delay plus
+       one transient width before the pin edge to one transient width after
+       the last guarded sampling instant.
+     - Not covered yet: no characteriser and no SEU sweep exist.
+   * - T2
+     - hvinv_x1 is not the weakest driver of a shared net: the C-element of
+       hvggf_x1 and the voter's inner nodes restore through two devices in
+       series.
+     - high
+     - The guard gate's cut-off exceeds the widest transient of any library
+       cell, series-stack nodes included, rather than strengthening them.
+     - The strike-width study, whose widest cases are the voter's state node
+       (1079 ps at tt) and the guard gate's state node c (1078 ps at tt). The
+       block bench striking the strobe filter: not built yet.
+   * - T3
+     - Six guard gates of about 1 ns add so many nets to a TMR cell that the
+       SEU sweep no longer fits CI.
+     - high
+     - Delay lines of few stages, loaded with MOS gates.
+     - The generator report gives 27 nets for hvggf_x1, 18 of them inside
+       its stack, and 203 for hvtmrdff_x1. The SEU stage time: not covered
+       yet. W2 finds the fix short of its aim.
+   * - T4
+     - The placer clusters the lock bit's six guard gates, so one ion reaches
+       two copies' guard gates.
+     - medium
+     - Each lock flip-flop and its two guard gates are placed together at
+       fixed positions as one copy.
+     - Not covered yet: the block does not exist.
+   * - T5
+     - Worst-copy setup can fail signoff's arcs check on a correct spatial
+       TMR cell, since two good copies hide the limit at voted Q.
+     - medium
+     - Limits stay on the worst copy, with setup and hold declared in
+       [models] differs where needed and checked copy by copy.
+     - Not covered yet: no characteriser exists.
+
+Review of the guard gate and TMR cells as built
+-----------------------------------------------
+
+These cases came from one reading of the requirements of the guard gate and
+TMR work and the plan as built (a 12 by 7 stack in the guard gate, since made 12 by 8, a majority
+C-element, joins on Metal2 and Metal3, three copies and a voter), with
+schematic trials of the reviewer's own, from the second simulation of the
+offset bench (W9), and from the CK strike case while the cells were drawn
+(X1). Figures marked as trials come from those schematic
+simulations, not from the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - W1
+     - The widest transient grows with the driven net's load, and a TMR
+       cell's CK or D pin with its Metal3 bus is about 40 to 50 fF. In trials
+       an x1 driver on two TMR pins and 40 fF, held high, stays past VDD/2
+       for 2.26 ns at tt and 3.21 ns at ss, and every guard gate passes it.
+       The voter's x1 output driving Q behaves the same way.
+     - high
+     - Not fixed in this part. Each output's Liberty max_capacitance is to be
+       set from the strike width at that load, both polarities, at each
+       corner, so that it stays under the cut-off with a stated margin, and
+       the block's repair enforces it. A stronger voter and output stage (two
+       fingers on the majority devices, an x4 output) is the alternative for
+       Q.
+     - Not covered yet: the study loads every net with three hvdff_x1 pins.
+       Pending row ``review:transient_at_max_load``.
+   * - W2
+     - Each guard gate still adds 24 inner nets, so the six of a TMR cell
+       add about 144, and the capture window is about 5.5 ns at tt and 7.7 ns
+       at ss. The sweep is estimated at about 80 core-minutes a cell.
+     - high
+     - Not fixed in this part. Strike guard-gate nets on the netlist of one
+       copy and watch that copy, strike only the states that matter to a
+       guard gate, and time one cell under two cores before the others.
+     - Not covered yet: the SEU sweep does not exist. Pending row
+       ``review:sweep_cost_guard_nets``.
+   * - W3
+     - The block's rows are shorter than a TMR cell (152 to 172 um) at a
+       default square core, so detailed placement fails.
+     - medium
+     - The block's core is set explicitly, with rows longer than the widest
+       cell and its taps.
+     - Not covered yet: the block does not exist. Pending row
+       ``review:rows_longer_than_cells``.
+   * - W4
+     - Metal2 stubs and Metal3 buses inside the cells take router access
+       points and Metal3 tracks, and buses over the rails make the power grid
+       drop its via stacks there.
+     - medium
+     - Not fixed in this part. Keep joins off the rails and off the pins'
+       access tracks, and check pin access and the grid's via count in the
+       block.
+     - Not covered yet: the block does not exist. Pending row
+       ``review:pin_access_and_grid``.
+   * - W5
+     - The strobe filter puts about 1.7 ns into the block's clock path, and
+       the hardened hold at the data inputs is about 3.5 to 4 ns at tt.
+     - medium
+     - The block's constraints give the input hold, and the characteriser
+       starts its bracket from the measured guard delay.
+     - Not covered yet: no characteriser and no block exist. Pending row
+       ``review:block_input_hold``.
+   * - W6
+     - On the site grid the copy spacing can take only 0.205 plus whole
+       sites, so a fault 10 nm inside the rule cannot be built.
+     - low
+     - None needed: the copies are placed on the 5 nm grid, not on sites.
+       Only the cell's pins lie on Metal2 tracks.
+     - The spacing bench reads 5.005 um on all three TMR cells, and the fault
+       built 10 nm inside the rule fails ``tmr_copy_spacing``.
+   * - W7
+     - The edge of ai couples through the stack's gates and kicks ad past the
+       rails, to about -0.6 V and 4.0 V at tt in a trial, and more at a fast
+       corner.
+     - low
+     - Not fixed in this part. MOS capacitors from ad to the rails divide the
+       kick, and a fast-corner check of the peak gate voltage is to follow.
+     - Not covered yet. Pending row ``review:ad_kick``.
+   * - W8
+     - The guard gate's stack settles over tens of milliseconds after A
+       changes (16 % above the settled current at 1 ms in a trial), so a
+       leakage hold of milliseconds calls the state unsettled.
+     - low
+     - The leakage bench holds every state of hvggf_x1 and the TMR cells for
+       at least 30 ms at tt.
+     - Not covered yet: the leakage bench does not exist. Pending row
+       ``review:leakage_hold_stack``.
+   * - W9
+     - The offset row reads the D path only. The copies' own CK guard gates
+       clock copies 1 and 2 of hvttmrdff_tight_x1 16 ps and 12 ps later than
+       the copy before, so copy 1 captures only 263 ps after copy 0 at tt
+       (capture bisection, 4 ps steps), under the row's 270 ps.
+     - medium
+     - Not fixed in this part. The offset lines can be trimmed against the
+       capture instants, or the row measured on them.
+     - ``tests/test_offset.py`` compares the capture instants with the
+       offsets at tt within 20 %. Pending row ``review:ttmr_capture_spacing``.
+   * - X1
+     - Metal3 buses that ran the whole TMR cell side by side coupled 32 fF
+       between copy outputs and 13 fF from CK to a copy output. A 1000 fC
+       strike on CK then lifted a held-low copy output to 1.15 V at tt and
+       1.43 V at ss, and the flip-flop's keeper reads its output.
+     - high
+     - The voter sits right after copy 1, each copy output runs only to the
+       voter, and no two copy outputs share a stretch of the cell.
+     - ``tests/test_tmr_strike.py`` on all three TMR cells: a held-low copy
+       output now rises to at most 0.35 V at tt and 0.48 V at ss.

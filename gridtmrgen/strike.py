@@ -5,9 +5,12 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from itertools import product
 from pathlib import Path
+
+from .tmr import VOTES
 
 TAU_RISE_PS = 5.0
 TAU_FALL_PS = 150.0
@@ -16,8 +19,14 @@ NETS = {"ck": "CK", "d": "D"}
 CORNERS = {"tt": ("tt", 3.3, 25), "ss": ("ss", 3.0, 125)}
 STEP_TOLERANCE = 0.10
 PEAK_TOLERANCE = 0.25
+REST_TOLERANCE = 0.10
+CHARGE_FC = 1000.0
+RUNS = {"tt": ("tt", CHARGE_FC), "ss": ("ss", CHARGE_FC), "tt_2000fC": ("tt", 2 * CHARGE_FC)}
+EXTRACT = "PATH=$PWD/.venv/bin:$PATH signoff extract signoff/hvlib.toml"
+LOAD = "hvdff_x1"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
 class StrikeError(Exception):
@@ -25,73 +34,312 @@ class StrikeError(Exception):
 
 
 @dataclass
+class State:
+    name: str
+    inputs: dict
+    struck: dict
+    sides: dict
+    initial: dict = field(default_factory=dict)
+
+
+@dataclass
+class Driver:
+    name: str
+    ports: tuple
+    output: str
+    states: tuple
+    certain: tuple
+    stepped: tuple = ()
+    unheld: tuple = ()
+    bound: str = None
+    cell: str = None
+    body: tuple = ()
+    stands_for: str = ""
+
+    @property
+    def exposed(self):
+        nets = []
+        for state in self.states:
+            for net in [*state.struck, *state.sides, *state.initial]:
+                if net not in self.ports and net not in nets:
+                    nets.append(net)
+        return nets
+
+
+@dataclass
 class Case:
     net: str
-    drive: int
-    level: str
+    driver: Driver
+    state: State
+    node: str
 
     @property
     def name(self):
-        return f"{self.net}_x{self.drive}_{self.level}"
+        return f"{self.net}_{self.driver.name}_{self.state.name}_{self.node.lower()}"
+
+    @property
+    def level(self):
+        return self.state.struck[self.node]
+
+    @property
+    def output_level(self):
+        return self.state.sides[self.driver.output]
+
+    @property
+    def certain(self):
+        return self.node in self.driver.certain
+
+    @property
+    def held(self):
+        return self.node not in self.driver.unheld
+
+    @property
+    def stepped(self):
+        return self.node in self.driver.stepped
+
+    @property
+    def watched(self):
+        return list(dict.fromkeys([*self.state.sides, self.node]))
 
 
-CASES = [Case(net, drive, level) for net in NETS for drive in DRIVES for level in ("high", "low")]
+def other(level):
+    return "low" if level == "high" else "high"
+
+
+def pair(out, gate, fingers):
+    return (f"xp_{out} {out} {gate} VDD VDD sg13_hv_pmos w=0.76u l=0.45u m={fingers}",
+            f"xn_{out} {out} {gate} VSS VSS sg13_hv_nmos w=0.76u l=0.45u m={fingers}")
+
+
+def voter(a, b, c, prefix, output):
+    """Struck nets of a voter in one input state, with the level each is pulled away from, and the checked sides.
+
+    out is joined to x or px through the C devices and to n1 or p1 through
+    the A devices, whichever conduct, and a strike on a joined net pulls out
+    with it. A net that an off device cuts from out must rest on the side
+    where a strike that pulls it away leaves that device off: x and n1 low,
+    px and p1 high. A joined net that a device of the wrong type passes rests
+    a threshold from out's rail, so only out's side is checked for it.
+    """
+    out = "low" if a + b + c >= 2 else "high"
+    joined = ("x" if c else "px", "n1" if a else "p1")
+    struck = {output: other(out), prefix + "out": out}
+    struck.update({prefix + net: out for net in joined})
+    sides = {output: other(out), prefix + "out": out}
+    for net in ("x", "n1", "px", "p1"):
+        if net not in joined:
+            sides[prefix + net] = "low" if net in ("x", "n1") else "high"
+    return struck, sides
+
+
+def inverter(fingers):
+    states = (State("high", {"A": 0}, {"Y": "high"}, {"Y": "high"}),
+              State("low", {"A": 1}, {"Y": "low"}, {"Y": "low"}))
+    return Driver(f"inv_x{fingers}", ("A", "Y", "VDD", "VSS"), "Y", states, ("Y",), stepped=("Y",),
+                  body=pair("Y", "A", fingers))
+
+
+def buffer():
+    states = (State("a0", {"A": 0}, {"mid": "high"}, {"Y": "low", "mid": "high"}),
+              State("a1", {"A": 1}, {"mid": "low"}, {"Y": "high", "mid": "low"}))
+    return Driver("buf_x2", ("A", "Y", "VDD", "VSS"), "Y", states, ("mid",), stepped=("mid",),
+                  body=pair("mid", "A", 1) + pair("Y", "mid", 2), stands_for="hvbuf_x2")
+
+
+def majority():
+    states = []
+    for a, b, c in product((0, 1), repeat=3):
+        struck, sides = voter(a, b, c, "", "Y")
+        states.append(State(f"{a}{b}{c}", {"A": a, "B": b, "C": c}, struck, sides))
+    return Driver("hvmaj3_x1", ("A", "B", "C", "Y", "VDD", "VSS"), "Y", tuple(states), ("Y", "out"),
+                  stepped=("Y",), bound="out", cell="hvmaj3_x1")
+
+
+def guard():
+    """c is restored through a series pair and through the keeper, each joined to c by one conducting device.
+
+    The keeper takes its gate from Y, so a strike on c or on a stack net
+    switches it, and no single steady level exists to hold the peak against.
+    ai drives the gates of the whole delay line and ad is restored through
+    its stacks, so both settle too slowly for the peak to approach the held
+    level. The line nets reach c only through one input of the C-element and
+    are struck to show that it masks them.
+    """
+    states = []
+    for a in (0, 1):
+        c = "low" if a else "high"
+        line = {"ai": "low" if a else "high", "ad": "high" if a else "low"}
+        joined, cut = (("cn", "cx"), ("cp", "cpx")) if a else (("cp", "cpx"), ("cn", "cx"))
+        struck = {"c": c, "Y": other(c), **{net: c for net in joined}, **line}
+        sides = {"Y": other(c), "c": c, **line, **{net: other(c) for net in cut}}
+        states.append(State(f"a{a}", {"A": a}, struck, sides))
+    return Driver("hvggf_x1", ("A", "Y", "VDD", "VSS"), "Y", tuple(states), ("c", "Y"),
+                  unheld=("c", "cn", "cx", "cp", "cpx", "ai", "ad"), cell="hvggf_x1")
+
+
+def tmr(cell):
+    """Each copy's stored value is set as an initial condition on its Q, with CK low and D opposite voted Q.
+
+    Q is restored by the voter's output inverter, whose input rests at a rail
+    in every state, so Q is struck only where the copies agree. The voter is
+    an hvmaj3_x1, whose own run checks that no joined net leaves a wider
+    transient than out, so only out is struck here.
+    """
+    states = []
+    inputs = sorted(VOTES, key=VOTES.get)
+    for stored in product((0, 1), repeat=3):
+        _, sides = voter(*(stored[int(net[1])] for net in inputs), "xvote_", "Q")
+        voted = int(sum(stored) >= 2)
+        struck = {"Q": "high" if voted else "low"} if len(set(stored)) == 1 else {}
+        struck["xvote_out"] = "low" if voted else "high"
+        copies = {f"q{k}": value for k, value in enumerate(stored)}
+        sides.update({net: "high" if value else "low" for net, value in copies.items()})
+        states.append(State("".join(map(str, stored)), {"D": 1 - voted, "CK": 0}, struck, sides, copies))
+    return Driver(cell, ("D", "CK", "Q", "VDD", "VSS"), "Q", tuple(states), ("Q", "xvote_out"), stepped=("Q",),
+                  cell=cell)
+
+
+# The temporal TMR cells end in the same voter as hvtmrdff_x1, so only the
+# latter is struck, which halves the run time of the study.
+DRIVERS = (inverter(1), inverter(2), inverter(4), buffer(), majority(), guard(), tmr("hvtmrdff_x1"))
+
+
+def every_case(drivers):
+    return [Case(net, driver, state, struck) for net in NETS for driver in drivers
+            for state in driver.states for struck in state.struck]
 
 
 def peak_current_ma(charge_fc):
     return charge_fc / (TAU_FALL_PS - TAU_RISE_PS)
 
 
-def driven_net(net, case, current):
-    """An inverter holding the net at the case's level, three flip-flop pins on it, and a current pulling it away."""
-    drive_in = "0" if case.level == "high" else "vdd"
-    lines = [
-        f"x{net}_p {net} {drive_in} vdd vdd sg13_hv_pmos w=0.76u l=0.45u m={case.drive}",
-        f"x{net}_n {net} {drive_in} 0 0 sg13_hv_nmos w=0.76u l=0.45u m={case.drive}",
-    ]
+def netlists(drivers, load):
+    """Extracted netlist of the load and of every driver cell, all from the load's folder."""
+    load = Path(load)
+    paths = {LOAD: load}
+    paths.update({driver.cell: load.parent / f"{driver.cell}.spice" for driver in drivers if driver.cell})
+    missing = [cell for cell, path in paths.items() if not path.exists()]
+    if missing:
+        raise StrikeError("no extracted netlist for " + ", ".join(f"{cell} ({paths[cell]})" for cell in missing)
+                          + f"; make it with {EXTRACT} {' '.join(missing)}")
+    return paths
+
+
+def probe(driver, text, source):
+    """The netlist and a copy of the driver's subcircuit with every struck or watched net brought out as a port."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cell = driver.cell or driver.name
+    starts = [n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
+    if not starts:
+        raise StrikeError(f"{source} holds no subcircuit {cell}")
+    start = starts[0]
+    ends = [n for n in range(start, len(lines)) if re.match(r"\.ends", lines[n], re.I)]
+    if not ends:
+        raise StrikeError(f"{source}: subcircuit {cell} has no .ends")
+    body = lines[start + 1:ends[0]]
+
+    # check the ports and the nets to bring out
+    ports = lines[start].split()[2:]
+    ports = [port for port in ports if "=" not in port and port.lower() != "params:"]
+    if [port.lower() for port in ports] != [port.lower() for port in driver.ports]:
+        raise StrikeError(f"{source}: {cell} has ports {' '.join(ports)}, not {' '.join(driver.ports)}")
+    nets = set()
+    for line in body:
+        if line.strip() and not line.lstrip().startswith("*"):
+            nets.update(token.lower() for token in line.split()[1:] if "=" not in token)
+    missing = [net for net in driver.exposed if net.lower() not in nets]
+    if missing:
+        raise StrikeError(f"{source}: {cell} has no net {', '.join(missing)}")
+    return "\n".join([text, f".subckt probe_{driver.name} {' '.join(ports + driver.exposed)}", *body, ".ends"])
+
+
+def driver_text(driver, paths):
+    if driver.cell is None:
+        return "\n".join([f".subckt {driver.name} {' '.join(driver.ports)}", *driver.body, ".ends"]), "the study"
+    return paths[driver.cell].read_text(), str(paths[driver.cell])
+
+
+def node(case, net):
+    return "n" if net == case.driver.output else f"n_{net.lower()}"
+
+
+def circuit(case, charge_fc, strike_ns, vdd):
+    """The driver in the case's state with three flip-flop pins on its output, and the currents on the struck net."""
+    driver, state = case.driver, case.state
+    supplies = {"VDD": "vdd", "VSS": "0"}
+    connections = []
+    for port in driver.ports:
+        if port in supplies:
+            connections.append(supplies[port])
+        elif port in state.inputs:
+            connections.append("vdd" if state.inputs[port] else "0")
+        else:
+            connections.append(node(case, port))
+    connections += [node(case, net) for net in driver.exposed]
+    lines = [f"* {driver.name} in state {state.name}, {case.node} struck",
+             f"xdriver {' '.join(connections)} probe_{driver.name}"]
     for copy in range(3):
-        ports = {"D": "0", "CK": "0", "Q": f"{net}_q{copy}"}
-        ports[NETS[case.net]] = net
-        lines.append(f"x{net}_load{copy} {ports['D']} {ports['CK']} {ports['Q']} vdd 0 hvdff_x1")
-    source, sink = (net, "0") if case.level == "high" else ("vdd", net)
-    lines.append(f"i{net} {source} {sink} {current}")
-    return lines
+        ports = {"D": "0", "CK": "0", "Q": f"q_load{copy}"}
+        ports[NETS[case.net]] = "n"
+        lines.append(f"xload{copy} {ports['D']} {ports['CK']} {ports['Q']} vdd 0 {LOAD}")
+    for net, value in state.initial.items():
+        lines.append(f".ic v({node(case, net)})={vdd if value else 0}")
 
-
-def circuit(case, charge_fc, strike_ns):
+    # add the strike and the source that holds its peak current in the second run
+    struck = node(case, case.node)
+    source, sink = (struck, "0") if case.level == "high" else ("vdd", struck)
     peak = peak_current_ma(charge_fc)
-    strike = f"EXP(0 {peak:.6g}m {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p)"
-    lines = [f"* {case.name}: net held {case.level} by an x{case.drive} inverter, struck once"]
-    lines += driven_net(f"n_{case.name}", case, strike)
-    lines.append("* twin with the strike's peak current held steady, for the peak voltage")
-    lines += driven_net(f"h_{case.name}", case, f"{peak:.6g}m")
+    lines.append(f"istrike {source} {sink} EXP(0 {peak:.6g}m {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p)")
+    lines.append(f"ihold {source} {sink} PWL(0 0 1n 0)")
     return "\n".join(lines)
 
 
-def measures(case, strike_ns):
-    name = case.name
-    node = f"v(n_{name})"
-    if case.level == "high":
+def names(case):
+    """Measurements that every case must give; away and back come only from an output that crosses."""
+    required = ["peak", "swing"] + [f"rest_{net.lower()}" for net in case.watched]
+    return required + ["held"] if case.held else required
+
+
+def measures(case, strike_ns, vdd):
+    struck = f"v({node(case, case.node)})"
+    if case.output_level == "high":
         away, back, extreme = "fall", "rise", "min"
     else:
         away, back, extreme = "rise", "fall", "max"
-    return "\n".join([
-        f"meas tran peak_{name} {extreme} {node} from={strike_ns}n",
-        f"meas tran away_{name} when {node}=$&half {away}=1",
-        f"meas tran back_{name} when {node}=$&half {back}=1",
-        f"meas tran held_{name} find v(h_{name}) at={strike_ns / 2}n",
-    ])
+    lines = [
+        f"let half = {vdd / 2}",
+        f"meas tran peak {'min' if case.level == 'high' else 'max'} {struck} from={strike_ns}n",
+        f"meas tran swing {extreme} v(n) from={strike_ns}n",
+        f"meas tran away when v(n)=$&half {away}=1 td={strike_ns}n",
+        f"meas tran back when v(n)=$&half {back}=1 td={strike_ns}n",
+    ]
+    rest_ns = strike_ns - 0.1
+    lines += [f"meas tran rest_{net.lower()} find v({node(case, net)}) at={rest_ns:.6g}n" for net in case.watched]
+    return "\n".join(lines)
 
 
-def deck(corner, netlist, charge_fc=1000.0, strike_ns=1.0, stop_ns=4.0):
+def deck(corner, case, netlist, probe_text, charge_fc=CHARGE_FC, strike_ns=1.0, stop_ns=4.0, hold_ns=3.0):
     process, vdd, temp = CORNERS[corner]
-    template = (Path(__file__).resolve().parent.parent / "benches" / "strike_width.sp").read_text()
-    measure_lines = [f"let half = {vdd / 2}"] + [measures(case, strike_ns) for case in CASES]
+    template = (BENCHES / "strike_width.sp").read_text()
+    peak = peak_current_ma(charge_fc)
+
+    # ramp the held current up instead of solving for it at once, which fails to converge on some nets
+    hold = []
+    if case.held:
+        hold = [f"alter @istrike[exp] = [ 0 0 {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p ]",
+                f"alter @ihold[pwl] = [ 0 0 1n {peak:.6g}m ]",
+                f"tran 10p {hold_ns}n",
+                f"meas tran held find v({node(case, case.node)}) at={hold_ns - 0.5}n"]
     return template.format(
         process=process, netlist=netlist, vdd=vdd, temp=temp, charge_fc=charge_fc,
-        strike_ns=strike_ns, stop_ns=stop_ns, max_step_ps=TAU_RISE_PS,
-        circuits="\n\n".join(circuit(case, charge_fc, strike_ns) for case in CASES),
-        measures="\n".join(measure_lines),
+        strike_ns=strike_ns, stop_ns=stop_ns, max_step_ps=TAU_RISE_PS, driver=probe_text,
+        circuit=circuit(case, charge_fc, strike_ns, vdd), measures=measures(case, strike_ns, vdd),
+        hold="\n".join(hold),
     )
 
 
@@ -110,43 +358,66 @@ def parse(text, names):
     return values
 
 
-def results(values, vdd):
-    rows = []
-    for case in CASES:
-        name = case.name
-        peak = values[f"peak_{name}"]
-        crossed = peak < vdd / 2 if case.level == "high" else peak > vdd / 2
-        if not crossed:
-            raise StrikeError(f"{name}: the node stays on its side of VDD/2 (peak {peak:.3f} V)")
-        width_ps = (values[f"back_{name}"] - values[f"away_{name}"]) * 1e12
+def check_rest(values, case, vdd, tolerance=REST_TOLERANCE):
+    """Before the strike the output must sit at its rail and every other listed net on its side of VDD/2."""
+    for net, side in case.state.sides.items():
+        level = values[f"rest_{net.lower()}"]
+        if net == case.driver.output:
+            rail = vdd if side == "high" else 0.0
+            if abs(level - rail) > tolerance * vdd:
+                raise StrikeError(f"{case.name}: {net} rests at {level:.3f} V, more than "
+                                  f"{tolerance:.0%} of VDD from its rail")
+        elif (level > vdd / 2) != (side == "high"):
+            raise StrikeError(f"{case.name}: {net} rests at {level:.3f} V, not {side} of VDD/2")
+
+
+def result(values, vdd, case):
+    swing = values["swing"]
+    crossed = swing < vdd / 2 if case.output_level == "high" else swing > vdd / 2
+    width_ps = None
+    if crossed:
+        missing = [kind for kind in ("away", "back") if kind not in values]
+        if missing:
+            raise StrikeError(f"{case.name}: the output passes VDD/2 (to {swing:.3f} V) but ngspice gave no "
+                              f"{' or '.join(missing)} time")
+        width_ps = (values["back"] - values["away"]) * 1e12
         if width_ps <= 0:
-            raise StrikeError(f"{name}: the node returns before it leaves ({width_ps:.1f} ps)")
-        rows.append({
-            "case": name, "net": case.net, "drive": case.drive, "level": case.level,
-            "width_ps": width_ps, "peak_v": peak, "held_v": values[f"held_{name}"],
-        })
-    return rows
+            raise StrikeError(f"{case.name}: the output returns before it leaves ({width_ps:.1f} ps)")
+    elif case.certain:
+        raise StrikeError(f"{case.name}: the output stays on its side of VDD/2 (to {swing:.3f} V)")
+    bounded = case.node not in (case.driver.bound, case.driver.output)
+    return {
+        "case": case.name, "net": case.net, "driver": case.driver.name, "state": case.state.name,
+        "node": case.node, "level": case.level, "stepped": case.stepped,
+        "bound": case.driver.bound if bounded else None, "width_ps": width_ps, "peak_v": values["peak"],
+        "swing_v": swing, "held_v": values["held"] if case.held else None,
+        "rest_v": values[f"rest_{case.node.lower()}"],
+    }
 
 
 def widest(rows, net=None):
-    chosen = [row for row in rows if net is None or row["net"] == net]
+    chosen = [row for row in rows if (net is None or row["net"] == net) and row["width_ps"] is not None]
     if not chosen:
-        raise StrikeError(f"no result for net {net}")
+        raise StrikeError(f"no result for net {net}" if net else "no result")
     return max(chosen, key=lambda row: row["width_ps"])
 
 
 def charge_steps(rows, doubled, tolerance=STEP_TOLERANCE):
-    """Doubling the charge must widen each transient by the fall time constant times ln 2.
+    """Doubling the charge must widen a transient by the fall time constant times ln 2.
 
-    Once the strike outruns the driver, the net stays away until the strike's
-    exponential tail falls below the driver's current, so twice the charge holds
-    it away for ln 2 fall time constants longer.
+    Once the strike outruns the net's restoring device, the net stays away
+    until the strike's exponential tail falls below that device's current, so
+    twice the charge holds it away for ln 2 fall time constants longer. This
+    holds where one device restores the struck net and the strike does not
+    move its gate.
     """
     hand = TAU_FALL_PS * math.log(2)
     by_case = {row["case"]: row for row in doubled}
     steps = {}
     for row in rows:
-        if row["case"] not in by_case:
+        if not row["stepped"] or row["width_ps"] is None:
+            continue
+        if row["case"] not in by_case or by_case[row["case"]]["width_ps"] is None:
             raise StrikeError(f"{row['case']}: no result at twice the charge")
         step = by_case[row["case"]]["width_ps"] - row["width_ps"]
         if abs(step - hand) > tolerance * hand:
@@ -154,6 +425,21 @@ def charge_steps(rows, doubled, tolerance=STEP_TOLERANCE):
                               f"not {hand:.0f} ps within {tolerance:.0%}")
         steps[row["case"]] = step
     return steps
+
+
+def check_bound(rows):
+    """No joined net of a voter may leave a wider transient than the voter's out in the same state."""
+    by_key = {(row["net"], row["driver"], row["state"], row["node"]): row for row in rows}
+    for row in rows:
+        if row["bound"] is None or row["width_ps"] is None:
+            continue
+        limit = by_key.get((row["net"], row["driver"], row["state"], row["bound"]))
+        if limit is None or limit["width_ps"] is None:
+            raise StrikeError(f"{row['case']}: no width for {row['bound']} in the same state")
+        if row["width_ps"] > limit["width_ps"]:
+            raise StrikeError(f"{row['case']}: {row['width_ps']:.0f} ps, wider than {row['bound']} in the same "
+                              f"state ({limit['width_ps']:.0f} ps); every cell that holds this voter must be "
+                              f"struck on {row['node']} too")
 
 
 def lock_circuit(drive, charge_fc, strike_ns):
@@ -170,7 +456,7 @@ def lock_circuit(drive, charge_fc, strike_ns):
 
 def lock_deck(corner, netlist, charge_fc=1000.0, strike_ns=5.0, stop_ns=8.0):
     process, vdd, temp = CORNERS[corner]
-    template = (Path(__file__).resolve().parent.parent / "benches" / "lock_strike.sp").read_text()
+    template = (BENCHES / "lock_strike.sp").read_text()
     measure_lines = []
     for drive in DRIVES:
         for copy in range(3):
@@ -214,6 +500,10 @@ def simulate(folder, deck_text, names):
     (folder / "ngspice.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise StrikeError(f"ngspice failed, see {folder / 'ngspice.out'}")
+    output = done.stdout + done.stderr
+    stuck = [sign for sign in ("solution failed", "Timestep too small", "aborted") if sign in output]
+    if stuck:
+        raise StrikeError(f"ngspice did not finish a run ({stuck[0]}), see {folder / 'ngspice.out'}")
     return parse(done.stdout, names)
 
 
@@ -224,15 +514,17 @@ def lock_run(corner, netlist, folder, charge_fc=1000.0):
 
 
 def check_peaks(rows, vdd, tolerance=PEAK_TOLERANCE):
-    """The peak must come close to the level at which the strike's peak current, held steady, puts the net.
+    """The peak must come close to the level at which the strike's peak current, held steady, puts the node.
 
-    The strike's peak lasts only tens of picoseconds, so the net falls short of
-    that level (by 10 to 17 % in the first runs) and never passes it. The
-    excursion is measured from the level the driver holds, and 25 % still
-    catches a factor of 2 or a swapped sense.
+    The strike's peak lasts only tens of picoseconds, so the node falls short
+    of that level and never passes it. The excursion is measured from the
+    node's level before the strike, and 25 % still catches a factor of 2 or a
+    swapped sense.
     """
     for row in rows:
-        start = vdd if row["level"] == "high" else 0.0
+        if row["held_v"] is None:
+            continue
+        start = row["rest_v"]
         held = row["held_v"] - start
         reached = row["peak_v"] - start
         if held == 0 or reached / held > 1 + 1e-3 or reached / held < 1 - tolerance:
@@ -240,40 +532,133 @@ def check_peaks(rows, vdd, tolerance=PEAK_TOLERANCE):
                               f"peak current held, outside {tolerance:.0%}")
 
 
-def run(corner, netlist, folder, charge_fc=1000.0):
-    names = [f"{kind}_{case.name}" for case in CASES for kind in ("peak", "away", "back", "held")]
-    values = simulate(folder, deck(corner, Path(netlist).resolve(), charge_fc), names)
-    return results(values, CORNERS[corner][1])
+def run(corner, case, netlist, probe_text, folder, charge_fc=CHARGE_FC):
+    vdd = CORNERS[corner][1]
+    values = simulate(folder, deck(corner, case, Path(netlist).resolve(), probe_text, charge_fc), names(case))
+    check_rest(values, case, vdd)
+    return result(values, vdd, case)
 
 
-def report(all_rows, steps, locks, path):
+def report(all_rows, steps, locks, drivers, path):
+    hand = TAU_FALL_PS * math.log(2)
     lines = [
         "<!-- Generated by gridtmrgen (gridtmrgen/strike.py) with make strike. Do not edit. -->",
         "# Strike width study",
         "",
-        "One 1000 fC strike (5 ps rise, 150 ps fall time constant) hits a net that an HV",
-        "inverter of 1, 2 or 4 fingers of 0.76 um holds high or low. The net is loaded by the CK",
-        "or D pins of three extracted hvdff_x1 (`signoff extract`). The width is the time the",
-        "net spends past VDD/2 and the peak is its farthest voltage. A twin circuit holds the",
-        "strike's peak current (6.9 mA) steady; the peak must reach at least",
-        f"{1 - PEAK_TOLERANCE:.0%} of that circuit's excursion and never pass it. The step is the extra width",
-        "that 2000 fC gives at tt, which must lie within",
-        f"{STEP_TOLERANCE:.0%} of 150 ps times ln 2 ({TAU_FALL_PS * math.log(2):.0f} ps).",
-        "A plain current source drives a net far past the rails, which the peaks show.",
+        "The guard delay of the TMR cells must exceed the widest transient that one 1000 fC strike can",
+        "put on a CK or D net. This study drives such a net with each library cell that can sit upstream",
+        "of it, strikes the cell on each net that can move its output, and measures how long the driven",
+        "net stays past VDD/2. The net is loaded by the CK or D pins of three hvdff_x1, and every cell",
+        "but the transistor-level inverters and buffer comes from its extracted netlist",
+        "(`signoff extract`). The strike is an ideal current source between the struck net and a rail",
+        "that pulls the net away from its level, a double exponential with 5 ps rise and 150 ps fall",
+        f"time constants and a peak of {peak_current_ma(CHARGE_FC):.1f} mA. Every figure below comes from one run",
+        "of `make strike`, which you rerun after any change to these cells.",
         "",
-        "| corner | net | driver | held | width ps | peak V | peak current held, V | step ps |",
-        "|---|---|---|---|---|---|---|---|",
+        "## Widest transients",
+        "",
+        "| corner | net | width ps | driver | state | struck net |",
+        "|---|---|---|---|---|---|",
     ]
-    for corner, rows in all_rows.items():
-        for row in rows:
-            step = f"{steps[row['case']]:.0f}" if corner == "tt" else ""
-            lines.append(f"| {corner} | {row['net']} | x{row['drive']} | {row['level']} | {row['width_ps']:.0f} | "
-                         f"{row['peak_v']:.2f} | {row['held_v']:.2f} | {step} |")
     for corner, rows in all_rows.items():
         for net in NETS:
             row = widest(rows, net)
-            lines.append("")
-            lines.append(f"Widest on {net} at {corner}: {row['width_ps']:.0f} ps ({row['case']}).")
+            lines.append(f"| {corner} | {NETS[net]} | {row['width_ps']:.0f} | {row['driver']} | {row['state']} | "
+                         f"{row['node']} |")
+    for corner, rows in all_rows.items():
+        row = widest(rows)
+        lines += ["", f"The widest transient at {corner} over all cells is {row['width_ps']:.0f} ps, from "
+                      f"{row['driver']} in state {row['state']} struck on {row['node']} (on {NETS[row['net']]}). "
+                      f"The guard delay at {corner} must exceed it."]
+    ran = {driver.name for driver in drivers}
+    left_out = [driver.name for driver in DRIVERS if driver.name not in ran]
+    if left_out:
+        lines += ["", f"This run left out {', '.join(left_out)}, so these figures do not cover it."]
+    lines += [
+        "",
+        "## Drivers",
+        "",
+        "| driver | netlist | states | struck nets |",
+        "|---|---|---|---|",
+    ]
+    for driver in drivers:
+        source = "extracted" if driver.cell else "transistor level"
+        if driver.stands_for:
+            source += f", stands for {driver.stands_for} (not drawn yet)"
+        states = ", ".join(state.name for state in driver.states)
+        struck = ", ".join(dict.fromkeys(net for state in driver.states for net in state.struck))
+        lines.append(f"| {driver.name} | {source} | {states} | {struck} |")
+    lines += [
+        "",
+        "The inverters inv_x1, inv_x2 and inv_x4 have 1, 2 and 4 fingers of 0.76 um. Each is struck on",
+        "its output, held high (input 0) and low (input 1). buf_x2 is an inv_x1 into an inv_x2, struck",
+        "on the net between the two (mid) with input A at 0 and at 1.",
+        "",
+        "The state of hvmaj3_x1 is its inputs A, B and C. In each of the eight states the output Y and",
+        "the state node out are struck, and so are the two inner nets that a conducting device joins to",
+        "out (x or px through the C devices, n1 or p1 through the A devices). An inner net that an off",
+        "device cuts from out is not struck, because a strike that pulls it away from its own level",
+        "leaves that device off.",
+        "",
+        "hvggf_x1 holds A at 0 or 1 from the start of the run, so its delay line and C-element have",
+        "settled. Its state node c and its output Y are struck, together with the stack nets that one",
+        "device joins to c (cp and cpx with A at 0, cn and cx with A at 1) and the line nets ai and ad.",
+        "",
+        "The state of hvtmrdff_x1 is the value stored in each of its three copies (q0, q1, q2), set as",
+        "an initial condition on each copy's Q, with CK low and D opposite voted Q. A state in which one",
+        "copy differs is the one that a configuration bit waits in after an upset until it is",
+        "rewritten. The voter's state node (xvote_out) is struck in all eight states. Q is struck where",
+        "the copies agree, because the voter's output inverter restores it alike in every state. The",
+        "voter's inner nets are struck in hvmaj3_x1, which is the same cell.",
+        "",
+        "## Checks",
+        "",
+        "You can trust a width only if the cell sat in its state when the strike came, so at that",
+        f"instant the driven net must lie within {REST_TOLERANCE:.0%} of VDD of its rail, and the state node,",
+        "the line nets and every inner net that is not struck because it is cut off must lie on their",
+        "stated side of VDD/2. A strike on a state node or on an output must take the driven net past",
+        "VDD/2. A strike on another net may leave it on its side, and the results then give masked",
+        "with the farthest voltage that the driven net reached.",
+        "",
+        "The peak is the farthest voltage of the struck net. A second run ramps the strike's peak",
+        "current up on the same net over 1 ns and holds it, which gives the held level. Measured from",
+        "the net's level before the strike, the peak must reach at least",
+        f"{1 - PEAK_TOLERANCE:.0%} of the held excursion and never pass it. The check",
+        "is not made on the inner nets of hvggf_x1. Its keeper takes its gate from Y, so a strike on c",
+        "or on a stack net switches the keeper and there is no single steady level to hold. ai drives",
+        "the gates of the whole delay line and ad is restored through its stacks, so both settle too",
+        "slowly for the peak to approach a held level.",
+        "",
+        "The step is the extra width that 2000 fC gives at tt. It must lie within",
+        f"{STEP_TOLERANCE:.0%} of 150 ps times ln 2 ({hand:.0f} ps), because the net returns when the strike's tail",
+        "falls below the current of its restoring device. That holds where one device restores the",
+        "struck net and the strike does not move its gate, which are the inverter outputs, mid of",
+        "buf_x2 and the outputs Y of hvmaj3_x1 and Q of hvtmrdff_x1. Elsewhere the net returns through",
+        "two devices in series, through a pass device from another net, or with the keeper switched,",
+        "and the 2000 fC run is not made.",
+        "",
+        "No inner net of hvmaj3_x1 may leave a wider transient than out in the same state, which is",
+        "what allows hvtmrdff_x1 to be struck on its voter's out alone.",
+        "",
+        "## Results",
+        "",
+        "Widths and steps are in ps, peaks and held levels in V. A plain current source drives a net",
+        "far past the rails, which the peaks show, so the widths err long.",
+        "",
+        "| net | driver | state | struck net | width tt | width ss | peak tt | peak ss | held tt | held ss | step |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    by_corner = {corner: {row["case"]: row for row in rows} for corner, rows in all_rows.items()}
+    first = next(iter(all_rows))
+    for row in all_rows[first]:
+        found = [by_corner[corner][row["case"]] for corner in all_rows]
+        cells = [NETS[row["net"]], row["driver"], row["state"], row["node"]]
+        cells += ["masked, " + f"{each['swing_v']:.2f}" if each["width_ps"] is None else f"{each['width_ps']:.0f}"
+                  for each in found]
+        cells += [f"{each['peak_v']:.2f}" for each in found]
+        cells += ["" if each["held_v"] is None else f"{each['held_v']:.2f}" for each in found]
+        cells.append(f"{steps[row['case']]:.0f}" if row["case"] in steps else "")
+        lines.append("| " + " | ".join(cells) + " |")
     lines += [
         "",
         "## Lock bit",
@@ -294,38 +679,56 @@ def report(all_rows, steps, locks, path):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    netlist = Path(argv[0] if argv else "build/extracted/hvdff_x1.spice")
-    if not netlist.exists():
-        print(f"strike: no netlist {netlist}; run signoff extract signoff/hvlib.toml hvdff_x1", file=sys.stderr)
-        return 1
-    out = Path("build/strike")
+def study(drivers, load, out, doc):
+    paths = netlists(drivers, load)
+    probes = {driver.name: probe(driver, *driver_text(driver, paths)) for driver in drivers}
 
-    # every simulation in a folder and an ngspice process of its own, one worker a core
-    jobs = {
-        ("width", corner): (run, corner, netlist, out / corner, 1000.0) for corner in CORNERS
-    }
-    jobs[("width", "tt_2000fC")] = (run, "tt", netlist, out / "tt_2000fC", 2000.0)
-    jobs.update({("lock", corner): (lock_run, corner, netlist, out / f"lock_{corner}", 1000.0) for corner in CORNERS})
-    jobs[("lock", "tt_10fC")] = (lock_run, "tt", netlist, out / "lock_tt_10fC", 10.0)
+    # give every simulation a folder and an ngspice process of its own
+    jobs = {}
+    for run_name, (corner, charge) in RUNS.items():
+        for case in every_case(drivers):
+            if charge == CHARGE_FC or case.stepped:
+                jobs[("width", run_name, case.name)] = (
+                    run, corner, case, paths[LOAD], probes[case.driver.name], out / run_name / case.name, charge)
+    for corner in CORNERS:
+        jobs[("lock", corner)] = (lock_run, corner, paths[LOAD], out / f"lock_{corner}", CHARGE_FC)
+    jobs[("lock", "tt_10fC")] = (lock_run, "tt", paths[LOAD], out / "lock_tt_10fC", 10.0)
+
+    # run them on one worker a core, the largest driver first
+    size = {key: len(job[4]) if key[0] == "width" else 0 for key, job in jobs.items()}
     done = {}
-    try:
-        with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
-            futures = {key: pool.submit(job[0], *job[1:]) for key, job in jobs.items()}
-            for key, future in futures.items():
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+        futures = {pool.submit(jobs[key][0], *jobs[key][1:]): key for key in sorted(jobs, key=size.get, reverse=True)}
+        try:
+            for future in as_completed(futures):
+                key = futures[future]
                 done[key] = future.result()
-                print(f"strike: {key[0]} {key[1]} done", flush=True)
+                print(f"strike: {' '.join(key)} done ({len(done)} of {len(jobs)})", flush=True)
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
-        all_rows = {corner: done[("width", corner)] for corner in CORNERS}
-        steps = charge_steps(all_rows["tt"], done[("width", "tt_2000fC")])
-        for corner, rows in all_rows.items():
-            check_peaks(rows, CORNERS[corner][1])
-        small = done[("lock", "tt_10fC")]
-        if any(small.values()):
-            raise StrikeError(f"10 fC flipped lock copies {small}; its peak current is below every driver's")
-        locks = {corner: done[("lock", corner)] for corner in CORNERS}
-        report(all_rows, steps, locks, Path("doc/studies/strike_width.md"))
+    # collect the results in table order, check them and write the report
+    all_rows = {run_name: [done[key] for key in jobs if key[:2] == ("width", run_name)] for run_name in RUNS}
+    steps = charge_steps(all_rows["tt"], all_rows["tt_2000fC"])
+    for corner in CORNERS:
+        check_peaks(all_rows[corner], CORNERS[corner][1])
+        check_bound(all_rows[corner])
+    small = done[("lock", "tt_10fC")]
+    if any(small.values()):
+        raise StrikeError(f"10 fC flipped lock copies {small}; its peak current is below every driver's")
+    locks = {corner: done[("lock", corner)] for corner in CORNERS}
+    widths = {corner: all_rows[corner] for corner in CORNERS}
+    report(widths, steps, locks, drivers, doc)
+    return widths
+
+
+def main(argv=None, drivers=DRIVERS):
+    argv = sys.argv[1:] if argv is None else argv
+    load = Path(argv[0] if argv else f"build/extracted/{LOAD}.spice")
+    try:
+        study(drivers, load, Path("build/strike"), Path("doc/studies/strike_width.md"))
     except StrikeError as error:
         print(f"strike: {error}", file=sys.stderr)
         return 1

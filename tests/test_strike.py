@@ -5,55 +5,158 @@ import pytest
 from conftest import CASES
 from gridtmrgen import strike
 
-NAMES = [f"{kind}_{case.name}" for case in strike.CASES for kind in ("peak", "away", "back", "held")]
+DRIVERS = {driver.name: driver for driver in strike.DRIVERS}
+MAJORITY = DRIVERS["hvmaj3_x1"]
 TEXT = (CASES / "strike_measures.txt").read_text()
+CELLS = (CASES / "strike_maj3.spice").read_text()
 
 
+def case(driver, state, node, net="ck"):
+    chosen = DRIVERS[driver]
+    return strike.Case(net, chosen, next(each for each in chosen.states if each.name == state), node)
+
+
+MEASURED = case("hvmaj3_x1", "100", "out")
+MASKED = case("hvmaj3_x1", "100", "px")
+
+
+def values():
+    return strike.parse(TEXT, strike.names(MEASURED))
+
+
+# reading ngspice's measurements
 def test_parse_reads_every_measurement():
-    values = strike.parse(TEXT, NAMES)
-    assert len(values) == len(NAMES)
-    rows = strike.results(values, 3.3)
-    assert all(row["width_ps"] > 0 for row in rows)
+    found = values()
+    strike.check_rest(found, MEASURED, 3.3)
+    row = strike.result(found, 3.3, MEASURED)
+    print(f"fixture: {row['case']} {row['width_ps']:.0f} ps, peak {row['peak_v']:.2f} V")
+    assert row["width_ps"] == pytest.approx((found["back"] - found["away"]) * 1e12)
+    assert row["width_ps"] > 0
 
 
 def test_parse_missing_measurement():
-    text = "\n".join(line for line in TEXT.splitlines() if not line.startswith("back_d_x4_low"))
-    with pytest.raises(strike.StrikeError, match="no value for back_d_x4_low"):
-        strike.parse(text, NAMES)
+    text = "\n".join(line for line in TEXT.splitlines() if not line.startswith("swing"))
+    with pytest.raises(strike.StrikeError, match="no value for swing"):
+        strike.parse(text, strike.names(MEASURED))
 
 
 def test_parse_failed_measurement():
-    text = TEXT.replace("back_d_x4_low", "back_d_x4_low_old") + "\nback_d_x4_low = failed\n"
-    with pytest.raises(strike.StrikeError, match="no value for back_d_x4_low"):
-        strike.parse(text, NAMES)
+    text = TEXT.replace("held ", "held_old ") + "\n meas tran held find v(n_out) at=0.1n failed!\n"
+    with pytest.raises(strike.StrikeError, match="no value for held"):
+        strike.parse(text, strike.names(MEASURED))
+
+
+def test_parse_missing_rest():
+    text = "\n".join(line for line in TEXT.splitlines() if not line.startswith("rest_x "))
+    with pytest.raises(strike.StrikeError, match="no value for rest_x"):
+        strike.parse(text, strike.names(MEASURED))
 
 
 def test_parse_garbled_line():
     with pytest.raises(strike.StrikeError, match="cannot read"):
-        strike.parse(TEXT + "\npeak_ck_x1_high = 1.2.3x\n", NAMES)
+        strike.parse(TEXT + "\npeak = 1.2.3x\n", strike.names(MEASURED))
 
 
-def test_node_that_stays_on_its_side():
-    values = strike.parse(TEXT, NAMES)
-    values["peak_ck_x1_high"] = 1.7
+@pytest.mark.parametrize("sign", ["Transient solution failed -", "doAnalyses: TRAN:  Timestep too small; time = 1e-09"])
+def test_run_that_did_not_finish(sign, tmp_path, monkeypatch):
+    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    done = strike.subprocess.CompletedProcess([], 0, stdout=TEXT + "\n" + sign + "\n", stderr="")
+    monkeypatch.setattr(strike.subprocess, "run", lambda *args, **kwargs: done)
+    with pytest.raises(strike.StrikeError, match="did not finish a run"):
+        strike.simulate(tmp_path / "run", "* deck", strike.names(MEASURED))
+
+
+# outcome of one strike
+def test_state_node_that_stays_on_its_side():
+    found = values()
+    found["swing"] = 1.6
     with pytest.raises(strike.StrikeError, match="stays on its side"):
-        strike.results(values, 3.3)
+        strike.result(found, 3.3, MEASURED)
+
+
+def test_inner_net_may_be_masked():
+    found = values()
+    found["swing"] = 1.6
+    found["rest_px"] = 3.16
+    del found["away"], found["back"]
+    row = strike.result(found, 3.3, MASKED)
+    assert row["width_ps"] is None
+
+
+@pytest.mark.parametrize("kind", ["away", "back"])
+def test_crossing_without_its_time(kind):
+    found = values()
+    del found[kind]
+    with pytest.raises(strike.StrikeError, match=f"gave no {kind} time"):
+        strike.result(found, 3.3, MEASURED)
 
 
 def test_swapped_edges():
-    values = strike.parse(TEXT, NAMES)
-    values["away_d_x2_low"], values["back_d_x2_low"] = values["back_d_x2_low"], values["away_d_x2_low"]
+    found = values()
+    found["away"], found["back"] = found["back"], found["away"]
     with pytest.raises(strike.StrikeError, match="returns before it leaves"):
-        strike.results(values, 3.3)
+        strike.result(found, 3.3, MEASURED)
 
 
-def rows(widths):
-    return [{"case": f"c{n}", "net": "d", "width_ps": width} for n, width in enumerate(widths)]
+# state of the cell when the strike comes
+@pytest.mark.parametrize("level,passes", [(0.329, True), (0.331, False), (-0.329, True), (-0.331, False)])
+def test_rest_of_output_low(level, passes):
+    chosen = case("hvmaj3_x1", "100", "out")
+    found = values()
+    found["rest_y"] = level
+    if passes:
+        strike.check_rest(found, chosen, 3.3)
+    else:
+        with pytest.raises(strike.StrikeError, match="Y rests at .* more than 10% of VDD"):
+            strike.check_rest(found, chosen, 3.3)
 
 
-@pytest.mark.parametrize("widths", [[300.0, 500.0], [500.0, 300.0]])
+@pytest.mark.parametrize("level,passes", [(2.971, True), (2.969, False), (3.629, True), (3.631, False)])
+def test_rest_of_output_high(level, passes):
+    chosen = case("hvmaj3_x1", "111", "out")
+    found = {f"rest_{net.lower()}": 3.3 if side == "high" else 0.0 for net, side in chosen.state.sides.items()}
+    found["rest_y"] = level
+    if passes:
+        strike.check_rest(found, chosen, 3.3)
+    else:
+        with pytest.raises(strike.StrikeError, match="more than 10% of VDD"):
+            strike.check_rest(found, chosen, 3.3)
+
+
+@pytest.mark.parametrize("net,level,passes", [
+    ("x", 1.649, True), ("x", 1.651, False), ("p1", 1.651, True), ("p1", 1.649, False),
+    ("out", 1.651, True), ("out", 1.649, False),
+])
+def test_rest_side_of_watched_nets(net, level, passes):
+    found = values()
+    found[f"rest_{net}"] = level
+    if passes:
+        strike.check_rest(found, MEASURED, 3.3)
+    else:
+        with pytest.raises(strike.StrikeError, match=f"{net} rests at .* not"):
+            strike.check_rest(found, MEASURED, 3.3)
+
+
+# widest transient
+def rows(widths, net="d", stepped=True):
+    return [{"case": f"c{n}", "net": net, "driver": f"cell{n}", "state": "s", "node": "out", "bound": None,
+             "stepped": stepped, "width_ps": width} for n, width in enumerate(widths)]
+
+
+@pytest.mark.parametrize("widths", [[300.0, 500.0], [500.0, 300.0], [None, 300.0, 500.0], [500.0, None, 300.0]])
 def test_widest_in_both_orders(widths):
     assert strike.widest(rows(widths), "d")["width_ps"] == 500.0
+    assert strike.widest(rows(widths))["driver"] == f"cell{widths.index(500.0)}"
+
+
+@pytest.mark.parametrize("first,second", [("ck", "d"), ("d", "ck")])
+def test_widest_over_both_nets(first, second):
+    chosen = rows([300.0], first) + rows([500.0], second)
+    assert strike.widest(chosen)["net"] == second
+    assert strike.widest(chosen, first)["width_ps"] == 300.0
 
 
 def test_widest_of_missing_net():
@@ -61,6 +164,12 @@ def test_widest_of_missing_net():
         strike.widest(rows([300.0]), "ck")
 
 
+def test_widest_of_masked_only():
+    with pytest.raises(strike.StrikeError, match="no result for net d"):
+        strike.widest(rows([None]), "d")
+
+
+# twice the charge
 HAND = strike.TAU_FALL_PS * math.log(2)
 
 
@@ -83,15 +192,44 @@ def test_charge_step_missing_case():
         strike.charge_steps(rows([500.0, 400.0]), rows([600.0]))
 
 
-def test_deck_strike_source():
-    deck = strike.deck("tt", "/x/hvdff_x1.spice")
-    assert "EXP(0 6.89655m 1.0n 5.0p 1.0n 150.0p)" in deck
-    assert ".lib cornerMOShv.lib mos_tt" in deck
-    assert deck.count("hvdff_x1\n") == 6 * len(strike.CASES)
+def test_charge_step_masked_at_twice():
+    with pytest.raises(strike.StrikeError, match="no result at twice the charge"):
+        strike.charge_steps(rows([500.0]), rows([None]))
 
 
-def peak_row(level, peak, held):
-    return {"case": f"c_{level}", "level": level, "peak_v": peak, "held_v": held}
+def test_charge_step_only_where_it_holds():
+    assert strike.charge_steps(rows([500.0], stepped=False), []) == {}
+    assert strike.charge_steps(rows([None]), []) == {}
+
+
+# voter's inner nets against out
+def voter_rows(inner, out):
+    return [{"case": "x", "net": "ck", "driver": "hvmaj3_x1", "state": "100", "node": "n1", "bound": "out",
+             "width_ps": inner},
+            {"case": "o", "net": "ck", "driver": "hvmaj3_x1", "state": "100", "node": "out", "bound": None,
+             "width_ps": out}]
+
+
+@pytest.mark.parametrize("inner,passes", [(999.9, True), (1000.0, True), (1000.1, False), (None, True)])
+def test_inner_net_against_out(inner, passes):
+    if passes:
+        strike.check_bound(voter_rows(inner, 1000.0))
+    else:
+        with pytest.raises(strike.StrikeError, match="wider than out"):
+            strike.check_bound(voter_rows(inner, 1000.0))
+
+
+def test_inner_net_without_out():
+    with pytest.raises(strike.StrikeError, match="no width for out"):
+        strike.check_bound(voter_rows(900.0, None))
+    with pytest.raises(strike.StrikeError, match="no width for out"):
+        strike.check_bound(voter_rows(900.0, 1000.0)[:1])
+
+
+# peak against the held current
+def peak_row(level, peak, held, rest=None):
+    start = rest if rest is not None else (3.3 if level == "high" else 0.0)
+    return {"case": f"c_{level}", "level": level, "peak_v": peak, "held_v": held, "rest_v": start}
 
 
 @pytest.mark.parametrize("row,passes", [
@@ -103,6 +241,8 @@ def peak_row(level, peak, held):
     (peak_row("low", 0.5 * 9.0, 9.0), False),
     (peak_row("low", 9.1, 9.0), False),
     (peak_row("low", -4.0, 9.0), False),
+    (peak_row("high", 2.2 - 0.751 * 10.0, 2.2 - 10.0, rest=2.2), True),
+    (peak_row("high", 2.2 - 0.749 * 10.0, 2.2 - 10.0, rest=2.2), False),
 ])
 def test_peak_against_held_current(row, passes):
     if passes:
@@ -112,6 +252,116 @@ def test_peak_against_held_current(row, passes):
             strike.check_peaks([row], 3.3)
 
 
+def test_peak_not_held():
+    strike.check_peaks([peak_row("high", 0.0, None)], 3.3)
+
+
+# netlists and the driver table
+def test_missing_netlist(tmp_path):
+    for cell in ("hvdff_x1", "hvmaj3_x1", "hvggf_x1"):
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    with pytest.raises(strike.StrikeError) as error:
+        strike.netlists(strike.DRIVERS, tmp_path / "hvdff_x1.spice")
+    print(f"missing netlist: {error.value}")
+    assert "hvtmrdff_x1 (" in str(error.value)
+    assert "signoff extract signoff/hvlib.toml hvtmrdff_x1" in str(error.value)
+    assert "hvggf_x1" not in str(error.value)
+
+
+def test_missing_load(tmp_path):
+    with pytest.raises(strike.StrikeError, match="hvdff_x1 .*signoff extract signoff/hvlib.toml hvdff_x1"):
+        strike.netlists([DRIVERS["inv_x1"]], tmp_path / "hvdff_x1.spice")
+
+
+def test_main_stops_on_missing_netlist(tmp_path, capsys):
+    assert strike.main([str(tmp_path / "hvdff_x1.spice")]) == 1
+    assert "no extracted netlist for hvdff_x1" in capsys.readouterr().err
+
+
+def test_every_driver_cell_found(tmp_path):
+    for cell in ("hvdff_x1", "hvmaj3_x1", "hvggf_x1", "hvtmrdff_x1"):
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    paths = strike.netlists(strike.DRIVERS, tmp_path / "hvdff_x1.spice")
+    assert paths["hvtmrdff_x1"] == tmp_path / "hvtmrdff_x1.spice"
+
+
+def test_probe_brings_out_struck_nets():
+    text = strike.probe(MAJORITY, CELLS, "strike_maj3.spice")
+    copy = text[text.index(".subckt probe_"):]
+    header = copy.splitlines()[0].split()
+    assert header[:8] == [".subckt", "probe_hvmaj3_x1", "A", "B", "C", "Y", "VDD", "VSS"]
+    assert sorted(header[8:]) == ["n1", "out", "p1", "px", "x"]
+    assert copy.count("sg13_hv_") == 12
+    assert text.startswith(CELLS)
+
+
+def test_probe_missing_net():
+    with pytest.raises(strike.StrikeError, match="has no net px"):
+        strike.probe(MAJORITY, CELLS.replace(" px ", " pz "), "strike_maj3.spice")
+
+
+def test_probe_wrong_ports():
+    with pytest.raises(strike.StrikeError, match="has ports A B Y C VDD VSS"):
+        strike.probe(MAJORITY, CELLS.replace("A B C Y VDD VSS", "A B Y C VDD VSS"), "strike_maj3.spice")
+
+
+def test_probe_missing_subcircuit():
+    with pytest.raises(strike.StrikeError, match="holds no subcircuit hvtmrdff_x1"):
+        strike.probe(DRIVERS["hvtmrdff_x1"], CELLS, "strike_maj3.spice")
+
+
+def test_voter_states():
+    for state in MAJORITY.states:
+        a, b, c = (int(bit) for bit in state.name)
+        out = "low" if a + b + c >= 2 else "high"
+        assert state.struck["out"] == out
+        assert state.sides["Y"] == ("high" if out == "low" else "low")
+        joined = {"x" if c else "px", "n1" if a else "p1"}
+        assert set(state.struck) == {"Y", "out"} | joined
+        assert all(net in state.sides for net in {"x", "px", "n1", "p1"} - joined)
+
+
+def test_tmr_entry():
+    tmr = DRIVERS["hvtmrdff_x1"]
+    assert tmr.ports == ("D", "CK", "Q", "VDD", "VSS") and tmr.output == "Q"
+    assert [state.name for state in tmr.states] == [state.name for state in MAJORITY.states]
+    assert all("xvote_out" in state.struck for state in tmr.states)
+    assert [state.name for state in tmr.states if "Q" in state.struck] == ["000", "111"]
+    assert tmr.states[4].initial == {"q0": 1, "q1": 0, "q2": 0}
+
+
+def test_deck_strike_sources():
+    deck = strike.deck("tt", MEASURED, "/x/hvdff_x1.spice", strike.probe(MAJORITY, CELLS, "strike_maj3.spice"))
+    assert ".lib cornerMOShv.lib mos_tt" in deck
+    assert "istrike n_out 0 EXP(0 6.89655m 1.0n 5.0p 1.0n 150.0p)" in deck
+    assert "ihold n_out 0 PWL(0 0 1n 0)" in deck and "alter @ihold[pwl] = [ 0 0 1n 6.89655m ]" in deck
+    assert "alter @istrike[exp] = [ 0 0 1.0n 5.0p 1.0n 150.0p ]" in deck
+    assert deck.count(" hvdff_x1\n") == 3
+    assert "xload0 0 n q_load0 vdd 0 hvdff_x1" in deck
+
+
+def test_deck_strike_pulls_low_net_up():
+    chosen = case("hvmaj3_x1", "111", "out", net="d")
+    deck = strike.deck("ss", chosen, "/x/hvdff_x1.spice", strike.probe(MAJORITY, CELLS, "strike_maj3.spice"))
+    assert "istrike vdd n_out EXP(" in deck
+    assert "xload0 n 0 q_load0 vdd 0 hvdff_x1" in deck
+
+
+def test_deck_without_held_run():
+    chosen = case("hvggf_x1", "a0", "c")
+    deck = strike.deck("tt", chosen, "/x/hvdff_x1.spice", ".subckt probe_hvggf_x1 A Y VDD VSS c\n.ends")
+    assert "alter @ihold" not in deck
+    assert "held" not in strike.names(chosen)
+
+
+def test_deck_stored_copies():
+    chosen = case("hvtmrdff_x1", "100", "xvote_out")
+    deck = strike.deck("tt", chosen, "/x/hvdff_x1.spice", ".subckt probe_hvtmrdff_x1\n.ends")
+    assert ".ic v(n_q0)=3.3" in deck and ".ic v(n_q1)=0" in deck and ".ic v(n_q2)=0" in deck
+    assert "xdriver vdd 0 n vdd 0" in deck
+
+
+# lock bit
 def lock_values(after, before=3.3):
     values = {}
     for drive in strike.DRIVES:

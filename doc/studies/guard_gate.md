@@ -1,0 +1,81 @@
+# Guard-gate filter
+
+hvggf_x1 passes a change on A to Y only once A has held its new level for the
+cut-off. A is inverted to ai, a stacked inverter of 12 NFETs and 8 PFETs in
+series delays ai to ad, and a C-element sets Y when A and ad agree. The
+C-element is a mirror majority gate whose third input is Y, so it needs no
+ratioed keeper and holds Y for as long as A stays still. Every device is
+0.76 um by 0.45 um. The cell is 37 sites wide and has 38 transistors and 27
+nets.
+
+## Cut-off
+
+The filter bench (`ggf`, `gridtmrgen/filter.py`) runs on the netlist that
+`signoff extract` writes. It finds the narrowest pulse on A that takes Y across
+VDD/2 by bisection, for positive and negative pulses. The cut-off is the
+narrower of the two, because a strike can leave a pulse of either sign on CK
+or D. The figures below come from the bench in one `signoff run
+signoff/hvlib.toml --only spec,faults` of the cell as committed.
+
+| figure | tt | ss |
+|---|---|---|
+| cut-off, positive pulse | 1728 ps | 2497 ps |
+| cut-off, negative pulse | 1625 ps | 2497 ps |
+| cut-off D | 1625 ps | 2497 ps |
+| line delay A to ad, A rising | 1619 ps | 2263 ps |
+| line delay A to ad, A falling | 1175 ps | 1851 ps |
+| C-element switching delay, worse edge | 477 ps | 709 ps |
+| worst excursion of Y at 0.9 D | 2.3 % of VDD | 3.0 % of VDD |
+| 1.1 D passes both polarities | yes | yes |
+| 1.1 times the shorter line delay passes both polarities | no | no |
+
+The cut-off lies 1 % to 6 % below the line delay plus the C-element's switching
+delay, because the C-element starts to pull before ad reaches VDD/2. The bench
+fails if the two differ by more than 20 %. A schematic simulation of the same
+cell, without wiring, gave line delays of 1682 and 1304 ps at tt and cut-offs
+of 1622 and 1589 ps, within 11 % of the extracted figures.
+
+Pulses of 1.1 times the line delay do not pass, as case R4 of the design
+review expects of a line delay taken for the cut-off. The fault patch
+`tests/faults/ggf_cutoff_is_line_delay.patch` makes the bench do exactly that,
+and the row `ggf_long_passed` fails.
+
+With 7 PFETs in the stack the two cut-offs of the extracted cell were 1559 and
+1616 ps at tt but 2253 and 2497 ps at ss. A pulse of 1.1 times the narrower
+then failed to pass as a negative pulse at ss, so the stack holds 8 PFETs.
+
+## Margin over the widest strike
+
+The Strike width study, written by `make strike`, gives the
+widest transient that one 1000 fC strike leaves on a net of three hvdff_x1
+pins, over every driver in the library.
+
+| corner | widest transient | from | cut-off D | margin |
+|---|---|---|---|---|
+| tt | 1079 ps | voter state node of a TMR cell, one copy disagreeing | 1625 ps | 51 % |
+| ss | 1332 ps | voter state node of a TMR cell, one copy disagreeing | 2497 ps | 87 % |
+
+The margin is kept large on purpose. The widths grow with the load on the
+struck net, and a TMR cell's input with its wiring is heavier than three
+flip-flop pins (case W1 of the design review). The strike source is ideal and
+errs long, so a narrower guard gate is left until the output loads are bounded
+in Liberty.
+
+## Leakage
+
+The bench also solves the DC operating point with A held at 0 and at 1, which
+is the settled state, and reports the VDD supply current times VDD.
+
+| state | tt | ss |
+|---|---|---|
+| A = 0 | 0.91 pW | 100.4 pW |
+| A = 1 | 1.10 pW | 128.6 pW |
+
+By hand at tt, an off 0.76/0.45 um HV NFET leaks 0.091 pA and an off PFET
+0.189 pA with 3.3 V across them (kit models, one operating point each), and
+two off NFETs in series 0.016 pA. With A = 0 the input inverter's NFET and the
+output inverter's PFET are off across the full supply, and the C-element's two
+off pull-down paths are two-device stacks, which gives about 0.31 pA or
+1.0 pW. With A = 1 the input PFET, the output NFET and the C-element's two off
+pull-up stacks give about 0.34 pA or 1.1 pW. The stacked line adds little in
+either state, because it has at least 8 devices off in series.
