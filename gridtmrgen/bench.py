@@ -1,9 +1,12 @@
 # Shared parts of the project's benches
 import os
+import re
 import subprocess
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAILURE = r"failed!\s*$|timestep too small|aborted"
 NEEDED = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
 
 
@@ -45,3 +48,27 @@ def ngspice(folder, deck, kit, error):
     if done.returncode != 0:
         raise error(f"ngspice failed with code {done.returncode}, see {folder / 'ngspice.out'}")
     return done.stdout + done.stderr
+
+
+def parse(text, wanted, error, explain=None):
+    """Values of ngspice's 'name = number' lines. An error, a failed measure or a missing name stops the bench.
+
+    explain, if given, turns an error line into a message of the bench's own,
+    or returns None for the plain one.
+    """
+    values = {}
+    for line in text.splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE) or re.search(FAILURE, line, re.IGNORECASE):
+            raise error((explain and explain(line)) or f"ngspice reported: {line.strip()}")
+        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(\s|$)", line)
+        if match:
+            name = match.group(1).lower()
+            if name in values:
+                raise error(f"ngspice gave {name} twice")
+            values[name] = float(match.group(2))
+        elif re.match(r"\s*\w+\s*=", line):
+            raise error(f"cannot read the ngspice line {line.strip()!r}")
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise error(f"ngspice gave no value for {', '.join(missing)}")
+    return values

@@ -26,6 +26,37 @@ LEF_CLASS = {"hvtap": "CORE WELLTAP"}
 VIEWS = ("cdl", "lef", "verilog")
 
 
+def landings(layout, name, width_um, rules, kit):
+    """Via1 landings of every signal pin piece, with Metal1 widened over the Metal2 tracks."""
+    return pins.landings(
+        layout, name, width_um, rules["tracks.m2_pitch"], rules["tracks.m2_offset"],
+        kit["V1.a"] / 2 + kit["V1.c"], kit["V1.a"] + 2 * kit["V1.c1"], kit["M1.b"],
+    )
+
+
+def finish(name, layout, gds_path, netlist, rules, out, cell_class="CORE"):
+    """Write the layout, check the tie distance, and write the LEF and the Verilog model.
+
+    Returns the layout as read back and its farthest diffusion from a tie.
+    """
+    gds.write(layout, gds_path)
+
+    # R1: every diffusion near a tie of its well
+    layout = kdb.Layout()
+    layout.read(str(gds_path))
+    ties.check(layout, name, rules["ties.max_distance"])
+    farthest = ties.worst_distance(layout, name, rules["grid"], rules["ties.max_distance"])
+
+    # abstract and model
+    lef_path = out / "lef" / f"{name}.lef"
+    lef_path.parent.mkdir(parents=True, exist_ok=True)
+    lef.write_cell(gds_path, name, netlist, rules, lef_path, cell_class)
+    model = out / "verilog" / f"{name}.v"
+    model.parent.mkdir(parents=True, exist_ok=True)
+    model.write_text(verilog.model(name))
+    return layout, farthest
+
+
 def build_cell(name, rules, factory, out, params):
     netlist = circuits.NETLISTS[name](rules, params)
 
@@ -44,10 +75,7 @@ def build_cell(name, rules, factory, out, params):
     off_track = []
     if any(pin not in ("VDD", "VSS") for pin in pin_names.values()):
         kit = rule_file.kit_rules()
-        placed = pins.landings(
-            layout, name, cell.layout.boundary.right, rules["tracks.m2_pitch"], rules["tracks.m2_offset"],
-            kit["V1.a"] / 2 + kit["V1.c"], kit["V1.a"] + 2 * kit["V1.c1"], kit["M1.b"],
-        )
+        placed = landings(layout, name, cell.layout.boundary.right, rules, kit)
         off_track = sorted({pin for pin, track, _ in placed if track is None})
         drawn.append("Metal1 over the Metal2 tracks at pins")
 
@@ -57,21 +85,7 @@ def build_cell(name, rules, factory, out, params):
             straps.join(layout, layout.cell(name), net, points, bus_y, kit)
         if name in BUSES:
             drawn.append(f"Via1, Metal2, Via2 and Metal3 joining {', '.join(BUSES[name])}")
-    gds.write(layout, gds_path)
-
-    # R1: every diffusion near a tie of its well
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    ties.check(layout, name, rules["ties.max_distance"])
-    farthest = ties.worst_distance(layout, name, rules["grid"], rules["ties.max_distance"])
-
-    # abstract and model
-    lef_path = out / "lef" / f"{name}.lef"
-    lef_path.parent.mkdir(parents=True, exist_ok=True)
-    lef.write_cell(gds_path, name, netlist, rules, lef_path, LEF_CLASS.get(name, "CORE"))
-    model = out / "verilog" / f"{name}.v"
-    model.parent.mkdir(parents=True, exist_ok=True)
-    model.write_text(verilog.model(name))
+    _, farthest = finish(name, layout, gds_path, netlist, rules, out, LEF_CLASS.get(name, "CORE"))
 
     sites = round(cell.layout.boundary.right / rules["row.site_width"])
     path = "c4m-flexcell and PDKMaster, klayout.db"
@@ -87,10 +101,7 @@ def build_assembled(name, rules, factory, out, params, netlist, gds_path):
         line = f"{name}_line"
         cell = factory.new_cell(name=line, cell_class=cells.OffsetLine, stages=params[TEMPORAL[name]])
         layout, _ = gds.export(cell, {"i": "A", "y": "Y", "vdd": "VDD", "vss": "VSS"})
-        placed = pins.landings(
-            layout, line, cell.layout.boundary.right, rules["tracks.m2_pitch"], rules["tracks.m2_offset"],
-            kit["V1.a"] / 2 + kit["V1.c"], kit["V1.a"] + 2 * kit["V1.c1"], kit["M1.b"],
-        )
+        placed = landings(layout, line, cell.layout.boundary.right, rules, kit)
         missing = sorted({pin for pin, track, _ in placed if track is None})
         if missing:
             raise pins.PinError(f"{line}: no Via1 landing for {', '.join(missing)}")
@@ -98,17 +109,7 @@ def build_assembled(name, rules, factory, out, params, netlist, gds_path):
         layout, placement = tmr.build(name, out, rules, kit, params["tmr.copy_spacing"], (0, 1, 2), line)
     else:
         layout, placement = tmr.build(name, out, rules, kit, params["tmr.copy_spacing"])
-    gds.write(layout, gds_path)
-    layout = kdb.Layout()
-    layout.read(str(gds_path))
-    ties.check(layout, name, rules["ties.max_distance"])
-    farthest = ties.worst_distance(layout, name, rules["grid"], rules["ties.max_distance"])
-    lef_path = out / "lef" / f"{name}.lef"
-    lef_path.parent.mkdir(parents=True, exist_ok=True)
-    lef.write_cell(gds_path, name, netlist, rules, lef_path)
-    model = out / "verilog" / f"{name}.v"
-    model.parent.mkdir(parents=True, exist_ok=True)
-    model.write_text(verilog.model(name))
+    layout, farthest = finish(name, layout, gds_path, netlist, rules, out)
 
     width = kdb.Region(layout.cell(name).shapes(layout.find_layer(*gds.BOUNDARY))).bbox().width() * layout.dbu
     sites = round(width / rules["row.site_width"])

@@ -35,8 +35,6 @@ START_PS = RETURN_PS + EDGE_PS + TAIL_PS
 # still refuses a factor of 2.
 TOLERANCE = 0.20
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FAILURE = r"failed!\s*$|timestep too small|aborted"
 TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "ggf_filter.sp"
 
 
@@ -147,23 +145,7 @@ def deck(label, pulses, vdd, header, netlist, leakage=False):
 
 
 def parse(text, wanted):
-    """Values of ngspice's 'name = number' lines. An error, a failed measure or a missing name stops the bench."""
-    values = {}
-    for line in text.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE) or re.search(FAILURE, line, re.IGNORECASE):
-            raise FilterError(f"ngspice reported: {line.strip()}")
-        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(\s|$)", line)
-        if match:
-            name = match.group(1).lower()
-            if name in values:
-                raise FilterError(f"ngspice gave {name} twice")
-            values[name] = float(match.group(2))
-        elif re.match(r"\s*\w+\s*=", line):
-            raise FilterError(f"cannot read the ngspice line {line.strip()!r}")
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise FilterError(f"ngspice gave no value for {', '.join(missing)}")
-    return values
+    return bench.parse(text, wanted, FilterError)
 
 
 def passed(values, pulse, vdd):

@@ -53,8 +53,6 @@ CAPTURE_STEPS = 8
 # still refuses a factor of 2 or a swapped sign.
 CAPTURE_TOLERANCE = 0.20
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FAILURE = r"failed!\s*$|timestep too small|aborted"
 TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "ttmr_offset.sp"
 
 
@@ -183,27 +181,14 @@ def deck(label, items, cell, vdd, header, netlist):
 
 
 def parse(text, wanted):
-    """Values of ngspice's 'name = number' lines. An error, a failed measure or a missing name stops the bench."""
-    values = {}
-    for line in text.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE) or re.search(FAILURE, line, re.IGNORECASE):
-            stuck = re.search(r"\bdelay_(rise|fall)_(\d)\b", line)
-            if stuck:
-                edge, copy = stuck.groups()
-                raise OffsetError(f"copy {copy}: ds never crosses VDD/2 after D {edge}s (ngspice: {line.strip()})")
-            raise OffsetError(f"ngspice reported: {line.strip()}")
-        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(\s|$)", line)
-        if match:
-            name = match.group(1).lower()
-            if name in values:
-                raise OffsetError(f"ngspice gave {name} twice")
-            values[name] = float(match.group(2))
-        elif re.match(r"\s*\w+\s*=", line):
-            raise OffsetError(f"cannot read the ngspice line {line.strip()!r}")
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise OffsetError(f"ngspice gave no value for {', '.join(missing)}")
-    return values
+    def explain(line):
+        stuck = re.search(r"\bdelay_(rise|fall)_(\d)\b", line)
+        if stuck:
+            edge, copy = stuck.groups()
+            return f"copy {copy}: ds never crosses VDD/2 after D {edge}s (ngspice: {line.strip()})"
+        return None
+
+    return bench.parse(text, wanted, OffsetError, explain)
 
 
 def check_rest(values, vdd):
