@@ -71,11 +71,12 @@ is the settled state, and reports the VDD supply current times VDD.
 | A = 0 | 0.91 pW | 100.4 pW |
 | A = 1 | 1.10 pW | 128.6 pW |
 
-By hand at tt, an off 0.76/0.45 um HV NFET leaks 0.091 pA and an off PFET
-0.189 pA with 3.3 V across them (kit models, one operating point each), and
-two off NFETs in series 0.016 pA. With A = 0 the input inverter's NFET and the
-output inverter's PFET are off across the full supply, and the C-element's two
-off pull-down paths are two-device stacks, which gives about 0.31 pA or
-1.0 pW. With A = 1 the input PFET, the output NFET and the C-element's two off
-pull-up stacks give about 0.34 pA or 1.1 pW. The stacked line adds little in
-either state, because it has at least 8 devices off in series.
+A hand calculation checks these figures. At tt an off 0.76/0.45 um HV NFET
+leaks 0.091 pA and an off PFET 0.189 pA with 3.3 V across them (kit models, one
+operating point each), and two off NFETs in series 0.016 pA. With A = 0 the
+input inverter's NFET and the output inverter's PFET are off across the full
+supply, and the C-element's two off pull-down paths are two-device stacks,
+which gives about 0.31 pA or 1.0 pW. With A = 1 the input PFET, the output NFET
+and the C-element's two off pull-up stacks give about 0.34 pA or 1.1 pW. The
+stacked line adds little in either state, because it has at least 8 devices off
+in series.
