@@ -43,3 +43,26 @@ def drop_key(text, key):
 @pytest.fixture
 def rule_text():
     return RULES.read_text()
+
+
+@pytest.fixture
+def signoff_cell():
+    """Name and ports of the subcircuit that the netlist of signoff_environment defines."""
+    return "hvggf_x1 A Y VDD VSS"
+
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch, signoff_cell):
+    """The variables and files that signoff hands to a bench command, at tt."""
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text(f".subckt {signoff_cell}\n.ends\n")
+    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("* kit\n")
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_DIR": str(tmp_path / "run"),
+                        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                        "PDK_ROOT": str(tmp_path / "pdk")}.items():
+        monkeypatch.setenv(name, value)
+    return tmp_path

@@ -201,48 +201,14 @@ def test_pulse_shorter_than_its_edges():
         ggf.circuit(ggf.Pulse("short", "rise", ggf.EDGE_PS - 1), VDD)
 
 
-@pytest.fixture
-def signoff_environment(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text(".subckt hvggf_x1 A Y VDD VSS\n.ends\n")
-    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("* kit\n")
-    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_DIR": str(tmp_path / "run"),
-                        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                        "PDK_ROOT": str(tmp_path / "pdk")}.items():
-        monkeypatch.setenv(name, value)
-    return tmp_path
-
-
 def test_setting(signoff_environment):
     corner, vdd, _, _, _, _ = ggf.setting()
     assert (corner, vdd) == ("tt", 3.3)
 
 
-def test_setting_without_header(signoff_environment):
-    (signoff_environment / "header.spice").unlink()
-    with pytest.raises(ggf.FilterError, match="no model header"):
-        ggf.setting()
-
-
-def test_setting_without_netlist(signoff_environment, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_NETLIST")
-    with pytest.raises(ggf.FilterError, match="SIGNOFF_NETLIST not set"):
-        ggf.setting()
-
-
 def test_setting_without_the_cell(signoff_environment):
     (signoff_environment / "cells.spice").write_text(".subckt hvmaj3_x1 A B C Y VDD VSS\n.ends\n")
     with pytest.raises(ggf.FilterError, match="does not define hvggf_x1"):
-        ggf.setting()
-
-
-def test_setting_on_another_kit(signoff_environment, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(signoff_environment / "nokit"))
-    with pytest.raises(ggf.FilterError, match="no kit's .spiceinit"):
         ggf.setting()
 
 

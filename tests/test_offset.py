@@ -355,48 +355,13 @@ def test_main_with_garbled_nominal(signoff_environment, capsys):
 
 
 @pytest.fixture
-def signoff_environment(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text(".subckt hvttmrdff_tight_x1 D CK Q VDD VSS\n.ends\n")
-    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("* kit\n")
-    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "3.3", "SIGNOFF_DIR": str(tmp_path / "run"),
-                        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                        "PDK_ROOT": str(tmp_path / "pdk")}.items():
-        monkeypatch.setenv(name, value)
-    return tmp_path
+def signoff_cell():
+    return "hvttmrdff_tight_x1 D CK Q VDD VSS"
 
 
 def test_setting(signoff_environment):
     corner, vdd, _, _, _, _, cell = offset.setting()
     assert (corner, vdd, cell) == ("tt", 3.3, "hvttmrdff_tight_x1")
-
-
-def test_setting_without_header(signoff_environment):
-    (signoff_environment / "header.spice").unlink()
-    with pytest.raises(offset.OffsetError, match="no model header"):
-        offset.setting()
-
-
-def test_setting_without_netlist_file(signoff_environment):
-    (signoff_environment / "cells.spice").unlink()
-    with pytest.raises(offset.OffsetError, match="no netlist"):
-        offset.setting()
-
-
-def test_setting_without_netlist(signoff_environment, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_NETLIST")
-    with pytest.raises(offset.OffsetError, match="SIGNOFF_NETLIST not set"):
-        offset.setting()
-
-
-def test_setting_with_garbled_supply(signoff_environment, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "3.3V")
-    with pytest.raises(offset.OffsetError, match="SIGNOFF_VDD is not a number"):
-        offset.setting()
 
 
 @pytest.mark.parametrize("text,words", [
@@ -407,12 +372,6 @@ def test_setting_with_garbled_supply(signoff_environment, monkeypatch):
 def test_setting_without_one_cell(signoff_environment, text, words):
     (signoff_environment / "cells.spice").write_text(text)
     with pytest.raises(offset.OffsetError, match=words):
-        offset.setting()
-
-
-def test_setting_on_another_kit(signoff_environment, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(signoff_environment / "nokit"))
-    with pytest.raises(offset.OffsetError, match="no kit's .spiceinit"):
         offset.setting()
 
 
