@@ -4,10 +4,12 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS ?=
+# cells to characterise; empty means every drawn cell
+MODELS ?=
 
-.PHONY: all cells views unit signoff pending test strike clean
+.PHONY: all cells extract liberty views unit signoff pending test strike clean
 
-all: cells
+all: cells extract liberty
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -18,7 +20,17 @@ $(VENV)/done: pyproject.toml
 cells: $(VENV)/done
 	$(PYTHON) -m gridtmrgen $(CELLS)
 
-views: cells
+# netlists with parasitics of every drawn cell, for characterisation
+extract: $(VENV)/done
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/hvlib.toml \
+	    $$($(PYTHON) -c 'from gridtmrgen.build import CELLS; print(*CELLS)')
+
+# Liberty of every corner, and the Verilog models with the typical delays
+liberty: $(VENV)/done
+	@begin=$$(date +%s); $(PYTHON) -m gridtmrgen.characterise $(MODELS) && $(PYTHON) -m gridtmrgen.liberty; status=$$?; \
+	echo "=== characterisation: $$(( $$(date +%s) - begin )) s on $$(nproc) cores"; exit $$status
+
+views: $(VENV)/done
 	$(PYTHON) -m gridtmrgen views
 
 unit: $(VENV)/done

@@ -70,7 +70,10 @@ Review of the plan
      - medium
      - Hold each state for its settling time, and require two windows to
        agree within 1 %.
-     - Not covered yet: the leakage bench does not exist.
+     - The leakage bench holds every state 80 ms and compares the windows of
+       80 to 90 and 90 to 100 ms. ``tests/test_leakage.py``: windows 0.99 %
+       and 1.01 % apart, and hvggf_x1 held 1 us at tt, which fails as
+       unsettled.
    * - R6
      - A correct TMR cell leaves the critical-charge bisection undecided.
      - medium
@@ -165,7 +168,9 @@ is built, and each case that is not covered yet is a row of the pending list
      - In every TMR cell, setup, hold and minimum pulse width are taken on
        the worst copy's stored node, and the constraint bench checks that all
        three copies capture at those limits.
-     - Not built yet: no characteriser exists.
+     - The characteriser takes each copy's setup and hold and the worst copy
+       at each point, and a pulse width only where every copy stores. The
+       constraint bench: not built yet (``review:tmr_constraint_bench``).
 
 Review of row template version 1
 --------------------------------
@@ -317,7 +322,9 @@ limits, hardened limits, 20 ps window steps, guard gates for the lock bit).
      - medium
      - Limits stay on the worst copy, with setup and hold declared in
        [models] differs where needed and checked copy by copy.
-     - Not covered yet: no characteriser exists.
+     - Not covered yet. ``models.differs`` applies to the whole library, so it
+       is not declared (Y1), and the TMR cells' Liberty stays out of signoff's
+       list in CI.
 
 Review of the guard gate and TMR cells as built
 -----------------------------------------------
@@ -411,10 +418,10 @@ simulations, not from the project's benches.
        changes (16 % above the settled current at 1 ms in a trial), so a
        leakage hold of milliseconds calls the state unsettled.
      - low
-     - The leakage bench holds every state of hvggf_x1 and the TMR cells for
-       at least 30 ms at tt.
-     - Not covered yet: the leakage bench does not exist. Pending row
-       ``review:leakage_hold_stack``.
+     - The leakage bench holds every state of every characterised cell for
+       80 ms, since some states of hvdff_x1 and the TMR cells still moved by
+       up to 3 % between 40 and 50 ms at tt.
+     - The leakage bench at tt and ss (``spec:leakage_states``).
    * - W9
      - The offset row reads the D path only. The copies' own CK guard gates
        clock copies 1 and 2 of hvttmrdff_tight_x1 16 ps and 12 ps later than
@@ -435,3 +442,118 @@ simulations, not from the project's benches.
        voter, and no two copy outputs share a stretch of the cell.
      - ``tests/test_tmr_strike.py`` on all three TMR cells: a held-low copy
        output now rises to at most 0.35 V at tt and 0.48 V at ss.
+
+Review of the characterisation
+------------------------------
+
+These cases came from one reading of the requirements of the characterisation
+and the plan as built (flip-flop states clocked in from a powered-up
+transient, operating-point leakage, the TMR cells' tables composed from their
+copies' paths and hvdff_x1's own limits, and the TMR cells' Liberty kept out of
+signoff's list in CI), with schematic trials of the reviewer's own. Figures
+marked as trials come from those schematic simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The temporal cells' setup lies on the last copy and their hold on the
+       first, so 30 % short of either the other two copies still capture and
+       signoff's arcs check sees no disturbance at voted Q. ``models.differs``
+       applies to every cell of the library at once.
+     - high
+     - No ``differs`` is declared, so hvdff_x1's setup and hold stay
+       re-simulated. The TMR cells' Liberty is kept out of signoff's list in
+       CI, and the project's own copy-by-copy constraint bench is to check
+       every copy at the Liberty limits and 30 % short of them.
+     - Not covered yet. Pending rows ``review:tmr_constraint_bench`` and
+       ``hvlib:arcs`` of each TMR cell.
+   * - Y2
+     - The TMR cells' setup and hold are composed from hvdff_x1's table and
+       the copies' path delays, and never simulated on the TMR netlist. A
+       guard gate's slew past the table's ends would be extrapolated.
+     - high
+     - The composition refuses a slew outside the table. The check on the
+       TMR netlist is the constraint bench of Y1.
+     - ``tests/test_characterise.py``: slews just past both ends refused,
+       worst copy taken with unequal copies in both orders. On the netlist:
+       not covered yet (``review:tmr_constraint_bench``).
+   * - Y3
+     - The voter's delay depends on its side state (270 against 333 ps for A
+       falling into 10 fF at tt in a trial), and a re-simulation in the faster
+       state would miss the table by 23 %.
+     - high
+     - The table takes the slowest side state at each point, with the slew of
+       that same state, which is the state that signoff's arcs check
+       simulates when no ``when`` is given.
+     - signoff arcs on hvmaj3_x1 at tt and ss in CI.
+       ``tests/test_characterise.py``: the slower state taken in both
+       orders.
+   * - Y4
+     - A committed TMR Liberty goes stale without notice, since CI does not
+       remake it, and the digests left out the kit's models and hvdff_x1,
+       whose limits the TMR tables take.
+     - high
+     - Each Liberty records the sha256 of its netlist, hvdff_x1's netlist for
+       a TMR cell, the characteriser, its settings and the kit's
+       cornerMOShv.lib, sg13g2_moshv_mod.lib and sg13g2_moshv_parm.lib. The
+       report of a full signoff run is not yet tied to these digests.
+     - ``tests/test_liberty.py`` recomputes the digests of every committed
+       Liberty from the build. The full run: pending row
+       ``review:tmr_full_run``.
+   * - Y5
+     - ``wrnodev`` writes ``.ic`` lines, which an operating point ignores, and
+       an operating point can differ from a state held 30 ms (0 to 2.4 %
+       lower over a flip-flop's states in a trial).
+     - medium
+     - The characteriser turns every node voltage into ``.nodeset`` and checks
+       every copy's stored level in each state. The independent leakage bench
+       holds each state 80 ms and compares it with Liberty within 5 %.
+     - The leakage bench (``spec:leakage_states``) at tt and ss on every
+       characterised cell in CI, and its fault ``leakage_state_swapped``.
+   * - Y6
+     - The minimum pulse width was searched storing 1 from 0 only, while the
+       guard gates' rising and falling delays differ.
+     - medium
+     - Each pulse level is searched storing either value, and the wider is
+       published.
+     - The characterisation runs. signoff's arcs check notes
+       ``min_pulse_width`` as not simulated, and no own test repeats it yet.
+   * - Y7
+     - The TMR cells' CK to Q tables are composed, so no point off the
+       diagonal is simulated, and their internal energy drops its dependence
+       on the load.
+     - low
+     - None in this part. signoff's arcs check tests a grid point and the
+       sharp bends in a full run.
+     - Not covered in CI (``review:tmr_full_run``).
+   * - Y8
+     - The state transient of hvttmrdff_slow_x1 at ss may stop before its
+       last copy settles.
+     - low
+     - Every copy's stored level is checked at the end of the state transient
+       and again at each operating point.
+     - The characterisation runs, which stop on a copy that has not settled.
+   * - Y9
+     - A setup or hold found with pass read just before the next clock edge
+       allows any push-out of CK to Q near the limit.
+     - low
+     - None in this part.
+     - Not covered yet. Pending row ``review:constraint_pushout``.
+   * - Y10
+     - A constraint test began from whatever value the test before it had
+       left, so near that test's own limit the edge under test did not have
+       to write the cell. hvdff_x1's hold of a rising D at a CK slew of 40 ps
+       and a D slew of 250 ps came out as -126 ps at tt, and signoff's arcs
+       check found the cell still failing at -114.9 ps.
+     - high
+     - An extra clock edge before every test stores the other value than the
+       test wants, and the characteriser checks it before the test's edge.
+       The same point now reads -95 ps.
+     - signoff arcs on hvdff_x1 at tt and ss in CI.

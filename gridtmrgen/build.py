@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import canvas, cells, circuits, gds, lef, pins, rules as rule_file, straps, ties, tmr, verilog
+from . import canvas, cells, circuits, gds, lef, pins, rules as rule_file, straps, ties, tmr
 
 CELLS = ("hvdff_x1", "hvmaj3_x1", "hvtap", "hvggf_x1", "hvtmrdff_x1", "hvttmrdff_tight_x1", "hvttmrdff_slow_x1")
 
@@ -23,7 +23,7 @@ TEMPORAL = {"hvttmrdff_tight_x1": "ttmr_tight.line", "hvttmrdff_slow_x1": "ttmr_
 # Metal3 height of the join of each net drawn in more than one Metal1 piece
 BUSES = {"hvggf_x1": {"A": 3.36, "Y": 2.52}}
 LEF_CLASS = {"hvtap": "CORE WELLTAP"}
-VIEWS = ("cdl", "lef", "verilog")
+VIEWS = ("cdl", "lef", "verilog", "liberty")
 
 
 def landings(layout, name, width_um, rules, kit):
@@ -35,7 +35,7 @@ def landings(layout, name, width_um, rules, kit):
 
 
 def finish(name, layout, gds_path, netlist, rules, out, cell_class="CORE"):
-    """Write the layout, check the tie distance, and write the LEF and the Verilog model.
+    """Write the layout, check the tie distance, and write the LEF.
 
     Returns the layout as read back and its farthest diffusion from a tie.
     """
@@ -51,9 +51,6 @@ def finish(name, layout, gds_path, netlist, rules, out, cell_class="CORE"):
     lef_path = out / "lef" / f"{name}.lef"
     lef_path.parent.mkdir(parents=True, exist_ok=True)
     lef.write_cell(gds_path, name, netlist, rules, lef_path, cell_class)
-    model = out / "verilog" / f"{name}.v"
-    model.parent.mkdir(parents=True, exist_ok=True)
-    model.write_text(verilog.model(name))
     return layout, farthest
 
 
@@ -157,16 +154,24 @@ def build(rules_path="rules/hv33.toml", out="build", names=CELLS, params_path="r
 
 def copy_views(out="build", views="views"):
     for kind in VIEWS:
-        target = Path(views) / kind
-        target.mkdir(parents=True, exist_ok=True)
-        for path in sorted((Path(out) / kind).glob("*")):
-            shutil.copyfile(path, target / path.name)
+        source = Path(out) / kind
+        files = sorted(path for path in source.rglob("*") if path.is_file())
+        if not files:
+            raise ValueError(f"no {kind} views in {source}; build them before copying")
+        for path in files:
+            target = Path(views) / kind / path.relative_to(source)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(path, target)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["views"]:
-        copy_views()
+        try:
+            copy_views()
+        except ValueError as error:
+            print(f"gridtmrgen: {error}", file=sys.stderr)
+            return 1
         return 0
     try:
         build(names=argv or CELLS)

@@ -16,9 +16,37 @@ BODIES = {
     "hvttmrdff_slow_x1": FLIP_FLOP,
 }
 
-def model(name):
+def specify(figures):
+    """Specify block lines from the typical Liberty's figures at its stated table points."""
+    lines = ["specify"]
+    if "delay_template" in figures["point"]:
+        slew, load = figures["point"]["delay_template"]
+        lines.append(f"  // tt Liberty: delays at an input slew of {slew:g} ns and a load of {load:g} fF")
+    if "constraint_template" in figures["point"] and figures["setup"]:
+        clock, data = figures["point"]["constraint_template"]
+        lines.append(f"  // setup and hold at a CK slew of {clock:g} ns and a D slew of {data:g} ns")
+    for related, pin, kind, rise, fall in figures["delays"]:
+        if kind == "rising_edge":
+            lines.append(f"  (posedge {related} => ({pin} +: D)) = ({rise:.3f}, {fall:.3f});")
+        else:
+            lines.append(f"  ({related} +=> {pin}) = ({rise:.3f}, {fall:.3f});")
+    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+        if edge in figures["setup"] and edge in figures["hold"]:
+            pin, related, setup = figures["setup"][edge]
+            hold = figures["hold"][edge][2]
+            lines.append(f"  $setuphold(posedge {related}, {word} {pin}, {setup:.3f}, {hold:.3f});")
+    for edge, word in (("high", "posedge"), ("low", "negedge")):
+        if edge in figures["width"]:
+            pin, width = figures["width"][edge]
+            lines.append(f"  $width({word} {pin}, {width:.3f});")
+    return lines + ["endspecify"]
+
+
+def model(name, figures=None):
     ports, body = BODIES[name]
     lines = [HEADER, "`timescale 1ns / 1ps", "", "`celldefine", f"module {name} ({ports});"]
+    if figures and (figures["delays"] or figures["width"]):
+        body = [*body, "", *specify(figures)]
     lines += [f"  {line}" if line else "" for line in body]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

@@ -8,5 +8,10 @@ module hvggf_x1 (A, Y);
 
   // pulses on A shorter than the filter's cut-off do not reach Y
   assign Y = A;
+
+  specify
+    // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
+    (A +=> Y) = (1.958, 1.763);
+  endspecify
 endmodule
 `endcelldefine

@@ -9,5 +9,12 @@ module hvmaj3_x1 (A, B, C, Y);
   output Y;
 
   assign Y = (A & B) | (B & C) | (C & A);
+
+  specify
+    // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
+    (A +=> Y) = (0.287, 0.388);
+    (B +=> Y) = (0.270, 0.363);
+    (C +=> Y) = (0.278, 0.362);
+  endspecify
 endmodule
 `endcelldefine

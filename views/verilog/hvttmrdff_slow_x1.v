@@ -9,5 +9,15 @@ module hvttmrdff_slow_x1 (D, CK, Q);
 
   always @(posedge CK)
     Q <= D;
+
+  specify
+    // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
+    // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
+    (posedge CK => (Q +: D)) = (2.684, 2.533);
+    $setuphold(posedge CK, posedge D, 1.236, -0.057);
+    $setuphold(posedge CK, negedge D, 1.059, 0.026);
+    $width(posedge CK, 1.784);
+    $width(negedge CK, 1.702);
+  endspecify
 endmodule
 `endcelldefine

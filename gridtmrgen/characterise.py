@@ -1,0 +1,1060 @@
+# Characterisation of the extracted cells
+import argparse
+import hashlib
+import itertools
+import json
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bench
+
+SETTINGS = Path("rules/liberty.toml")
+LIMITS = Path("signoff/hvlib.limits.toml")
+EXTRACTED = Path("build/extracted")
+OUT = Path("build/characterise")
+
+# share of the swing at which delays are taken, and between which slews are
+HALF, LOW, HIGH = 0.5, 0.2, 0.8
+SETTLED = 0.10
+START_NS = 1.0
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+class OutOfBracket(CharacteriseError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Flop:
+    """A rising-edge flip-flop D, CK, Q, and the nodes of each copy that store its value."""
+    stored: tuple
+    d_taps: tuple = ()
+    ck_taps: tuple = ()
+
+    @property
+    def composed(self):
+        return bool(self.d_taps)
+
+
+@dataclass(frozen=True)
+class Logic:
+    inputs: tuple
+    output: str
+    function: str
+
+
+def tmr(d_tap):
+    copies = range(3)
+    return Flop(
+        stored=tuple(f"q{k}" for k in copies),
+        d_taps=tuple(f"xcopy{k}_{d_tap}" for k in copies),
+        ck_taps=tuple(f"xcopy{k}_ckg" for k in copies),
+    )
+
+
+CELLS = {
+    "hvdff_x1": Flop(stored=("Q",)),
+    "hvmaj3_x1": Logic(("A", "B", "C"), "Y", "(A&B)|(B&C)|(C&A)"),
+    "hvggf_x1": Logic(("A",), "Y", "A"),
+    "hvtap": None,
+    "hvtmrdff_x1": tmr("dg"),
+    "hvttmrdff_tight_x1": tmr("ds"),
+    "hvttmrdff_slow_x1": tmr("ds"),
+}
+PLAIN_FLOP = "hvdff_x1"
+
+
+# settings
+
+def corners(path=LIMITS):
+    try:
+        entries = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read the corners of {path}: {error}") from None
+    found = []
+    for entry in entries:
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{path}: corner {entry!r} needs name, process, vdd and temp") from None
+    if not found:
+        raise CharacteriseError(f"{path} names no corner")
+    return found
+
+
+def settings(path=SETTINGS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"cannot read {path}: {error}") from None
+
+    def value(*keys):
+        entry = data
+        for key in keys:
+            if not isinstance(entry, dict) or key not in entry:
+                raise CharacteriseError(f"{path} has no {'.'.join(keys)}")
+            entry = entry[key]
+        if not isinstance(entry, dict) or "value" not in entry or not entry.get("reason"):
+            raise CharacteriseError(f"{path}: {'.'.join(keys)} needs a value and a reason")
+        return entry["value"]
+
+    found = {
+        "slews": [float(x) * 1e-9 for x in value("index", "slew_ns")],
+        "loads": [float(x) * 1e-15 for x in value("index", "load_ff")],
+        "constraint_slews": [float(x) * 1e-9 for x in value("index", "constraint_slew_ns")],
+        "bracket": float(value("search", "bracket_ps")) * 1e-12,
+        "steps": int(value("search", "steps")),
+        "narrow_bracket": float(value("search", "narrow_bracket_ps")) * 1e-12,
+        "narrow_steps": int(value("search", "narrow_steps")),
+        "timing": {},
+    }
+    for axis in ("slews", "loads", "constraint_slews"):
+        values = found[axis]
+        if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
+            raise CharacteriseError(f"{path}: the {axis} must rise and be positive, not {values}")
+    if not set(found["constraint_slews"]) <= set(found["slews"]):
+        raise CharacteriseError(f"{path}: every constraint slew must be one of the delay slews")
+    for name in data.get("timing", {}):
+        found["timing"][name] = {
+            "settle": {corner: float(x) * 1e-9 for corner, x in value("timing", name, "settle_ns").items()},
+            "step": float(value("timing", name, "step_ps")) * 1e-12,
+            "search_step": float(value("timing", name, "search_step_ps")) * 1e-12,
+        }
+    return found
+
+
+# deck parts
+
+def header(corner, kit):
+    models = Path(kit) / "libs.tech" / "ngspice" / "models"
+    return "\n".join([
+        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+    ])
+
+
+def ramp(level, points, vdd, slew):
+    """PWL text of a source that starts at level and moves at each (time of its 50 % point, new level)."""
+    length = slew / (HIGH - LOW)
+    pairs = [(0.0, level)]
+    for at, new in points:
+        if new == level:
+            continue
+        pairs += [(at - length / 2, level), (at + length / 2, new)]
+        level = new
+    return "pwl(" + " ".join(f"{t:.6e} {v * vdd:g}" for t, v in pairs) + ")"
+
+
+def when(name, node, level, edge, after):
+    return f"meas tran {name} when v({node})={level:.6g} {edge}=1 td={after:.6e}"
+
+
+def find(name, node, at):
+    return f"meas tran {name} find v({node}) at={at:.6e}"
+
+
+def charge(name, source, start, stop):
+    return f"meas tran {name} integ i({source}) from={start:.6e} to={stop:.6e}"
+
+
+def deck(title, corner, kit, netlist, circuit, stop, step, measures, nodesets=(), start=""):
+    lines = [f"* {title}", header(corner, kit), f".include {Path(netlist).resolve()}", *circuit]
+    if nodesets:
+        lines.append(".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in nodesets))
+    lines += [".control", f"tran {step / 10:.3e} {stop:.6e} 0 {step:.3e} {start}".rstrip(), *measures, ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(folder, text, kit, wanted):
+    return bench.parse(bench.ngspice(folder, text, kit, CharacteriseError), wanted, CharacteriseError)
+
+
+def settled(value, level, vdd, what):
+    if abs(value - level * vdd) > SETTLED * vdd:
+        raise CharacteriseError(f"{what} is at {value:.3f} V, not within {SETTLED:.0%} of {level * vdd:g} V")
+
+
+def state_nodesets(context, cell, corner, when, dut):
+    """Every node of a flip-flop DUT as the state transient left it in the when-state."""
+    try:
+        nodes = context["states"][(cell, corner.name)][when]
+    except KeyError:
+        raise CharacteriseError(f"no settled state {when} of {cell} at {corner.name}") from None
+    return [(f"q_{dut}" if inner == OUTPUT else f"{dut}.{inner}", volts) for inner, volts in nodes.items()]
+
+
+OUTPUT = "<Q>"
+
+
+def read_nodes(path, count):
+    """Node voltages that ngspice's wrnodev wrote, split by DUT."""
+    found = [{} for _ in range(count)]
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the node voltages {path}: {error}") from None
+    for line in lines:
+        if line.startswith("*") or not line.strip():
+            continue
+        match = re.fullmatch(rf"\.ic v\(([^)]+)\)\s*=\s*({bench.NUMBER})", line.strip())
+        if not match:
+            raise CharacteriseError(f"{path}: cannot read {line!r}")
+        name, volts = match[1], float(match[2])
+        inner = re.fullmatch(r"xdut(\d+)\.(.+)", name)
+        output = re.fullmatch(r"q_xdut(\d+)", name)
+        if inner and int(inner[1]) < count:
+            found[int(inner[1])][inner[2]] = volts
+        elif output and int(output[1]) < count:
+            found[int(output[1])][OUTPUT] = volts
+    if any(OUTPUT not in nodes or len(nodes) < 2 for nodes in found):
+        raise CharacteriseError(f"{path} lacks the nodes of some DUT")
+    return found
+
+
+def flop_states(task, context):
+    """Clock every when-state in, let it settle, and keep each DUT's node voltages."""
+    cell, corner = task.cell, task.corner
+    setup = context["settings"]
+    vdd = corner.vdd
+    settle = setup["timing"][cell]["settle"][corner.name]
+    slew = setup["slews"][0]
+    states = leakage_states(cell)
+    power = START_NS * 1e-9
+    first = power + settle
+    stop = first + 3 * settle
+    circuit, measures, wanted = [], [], []
+    for u, state in enumerate(states):
+        ck = [(first, 1)] + ([] if state["CK"] else [(first + settle, 0)])
+        data = [(power, state["Q"]), (first + 2 * settle, state["D"])]
+        circuit += [
+            f"vsup{u} vdd{u} 0 {ramp(0, [(power / 2, 1)], vdd, power / 2 * (HIGH - LOW))}",
+            f"vd{u} d{u} 0 {ramp(0, data, vdd, slew)}",
+            f"vck{u} ck{u} 0 {ramp(0, ck, vdd, slew)}",
+            f"xdut{u} d{u} ck{u} q_xdut{u} vdd{u} 0 {cell}",
+        ]
+        for c, node in enumerate(CELLS[cell].stored):
+            measures.append(find(f"s{u}_{c}", node_name(f"xdut{u}", node), stop - 1e-12))
+            wanted.append(f"s{u}_{c}")
+    folder = context["runs"] / task.label
+    measures.append("wrnodev nodes.txt")
+
+    # Power up from 0 V with uic: the large cells find no operating point
+    # of their own, and every node at 0 V is a consistent start.
+    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop,
+                setup["timing"][cell]["search_step"], measures, start="uic")
+    values = simulate(folder, text, context["kit"], wanted)
+    for u, state in enumerate(states):
+        for c in range(len(CELLS[cell].stored)):
+            settled(values[f"s{u}_{c}"], state["Q"], vdd, f"{cell} copy {c} in state {when_text(state)}")
+    nodes = read_nodes(folder / "nodes.txt", len(states))
+    return {when_text(state): found for state, found in zip(states, nodes)}
+
+
+def node_name(dut, node):
+    """Q of the plain flip-flop is its port, copies' Q are inner nets."""
+    return f"q_{dut}" if node == "Q" else f"{dut}.{node}"
+
+
+# flip-flop delay decks
+
+FLOP_SLOTS = (("D", 1), ("CK", 1), ("CK", 0), ("CK", 1), ("CK", 0), ("D", 0), ("CK", 1))
+Q_RISE, CK_FALL, CK_QUIET, D_RISE, D_FALL, Q_FALL = 1, 4, 3, 0, 5, 6
+Q_AFTER = (0, 1, 1, 1, 1, 1, 0)
+
+
+@dataclass(frozen=True)
+class Task:
+    kind: str
+    cell: str
+    corner: Corner
+    index: tuple = ()
+
+    @property
+    def label(self):
+        return "_".join([self.cell, self.corner.name, self.kind, *map(str, self.index)])
+
+
+def flop_delay(task, context):
+    """One input slew, every load: CK to Q rise and fall, D and CK pin charge and energy."""
+    cell, corner, (slew_at,) = task.cell, task.corner, task.index
+    flop, setup = CELLS[cell], context["settings"]
+    vdd, slew = corner.vdd, setup["slews"][slew_at]
+    timing = setup["timing"][cell]
+    length = slew / (HIGH - LOW)
+    slot = length + timing["settle"][corner.name]
+    loads = [setup["loads"][slew_at]] if flop.composed else setup["loads"]
+    events = [START_NS * 1e-9 + length + k * slot for k in range(len(FLOP_SLOTS))]
+    stop = events[-1] + slot
+
+    circuit, measures, wanted, nodesets = [], [], [], []
+    for u, load in enumerate(loads):
+        dut = f"xdut{u}"
+        levels = {"D": [], "CK": []}
+        for at, (pin, level) in zip(events, FLOP_SLOTS):
+            levels[pin].append((at, level))
+        circuit += [
+            f"vsup{u} vdd{u} 0 {vdd:g}",
+            f"vd{u} d{u} 0 {ramp(0, levels['D'], vdd, slew)}",
+            f"vck{u} ck{u} 0 {ramp(0, levels['CK'], vdd, slew)}",
+            f"{dut} d{u} ck{u} q_{dut} vdd{u} 0 {cell}",
+            f"cload{u} q_{dut} 0 {load:.6e}",
+        ]
+        nodesets += state_nodesets(context, cell, corner, "!D&!CK&!Q", dut)
+
+        # levels, supply and pin charge of every slot
+        for k, (at, after) in enumerate(zip(events, Q_AFTER)):
+            start, end = at - length / 2, at - length / 2 + slot
+            measures += [find(f"q{u}_{k}", f"q_{dut}", end - 1e-12), charge(f"sup{u}_{k}", f"vsup{u}", start, end)]
+            measures.append(charge(f"pin{u}_{k}", f"v{FLOP_SLOTS[k][0].lower()}{u}", start, end))
+            wanted += [f"q{u}_{k}", f"sup{u}_{k}", f"pin{u}_{k}"]
+        measures.append(find(f"q{u}_start", f"q_{dut}", START_NS * 1e-9 / 2))
+        wanted.append(f"q{u}_start")
+
+        # output edges
+        for edge, k in (("rise", Q_RISE), ("fall", Q_FALL)):
+            after = events[k] - length / 2
+            for name, level in (("half", HALF), ("low", LOW), ("high", HIGH)):
+                measures.append(when(f"{name}{u}_{edge}", f"q_{dut}", level * vdd, edge, after))
+                wanted.append(f"{name}{u}_{edge}")
+
+        # copies' stored nodes and taps
+        for c, node in enumerate(flop.stored if flop.composed else ()):
+            for edge, k in (("rise", Q_RISE), ("fall", Q_FALL)):
+                after = events[k] - length / 2
+                measures.append(when(f"copy{u}_{c}_{edge}", node_name(dut, node), HALF * vdd, edge, after))
+                wanted.append(f"copy{u}_{c}_{edge}")
+            for edge, k in (("rise", D_RISE), ("fall", D_FALL)):
+                after = events[k] - length / 2
+                for name, level in (("half", HALF), ("low", LOW), ("high", HIGH)):
+                    measures.append(when(f"dtap{u}_{c}_{edge}_{name}", f"{dut}.{flop.d_taps[c]}", level * vdd, edge,
+                                         after))
+                    wanted.append(f"dtap{u}_{c}_{edge}_{name}")
+            after = events[Q_RISE] - length / 2
+            for name, level in (("half", HALF), ("low", LOW), ("high", HIGH)):
+                measures.append(when(f"cktap{u}_{c}_{name}", f"{dut}.{flop.ck_taps[c]}", level * vdd, "rise", after))
+                wanted.append(f"cktap{u}_{c}_{name}")
+
+    folder = context["runs"] / task.label
+    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop, timing["step"], measures,
+                nodesets)
+    values = simulate(folder, text, context["kit"], wanted)
+
+    found = []
+    for u, load in enumerate(loads):
+        settled(values[f"q{u}_start"], 0, vdd, f"{cell} Q before the first clock edge")
+        for k, after in enumerate(Q_AFTER):
+            settled(values[f"q{u}_{k}"], after, vdd, f"{cell} Q at the end of slot {k} ({folder})")
+        energy = {k: -values[f"sup{u}_{k}"] * vdd for k in range(len(FLOP_SLOTS))}
+        pin = {k: -values[f"pin{u}_{k}"] for k in range(len(FLOP_SLOTS))}
+        one = {
+            "load": load,
+            "delay": {edge: values[f"half{u}_{edge}"] - events[k] for edge, k in (("rise", Q_RISE), ("fall", Q_FALL))},
+            "slew": {"rise": values[f"high{u}_rise"] - values[f"low{u}_rise"],
+                     "fall": values[f"low{u}_fall"] - values[f"high{u}_fall"]},
+            "energy": {"rise": energy[Q_RISE] - load * vdd ** 2, "fall": energy[Q_FALL]},
+            "ck_energy": {"rise": energy[CK_QUIET], "fall": energy[CK_FALL]},
+            "d_energy": {"rise": energy[D_RISE], "fall": energy[D_FALL]},
+            "ck_capacitance": {"rise": pin[CK_QUIET] / vdd, "fall": -pin[CK_FALL] / vdd},
+            "d_capacitance": {"rise": pin[D_RISE] / vdd, "fall": -pin[D_FALL] / vdd},
+        }
+        if flop.composed:
+            one["copies"] = []
+            for c in range(len(flop.stored)):
+                one["copies"].append({
+                    "stored": {edge: values[f"copy{u}_{c}_{edge}"] for edge in ("rise", "fall")},
+                    "d_delay": {edge: values[f"dtap{u}_{c}_{edge}_half"] - events[k]
+                                for edge, k in (("rise", D_RISE), ("fall", D_FALL))},
+                    "d_slew": {"rise": values[f"dtap{u}_{c}_rise_high"] - values[f"dtap{u}_{c}_rise_low"],
+                               "fall": values[f"dtap{u}_{c}_fall_low"] - values[f"dtap{u}_{c}_fall_high"]},
+                    "ck_delay": values[f"cktap{u}_{c}_half"] - events[Q_RISE],
+                    "ck_slew": values[f"cktap{u}_{c}_high"] - values[f"cktap{u}_{c}_low"],
+                })
+            # the voter follows the second copy to switch
+            for edge, k in (("rise", Q_RISE), ("fall", Q_FALL)):
+                middle = sorted(copy["stored"][edge] for copy in one["copies"])[1]
+                one.setdefault("to_voter", {})[edge] = middle - events[k]
+                one.setdefault("voter", {})[edge] = values[f"half{u}_{edge}"] - middle
+        found.append(one)
+    return found
+
+
+# combinational delay decks
+
+def evaluate(function, levels):
+    text = function
+    for pin, level in sorted(levels.items(), key=lambda item: -len(item[0])):
+        text = text.replace(pin, str(int(level)))
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(eval(text, {"__builtins__": {}}))
+
+
+def side_states(logic, pin):
+    """States of the other inputs in which the output follows pin, and its sense there."""
+    others = [other for other in logic.inputs if other != pin]
+    states = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, values))
+        low = evaluate(logic.function, {**state, pin: 0})
+        high = evaluate(logic.function, {**state, pin: 1})
+        if low != high:
+            states.append((state, "positive_unate" if high else "negative_unate"))
+    return states
+
+
+def logic_delay(task, context):
+    cell, corner, (pin, slew_at) = task.cell, task.corner, task.index
+    logic, setup = CELLS[cell], context["settings"]
+    vdd, slew = corner.vdd, setup["slews"][slew_at]
+    timing = setup["timing"][cell]
+    length = slew / (HIGH - LOW)
+    slot = length + timing["settle"][corner.name]
+    events = [START_NS * 1e-9 + length + k * slot for k in range(2)]
+    stop = events[-1] + slot
+    sides = side_states(logic, pin)
+    if not sides:
+        raise CharacteriseError(f"{cell}: {logic.output} never follows {pin}")
+
+    circuit, measures, wanted, duts = [], [], [], []
+    for (state, sense), load in itertools.product(sides, setup["loads"]):
+        u = len(duts)
+        duts.append((state, sense, load))
+        nodes = []
+        for other in logic.inputs:
+            if other == pin:
+                circuit.append(f"vin{u} in{u} 0 {ramp(0, [(events[0], 1), (events[1], 0)], vdd, slew)}")
+                nodes.append(f"in{u}")
+            else:
+                circuit.append(f"v{other.lower()}{u} {other.lower()}{u} 0 {state[other] * vdd:g}")
+                nodes.append(f"{other.lower()}{u}")
+        circuit += [f"vsup{u} vdd{u} 0 {vdd:g}", f"xdut{u} {' '.join(nodes)} y{u} vdd{u} 0 {cell}",
+                    f"cload{u} y{u} 0 {load:.6e}"]
+        first = "rise" if sense == "positive_unate" else "fall"
+        for k, edge in enumerate((first, "fall" if first == "rise" else "rise")):
+            start, end = events[k] - length / 2, events[k] - length / 2 + slot
+            for name, level in (("half", HALF), ("low", LOW), ("high", HIGH)):
+                measures.append(when(f"{name}{u}_{edge}", f"y{u}", level * vdd, edge, start))
+                wanted.append(f"{name}{u}_{edge}")
+            measures += [find(f"y{u}_{k}", f"y{u}", end - 1e-12), charge(f"sup{u}_{k}", f"vsup{u}", start, end),
+                         charge(f"pin{u}_{k}", f"vin{u}", start, end)]
+            wanted += [f"y{u}_{k}", f"sup{u}_{k}", f"pin{u}_{k}"]
+        measures.append(find(f"y{u}_start", f"y{u}", START_NS * 1e-9 / 2))
+        wanted.append(f"y{u}_start")
+
+    folder = context["runs"] / task.label
+    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop, timing["step"], measures)
+    values = simulate(folder, text, context["kit"], wanted)
+
+    found = []
+    for u, (state, sense, load) in enumerate(duts):
+        first = 1 if sense == "positive_unate" else 0
+        settled(values[f"y{u}_start"], 1 - first, vdd, f"{cell} {logic.output} before {pin} moves")
+        settled(values[f"y{u}_0"], first, vdd, f"{cell} {logic.output} after {pin} rises ({folder})")
+        settled(values[f"y{u}_1"], 1 - first, vdd, f"{cell} {logic.output} after {pin} falls ({folder})")
+        supply = [-values[f"sup{u}_{k}"] * vdd for k in range(2)]
+        edges = ("rise", "fall") if first else ("fall", "rise")
+        energy = {edge: supply[k] - (load * vdd ** 2 if edge == "rise" else 0) for k, edge in enumerate(edges)}
+        found.append({
+            "state": state, "sense": sense, "load": load,
+            "delay": {edge: values[f"half{u}_{edge}"] - events[k] for k, edge in enumerate(edges)},
+            "slew": {"rise": values[f"high{u}_rise"] - values[f"low{u}_rise"],
+                     "fall": values[f"low{u}_fall"] - values[f"high{u}_fall"]},
+            "energy": energy,
+            "capacitance": {"rise": -values[f"pin{u}_0"] / vdd, "fall": values[f"pin{u}_1"] / vdd},
+        })
+    return found
+
+
+# setup and hold of the plain flip-flop
+
+TESTS = (("setup", "rise"), ("hold", "fall"), ("hold", "rise"), ("setup", "fall"))
+
+
+def test_levels(test):
+    """D before and after the test's edge, and the value that the edge must store."""
+    kind, edge = test
+    before, after = (0, 1) if edge == "rise" else (1, 0)
+    return before, after, after if kind == "setup" else before
+
+
+def constraint_run(folder, cell, corner, context, offsets, slews, label):
+    """One transient: each DUT meets the four tests, offsets[u][t] in seconds, each on a clock edge of its own.
+
+    An edge before each test stores the other value than the test wants, so that the
+    test's edge must write the cell, as an edge after a legal write of the other value does.
+    """
+    flop, setup = CELLS[cell], context["settings"]
+    vdd = corner.vdd
+    settle = setup["timing"][cell]["settle"][corner.name]
+    longest = max(s / (HIGH - LOW) for pair in slews for s in pair)
+    reach = max(abs(x) for row in offsets for x in row)
+    period = 2 * (reach + longest + settle)
+    clocks = [START_NS * 1e-9 + period / 2 + longest + k * period for k in range(2 * len(TESTS))]
+    stop = clocks[-1] + period
+
+    circuit, measures, wanted, nodesets = [], [], [], []
+    for u, ((ck_slew, d_slew), row) in enumerate(zip(slews, offsets)):
+        dut = f"xdut{u}"
+        ck = [(at, level) for c in clocks for at, level in ((c, 1), (c + period / 2, 0))]
+        data = []
+        for t, (test, offset) in enumerate(zip(TESTS, row)):
+            prepare, edge = clocks[2 * t], clocks[2 * t + 1]
+            before, after, stored = test_levels(test)
+            moved = edge - offset if test[0] == "setup" else edge + offset
+            data += [(prepare - period / 2, 1 - stored), (prepare + period / 2, before), (moved, after)]
+        circuit += [
+            f"vsup{u} vdd{u} 0 {vdd:g}",
+            f"vd{u} d{u} 0 {ramp(0, data, vdd, d_slew)}",
+            f"vck{u} ck{u} 0 {ramp(0, ck, vdd, ck_slew)}",
+            f"{dut} d{u} ck{u} q_{dut} vdd{u} 0 {cell}",
+            f"cload{u} q_{dut} 0 {setup['loads'][0]:.6e}",
+        ]
+        nodesets += state_nodesets(context, cell, corner, "!D&!CK&!Q", dut)
+        for t in range(len(TESTS)):
+            edge = clocks[2 * t + 1]
+            for c, node in enumerate(flop.stored):
+                measures += [find(f"p{u}_{t}_{c}", node_name(dut, node), edge - longest),
+                             find(f"s{u}_{t}_{c}", node_name(dut, node), edge + period - longest)]
+                wanted += [f"p{u}_{t}_{c}", f"s{u}_{t}_{c}"]
+
+    step = setup["timing"][cell]["search_step"]
+    text = deck(label, corner, context["kit"], context["netlist"](cell), circuit, stop, step, measures, nodesets)
+    values = simulate(folder, text, context["kit"], wanted)
+    outcomes = []
+    for u in range(len(slews)):
+        row = []
+        for t, test in enumerate(TESTS):
+            wanted_level = test_levels(test)[2]
+            good = True
+            for c in range(len(flop.stored)):
+                settled(values[f"p{u}_{t}_{c}"], 1 - wanted_level, vdd,
+                        f"{cell} copy {c} before test {'/'.join(test)} ({folder})")
+                level = values[f"s{u}_{t}_{c}"] / vdd
+                if SETTLED < level < 1 - SETTLED:
+                    raise CharacteriseError(f"{cell}: copy {c} is undecided at {level * vdd:.3f} V after test "
+                                            f"{'/'.join(test)} ({folder})")
+                good = good and round(level) == wanted_level
+            row.append(good)
+        outcomes.append(row)
+    return outcomes
+
+
+def bisect(run, count, centre, bracket, steps, what):
+    """Lockstep bisection of count lists of limits; run(offsets) gives a pass per offset. Pass must hold above the limit."""
+    low = [[c - bracket / 2 for c in row] for row in centre]
+    high = [[c + bracket / 2 for c in row] for row in centre]
+    seen = [[set() for _ in row] for row in centre]
+    for step in range(steps):
+        offsets = [[(a + b) / 2 for a, b in zip(lows, highs)] for lows, highs in zip(low, high)]
+        outcomes = run(offsets, step)
+        for u in range(count):
+            for t, good in enumerate(outcomes[u]):
+                seen[u][t].add(good)
+                if good:
+                    high[u][t] = offsets[u][t]
+                else:
+                    low[u][t] = offsets[u][t]
+    for u in range(count):
+        for t, outcomes in enumerate(seen[u]):
+            if outcomes != {True, False}:
+                side = "below" if True in outcomes else "above"
+                raise OutOfBracket(f"{what}: limit {u}/{t} lies {side} the bracket of "
+                                   f"{bracket * 1e12:.0f} ps about {centre[u][t] * 1e12:.0f} ps")
+    return high
+
+
+def search(run, count, wide, narrow, setup, what, floor=None):
+    """Bisect in the narrow bracket about the committed figures where there are some, else in the wide one."""
+    if narrow is not None:
+        # whole picoseconds, so that a search about its own result finds the same
+        narrow = [[round(x * 1e12) * 1e-12 for x in row] for row in narrow]
+        low = min(min(row) for row in narrow) - setup["narrow_bracket"] / 2
+        if floor is None or low >= floor:
+            try:
+                return bisect(run, count, narrow, setup["narrow_bracket"], setup["narrow_steps"], what)
+            except OutOfBracket as error:
+                print(f"{error}; searching the wide bracket", flush=True)
+    return bisect(run, count, wide, setup["bracket"], setup["steps"], what)
+
+
+def committed(cell, corner, folder=Path("views/liberty")):
+    """Setup, hold and pulse widths of the committed Liberty in seconds, or None where there is no file."""
+    from . import liberty
+
+    path = Path(folder) / corner.name / f"{cell}.lib"
+    if not path.is_file():
+        return None
+    try:
+        library = liberty.parse(path.read_text())
+        found = {"constraints": {}, "pulse": {}}
+        for pin in liberty.children(liberty.children(library, "cell")[0], "pin"):
+            for timing in liberty.children(pin, "timing"):
+                kind = timing[2].get("timing_type", "").split("_")[0]
+                if kind in ("setup", "hold"):
+                    for edge in ("rise", "fall"):
+                        table = liberty.table_values(liberty.children(timing, f"{edge}_constraint")[0])
+                        found["constraints"].setdefault(kind, {})[edge] = [[x * 1e-9 for x in row] for row in table]
+            for edge in ("high", "low"):
+                if f"min_pulse_width_{edge}" in pin[2]:
+                    found["pulse"][edge] = float(pin[2][f"min_pulse_width_{edge}"]) * 1e-9
+    except (liberty.LibertyError, IndexError, ValueError) as error:
+        raise CharacteriseError(f"cannot read the committed {path}: {error}") from None
+    return found
+
+
+def flop_constraints(task, context):
+    cell, corner = task.cell, task.corner
+    setup = context["settings"]
+    slews = [(ck, d) for ck in setup["constraint_slews"] for d in setup["constraint_slews"]]
+    size = len(setup["constraint_slews"])
+    wide = [[0.0] * len(TESTS) for _ in slews]
+    narrow = None
+    known = committed(cell, corner)
+    if known and len(known["constraints"].get("setup", {}).get("rise", [])) == size:
+        narrow = [[known["constraints"][kind][edge][u // size][u % size] for kind, edge in TESTS]
+                  for u in range(len(slews))]
+    runs = iter(range(10 ** 6))
+
+    def run(offsets, step):
+        label = f"{task.label}_{next(runs)}"
+        return constraint_run(context["runs"] / label, cell, corner, context, offsets, slews, label)
+
+    limits = search(run, len(slews), wide, narrow, setup, f"{cell} {corner.name} constraints")
+    tables = {}
+    for t, (kind, edge) in enumerate(TESTS):
+        tables.setdefault(kind, {})[edge] = [[limits[i * size + j][t] for j in range(size)] for i in range(size)]
+    return tables
+
+
+# minimum clock pulse widths
+
+# clock level at rest and the value that the pulse must store
+PULSES = (("high", 0, 1), ("high", 0, 0), ("low", 1, 1), ("low", 1, 0))
+
+
+def pulse_run(folder, cell, corner, context, widths, label):
+    """One DUT for each of PULSES stores D, the other value than it holds, through a pulse of widths[u]."""
+    flop, setup = CELLS[cell], context["settings"]
+    vdd = corner.vdd
+    slew = setup["constraint_slews"][0]
+    length = slew / (HIGH - LOW)
+    settle = setup["timing"][cell]["settle"][corner.name]
+    start = START_NS * 1e-9 + length
+    circuit, measures, wanted, nodesets = [], [], [], []
+    stop = start + max(widths) + length + settle
+    for u, (width, (_, level, data)) in enumerate(zip(widths, PULSES)):
+        dut = f"xdut{u}"
+        circuit += [
+            f"vsup{u} vdd{u} 0 {vdd:g}",
+            f"vd{u} d{u} 0 {data * vdd:g}",
+            f"vck{u} ck{u} 0 {ramp(level, [(start, 1 - level), (start + width, level)], vdd, slew)}",
+            f"{dut} d{u} ck{u} q_{dut} vdd{u} 0 {cell}",
+            f"cload{u} q_{dut} 0 {setup['loads'][0]:.6e}",
+        ]
+        state = {"D": data, "CK": level, "Q": 1 - data}
+        nodesets += state_nodesets(context, cell, corner, when_text(state), dut)
+        for c, node in enumerate(flop.stored):
+            measures += [find(f"s{u}_{c}", node_name(dut, node), stop - 1e-12),
+                         find(f"b{u}_{c}", node_name(dut, node), start - length)]
+            wanted += [f"s{u}_{c}", f"b{u}_{c}"]
+    step = setup["timing"][cell]["search_step"]
+    text = deck(label, corner, context["kit"], context["netlist"](cell), circuit, stop, step, measures, nodesets)
+    values = simulate(folder, text, context["kit"], wanted)
+    outcomes = []
+    for u, (_, _, data) in enumerate(PULSES):
+        good = True
+        for c in range(len(flop.stored)):
+            settled(values[f"b{u}_{c}"], 1 - data, vdd, f"{cell} copy {c} before the pulse ({folder})")
+            level = values[f"s{u}_{c}"] / vdd
+            if SETTLED < level < 1 - SETTLED:
+                raise CharacteriseError(f"{cell}: copy {c} is undecided at {level * vdd:.3f} V after a pulse "
+                                        f"({folder})")
+            good = good and round(level) == data
+        outcomes.append([good])
+    return outcomes
+
+
+def flop_pulses(task, context):
+    """Narrowest high and low CK pulses that store either value in every copy."""
+    cell, corner = task.cell, task.corner
+    setup = context["settings"]
+    length = setup["constraint_slews"][0] / (HIGH - LOW)
+    wide = [[length + setup["bracket"] / 2]] * len(PULSES)
+    known = committed(cell, corner)
+    narrow = None
+    if known and set(known["pulse"]) == {"high", "low"}:
+        narrow = [[known["pulse"][edge]] for edge, _, _ in PULSES]
+    runs = iter(range(10 ** 6))
+
+    def run(offsets, step):
+        label = f"{task.label}_{next(runs)}"
+        return pulse_run(context["runs"] / label, cell, corner, context, [row[0] for row in offsets], label)
+
+    # a pulse narrower than its ramps would not reach the rail
+    limits = search(run, len(PULSES), wide, narrow, setup, f"{cell} {corner.name} pulse widths", floor=length)
+    return {edge: max(limit[0] for limit, pulse in zip(limits, PULSES) if pulse[0] == edge)
+            for edge in ("high", "low")}
+
+
+# leakage
+
+def leakage_states(cell):
+    entry = CELLS[cell]
+    if isinstance(entry, Flop):
+        return [dict(zip(("D", "CK", "Q"), values)) for values in itertools.product((0, 1), repeat=3)]
+    if isinstance(entry, Logic):
+        return [dict(zip(entry.inputs, values)) for values in itertools.product((0, 1), repeat=len(entry.inputs))]
+    return []
+
+
+def when_text(state):
+    return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+
+
+def leakage(task, context):
+    """Operating point of every when-state, one ngspice run each, since one stuck DUT would hold up the rest."""
+    cell, corner = task.cell, task.corner
+    entry, vdd = CELLS[cell], corner.vdd
+    found = []
+    for u, state in enumerate(leakage_states(cell)):
+        dut = "xdut0"
+        circuit, nodesets, lines, wanted = [f"vsup0 vdd0 0 {vdd:g}"], [], [], ["leak", "out"]
+        if isinstance(entry, Flop):
+            circuit += [f"vd0 d0 0 {state['D'] * vdd:g}", f"vck0 ck0 0 {state['CK'] * vdd:g}",
+                        f"{dut} d0 ck0 q_{dut} vdd0 0 {cell}"]
+            nodesets = state_nodesets(context, cell, corner, when_text(state), dut)
+            output = f"q_{dut}"
+            for c, node in enumerate(entry.stored):
+                lines += [f"let stored{c} = v({node_name(dut, node)})", f"print stored{c}"]
+                wanted.append(f"stored{c}")
+        else:
+            nodes = []
+            for pin in entry.inputs:
+                circuit.append(f"v{pin.lower()}0 {pin.lower()}0 0 {state[pin] * vdd:g}")
+                nodes.append(f"{pin.lower()}0")
+            circuit.append(f"{dut} {' '.join(nodes)} y0 vdd0 0 {cell}")
+            output = "y0"
+        lines += [f"let leak = -i(vsup0) * {vdd:g}", f"let out = v({output})", "print leak", "print out"]
+
+        folder = context["runs"] / f"{task.label}_{u}"
+        text = "\n".join([f"* {task.label} {when_text(state)}", header(corner, context["kit"]),
+                          f".include {Path(context['netlist'](cell)).resolve()}", *circuit,
+                          ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in nodesets) if nodesets else "",
+                          ".control", "op", *lines, ".endc", ".end", ""])
+        output_text = bench.ngspice(folder, text, context["kit"], CharacteriseError)
+
+        # ngspice falls back to a pseudo-transient, whose currents are not converged
+        if re.search(r"source stepping failed", output_text, re.IGNORECASE):
+            raise CharacteriseError(f"no operating point of {cell} in {when_text(state)} ({folder})")
+        values = bench.parse(output_text, wanted, CharacteriseError)
+        expected = state["Q"] if isinstance(entry, Flop) else evaluate(entry.function, state)
+        settled(values["out"], expected, vdd, f"{cell} output in state {when_text(state)} ({folder})")
+        for c in range(len(getattr(entry, "stored", ()))):
+            settled(values[f"stored{c}"], state["Q"], vdd, f"{cell} copy {c} in state {when_text(state)} ({folder})")
+        found.append({"when": when_text(state), "power": values["leak"]})
+    return found
+
+
+# tasks and assembly
+
+def tasks(cell, corner, setup):
+    entry = CELLS[cell]
+    found = [Task("leakage", cell, corner)] if entry is not None else []
+    if isinstance(entry, Flop):
+        found.append(Task("pulse", cell, corner))
+        if not entry.composed:
+            found.append(Task("constraint", cell, corner))
+        found += [Task("delay", cell, corner, (i,)) for i in range(len(setup["slews"]))]
+    elif isinstance(entry, Logic):
+        found += [Task("delay", cell, corner, (pin, i)) for pin in entry.inputs for i in range(len(setup["slews"]))]
+    return found
+
+
+RUNNERS = {"leakage": leakage, "pulse": flop_pulses, "constraint": flop_constraints, "states": flop_states}
+
+
+def run_task(task, context):
+    start = time.monotonic()
+    entry = CELLS[task.cell]
+    if task.kind == "delay":
+        result = (flop_delay if isinstance(entry, Flop) else logic_delay)(task, context)
+    else:
+        result = RUNNERS[task.kind](task, context)
+    return result, time.monotonic() - start
+
+
+def table(rows, pick):
+    return [[pick(row[j]) for j in range(len(row))] for row in rows]
+
+
+def assemble_logic(cell, corner, setup, results):
+    logic = CELLS[cell]
+    slews = setup["slews"]
+    arcs, pins = [], {}
+    for pin in logic.inputs:
+        rows = [results[("delay", (pin, i))] for i in range(len(slews))]
+        senses = {one["sense"] for row in rows for one in row}
+        if len(senses) != 1:
+            raise CharacteriseError(f"{cell}: {pin} to {logic.output} is not unate")
+        arc = {"from": pin, "sense": senses.pop()}
+
+        # slowest side state at each point
+        for edge in ("rise", "fall"):
+            worst = []
+            for row in rows:
+                line = []
+                for load in setup["loads"]:
+                    line.append(max((one for one in row if one["load"] == load), key=lambda one: one["delay"][edge]))
+                worst.append(line)
+            arc[f"cell_{edge}"] = table(worst, lambda one: one["delay"][edge])
+            arc[f"{edge}_transition"] = table(worst, lambda one: one["slew"][edge])
+            arc[f"{edge}_power"] = table(worst, lambda one: one["energy"][edge])
+        arcs.append(arc)
+
+        # pin charge at the middle slew and the lightest load
+        middle = rows[len(slews) // 2]
+        light = [one for one in middle if one["load"] == setup["loads"][0]]
+        pins[pin] = {edge: max(one["capacitance"][edge] for one in light) for edge in ("rise", "fall")}
+    return {"function": logic.function, "output": logic.output, "inputs": list(logic.inputs), "arcs": arcs,
+            "capacitance": pins}
+
+
+def interpolate(axis, values, x):
+    if x <= axis[0]:
+        k = 0
+    elif x >= axis[-1]:
+        k = len(axis) - 2
+    else:
+        k = max(i for i in range(len(axis) - 1) if axis[i] <= x)
+    share = (x - axis[k]) / (axis[k + 1] - axis[k])
+    return values[k] + share * (values[k + 1] - values[k])
+
+
+def bilinear(axis, grid, x, y):
+    """Within the table only: a guard gate's slew past its ends would need a wider table, not a guess."""
+    for value in (x, y):
+        if not axis[0] <= value <= axis[-1]:
+            raise CharacteriseError(f"slew {value * 1e9:.3f} ns lies outside the table's {axis[0] * 1e9:g} to "
+                                    f"{axis[-1] * 1e9:g} ns")
+    return interpolate(axis, [interpolate(axis, row, y) for row in grid], x)
+
+
+def assemble_flop(cell, corner, setup, results, plain):
+    flop = CELLS[cell]
+    slews, loads = setup["slews"], setup["loads"]
+    rows = [results[("delay", (i,))] for i in range(len(slews))]
+    middle = rows[len(slews) // 2][0]
+    found = {
+        "capacitance": {"D": middle["d_capacitance"], "CK": middle["ck_capacitance"]},
+        "ck_power": {edge: [row[0]["ck_energy"][edge] for row in rows] for edge in ("rise", "fall")},
+        "d_power": {edge: [row[0]["d_energy"][edge] for row in rows] for edge in ("rise", "fall")},
+        "pulse": results[("pulse", ())],
+    }
+    arc = {"from": "CK"}
+    if not flop.composed:
+        for edge in ("rise", "fall"):
+            arc[f"cell_{edge}"] = table(rows, lambda one: one["delay"][edge])
+            arc[f"{edge}_transition"] = table(rows, lambda one: one["slew"][edge])
+            arc[f"{edge}_power"] = table(rows, lambda one: one["energy"][edge])
+        found["constraints"] = results[("constraint", ())]
+    else:
+        # CK to the second copy depends on the slew only, the voter on the load only
+        diagonal = [row[0] for row in rows]
+        for edge in ("rise", "fall"):
+            arc[f"cell_{edge}"] = [[diagonal[i]["to_voter"][edge] + diagonal[j]["voter"][edge]
+                                    for j in range(len(loads))] for i in range(len(slews))]
+            arc[f"{edge}_transition"] = [[diagonal[j]["slew"][edge] for j in range(len(loads))]
+                                         for _ in range(len(slews))]
+            arc[f"{edge}_power"] = [[diagonal[i]["energy"][edge] for _ in range(len(loads))]
+                                    for i in range(len(slews))]
+        found["constraints"], found["copies"] = compose_constraints(cell, setup, diagonal, plain)
+    found["arcs"] = [arc]
+    return found
+
+
+def compose_constraints(cell, setup, diagonal, plain):
+    """Each copy's setup and hold at the pins: the plain flip-flop's own at the slews that its guard gates give,
+    moved by the copy's D path less its CK path. The cell takes the worst copy at each point."""
+    flop = CELLS[cell]
+    slews, chosen = setup["slews"], setup["constraint_slews"]
+    at = [slews.index(s) for s in chosen]
+    axis = chosen
+    tables, copies = {}, []
+    for c in range(len(flop.stored)):
+        mine = {}
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                grid = []
+                for i in at:
+                    line = []
+                    for j in at:
+                        skew = diagonal[j]["copies"][c]["d_delay"][edge] - diagonal[i]["copies"][c]["ck_delay"]
+                        ck_slew = diagonal[i]["copies"][c]["ck_slew"]
+                        d_slew = diagonal[j]["copies"][c]["d_slew"][edge]
+                        own = bilinear(axis, plain[kind][edge], ck_slew, d_slew)
+                        line.append(own + skew if kind == "setup" else own - skew)
+                    grid.append(line)
+                mine.setdefault(kind, {})[edge] = grid
+        copies.append(mine)
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            tables.setdefault(kind, {})[edge] = [
+                [max(copy[kind][edge][i][j] for copy in copies) for j in range(len(at))] for i in range(len(at))]
+    return tables, copies
+
+
+MODEL_FILES = ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")
+
+
+def inputs(cell, extracted=EXTRACTED, kit=None):
+    """Digests of what a cell's figures come from, so that a committed Liberty can be told stale."""
+    kit = Path(kit or Path(os.environ.get("PDK_ROOT", "")) / bench.KIT)
+    files = {"netlist": Path(extracted) / f"{cell}.spice"}
+    if isinstance(CELLS[cell], Flop) and CELLS[cell].composed:
+        files["flop_netlist"] = Path(extracted) / f"{PLAIN_FLOP}.spice"
+    files |= {"characteriser": Path(__file__), "settings": SETTINGS}
+    files |= {name.split(".")[0]: kit / "libs.tech" / "ngspice" / "models" / name for name in MODEL_FILES}
+    found = {}
+    for what, path in files.items():
+        try:
+            found[what] = hashlib.sha256(Path(path).read_bytes()).hexdigest()
+        except OSError as error:
+            raise CharacteriseError(f"cannot read the {what} {path}: {error}") from None
+    return found
+
+
+def assemble(cell, corner, setup, results, plain=None):
+    entry = CELLS[cell]
+    found = {"cell": cell, "corner": vars(corner), "slews": setup["slews"], "loads": setup["loads"],
+             "constraint_slews": setup["constraint_slews"], "leakage": results.get(("leakage", ()), [])}
+    if isinstance(entry, Flop):
+        found["kind"] = "flop"
+        found |= assemble_flop(cell, corner, setup, results, plain)
+    elif isinstance(entry, Logic):
+        found["kind"] = "logic"
+        found |= assemble_logic(cell, corner, setup, results)
+    else:
+        found["kind"] = "physical"
+    return found
+
+
+def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, workers=None):
+    out, extracted = Path(out), Path(extracted)
+    for name in names:
+        if name not in CELLS:
+            raise CharacteriseError(f"no characterisation for {name}; known cells: {', '.join(CELLS)}")
+        if CELLS[name] is not None and name not in setup["timing"]:
+            raise CharacteriseError(f"{SETTINGS} has no timing.{name}")
+        if not (extracted / f"{name}.spice").is_file():
+            raise CharacteriseError(f"no extracted netlist {extracted / f'{name}.spice'}; run signoff extract first")
+    composed = [name for name in names if isinstance(CELLS[name], Flop) and CELLS[name].composed]
+    if composed and PLAIN_FLOP not in names:
+        names = [PLAIN_FLOP, *names]
+    first = [Task("states", name, corner) for corner in corner_list for name in names if isinstance(CELLS[name], Flop)]
+    jobs = [task for corner in corner_list for name in names for task in tasks(name, corner, setup)]
+
+    # longest first: searches, then the large cells
+    weight = {"constraint": 3, "pulse": 2, "leakage": 1, "delay": 0}
+    jobs.sort(key=lambda task: (-weight[task.kind], -(extracted / f"{task.cell}.spice").stat().st_size))
+    context = {"settings": setup, "kit": str(kit), "runs": out / "runs", "netlist": _Netlists(extracted), "states": {}}
+    workers = workers or len(os.sched_getaffinity(0))
+    total = len(first) + len(jobs)
+    print(f"characterising {len(names)} cells at {len(corner_list)} corners: {total} tasks on {workers} workers",
+          flush=True)
+    results = {}
+    begin = time.monotonic()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        # settled states first, since every flip-flop deck starts from them
+        done = 0
+        for phase in (first, jobs):
+            for task, result in _run_phase(pool, phase, context):
+                done += 1
+                if task.kind == "states":
+                    context["states"][(task.cell, task.corner.name)] = result[0]
+                else:
+                    results.setdefault((task.cell, task.corner.name), {})[(task.kind, task.index)] = result[0]
+                print(f"[{done}/{total}] {task.label} in {result[1]:.1f} s", flush=True)
+
+    written = []
+    for corner in corner_list:
+        plain = None
+        if composed:
+            plain = assemble(PLAIN_FLOP, corner, setup, results[(PLAIN_FLOP, corner.name)])["constraints"]
+        for name in names:
+            found = assemble(name, corner, setup, results.get((name, corner.name), {}), plain)
+            found["digests"] = inputs(name, extracted, kit)
+            path = out / corner.name / f"{name}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(found, indent=1) + "\n")
+            written.append(path)
+    print(f"characterised in {time.monotonic() - begin:.0f} s", flush=True)
+    return written
+
+
+def _run_phase(pool, jobs, context):
+    pending = {pool.submit(run_task, task, context): task for task in jobs}
+    for future in as_completed(pending):
+        task = pending[future]
+        try:
+            result = future.result()
+        except CharacteriseError as error:
+            for other in pending:
+                other.cancel()
+            raise CharacteriseError(f"{task.label}: {error}") from None
+        yield task, result
+
+
+class _Netlists:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def __call__(self, cell):
+        return self.folder / f"{cell}.spice"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gridtmrgen.characterise")
+    parser.add_argument("cells", nargs="*", default=[name for name in CELLS])
+    parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    parser.add_argument("--workers", type=int)
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+    try:
+        kit = Path(os.environ["PDK_ROOT"]) / bench.KIT
+    except KeyError:
+        print("characterise: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    try:
+        corner_list = corners()
+        if args.corner:
+            unknown = set(args.corner) - {corner.name for corner in corner_list}
+            if unknown:
+                raise CharacteriseError(f"no corner {', '.join(sorted(unknown))} in {LIMITS}")
+            corner_list = [corner for corner in corner_list if corner.name in args.corner]
+        characterise(args.cells, corner_list, settings(), kit, out=args.out, workers=args.workers)
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,244 @@
+import pytest
+
+from gridtmrgen import characterise
+from gridtmrgen.characterise import CharacteriseError
+
+from conftest import CASES
+
+SETTINGS = """version = 1
+[index]
+slew_ns = { value = [0.04, 0.25, 2.0], reason = "r" }
+load_ff = { value = [1.0, 12.0], reason = "r" }
+constraint_slew_ns = { value = [0.04, 2.0], reason = "r" }
+[search]
+bracket_ps = { value = 256, reason = "r" }
+steps = { value = 8, reason = "r" }
+narrow_bracket_ps = { value = 64, reason = "r" }
+narrow_steps = { value = 6, reason = "r" }
+[timing.hvdff_x1]
+settle_ns = { value = { tt = 2.0, ss = 3.0 }, reason = "r" }
+step_ps = { value = 10, reason = "r" }
+search_step_ps = { value = 50, reason = "r" }
+"""
+
+
+def write(tmp_path, text, name="liberty.toml"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# settings and corners
+
+def test_settings_read(tmp_path):
+    found = characterise.settings(write(tmp_path, SETTINGS))
+    assert found["slews"] == pytest.approx([0.04e-9, 0.25e-9, 2.0e-9])
+    assert found["timing"]["hvdff_x1"]["settle"]["ss"] == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('slew_ns = { value = [0.04, 0.25, 2.0], reason = "r" }', 'slew_ns = { value = [0.04, 0.25, 0.25], reason = "r" }'),
+    ('constraint_slew_ns = { value = [0.04, 2.0], reason = "r" }',
+     'constraint_slew_ns = { value = [0.04, 1.0], reason = "r" }'),
+    ('steps = { value = 8, reason = "r" }', 'steps = { value = 8 }'),
+    ('bracket_ps = { value = 256, reason = "r" }', ''),
+    ('version = 1', 'version = = 1'),
+])
+def test_settings_refused(tmp_path, old, new):
+    print(f"changing {old!r}")
+    with pytest.raises(CharacteriseError):
+        characterise.settings(write(tmp_path, SETTINGS.replace(old, new)))
+
+
+def test_corners_of_the_specification():
+    found = {corner.name: corner for corner in characterise.corners()}
+    assert (found["tt"].process, found["tt"].vdd, found["tt"].temp) == ("tt", 3.3, 25)
+    assert (found["ss"].process, found["ss"].vdd, found["ss"].temp) == ("ss", 3.0, 125)
+
+
+def test_corner_without_supply_refused(tmp_path):
+    path = write(tmp_path, '[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n', "limits.toml")
+    with pytest.raises(CharacteriseError, match="vdd"):
+        characterise.corners(path)
+
+
+# stimulus
+
+def test_ramp_is_centred_on_its_time():
+    text = characterise.ramp(0, [(1e-9, 1), (3e-9, 0)], 3.3, 0.6e-9)
+    assert text == "pwl(0.000000e+00 0 5.000000e-10 0 1.500000e-09 3.3 2.500000e-09 3.3 3.500000e-09 0)"
+
+
+def test_settled_limits():
+    characterise.settled(0.329, 0, 3.3, "Q")
+    with pytest.raises(CharacteriseError):
+        characterise.settled(0.331, 0, 3.3, "Q")
+    characterise.settled(2.971, 1, 3.3, "Q")
+    with pytest.raises(CharacteriseError):
+        characterise.settled(2.969, 1, 3.3, "Q")
+
+
+# functions and side states
+
+def test_side_states_of_the_voter():
+    logic = characterise.CELLS["hvmaj3_x1"]
+    states = characterise.side_states(logic, "A")
+    assert sorted(tuple(state.items()) for state, _ in states) == [(("B", 0), ("C", 1)), (("B", 1), ("C", 0))]
+    assert {sense for _, sense in states} == {"positive_unate"}
+
+
+def test_input_that_never_controls_refused():
+    logic = characterise.Logic(("A", "B"), "Y", "A")
+    assert characterise.side_states(logic, "B") == []
+
+
+def test_inverting_sense():
+    logic = characterise.Logic(("A",), "Y", "!A")
+    assert characterise.side_states(logic, "A") == [({}, "negative_unate")]
+
+
+# bisection
+
+def fake_run(limits):
+    """Passes every offset at or above its limit."""
+    def run(offsets, step):
+        return [[offset >= limit for offset, limit in zip(row, wanted)] for row, wanted in zip(offsets, limits)]
+    return run
+
+
+def test_bisection_finds_each_limit_within_a_step():
+    limits = [[30e-12, -77e-12], [101e-12, 0.0]]
+    found = characterise.bisect(fake_run(limits), 2, [[0.0, 0.0], [0.0, 0.0]], 256e-12, 8, "test")
+    for row, wanted in zip(found, limits):
+        for value, limit in zip(row, wanted):
+            assert limit <= value <= limit + 1.01e-12
+
+
+@pytest.mark.parametrize("limit", [-129e-12, 129e-12])
+def test_limit_just_outside_the_bracket_refused(limit):
+    with pytest.raises(CharacteriseError, match="bracket"):
+        characterise.bisect(fake_run([[limit]]), 1, [[0.0]], 256e-12, 8, "test")
+
+
+@pytest.mark.parametrize("limit", [-126e-12, 126e-12])
+def test_limit_just_inside_the_bracket_found(limit):
+    found = characterise.bisect(fake_run([[limit]]), 1, [[0.0]], 256e-12, 8, "test")
+    assert limit <= found[0][0] <= limit + 1.01e-12
+
+
+# worst side state and worst copy
+
+def logic_rows(delays):
+    """One slew, one load, two side states with the given rise delays."""
+    rows = []
+    for state, delay in zip(({"B": 0, "C": 1}, {"B": 1, "C": 0}), delays):
+        rows.append({"state": state, "sense": "positive_unate", "load": 1e-15,
+                     "delay": {"rise": delay, "fall": 1e-10}, "slew": {"rise": delay / 2, "fall": 5e-11},
+                     "energy": {"rise": 1e-14, "fall": 1e-14}, "capacitance": {"rise": 4e-15, "fall": 4e-15}})
+    return rows
+
+
+@pytest.mark.parametrize("delays, worst", [((2e-10, 3e-10), 3e-10), ((3e-10, 2e-10), 3e-10)])
+def test_slowest_side_state_taken(delays, worst):
+    setup = {"slews": [0.25e-9], "loads": [1e-15]}
+    results = {("delay", (pin, 0)): logic_rows(delays) for pin in ("A", "B", "C")}
+    found = characterise.assemble_logic("hvmaj3_x1", None, setup, results)
+    arc = found["arcs"][0]
+    assert arc["cell_rise"] == [[worst]]
+    assert arc["rise_transition"] == [[worst / 2]]
+
+
+def copy_paths(d_delay, ck_delay):
+    return {"d_delay": {"rise": d_delay, "fall": d_delay}, "ck_delay": ck_delay,
+            "d_slew": {"rise": 1e-10, "fall": 1e-10}, "ck_slew": 1e-10}
+
+
+@pytest.mark.parametrize("skews", [(0.0, 50e-12, 20e-12), (50e-12, 0.0, 20e-12)])
+def test_worst_copy_taken(skews):
+    setup = {"slews": [0.04e-9, 2e-9], "constraint_slews": [0.04e-9, 2e-9]}
+    diagonal = [{"copies": [copy_paths(1.6e-9 + skew, 1.6e-9) for skew in skews]} for _ in range(2)]
+    flat = [[100e-12, 100e-12], [100e-12, 100e-12]]
+    plain = {kind: {edge: flat for edge in ("rise", "fall")} for kind in ("setup", "hold")}
+    tables, copies = characterise.compose_constraints("hvtmrdff_x1", setup, diagonal, plain)
+    assert tables["setup"]["rise"][0][0] == pytest.approx(150e-12)
+    assert tables["hold"]["rise"][0][0] == pytest.approx(100e-12)
+    assert [copy["setup"]["rise"][0][0] for copy in copies] == pytest.approx([100e-12 + skew for skew in skews])
+
+
+def test_interpolation_between_and_beyond_points():
+    axis = [1.0, 2.0, 4.0]
+    assert characterise.interpolate(axis, [10.0, 20.0, 40.0], 3.0) == pytest.approx(30.0)
+    assert characterise.interpolate(axis, [10.0, 20.0, 40.0], 5.0) == pytest.approx(50.0)
+    assert characterise.interpolate(axis, [10.0, 20.0, 40.0], 0.5) == pytest.approx(5.0)
+
+
+# node voltages from ngspice
+
+def test_node_voltages_read():
+    found = characterise.read_nodes(CASES / "wrnodev_two_duts.txt", 2)
+    assert found[0]["xcopy0_xff_mst"] == pytest.approx(3.3)
+    assert found[1][characterise.OUTPUT] == pytest.approx(0.0)
+
+
+def test_garbled_node_voltage_refused(tmp_path):
+    path = write(tmp_path, (CASES / "wrnodev_two_duts.txt").read_text().replace("= 3.3", "= 3.3.3"), "nodes.txt")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        characterise.read_nodes(path, 2)
+
+
+def test_missing_dut_refused():
+    with pytest.raises(CharacteriseError, match="lacks"):
+        characterise.read_nodes(CASES / "wrnodev_two_duts.txt", 3)
+
+
+def test_unknown_cell_refused():
+    with pytest.raises(CharacteriseError, match="no characterisation"):
+        characterise.characterise(["nokit_cell"], characterise.corners(), characterise.settings(), "/nonexistent")
+
+
+@pytest.mark.parametrize("slew", [0.039e-9, 2.001e-9])
+def test_slew_past_the_table_refused(slew):
+    axis = [0.04e-9, 0.25e-9, 2e-9]
+    grid = [[1.0, 2.0, 3.0], [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]]
+    assert characterise.bilinear(axis, grid, 0.25e-9, 2e-9) == pytest.approx(3.0)
+    with pytest.raises(CharacteriseError, match="outside"):
+        characterise.bilinear(axis, grid, 0.25e-9, slew)
+    with pytest.raises(CharacteriseError, match="outside"):
+        characterise.bilinear(axis, grid, slew, 0.25e-9)
+
+
+# searches about the committed figures
+
+def test_narrow_search_about_the_committed_figure():
+    setup = characterise.settings(CASES.parent.parent / "rules" / "liberty.toml")
+    found = characterise.search(fake_run([[57e-12]]), 1, [[0.0]], [[60e-12]], setup, "test")
+    assert 57e-12 <= found[0][0] <= 58.01e-12
+
+
+@pytest.mark.parametrize("limit", [-300e-12, 400e-12])
+def test_limit_past_the_narrow_bracket_found_in_the_wide_one(limit):
+    setup = characterise.settings(CASES.parent.parent / "rules" / "liberty.toml")
+    found = characterise.search(fake_run([[limit]]), 1, [[0.0]], [[60e-12]], setup, "test")
+    assert limit <= found[0][0] <= limit + 1.01e-12
+
+
+def test_committed_figures_read(tmp_path):
+    from test_liberty import flop
+    from gridtmrgen import liberty
+    corner = characterise.Corner("tt", "tt", 3.3, 25.0)
+    assert characterise.committed("hvdff_x1", corner, tmp_path) is None
+    liberty.write(flop(), 73.5, tmp_path / "tt" / "hvdff_x1.lib")
+    found = characterise.committed("hvdff_x1", corner, tmp_path)
+    assert found["pulse"] == pytest.approx({"high": 1.5e-10, "low": 3.4e-10})
+    assert found["constraints"]["hold"]["fall"][1][1] == pytest.approx(-1.2e-10)
+
+
+def test_garbled_committed_liberty_refused(tmp_path):
+    from test_liberty import flop
+    from gridtmrgen import liberty
+    corner = characterise.Corner("tt", "tt", 3.3, 25.0)
+    path = tmp_path / "tt" / "hvdff_x1.lib"
+    liberty.write(flop(), 73.5, path)
+    path.write_text(path.read_text().replace('values ("', 'values ("x', 1))
+    with pytest.raises(CharacteriseError, match="committed"):
+        characterise.committed("hvdff_x1", corner, tmp_path)

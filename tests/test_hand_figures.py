@@ -1,0 +1,151 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from gridtmrgen import bench, characterise, liberty
+
+from conftest import ROOT
+
+EXTRACTED = ROOT / "build" / "extracted"
+TYPICAL = ROOT / "views" / "liberty" / "tt"
+VDD = 3.3
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / bench.KIT
+
+# thick oxide of sg13_hv_nmos and sg13_hv_pmos (the kit's sg13g2_moshv_mod.lib:
+# toxo 7.4256 nm, epsroxo 3.9, lov 63.9 nm on each side)
+COX_F_PER_UM2 = 3.9 * 8.854e-12 / 7.4256e-9 * 1e-12
+OVERLAP_UM = 0.0639
+
+DEVICE = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos) (.*)$", re.M)
+
+
+def devices(cell):
+    """Drain, gate, source, bulk, kind and sizes in um of every device of the extracted cell."""
+    found = []
+    for drain, gate, source, bulk, kind, rest in DEVICE.findall((EXTRACTED / f"{cell}.spice").read_text()):
+        sizes = {key: float(value) for key, value in re.findall(r"\b(w|l)=([\d.]+)u", rest)}
+        found.append({"drain": drain, "gate": gate, "source": source, "bulk": bulk, "kind": kind, **sizes,
+                      "line": rest})
+    assert found, f"no devices read from {cell}"
+    return found
+
+
+def wire_capacitance(cell, net):
+    total = 0.0
+    for first, second, value in re.findall(r"^C\S* (\S+) (\S+) (\S+)$", (EXTRACTED / f"{cell}.spice").read_text(), re.M):
+        if net in (first, second):
+            total += float(value)
+    return total
+
+
+def gate_capacitance(cell, net):
+    return sum(COX_F_PER_UM2 * device["w"] * (device["l"] + 2 * OVERLAP_UM)
+               for device in devices(cell) if device["gate"] == net)
+
+
+def typical(cell):
+    return liberty.parse((TYPICAL / f"{cell}.lib").read_text())
+
+
+def pin(library, name):
+    return liberty.children(liberty.children(library, "cell")[0], "pin", name)[0]
+
+
+def simulate(tmp_path, lines, wanted):
+    deck = "\n".join(["* hand figure", f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt", ".temp 25",
+                      *lines, ".end", ""])
+    return bench.parse(bench.ngspice(tmp_path, deck, KIT, RuntimeError), wanted, RuntimeError)
+
+
+@pytest.fixture(autouse=True)
+def needs_the_build():
+    assert EXTRACTED.is_dir(), f"no {EXTRACTED}; run make extract"
+    assert KIT.is_dir(), f"no kit at {KIT}"
+
+
+def test_pin_capacitance_against_gates_and_wire():
+    """D of hvdff_x1 drives the gates of its input inverter and its own wire."""
+    hand = gate_capacitance("hvdff_x1", "D") + wire_capacitance("hvdff_x1", "D")
+    stated = float(pin(typical("hvdff_x1"), "D")[2]["capacitance"]) * 1e-15
+    print(f"D of hvdff_x1: Liberty {stated * 1e15:.2f} fF, gates and wire {hand * 1e15:.2f} fF")
+    assert 0.75 < stated / hand < 1.33
+
+
+def test_delay_slope_against_drive_current(tmp_path):
+    """Q of hvdff_x1 falls through one NFET: the delay per load is VDD/2 over its mean current."""
+    library = typical("hvdff_x1")
+    timing = liberty.children(pin(library, "Q"), "timing")[0]
+    fall = liberty.table_values(liberty.children(timing, "cell_fall")[0])
+    template = liberty.children(library, "lu_table_template", "delay_template")[0]
+    loads = [float(x) * 1e-15 for x in template[2]["index_2"][0][0].split(",")]
+    stated = (fall[2][4] - fall[2][2]) * 1e-9
+
+    driver = [device for device in devices("hvdff_x1")
+              if device["kind"] == "sg13_hv_nmos" and "Q" in (device["drain"], device["source"])]
+    assert len(driver) == 1, f"expected one NFET on Q, found {len(driver)}"
+    values = simulate(tmp_path, [
+        f"vfull full 0 {VDD}", f"vhalf half 0 {VDD / 2}",
+        f"xa full full 0 0 sg13_hv_nmos {driver[0]['line']}",
+        f"xb half full 0 0 sg13_hv_nmos {driver[0]['line']}",
+        ".control", "op", "let full_a = -i(vfull)", "let half_a = -i(vhalf)", "print full_a", "print half_a",
+        ".endc"], ["full_a", "half_a"])
+    current = (values["full_a"] + values["half_a"]) / 2
+    hand = (loads[4] - loads[2]) * VDD / 2 / current
+    print(f"Q of hvdff_x1 falling from {loads[2] * 1e15:g} to {loads[4] * 1e15:g} fF: Liberty {stated * 1e12:.0f} ps, "
+          f"C VDD/2 over {current * 1e6:.0f} uA {hand * 1e12:.0f} ps")
+    assert 0.75 < stated / hand < 1.33
+
+
+def test_clock_energy_against_switched_nodes():
+    """A CK cycle with D = Q swings the two clock phases ckn and ckb of hvdff_x1 once up and once down."""
+    library = typical("hvdff_x1")
+    group = liberty.children(pin(library, "CK"), "internal_power")[0]
+    energy = sum(liberty.table_values(liberty.children(group, f"{edge}_power")[0])[0][2]
+                 for edge in ("rise", "fall")) * 1e-15
+    nodes = ("ckn", "ckb")
+    switched = sum(gate_capacitance("hvdff_x1", net) + wire_capacitance("hvdff_x1", net) for net in nodes)
+    hand = switched * VDD ** 2
+    print(f"CK of hvdff_x1: Liberty rise plus fall {energy * 1e15:.1f} fJ, C V^2 of ckn and ckb {hand * 1e15:.1f} fJ")
+    assert 0.75 < energy / hand < 1.6
+
+
+def test_leakage_state_against_device_currents(tmp_path):
+    """Every device of hvmaj3_x1 at the cell's own operating point in A&B&C: the currents drawn from VDD add up."""
+    cell = "hvmaj3_x1"
+    stated = next(float(group[2]["value"]) for group in
+                  liberty.children(liberty.children(typical(cell), "cell")[0], "leakage_power")
+                  if group[2]["when"] == "A&B&C") * 1e-12
+
+    # Read the cell's node voltages to 15 digits: an on device carries a leakage
+    # path's current at a drop of picovolts, which 6 digits round to nothing.
+    lines = [f".include {EXTRACTED / f'{cell}.spice'}", f"vsup vdd 0 {VDD}", *(f"v{p} {p} 0 {VDD}" for p in "abc"),
+             f"xdut a b c y vdd 0 {cell}", ".control", "set numdgt=15", "op", "print all", ".endc"]
+    deck = "\n".join(["* hand figure", f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt", ".temp 25",
+                      *lines, ".end", ""])
+    printed = bench.ngspice(tmp_path / "cell", deck, KIT, RuntimeError)
+    voltages = {"VDD": VDD, "VSS": 0.0, "A": VDD, "B": VDD, "C": VDD}
+    for name, volts in re.findall(rf"^xdut\.(\w+) = ({bench.NUMBER})$", printed, re.M):
+        voltages[name] = float(volts)
+    voltages["Y"] = float(re.search(rf"^y = ({bench.NUMBER})$", printed, re.M)[1])
+    assert {"out", "x", "px", "n1", "p1"} <= set(voltages), f"node voltages missing from {tmp_path / 'cell'}"
+
+    # each device alone between sources at those voltages
+    lines, supplies = [], []
+    for k, device in enumerate(devices(cell)):
+        terminals = [device[part] for part in ("drain", "gate", "source", "bulk")]
+        nodes = []
+        for t, net in enumerate(terminals):
+            node = f"n{k}_{t}"
+            lines.append(f"v{node} {node} 0 {voltages[net]:.15g}")
+            nodes.append(node)
+            if net == "VDD":
+                supplies.append(f"v{node}")
+        lines.append(f"x{k} {' '.join(nodes)} {device['kind']} {device['line']}")
+    lines += [".control", "op", "let drawn = " + " + ".join(f"-i({source})" for source in supplies),
+              "print drawn", ".endc"]
+    current = simulate(tmp_path / "devices", lines, ["drawn"])["drawn"]
+    hand = current * VDD
+    print(f"{cell} in A&B&C: Liberty {stated * 1e12:.4f} pW, devices from VDD {hand * 1e12:.4f} pW")
+    assert 0.95 < stated / hand < 1.05

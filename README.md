@@ -11,7 +11,9 @@ Every cell is drawn on the project's own row template, hv33, which is fixed in
 `rules/hv33.toml`. The cells' own parameters (the guard gate's delay line and
 the TMR copy spacing) are in `rules/cells.toml`, each with its reason. One call
 of the generator builds the schematic, the layout, the LEF abstract and the
-Verilog model of every cell from these two files.
+Verilog model of every cell from these two files. The characteriser then
+measures the extracted cells with ngspice and writes their Liberty, whose
+typical delays go into the Verilog models' specify blocks.
 
 ## Setting up
 
@@ -28,8 +30,10 @@ Two commands set up and check the library:
 
 `make` creates the virtual environment in `.venv` with the pinned packages
 (pdkmaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout and
-pytest, all from PyPI) and builds every cell and view that exists into
-`build/`. `make test` runs the unit tests, then `signoff run
+pytest, all from PyPI), builds every cell and view that exists into `build/`,
+extracts the cells with `signoff extract` and characterises them (583 s on 7
+cores of this machine, 64 minutes of CPU, in the run that made the committed
+Liberty). `make test` runs the unit tests, then `signoff run
 signoff/hvlib.toml` whole, then prints `signoff/pending`.
 
 After a change to the generator or the rule file, run `make views` and commit
@@ -113,7 +117,8 @@ tie of its well than the rule file allows.
 | schematic (CDL) | `views/cdl/CELL.cdl` | `build/cdl` |
 | layout (GDS) | not committed | `build/gds` |
 | abstract (LEF) | `views/lef/CELL.lef`, site in `views/lef/hv33_site.lef` | `build/lef` |
-| functional model (Verilog) | `views/verilog/CELL.v` | `build/verilog` |
+| functional model (Verilog) with typical specify delays | `views/verilog/CELL.v` | `build/verilog` |
+| timing and power (Liberty) | `views/liberty/CORNER/CELL.lib` | `build/liberty` |
 | generator report | not committed | `build/report/generator.md` |
 
 The schematic is written from the cell's own netlist in
@@ -122,8 +127,66 @@ The schematic of hvtmrdff_x1 defines its copy cell and takes hvggf_x1,
 hvdff_x1 and hvmaj3_x1 from their own files. Pins are on Metal1. Where a net of
 a cell is drawn in more than one Metal1 piece (A and Y of hvggf_x1), the pieces
 are joined with Via1 on the Metal2 tracks, short Metal2 stubs and Metal3.
-Liberty, the specify blocks of the Verilog models and the datasheets follow
-once the cells are characterised.
+The datasheets follow.
+
+## Characterisation
+
+`make liberty` characterises every drawn cell at the specification's corners
+(tt at 3.3 V and 25 C, ss at 3.0 V and 125 C) with the kit's cornerMOShv.lib,
+on the netlists that `signoff extract` writes to `build/extracted`. Each
+ngspice run has one thread and a folder of its own under
+`build/characterise/runs`, and a process pool runs as many as the machine has
+cores. `rules/liberty.toml` holds the table indices and the time each event is
+given to settle, with their reasons. `MODELS="hvdff_x1 hvmaj3_x1"` limits the
+run to some cells.
+
+| figure | method |
+|---|---|
+| delay and output slew | one deck per arc and input slew, one DUT per load; 5 slews (0.04 to 2 ns, 20 to 80 %) by 5 loads (1 to 75 fF), delays at 50 % |
+| voter arcs | every side state that lets the input through, the slowest taken at each point |
+| pin capacitance | input charge over the swing at 0.25 ns and the lightest load |
+| internal energy | supply charge times VDD, less the load's C V^2 where the output rises |
+| setup and hold (hvdff_x1) | bisection of all 9 points of the 3 by 3 table in one ngspice run per step, 12 steps from a 4096 ps bracket; each DUT meets the four limits on four successive clock edges |
+| minimum CK pulse width | bisection on a high and a low pulse that must store D in every copy |
+| leakage | operating point of every when-state, from node voltages that a transient left after clocking the state in |
+
+Every flip-flop deck starts from a state that a powered-up transient clocked
+in. The TMR cells have no operating point of their own that Newton's method
+finds, so that transient starts from 0 V with `uic` and ramps the supply.
+
+The TMR cells are too large to simulate at every table point, so their tables
+are composed from measured parts:
+
+- CK to Q is the delay from CK to the second copy's stored node, which depends
+  on the input slew only, plus the voter's delay from that node to Q, which
+  depends on the load only. One deck per slew drives one cell at the load of
+  the same index.
+- Each copy's setup and hold at the pins is hvdff_x1's own limit at the slews
+  that the copy's guard gates (or delay lines) give its flip-flop, moved by the
+  copy's D path delay less its CK path delay. The table takes the worst copy
+  at each point, which in the temporal cells is the last copy for setup and the
+  first for hold.
+- Minimum CK pulse widths are simulated on the whole cell, and lie above the
+  guard gates' cut-off.
+
+`tests/test_hand_figures.py` compares one figure of each kind with a hand
+calculation from the extracted netlist and the kit's devices, at tt:
+
+| figure | Liberty | hand calculation |
+|---|---|---|
+| D capacitance of hvdff_x1 | 4.15 fF | 5.26 fF, gate oxide over W (L + 2 overlaps) of its two gates plus its wire |
+| fall delay of hvdff_x1 from 12 to 75 fF at 0.25 ns | 287 ps | 268 ps, the added charge to VDD/2 over the output NFET's mean current (388 uA) |
+| CK rise plus fall energy of hvdff_x1 at 0.25 ns | 275 fJ | 322 fJ, C V^2 of the clock phases ckn and ckb, gates and wire |
+| leakage of hvmaj3_x1 in A&B&C | 0.7462 pW | 0.7459 pW, every device alone at the cell's operating point |
+
+signoff's arcs check takes about 20 minutes on 2 cores for one TMR cell at one
+corner, so CI characterises and re-simulates only hvdff_x1, hvmaj3_x1, hvggf_x1
+and hvtap, and leaves the TMR cells' Liberty out of its Liberty list
+(`t_cells` in `signoff/hvlib.toml`). Each Liberty file records the sha256 of the
+netlist, the characteriser and the settings it came from, and a unit test
+fails when the build's differ. After any change to these, run `make liberty`
+for every cell and commit `views/liberty`. To re-simulate the TMR cells too,
+run `signoff run signoff/hvlib.toml -D t_cells='hvt*'`.
 
 ## Benches
 
@@ -134,6 +197,7 @@ judges the specification's rows with their figures.
 |---|---|---|---|
 | ggf | `gridtmrgen/filter.py` | cut-off of hvggf_x1 by bisection in both polarities, line and switching delays, excursion of Y at 0.9 times the cut-off, 1.1 times the cut-off passed, leakage with A at 0 and 1 | ggf_short_removed, ggf_long_passed |
 | spacing | `gridtmrgen/spacing.py` | least distance between same-type diffusions of two copies, read from the GDS of each TMR cell | tmr_copy_spacing, ttmr_tight_copy_spacing, ttmr_slow_copy_spacing |
+| leakage | `gridtmrgen/leakage.py` | every when-state of every characterised cell, clocked in through a transient and held 80 ms, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
 | offset_tight, offset_slow | `gridtmrgen/offset.py` | delay from D to each copy's sampled node ds, both edges, and the offset between successive copies farthest from T | ttmr_tight_offset, ttmr_slow_offset (tt only) |
 
 `tests/test_tmr_strike.py` strikes the idle CK net of each extracted TMR cell
@@ -172,9 +236,9 @@ keeps the review of the plan and the test or run that covers each case.
 
 | folder | holds |
 |---|---|
-| `gridtmrgen/` | the generator |
+| `gridtmrgen/` | the generator, the characteriser, the Liberty writer and the benches |
 | `rules/` | the row template and the cell parameters |
-| `views/` | committed CDL, LEF and Verilog, all generated |
+| `views/` | committed CDL, LEF, Verilog and Liberty, all generated |
 | `signoff/` | the sign-off configuration, the locked specification limits and the pending list |
 | `doc/` | the design review and the studies |
 | `benches/` | SPICE decks of the studies |
