@@ -37,8 +37,9 @@ unit: $(VENV)/done
 	@begin=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
 	echo "=== unit tests: $$(( $$(date +%s) - begin )) s"; exit $$status
 
-# signoff's verdict is kept while the pending list is printed
-signoff: cells
+# signoff's verdict is kept while the pending list is printed; it checks the
+# build that make left, so run make first
+signoff: $(VENV)/done
 	@begin=$$(date +%s); status=0; \
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hvlib.toml || status=$$?; \
 	echo "=== signoff run: $$(( $$(date +%s) - begin )) s"; \
@@ -48,7 +49,9 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit signoff
+# The unit tests take one core and signoff the rest, so they run side by side.
+test:
+	@$(MAKE) --no-print-directory -j2 unit signoff
 
 # strike-width study on the extracted library cells, written to doc/studies
 strike: cells

@@ -322,9 +322,10 @@ limits, hardened limits, 20 ps window steps, guard gates for the lock bit).
      - medium
      - Limits stay on the worst copy, with setup and hold declared in
        [models] differs where needed and checked copy by copy.
-     - Not covered yet. ``models.differs`` applies to the whole library, so it
-       is not declared (Y1), and the TMR cells' Liberty stays out of signoff's
-       list in CI.
+     - ``models.differs`` applies to the whole library, so it is not
+       declared (Y1). A full signoff run with the TMR cells' Liberty passed
+       every setup and hold item of the three TMR cells at tt and ss. In CI
+       their Liberty stays out of signoff's list.
 
 Review of the guard gate and TMR cells as built
 -----------------------------------------------
@@ -472,8 +473,10 @@ marked as trials come from those schematic simulations.
        re-simulated. The TMR cells' Liberty is kept out of signoff's list in
        CI, and the project's own copy-by-copy constraint bench is to check
        every copy at the Liberty limits and 30 % short of them.
-     - Not covered yet. Pending rows ``review:tmr_constraint_bench`` and
-       ``hvlib:arcs`` of each TMR cell.
+     - A full signoff run with the TMR cells' Liberty (1658 s on 4 cores)
+       passed every setup and hold item of the three TMR cells at tt and ss,
+       so the case did not arise there. Copy by copy: not covered yet
+       (``review:tmr_constraint_bench``).
    * - Y2
      - The TMR cells' setup and hold are composed from hvdff_x1's table and
        the copies' path delays, and never simulated on the TMR netlist. A
@@ -531,7 +534,9 @@ marked as trials come from those schematic simulations.
        on the load.
      - low
      - None in this part. signoff's arcs check tests a grid point and the
-       sharp bends in a full run.
+       sharp bends in a full run. That run passed every delay and energy of
+       the TMR cells, and failed their output slews at 1 and 4 fF by up to
+       87 %, which came from a 50 ps transient step, since made 5 ps.
      - Not covered in CI (``review:tmr_full_run``).
    * - Y8
      - The state transient of hvttmrdff_slow_x1 at ss may stop before its
@@ -557,3 +562,14 @@ marked as trials come from those schematic simulations.
        test wants, and the characteriser checks it before the test's edge.
        The same point now reads -95 ps.
      - signoff arcs on hvdff_x1 at tt and ss in CI.
+   * - Y11
+     - The nine DUTs of a constraint run share its time steps, so each
+       limit moves by a picosecond or two with the other DUTs' offsets. A
+       search about the committed figures, whose bracket followed them, gave
+       -0.085 ns where the committed Liberty said -0.083 ns, and signoff's
+       rebuilt check failed in CI.
+     - medium
+     - Every search halves the same wide bracket, so a run repeats the last
+       one's figures exactly.
+     - signoff rebuilt on the Liberty of hvdff_x1, hvmaj3_x1, hvggf_x1 and
+       hvtap in CI.

@@ -72,3 +72,16 @@ def parse(text, wanted, error, explain=None):
     if missing:
         raise error(f"ngspice gave no value for {', '.join(missing)}")
     return values
+
+
+class Runner:
+    """A bench's deck writer, run in a folder of its own per label on one thread."""
+
+    def __init__(self, folder, kit, write, error):
+        self.folder = Path(folder)
+        self.kit = Path(kit)
+        self.write = write
+        self.error = error
+
+    def __call__(self, label, *arguments):
+        return ngspice(self.folder / label, self.write(label, *arguments), self.kit, self.error)

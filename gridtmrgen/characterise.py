@@ -29,10 +29,6 @@ class CharacteriseError(Exception):
     pass
 
 
-class OutOfBracket(CharacteriseError):
-    pass
-
-
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -121,8 +117,7 @@ def settings(path=SETTINGS):
         "constraint_slews": [float(x) * 1e-9 for x in value("index", "constraint_slew_ns")],
         "bracket": float(value("search", "bracket_ps")) * 1e-12,
         "steps": int(value("search", "steps")),
-        "narrow_bracket": float(value("search", "narrow_bracket_ps")) * 1e-12,
-        "narrow_steps": int(value("search", "narrow_steps")),
+
         "timing": {},
     }
     for axis in ("slews", "loads", "constraint_slews"):
@@ -131,9 +126,12 @@ def settings(path=SETTINGS):
             raise CharacteriseError(f"{path}: the {axis} must rise and be positive, not {values}")
     if not set(found["constraint_slews"]) <= set(found["slews"]):
         raise CharacteriseError(f"{path}: every constraint slew must be one of the delay slews")
-    for name in data.get("timing", {}):
+    for name, entry in data.get("timing", {}).items():
+        settle = value("timing", name, "settle_ns")
+        search_settle = value("timing", name, "search_settle_ns") if "search_settle_ns" in entry else settle
         found["timing"][name] = {
-            "settle": {corner: float(x) * 1e-9 for corner, x in value("timing", name, "settle_ns").items()},
+            "settle": {corner: float(x) * 1e-9 for corner, x in settle.items()},
+            "search_settle": {corner: float(x) * 1e-9 for corner, x in search_settle.items()},
             "step": float(value("timing", name, "step_ps")) * 1e-12,
             "search_step": float(value("timing", name, "search_step_ps")) * 1e-12,
         }
@@ -503,7 +501,7 @@ def constraint_run(folder, cell, corner, context, offsets, slews, label):
     """
     flop, setup = CELLS[cell], context["settings"]
     vdd = corner.vdd
-    settle = setup["timing"][cell]["settle"][corner.name]
+    settle = setup["timing"][cell]["search_settle"][corner.name]
     longest = max(s / (HIGH - LOW) for pair in slews for s in pair)
     reach = max(abs(x) for row in offsets for x in row)
     period = 2 * (reach + longest + settle)
@@ -576,48 +574,9 @@ def bisect(run, count, centre, bracket, steps, what):
         for t, outcomes in enumerate(seen[u]):
             if outcomes != {True, False}:
                 side = "below" if True in outcomes else "above"
-                raise OutOfBracket(f"{what}: limit {u}/{t} lies {side} the bracket of "
-                                   f"{bracket * 1e12:.0f} ps about {centre[u][t] * 1e12:.0f} ps")
+                raise CharacteriseError(f"{what}: limit {u}/{t} lies {side} the bracket of "
+                                        f"{bracket * 1e12:.0f} ps about {centre[u][t] * 1e12:.0f} ps")
     return high
-
-
-def search(run, count, wide, narrow, setup, what, floor=None):
-    """Bisect in the narrow bracket about the committed figures where there are some, else in the wide one."""
-    if narrow is not None:
-        # whole picoseconds, so that a search about its own result finds the same
-        narrow = [[round(x * 1e12) * 1e-12 for x in row] for row in narrow]
-        low = min(min(row) for row in narrow) - setup["narrow_bracket"] / 2
-        if floor is None or low >= floor:
-            try:
-                return bisect(run, count, narrow, setup["narrow_bracket"], setup["narrow_steps"], what)
-            except OutOfBracket as error:
-                print(f"{error}; searching the wide bracket", flush=True)
-    return bisect(run, count, wide, setup["bracket"], setup["steps"], what)
-
-
-def committed(cell, corner, folder=Path("views/liberty")):
-    """Setup, hold and pulse widths of the committed Liberty in seconds, or None where there is no file."""
-    from . import liberty
-
-    path = Path(folder) / corner.name / f"{cell}.lib"
-    if not path.is_file():
-        return None
-    try:
-        library = liberty.parse(path.read_text())
-        found = {"constraints": {}, "pulse": {}}
-        for pin in liberty.children(liberty.children(library, "cell")[0], "pin"):
-            for timing in liberty.children(pin, "timing"):
-                kind = timing[2].get("timing_type", "").split("_")[0]
-                if kind in ("setup", "hold"):
-                    for edge in ("rise", "fall"):
-                        table = liberty.table_values(liberty.children(timing, f"{edge}_constraint")[0])
-                        found["constraints"].setdefault(kind, {})[edge] = [[x * 1e-9 for x in row] for row in table]
-            for edge in ("high", "low"):
-                if f"min_pulse_width_{edge}" in pin[2]:
-                    found["pulse"][edge] = float(pin[2][f"min_pulse_width_{edge}"]) * 1e-9
-    except (liberty.LibertyError, IndexError, ValueError) as error:
-        raise CharacteriseError(f"cannot read the committed {path}: {error}") from None
-    return found
 
 
 def flop_constraints(task, context):
@@ -625,19 +584,16 @@ def flop_constraints(task, context):
     setup = context["settings"]
     slews = [(ck, d) for ck in setup["constraint_slews"] for d in setup["constraint_slews"]]
     size = len(setup["constraint_slews"])
-    wide = [[0.0] * len(TESTS) for _ in slews]
-    narrow = None
-    known = committed(cell, corner)
-    if known and len(known["constraints"].get("setup", {}).get("rise", [])) == size:
-        narrow = [[known["constraints"][kind][edge][u // size][u % size] for kind, edge in TESTS]
-                  for u in range(len(slews))]
-    runs = iter(range(10 ** 6))
+    centre = [[0.0] * len(TESTS) for _ in slews]
 
+    # The DUTs of a run share its time steps, so a limit moves by a picosecond or
+    # two with the other DUTs' offsets. The same bracket every time keeps the
+    # figures the same from one run to the next.
     def run(offsets, step):
-        label = f"{task.label}_{next(runs)}"
+        label = f"{task.label}_{step}"
         return constraint_run(context["runs"] / label, cell, corner, context, offsets, slews, label)
 
-    limits = search(run, len(slews), wide, narrow, setup, f"{cell} {corner.name} constraints")
+    limits = bisect(run, len(slews), centre, setup["bracket"], setup["steps"], f"{cell} {corner.name} constraints")
     tables = {}
     for t, (kind, edge) in enumerate(TESTS):
         tables.setdefault(kind, {})[edge] = [[limits[i * size + j][t] for j in range(size)] for i in range(size)]
@@ -697,19 +653,14 @@ def flop_pulses(task, context):
     cell, corner = task.cell, task.corner
     setup = context["settings"]
     length = setup["constraint_slews"][0] / (HIGH - LOW)
-    wide = [[length + setup["bracket"] / 2]] * len(PULSES)
-    known = committed(cell, corner)
-    narrow = None
-    if known and set(known["pulse"]) == {"high", "low"}:
-        narrow = [[known["pulse"][edge]] for edge, _, _ in PULSES]
-    runs = iter(range(10 ** 6))
+    # a pulse narrower than its ramps would not reach the rail
+    centre = [[length + setup["bracket"] / 2]] * len(PULSES)
 
     def run(offsets, step):
-        label = f"{task.label}_{next(runs)}"
+        label = f"{task.label}_{step}"
         return pulse_run(context["runs"] / label, cell, corner, context, [row[0] for row in offsets], label)
 
-    # a pulse narrower than its ramps would not reach the rail
-    limits = search(run, len(PULSES), wide, narrow, setup, f"{cell} {corner.name} pulse widths", floor=length)
+    limits = bisect(run, len(PULSES), centre, setup["bracket"], setup["steps"], f"{cell} {corner.name} pulse widths")
     return {edge: max(limit[0] for limit, pulse in zip(limits, PULSES) if pulse[0] == edge)
             for edge in ("high", "low")}
 

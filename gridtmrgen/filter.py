@@ -274,19 +274,10 @@ def measure(simulate, vdd, report):
     }
 
 
-class Ngspice:
-    """One single-threaded ngspice process and one folder per run."""
-
-    def __init__(self, folder, header, netlist, vdd, kit):
-        self.folder = Path(folder)
-        self.header = Path(header).resolve()
-        self.netlist = Path(netlist).resolve()
-        self.vdd = vdd
-        self.kit = Path(kit)
-
-    def __call__(self, label, pulses, leakage):
-        text = deck(label, pulses, self.vdd, self.header, self.netlist, leakage)
-        return bench.ngspice(self.folder / label, text, self.kit, FilterError)
+def runner(folder, header, netlist, vdd, kit):
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    return bench.Runner(folder, kit, lambda label, pulses, leakage: deck(label, pulses, vdd, header, netlist, leakage),
+                        FilterError)
 
 
 def setting():
@@ -306,7 +297,7 @@ def main():
 
     try:
         corner, vdd, folder, header, netlist, kit = setting()
-        figures = measure(Ngspice(folder, header, netlist, vdd, kit), vdd, report)
+        figures = measure(runner(folder, header, netlist, vdd, kit), vdd, report)
     except FilterError as error:
         report(f"failed: {error}")
         return 1

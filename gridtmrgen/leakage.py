@@ -440,17 +440,18 @@ def parse(text, wanted):
 def measure(simulate, tables, vdd, report, hold=HOLD_S, window=WINDOW_S):
     """Worst error over every state of every cell, in %."""
 
-    def run(name):
+    # One state a run: a deck of eight TMR cells took longer than eight decks of one.
+    def run(name, state):
         begun = time.monotonic()
-        text = simulate(name, tables[name], hold, window)
-        values = parse(text, names(CELLS[name], tables[name]))
-        errors = compare(name, tables[name], values, vdd, report)
-        report(f"{name}: {len(errors)} states in {time.monotonic() - begun:.1f} s")
+        text = simulate(name, [state], hold, window)
+        values = parse(text, names(CELLS[name], [state]))
+        errors = compare(name, [state], values, vdd, report)
+        report(f"{name} {state.when}: simulated in {time.monotonic() - begun:.1f} s")
         return errors
 
-    # simulate two cells at a time
+    # two runs at a time
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run, name) for name in tables]
+        futures = [pool.submit(run, name, state) for name, states in tables.items() for state in states]
         try:
             errors = [error for future in futures for error in future.result()]
         except BaseException:
@@ -459,19 +460,13 @@ def measure(simulate, tables, vdd, report, hold=HOLD_S, window=WINDOW_S):
     return max(errors)
 
 
-class Ngspice:
-    """One single-threaded ngspice process and one folder per cell."""
-
-    def __init__(self, folder, header, netlist, vdd, kit):
-        self.folder = Path(folder)
-        self.header = Path(header).resolve()
-        self.netlist = Path(netlist).resolve()
-        self.vdd = vdd
-        self.kit = Path(kit)
-
-    def __call__(self, name, states, hold, window):
-        text = deck(name, states, self.vdd, self.header, self.netlist, hold, window)
-        return bench.ngspice(self.folder / name, text, self.kit, LeakageError)
+def runner(folder, header, netlist, vdd, kit):
+    """One single-threaded ngspice process and one folder per cell and state."""
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    run = bench.Runner(folder, kit, lambda label, name, states, hold, window: deck(name, states, vdd, header, netlist,
+                                                                                  hold, window), LeakageError)
+    return lambda name, states, hold, window: run("_".join([name, *(state.name for state in states)]), name, states,
+                                                  hold, window)
 
 
 def cells(argv):
@@ -508,7 +503,7 @@ def main(argv=None, root=Path(".")):
         corner, vdd, folder, header, netlist, kit = setting(chosen)
         # read every Liberty file ahead of the simulations
         tables = {name: liberty_states(Path(root) / LIBERTY / corner / f"{name}.lib", name) for name in chosen}
-        worst = measure(Ngspice(folder, header, netlist, vdd, kit), tables, vdd, report)
+        worst = measure(runner(folder, header, netlist, vdd, kit), tables, vdd, report)
     except LeakageError as error:
         report(f"failed: {error}")
         return 1

@@ -318,20 +318,9 @@ def compare(instants, spaced, tolerance=CAPTURE_TOLERANCE):
     return differences
 
 
-class Ngspice:
-    """One single-threaded ngspice process and one folder per run."""
-
-    def __init__(self, folder, header, netlist, cell, vdd, kit):
-        self.folder = Path(folder)
-        self.header = Path(header).resolve()
-        self.netlist = Path(netlist).resolve()
-        self.cell = cell
-        self.vdd = vdd
-        self.kit = Path(kit)
-
-    def __call__(self, label, items):
-        text = deck(label, items, self.cell, self.vdd, self.header, self.netlist)
-        return bench.ngspice(self.folder / label, text, self.kit, OffsetError)
+def runner(folder, header, netlist, cell, vdd, kit):
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    return bench.Runner(folder, kit, lambda label, items: deck(label, items, cell, vdd, header, netlist), OffsetError)
 
 
 def defined_cell(netlist):
@@ -382,7 +371,7 @@ def main(argv=None):
         nominal = nominal_ps(sys.argv[1:] if argv is None else argv)
         corner, vdd, folder, header, netlist, kit, cell = setting()
         report(f"{cell}, nominal offset {nominal:g} ps")
-        result = measure(Ngspice(folder, header, netlist, cell, vdd, kit), vdd, nominal, report)
+        result = measure(runner(folder, header, netlist, cell, vdd, kit), vdd, nominal, report)
     except OffsetError as error:
         report(f"failed: {error}")
         return 1

@@ -13,8 +13,6 @@ constraint_slew_ns = { value = [0.04, 2.0], reason = "r" }
 [search]
 bracket_ps = { value = 256, reason = "r" }
 steps = { value = 8, reason = "r" }
-narrow_bracket_ps = { value = 64, reason = "r" }
-narrow_steps = { value = 6, reason = "r" }
 [timing.hvdff_x1]
 settle_ns = { value = { tt = 2.0, ss = 3.0 }, reason = "r" }
 step_ps = { value = 10, reason = "r" }
@@ -206,39 +204,3 @@ def test_slew_past_the_table_refused(slew):
     with pytest.raises(CharacteriseError, match="outside"):
         characterise.bilinear(axis, grid, slew, 0.25e-9)
 
-
-# searches about the committed figures
-
-def test_narrow_search_about_the_committed_figure():
-    setup = characterise.settings(CASES.parent.parent / "rules" / "liberty.toml")
-    found = characterise.search(fake_run([[57e-12]]), 1, [[0.0]], [[60e-12]], setup, "test")
-    assert 57e-12 <= found[0][0] <= 58.01e-12
-
-
-@pytest.mark.parametrize("limit", [-300e-12, 400e-12])
-def test_limit_past_the_narrow_bracket_found_in_the_wide_one(limit):
-    setup = characterise.settings(CASES.parent.parent / "rules" / "liberty.toml")
-    found = characterise.search(fake_run([[limit]]), 1, [[0.0]], [[60e-12]], setup, "test")
-    assert limit <= found[0][0] <= limit + 1.01e-12
-
-
-def test_committed_figures_read(tmp_path):
-    from test_liberty import flop
-    from gridtmrgen import liberty
-    corner = characterise.Corner("tt", "tt", 3.3, 25.0)
-    assert characterise.committed("hvdff_x1", corner, tmp_path) is None
-    liberty.write(flop(), 73.5, tmp_path / "tt" / "hvdff_x1.lib")
-    found = characterise.committed("hvdff_x1", corner, tmp_path)
-    assert found["pulse"] == pytest.approx({"high": 1.5e-10, "low": 3.4e-10})
-    assert found["constraints"]["hold"]["fall"][1][1] == pytest.approx(-1.2e-10)
-
-
-def test_garbled_committed_liberty_refused(tmp_path):
-    from test_liberty import flop
-    from gridtmrgen import liberty
-    corner = characterise.Corner("tt", "tt", 3.3, 25.0)
-    path = tmp_path / "tt" / "hvdff_x1.lib"
-    liberty.write(flop(), 73.5, path)
-    path.write_text(path.read_text().replace('values ("', 'values ("x', 1))
-    with pytest.raises(CharacteriseError, match="committed"):
-        characterise.committed("hvdff_x1", corner, tmp_path)

@@ -184,7 +184,7 @@ def test_short_window_fails_as_unsettled():
     stub = Stub(powers={"a1": (1.2, 1.1)})
     with pytest.raises(leakage.LeakageError, match=r"hvggf_x1 A: not settled, 1.2 pW .* 1.1 pW .* 9.09 % apart"):
         run(stub, hold=1e-6, window=1e-6)
-    assert stub.runs == [("hvggf_x1", 1e-6, 1e-6)]
+    assert set(stub.runs) == {("hvggf_x1", 1e-6, 1e-6)}
 
 
 def test_floor():
@@ -206,15 +206,15 @@ def test_worst_error_over_cells():
               "hvmaj3_x1": leakage.liberty_states(MAJ3, "hvmaj3_x1")}
     stub = Stub(powers={"a1_b0_c1": (0.9704 * 1.04,) * 2, "a1": (1.102 * 0.97,) * 2})
     assert leakage.measure(stub, tables, VDD, quiet) == pytest.approx(4.0)
-    assert sorted(name for name, _, _ in stub.runs) == ["hvggf_x1", "hvmaj3_x1"]
+    assert sorted(name for name, _, _ in stub.runs) == ["hvggf_x1"] * 2 + ["hvmaj3_x1"] * 8
 
 
 def test_progress_lines():
     lines = []
     leakage.measure(Stub(factor=1.02), {"hvggf_x1": leakage.liberty_states(GGF, "hvggf_x1")}, VDD, lines.append)
-    assert lines[0] == "hvggf_x1 !A: Liberty 0.909 pW, simulated 0.9272 pW, error 2.00 %"
-    assert lines[1] == "hvggf_x1 A: Liberty 1.102 pW, simulated 1.124 pW, error 2.00 %"
-    assert lines[2].startswith("hvggf_x1: 2 states in ")
+    assert "hvggf_x1 !A: Liberty 0.909 pW, simulated 0.9272 pW, error 2.00 %" in lines
+    assert "hvggf_x1 A: Liberty 1.102 pW, simulated 1.124 pW, error 2.00 %" in lines
+    assert sorted(line.split(":")[0] for line in lines if ": simulated in " in line) == ["hvggf_x1 !A", "hvggf_x1 A"]
 
 
 def test_garbled_current_line():
@@ -314,12 +314,12 @@ def liberty_tree(root, source=GGF):
 def test_main_prints_one_figure(signoff_environment, monkeypatch, capsys):
     liberty_tree(signoff_environment)
     stub = Stub(powers={"a0": (0.909 * 1.03,) * 2})
-    monkeypatch.setattr(leakage, "Ngspice", lambda *arguments: stub)
+    monkeypatch.setattr(leakage, "runner", lambda *arguments: stub)
     assert leakage.main(["hvggf_x1"], root=signoff_environment) == 0
     captured = capsys.readouterr()
     assert captured.out == "max_error_pct = 3\n"
     assert "leakage tt: hvggf_x1 !A: Liberty 0.909 pW, simulated 0.9363 pW, error 3.00 %" in captured.err
-    assert stub.runs == [("hvggf_x1", leakage.HOLD_S, leakage.WINDOW_S)]
+    assert stub.runs == [("hvggf_x1", leakage.HOLD_S, leakage.WINDOW_S)] * 2
 
 
 def test_main_without_liberty(signoff_environment, capsys):
@@ -358,7 +358,7 @@ def test_short_hold_is_unsettled(tmp_path):
     assert models.is_file(), f"no HV models at {models}"
     header = tmp_path / "header.spice"
     header.write_text(f"* tt\n.lib {models} mos_tt\n.temp 25\n.param vdd={VDD:g}\n")
-    simulate = leakage.Ngspice(tmp_path, header, netlist, VDD, kit)
+    simulate = leakage.runner(tmp_path, header, netlist, VDD, kit)
     begun = time.monotonic()
     with pytest.raises(leakage.LeakageError, match="not settled") as failure:
         run(simulate, hold=1e-6, window=1e-6)

@@ -407,7 +407,7 @@ def test_capture_matches_offsets(netlist, tmp_path):
     assert models.is_file(), f"no HV models at {models}"
     header = tmp_path / "header.spice"
     header.write_text(f"* tt\n.lib {models} mos_tt\n.temp 25\n")
-    simulate = offset.Ngspice(tmp_path, header, netlist, CELL, VDD, kit)
+    simulate = offset.runner(tmp_path, header, netlist, CELL, VDD, kit)
     begun = time.monotonic()
 
     def report(text):

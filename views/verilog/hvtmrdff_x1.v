@@ -13,10 +13,10 @@ module hvtmrdff_x1 (D, CK, Q);
   specify
     // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
     // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
-    (posedge CK => (Q +: D)) = (2.654, 2.505);
-    $setuphold(posedge CK, posedge D, 0.105, -0.057);
-    $setuphold(posedge CK, negedge D, -0.018, 0.026);
-    $width(posedge CK, 1.762);
+    (posedge CK => (Q +: D)) = (2.645, 2.496);
+    $setuphold(posedge CK, posedge D, 0.106, -0.059);
+    $setuphold(posedge CK, negedge D, -0.019, 0.025);
+    $width(posedge CK, 1.763);
     $width(negedge CK, 1.685);
   endspecify
 endmodule

@@ -31,10 +31,11 @@ Two commands set up and check the library:
 `make` creates the virtual environment in `.venv` with the pinned packages
 (pdkmaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout and
 pytest, all from PyPI), builds every cell and view that exists into `build/`,
-extracts the cells with `signoff extract` and characterises them (583 s on 7
-cores of this machine, 64 minutes of CPU, in the run that made the committed
-Liberty). `make test` runs the unit tests, then `signoff run
-signoff/hvlib.toml` whole, then prints `signoff/pending`.
+extracts the cells with `signoff extract` and characterises them (1522 s on 6
+cores of this machine, 149 minutes of CPU, in the run that made the committed
+Liberty). `make test` runs the unit tests and, beside them, `signoff run
+signoff/hvlib.toml` whole on the build that `make` left, then prints
+`signoff/pending`.
 
 After a change to the generator or the rule file, run `make views` and commit
 what changed under `views/`. signoff's rebuilt check compares the committed
@@ -179,9 +180,9 @@ calculation from the extracted netlist and the kit's devices, at tt:
 | CK rise plus fall energy of hvdff_x1 at 0.25 ns | 275 fJ | 322 fJ, C V^2 of the clock phases ckn and ckb, gates and wire |
 | leakage of hvmaj3_x1 in A&B&C | 0.7462 pW | 0.7459 pW, every device alone at the cell's operating point |
 
-signoff's arcs check takes about 20 minutes on 2 cores for one TMR cell at one
-corner, so CI characterises and re-simulates only hvdff_x1, hvmaj3_x1, hvggf_x1
-and hvtap, and leaves the TMR cells' Liberty out of its Liberty list
+signoff's logic, liberty and arcs checks with the TMR cells' Liberty took 1658 s
+on 4 cores and 96 minutes of CPU, so CI characterises and re-simulates only
+hvdff_x1, hvmaj3_x1, hvggf_x1 and hvtap, and leaves the TMR cells' Liberty out of its Liberty list
 (`t_cells` in `signoff/hvlib.toml`). Each Liberty file records the sha256 of the
 netlist, the characteriser and the settings it came from, and a unit test
 fails when the build's differ. After any change to these, run `make liberty`
