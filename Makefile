@@ -6,10 +6,14 @@ PYTHON := $(VENV)/bin/python
 CELLS ?=
 # cells to characterise; empty means every drawn cell
 MODELS ?=
+# platform folder of the block, outside the repository
+BLOCK_PLATFORM ?= /tmp/gridtmrgen/$(shell printf %s $(CURDIR) | sha256sum | cut -c1-12)/hv33
+BLOCK_WORK := $(CURDIR)/build/block/orfs
+BLOCK_RESULTS := $(BLOCK_WORK)/results/hv33/cfgreg8/base
 
-.PHONY: all cells extract liberty views unit signoff pending test strike clean
+.PHONY: all cells extract liberty block block-sim views unit signoff pending test strike clean
 
-all: cells extract liberty
+all: cells extract liberty block
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -29,6 +33,22 @@ extract: $(VENV)/done
 liberty: $(VENV)/done
 	@begin=$$(date +%s); $(PYTHON) -m gridtmrgen.characterise $(MODELS) && $(PYTHON) -m gridtmrgen.liberty; status=$$?; \
 	echo "=== characterisation: $$(( $$(date +%s) - begin )) s on $$(nproc) cores"; exit $$status
+
+# cfgreg8 placed and routed from scratch with OpenROAD-flow-scripts
+block: $(VENV)/done
+	@begin=$$(date +%s); status=0; \
+	rm -rf build/block $(BLOCK_PLATFORM); \
+	$(PYTHON) -m gridtmrgen.platform $(BLOCK_PLATFORM) && \
+	MAKEFLAGS= $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    PLATFORM_DIR=$(BLOCK_PLATFORM) WORK_HOME=$(BLOCK_WORK) finish && \
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.gds build/block/ || status=$$?; \
+	echo "=== block: $$(( $$(date +%s) - begin )) s"; exit $$status
+
+# cfgreg8's netlist simulated over the cells' Verilog models
+block-sim:
+	@mkdir -p build/block-sim
+	iverilog -g2012 -o build/block-sim/cfgreg8_tb.vvp block/cfgreg8_tb.v block/cfgreg8.v views/verilog/*.v
+	vvp -n build/block-sim/cfgreg8_tb.vvp
 
 views: $(VENV)/done
 	$(PYTHON) -m gridtmrgen views

@@ -240,9 +240,11 @@ study and one DC sweep of an HV drain below ground.
        file's offset.
      - ``tests/test_pins.py`` (nearest track on either side, blocked tracks,
        a neighbour at the spacing limit and one step inside it). Every pin of
-       hvdff_x1 and hvmaj3_x1 reaches a track (``build/report/generator.md``),
-       and signoff drc, lvs and lef pass with the widened pins. The block's
-       tracks: not built yet.
+       every cell reaches a track (``build/report/generator.md``), and
+       signoff drc, lvs and lef pass with the widened pins. The block's
+       platform (``gridtmrgen/platform.py``) sets the Metal2 tracks at the
+       rule file's 0.24 um offset, and every pin of cfgreg8 has an access
+       point.
    * - V6
      - The strike is an ideal current source. An HV drain carries only
        0.05 mA at 1 V below ground (DC sweep at tt), so the source drives nets
@@ -261,8 +263,10 @@ study and one DC sweep of an HV drain below ground.
      - low
      - The block fills every gap with hvfill cells, and no thin-oxide cell
        sits within the overhang.
-     - Not built yet: the block and the fill cells do not exist. Pending row
-       ``review:tgo_gaps_filled``.
+     - hvfill_1, hvfill_2 and hvfill_4 carry ThickGateOx over their outline
+       grown by 0.27 um, and abutment passes with them. cfgreg8 fills every
+       gap (598 fill cells) and its routed GDS passes the kit's DRC in
+       signoff's routed check.
 
 Review of the revised plan
 --------------------------
@@ -361,7 +365,10 @@ simulations, not from the project's benches.
        fingers on the majority devices, an x4 output) is the alternative for
        Q.
      - Not covered yet: the study loads every net with three hvdff_x1 pins.
-       Pending row ``review:transient_at_max_load``.
+       In cfgreg8 a TMR cell's CK pin is about 62 fF, so each register has a
+       clock inverter of its own, and the hvmaj3_x1 into the D pin of bit 6
+       drives 74.6 fF against its 75 fF limit at tt. Pending row
+       ``review:transient_at_max_load``.
    * - W2
      - Each guard gate still adds 24 inner nets, so the six of a TMR cell
        add about 144, and the capture window is about 5.5 ns at tt and 7.7 ns
@@ -378,8 +385,10 @@ simulations, not from the project's benches.
      - medium
      - The block's core is set explicitly, with rows longer than the widest
        cell and its taps.
-     - Not covered yet: the block does not exist. Pending row
-       ``review:rows_longer_than_cells``.
+     - cfgreg8's core holds 14 rows of 420 sites (201.6 um), so every row
+       takes the widest TMR cell (172.32 um) and both end taps
+       (``block/config.mk``). ``make block`` places and routes it, and
+       signoff's routed check passes.
    * - W4
      - Metal2 stubs and Metal3 buses inside the cells take router access
        points and Metal3 tracks, and buses over the rails make the power grid
@@ -388,16 +397,25 @@ simulations, not from the project's benches.
      - Not fixed in this part. Keep joins off the rails and off the pins'
        access tracks, and check pin access and the grid's via count in the
        block.
-     - Not covered yet: the block does not exist. Pending row
-       ``review:pin_access_and_grid``.
+     - In cfgreg8 no supply via lies over the rows: the Metal1 rails run to
+       the die's edges and TopMetal1 stripes in the side margins feed them,
+       and ``block/pdn_check.tcl`` stops the flow if a via lands over a row.
+       A first grid with via stacks over the rows shorted the TMR cells'
+       Metal2 and Metal3 joins to the rails (LVS and Via2 errors). In
+       ``make block`` every one of the 199 pins has an access point, detailed
+       routing ends with no violation, and signoff's routed check passes DRC
+       and LVS.
    * - W5
      - The strobe filter puts about 1.7 ns into the block's clock path, and
        the hardened hold at the data inputs is about 3.5 to 4 ns at tt.
      - medium
      - The block's constraints give the input hold, and the characteriser
        starts its bracket from the measured guard delay.
-     - Not covered yet: no characteriser and no block exist. Pending row
-       ``review:block_input_hold``.
+     - ``block/constraint.sdc`` holds d and lock_d 6 ns after the strobe.
+       lock_d passes one guard gate fewer than its clock and needs 2.99 ns at
+       tt and 4.02 ns at ss, d needs 2.2 ns and 2.7 ns (OpenSTA on the routed
+       block with its SPEF, run once outside CI). CI does not time the block.
+       Pending row ``review:block_input_hold``.
    * - W6
      - On the site grid the copy spacing can take only 0.205 plus whole
        sites, so a fault 10 nm inside the rule cannot be built.

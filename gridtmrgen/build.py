@@ -8,7 +8,8 @@ import klayout.db as kdb
 
 from . import canvas, cells, circuits, gds, lef, pins, rules as rule_file, straps, ties, tmr
 
-CELLS = ("hvdff_x1", "hvmaj3_x1", "hvtap", "hvggf_x1", "hvtmrdff_x1", "hvttmrdff_tight_x1", "hvttmrdff_slow_x1")
+CELLS = ("hvdff_x1", "hvmaj3_x1", "hvtap", "hvggf_x1", "hvtmrdff_x1", "hvttmrdff_tight_x1", "hvttmrdff_slow_x1",
+         "hvinv_x1", "hvinv_x4", "hvbuf_x2", "hvtiehi", "hvtielo", "hvfill_1", "hvfill_2", "hvfill_4")
 
 # cells drawn from other cells, and the cells they take
 ASSEMBLED = {
@@ -22,7 +23,8 @@ TEMPORAL = {"hvttmrdff_tight_x1": "ttmr_tight.line", "hvttmrdff_slow_x1": "ttmr_
 
 # Metal3 height of the join of each net drawn in more than one Metal1 piece
 BUSES = {"hvggf_x1": {"A": 3.36, "Y": 2.52}}
-LEF_CLASS = {"hvtap": "CORE WELLTAP"}
+LEF_CLASS = {"hvtap": "CORE WELLTAP", "hvtiehi": "CORE TIEHIGH", "hvtielo": "CORE TIELOW",
+             "hvfill_1": "CORE SPACER", "hvfill_2": "CORE SPACER", "hvfill_4": "CORE SPACER"}
 VIEWS = ("cdl", "lef", "verilog", "liberty")
 
 
@@ -44,8 +46,12 @@ def finish(name, layout, gds_path, netlist, rules, out, cell_class="CORE"):
     # R1: every diffusion near a tie of its well
     layout = kdb.Layout()
     layout.read(str(gds_path))
-    ties.check(layout, name, rules["ties.max_distance"])
-    farthest = ties.worst_distance(layout, name, rules["grid"], rules["ties.max_distance"])
+    activ = layout.find_layer(*ties.ACTIV)
+    if not netlist.devices() and (activ is None or layout.cell(name).bbox_per_layer(activ).empty()):
+        farthest = None
+    else:
+        ties.check(layout, name, rules["ties.max_distance"])
+        farthest = ties.worst_distance(layout, name, rules["grid"], rules["ties.max_distance"])
 
     # abstract and model
     lef_path = out / "lef" / f"{name}.lef"

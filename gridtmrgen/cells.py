@@ -339,12 +339,113 @@ class Tap(_fab._Tie):
         super().__init__(name=name, fab=fab, width=width)
 
 
+class MinimumWidth:
+    """Every device at the canvas minimum, whatever width flexcell's drive asks for."""
+
+    def nmos(self, *, name, net, w_size):
+        return super().nmos(name=name, net=net, w_size="min")
+
+    def pmos(self, *, name, net, w_size):
+        return super().pmos(name=name, net=net, w_size="min")
+
+
+class Inv(MinimumWidth, _fab._Inv):
+    """Flexcell's inverter, one finger a drive step."""
+
+    def __init__(self, *, name, fab, fingers):
+        super().__init__(name=name, fab=fab, drive=fingers)
+
+
+class Buf(MinimumWidth, _fab._Buf):
+    """Flexcell's buffer, one finger into the given fingers."""
+
+    def __init__(self, *, name, fab, fingers):
+        super().__init__(name=name, fab=fab, drive_first=0, drive_second=fingers)
+
+
+class Tie(_acc.ActiveColumnsCell):
+    """Constant output from a diode-connected device that holds the gate of the other.
+
+    The diffusion runs y-side | gates on the inner net | rails. For a high tie the
+    NFET is the diode, holding n low, and the PFET drives Y; a low tie swaps them.
+    """
+
+    def __init__(self, *, name, fab, high):
+        self.high = high
+        super().__init__(name=name, fab=fab)
+
+    def build_generator(self):
+        ckt = self.circuit
+        y = ckt.new_net(name="y", external=True)
+        inner = ckt.new_net(name="_n", external=False)
+
+        # output and inner net on the outer diffusion
+        if self.high:
+            inner_sd = self.signal_nsd(name="n_nsd", net=inner, with_contact=True)
+            y_sd = self.signal_psd(name="y_psd", net=y, with_contact=True)
+            elements = (inner_sd, y_sd)
+        else:
+            y_sd = self.signal_nsd(name="y_nsd", net=y, with_contact=True)
+            inner_sd = self.signal_psd(name="n_psd", net=inner, with_contact=True)
+            elements = (y_sd, inner_sd)
+        outer = self.activecolumn(name="outer_sd", connect=False, elements=elements)
+
+        # both gates on the inner net
+        nmos = self.nmos(name="nmos", net=inner, w_size="min")
+        knot = self.polyknot(name="knot", net=inner)
+        pmos = self.pmos(name="pmos", net=inner, w_size="min")
+        gate = self.activecolumn(name="gate", connect=True, elements=(nmos, knot, pmos))
+        rails = self.activecolumn(name="rails", connect=False, elements=(
+            self.vss_sd(name="vss_sd"), self.vdd_sd(name="vdd_sd"),
+        ))
+
+        # diode join from the inner diffusion to a pad left of the gates
+        pad = self.polypad(name="n_pad", net=inner)
+        row = self.polyrow(name="n_row", elements=(pad, knot))
+        if self.high:
+            inner_col = self.m1column(name="n_col", elements=(inner_sd, pad))
+            y_pin = self.m1pin(name="y_pin", elements=y_sd, bottom=pad)
+        else:
+            inner_col = self.m1column(name="n_col", elements=(pad, inner_sd))
+            y_pin = self.m1pin(name="y_pin", elements=y_sd, top=pad)
+        return self.constraints(
+            activecolumns=(outer, gate, rails),
+            polyrows=row.multipolyrow,
+            m1rows=(),
+            m1columns=self.multim1column(name="outer_cols", columns=(inner_col, y_pin)),
+        )
+
+
+class Fill(_fab._Fill):
+    """Rails, wells, implants and ThickGateOx of the row, and nothing else."""
+
+
 # layout class and the map from flexcell's net names to the cell's pins
 LAYOUTS = {
     "hvdff_x1": (Dff, {"i": "D", "clk": "CK", "q": "Q", "vdd": "VDD", "vss": "VSS"}),
     "hvmaj3_x1": (Maj3, {"a": "A", "b": "B", "c": "C", "y": "Y", "vdd": "VDD", "vss": "VSS"}),
     "hvtap": (Tap, {"vdd": "VDD", "vss": "VSS"}),
     "hvggf_x1": (GuardGate, {"i": "A", "a": "A", "c": "Y", "y": "Y", "vdd": "VDD", "vss": "VSS"}),
+    "hvinv_x1": (Inv, {"i": "A", "nq": "Y", "vdd": "VDD", "vss": "VSS"}),
+    "hvinv_x4": (Inv, {"i": "A", "nq": "Y", "vdd": "VDD", "vss": "VSS"}),
+    "hvbuf_x2": (Buf, {"i": "A", "q": "Y", "vdd": "VDD", "vss": "VSS"}),
+    "hvtiehi": (Tie, {"y": "Y", "vdd": "VDD", "vss": "VSS"}),
+    "hvtielo": (Tie, {"y": "Y", "vdd": "VDD", "vss": "VSS"}),
+    "hvfill_1": (Fill, {"vdd": "VDD", "vss": "VSS"}),
+    "hvfill_2": (Fill, {"vdd": "VDD", "vss": "VSS"}),
+    "hvfill_4": (Fill, {"vdd": "VDD", "vss": "VSS"}),
+}
+
+# cell parameters that the layout class takes
+ARGUMENTS = {
+    "hvinv_x1": {"fingers": 1},
+    "hvinv_x4": {"fingers": 4},
+    "hvbuf_x2": {"fingers": 2},
+    "hvtiehi": {"high": True},
+    "hvtielo": {"high": False},
+    "hvfill_1": {"width": 1},
+    "hvfill_2": {"width": 2},
+    "hvfill_4": {"width": 4},
 }
 
 
@@ -354,5 +455,5 @@ def draw(factory, name, params=None):
         cell = factory.new_cell(name=name, cell_class=cell_class,
                                 nmos_depth=params["ggf.line_nmos"], pmos_depth=params["ggf.line_pmos"])
     else:
-        cell = factory.new_cell(name=name, cell_class=cell_class)
+        cell = factory.new_cell(name=name, cell_class=cell_class, **ARGUMENTS.get(name, {}))
     return cell, pins

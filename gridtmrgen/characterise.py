@@ -73,6 +73,14 @@ CELLS = {
     "hvtmrdff_x1": tmr("dg"),
     "hvttmrdff_tight_x1": tmr("ds"),
     "hvttmrdff_slow_x1": tmr("ds"),
+    "hvinv_x1": Logic(("A",), "Y", "!A"),
+    "hvinv_x4": Logic(("A",), "Y", "!A"),
+    "hvbuf_x2": Logic(("A",), "Y", "A"),
+    "hvtiehi": Logic((), "Y", "1"),
+    "hvtielo": Logic((), "Y", "0"),
+    "hvfill_1": None,
+    "hvfill_2": None,
+    "hvfill_4": None,
 }
 PLAIN_FLOP = "hvdff_x1"
 
@@ -912,7 +920,8 @@ def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, w
     for name in names:
         if name not in CELLS:
             raise CharacteriseError(f"no characterisation for {name}; known cells: {', '.join(CELLS)}")
-        if CELLS[name] is not None and name not in setup["timing"]:
+        timed = isinstance(CELLS[name], Flop) or (isinstance(CELLS[name], Logic) and CELLS[name].inputs)
+        if timed and name not in setup["timing"]:
             raise CharacteriseError(f"{SETTINGS} has no timing.{name}")
         if not (extracted / f"{name}.spice").is_file():
             raise CharacteriseError(f"no extracted netlist {extracted / f'{name}.spice'}; run signoff extract first")

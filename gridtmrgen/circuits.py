@@ -140,6 +140,40 @@ def hvtap(rules, name="hvtap"):
     return Netlist(name, ["VDD", "VSS"], rules)
 
 
+def hvinv(rules, name, fingers):
+    cell = Netlist(name, ["A", "Y", "VDD", "VSS"], rules)
+    cell.directions = {"A": "I", "Y": "O"}
+    for k in range(fingers):
+        cell.inverter(f"y{k}", "A", "Y")
+    return cell
+
+
+def hvbuf(rules, name, fingers):
+    cell = Netlist(name, ["A", "Y", "VDD", "VSS"], rules)
+    cell.directions = {"A": "I", "Y": "O"}
+    cell.inverter("an", "A", "an")
+    for k in range(fingers):
+        cell.inverter(f"y{k}", "an", "Y")
+    return cell
+
+
+def hvtie(rules, name, high):
+    """A diode-connected device holds the inner net n, whose other device drives Y."""
+    cell = Netlist(name, ["Y", "VDD", "VSS"], rules)
+    cell.directions = {"Y": "O"}
+    if high:
+        cell.nmos("hold", "n", "n", "VSS")
+        cell.pmos("y", "Y", "n", "VDD")
+    else:
+        cell.pmos("hold", "n", "n", "VDD")
+        cell.nmos("y", "Y", "n", "VSS")
+    return cell
+
+
+def hvfill(rules, name):
+    return Netlist(name, ["VDD", "VSS"], rules)
+
+
 def stack(cell, kind, name, gate, top, bottom, depth, inner):
     """depth devices of one kind in series from top to bottom, all gated by gate."""
     nodes = [top] + [f"{inner}{k}" for k in range(1, depth)] + [bottom]
@@ -255,6 +289,14 @@ NETLISTS = {
     "hvdff_x1": lambda rules, params: hvdff(rules),
     "hvmaj3_x1": lambda rules, params: hvmaj3(rules),
     "hvtap": lambda rules, params: hvtap(rules),
+    "hvinv_x1": lambda rules, params: hvinv(rules, "hvinv_x1", 1),
+    "hvinv_x4": lambda rules, params: hvinv(rules, "hvinv_x4", 4),
+    "hvbuf_x2": lambda rules, params: hvbuf(rules, "hvbuf_x2", 2),
+    "hvtiehi": lambda rules, params: hvtie(rules, "hvtiehi", True),
+    "hvtielo": lambda rules, params: hvtie(rules, "hvtielo", False),
+    "hvfill_1": lambda rules, params: hvfill(rules, "hvfill_1"),
+    "hvfill_2": lambda rules, params: hvfill(rules, "hvfill_2"),
+    "hvfill_4": lambda rules, params: hvfill(rules, "hvfill_4"),
     "hvggf_x1": hvggf,
     "hvtmrdff_x1": hvtmrdff,
     "hvttmrdff_tight_x1": lambda rules, params: hvttmrdff(

@@ -71,6 +71,10 @@ def follower(levels):
     return levels["A"]
 
 
+def inverter(levels):
+    return 1 - levels["A"]
+
+
 FLOP = ("D", "CK", "Q")
 COPIES = ("q0", "q1", "q2")
 CELLS = {
@@ -80,6 +84,9 @@ CELLS = {
     "hvtmrdff_x1": Cell(FLOP, "Q", stored=COPIES),
     "hvttmrdff_tight_x1": Cell(FLOP, "Q", stored=COPIES),
     "hvttmrdff_slow_x1": Cell(FLOP, "Q", stored=COPIES),
+    "hvinv_x1": Cell(("A", "Y"), "Y", inverter),
+    "hvinv_x4": Cell(("A", "Y"), "Y", inverter),
+    "hvbuf_x2": Cell(("A", "Y"), "Y", follower),
 }
 
 

@@ -115,15 +115,29 @@ def power_pins():
     ]
 
 
+# Operating points of a tie cell give a few 1e-6 pW of either sign, under what
+# an operating point resolves; such values are written as 0.
+LEAKAGE_RESOLUTION_W = 1e-15
+
+
+def leakage_power(state, cell):
+    power = state["power"]
+    if power <= -LEAKAGE_RESOLUTION_W:
+        raise LibertyError(f"{cell}: leakage of {power * 1e12:.4g} pW in state {state['when'] or 'static'}")
+    return 0.0 if abs(power) < LEAKAGE_RESOLUTION_W else power
+
+
 def leakage_groups(found):
-    states = found["leakage"]
+    states = [dict(state, power=leakage_power(state, found["cell"])) for state in found["leakage"]]
     body = []
     if states:
         body.append(f"cell_leakage_power : {sum(s['power'] for s in states) / len(states) * 1e12:.5g};")
     else:
         body.append("cell_leakage_power : 0;")
+    # a cell with no input has one state and no when
     for state in states:
-        body.append(("leakage_power ()", [f'when : "{state["when"]}";', f"value : {state['power'] * 1e12:.5g};"]))
+        if state["when"]:
+            body.append(("leakage_power ()", [f'when : "{state["when"]}";', f"value : {state['power'] * 1e12:.5g};"]))
     return body
 
 
@@ -355,7 +369,8 @@ def specify_figures(path):
             if kind in ("combinational", "rising_edge"):
                 rise, fall = (table_values(children(timing, f"cell_{edge}")[0]) for edge in ("rise", "fall"))
                 i, j = DELAY_POINT
-                figures["delays"].append((related, pin[1], kind, rise[i][j], fall[i][j]))
+                sense = timing[2].get("timing_sense", "non_unate")
+                figures["delays"].append((related, pin[1], kind, rise[i][j], fall[i][j], sense))
             elif kind in ("setup_rising", "hold_rising"):
                 i, j = CONSTRAINT_POINT
                 for edge in ("rise", "fall"):

@@ -172,6 +172,120 @@ def measure_file(path, cell_name):
     return measure(layout, cell_name)
 
 
+# DEF orientations as a mirror about the x axis, then quarter turns, then the shift in cell sizes
+ORIENTS = {"N": (0, False, 0, 0), "S": (2, False, 1, 1), "FN": (2, True, 1, 0), "FS": (0, True, 0, 1)}
+COPY_NAME = re.compile(r"(\S*?)(\d+)$")
+BOUNDARY = (189, 0)
+
+
+def def_components(text, path="the DEF"):
+    """{instance: (master, x um, y um, orient)} of the placed components of a DEF."""
+    units = re.search(r"^\s*UNITS DISTANCE MICRONS (\d+)\s*;", text, re.M)
+    body = re.search(r"^\s*COMPONENTS (\d+)\s*;(.*?)^\s*END COMPONENTS", text, re.M | re.S)
+    if not units or not body or not re.search(r"^\s*END DESIGN", text, re.M):
+        raise SpacingError(f"{path} is cut off or is not DEF")
+    scale = int(units[1])
+    found = {}
+    for entry in (part.strip() for part in body[2].split(";")):
+        if not entry:
+            continue
+        match = re.match(r"-\s+(\S+)\s+(\S+)(.*)$", entry, re.S)
+        if not match:
+            raise SpacingError(f"{path}: cannot read the component '{entry[:60]}'")
+        place = re.search(r"\+\s+(?:PLACED|FIXED|FIRM|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", match[3])
+        if place:
+            found[match[1].replace("\\", "")] = (match[2], int(place[1]) / scale, int(place[2]) / scale, place[3])
+    if len(found) == 0 or int(body[1]) < len(found):
+        raise SpacingError(f"{path}: no placed component")
+    return found
+
+
+def block_copies(components, stems):
+    """Instances named STEMk for each stem, grouped by their number k."""
+    copies = {}
+    for name, placed in components.items():
+        match = COPY_NAME.match(name)
+        if match and match[1] in stems:
+            copies.setdefault(int(match[2]), []).append((name, placed))
+    return [sorted(copies[k]) for k in sorted(copies)]
+
+
+def block_layout(copies, cell_folder, top_name):
+    """A layout whose top cell holds one cell a copy, each holding its instances as the DEF places them."""
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(top_name)
+    masters = {}
+    for k, members in enumerate(copies):
+        copy = layout.create_cell(f"{top_name}_copy{k}")
+        for name, (master, x_um, y_um, orient) in members:
+            if orient not in ORIENTS:
+                raise SpacingError(f"{name} has orientation {orient}; row cells take N, S, FN or FS")
+            if master not in masters:
+                path = Path(cell_folder) / f"{master}.gds"
+                if not path.is_file():
+                    raise SpacingError(f"no layout {path} of {master}, which {name} places")
+                before = {cell.cell_index() for cell in layout.each_cell()}
+                layout.read(str(path))
+                masters[master] = layout.cell(master)
+                if masters[master] is None or masters[master].cell_index() in before:
+                    raise SpacingError(f"{path} holds no cell {master}")
+            cell = masters[master]
+            boundary = kdb.Region(cell.shapes(layout.layer(*BOUNDARY))).bbox()
+            if boundary.empty():
+                raise SpacingError(f"{master} has no prBoundary (189/0)")
+            turns, mirror, shift_x, shift_y = ORIENTS[orient]
+            trans = kdb.DTrans(turns, mirror, x_um + shift_x * boundary.width() * layout.dbu,
+                               y_um + shift_y * boundary.height() * layout.dbu)
+            copy.insert(kdb.DCellInstArray(cell.cell_index(), trans))
+        top.insert(kdb.CellInstArray(copy.cell_index(), kdb.Trans()))
+    return layout
+
+
+def held_in_gds(layout, copies, gds_path, top_name):
+    """Each copy's instances are in the block's GDS, as the same cells at the same places."""
+    block = kdb.Layout()
+    try:
+        block.read(str(gds_path))
+    except RuntimeError as error:
+        raise SpacingError(f"cannot read {gds_path}: {error}") from error
+    top = block.cell(top_name)
+    if top is None:
+        raise SpacingError(f"{gds_path} has no top cell {top_name}")
+    placed = {(instance.cell.name, instance.dcplx_trans.to_s()) for instance in top.each_inst()}
+    for k, members in enumerate(copies):
+        copy = layout.cell(f"{layout.top_cell().name}_copy{k}")
+        for (name, _), instance in zip(members, copy.each_inst()):
+            if (instance.cell.name, instance.dcplx_trans.to_s()) not in placed:
+                raise SpacingError(f"{gds_path} holds no {instance.cell.name} at {instance.dcplx_trans}, "
+                                   f"where the DEF places {name}")
+
+
+# the lock bit's copies in cfgreg8: a guard gate on D, one on CK and a flip-flop
+LOCK_STEMS = ("lock_gd", "lock_gc", "lock_ff")
+
+
+def measure_block(def_path, gds_path, cell_folder=GDS, stems=LOCK_STEMS):
+    """Least distance between same-type diffusions of two copies of a block's register, with its copies."""
+    try:
+        text = Path(def_path).read_text()
+    except OSError as error:
+        raise SpacingError(f"cannot read {def_path}: {error}") from None
+    design = re.search(r"^\s*DESIGN\s+(\S+)\s*;", text, re.M)
+    if not design:
+        raise SpacingError(f"{def_path} names no DESIGN")
+    copies = block_copies(def_components(text, def_path), stems)
+    if len(copies) != 3:
+        raise SpacingError(f"{def_path}: {len(copies)} copies of {', '.join(stems)}, but a voted register has three")
+    for k, members in enumerate(copies):
+        if sorted(COPY_NAME.match(name)[1] for name, _ in members) != sorted(stems):
+            names = ", ".join(name for name, _ in members)
+            raise SpacingError(f"{def_path}: copy {k} holds {names}, not one each of {', '.join(stems)}")
+    layout = block_layout(copies, cell_folder, f"{design[1]}_lock")
+    held_in_gds(layout, copies, gds_path, design[1])
+    return measure(layout, layout.top_cell().name), copies
+
+
 def netlist_devices(path, cell_name):
     """Transistors of cell_name's subcircuit in a SPICE netlist."""
     path = Path(path)
@@ -208,12 +322,39 @@ def layout_devices(layout, cell_name):
     return (regions[0] & regions[1]).merged().count()
 
 
+def main_block(def_path, gds_path, cell_folder=GDS):
+    print(f"spacing: measuring the lock copies of {def_path} in {gds_path}", file=sys.stderr, flush=True)
+    try:
+        result, copies = measure_block(def_path, gds_path, cell_folder)
+    except SpacingError as error:
+        print(f"spacing: {error}", file=sys.stderr, flush=True)
+        return 1
+    for k, members in enumerate(copies):
+        names = ", ".join(f"{name} ({master})" for name, (master, *_) in members)
+        print(f"spacing: copy {k}: {names}", file=sys.stderr, flush=True)
+    (x1, y1), (x2, y2) = result.points_um
+    print(f"spacing: lock: {result.distance_um} um between {result.kind} of {result.copies[0].cell} "
+          f"at ({x1:.3f}, {y1:.3f}) and of {result.copies[1].cell} at ({x2:.3f}, {y2:.3f})", file=sys.stderr, flush=True)
+    print(f"lock_um = {round(result.distance_um, 4):g}", flush=True)
+    return 0
+
+
+USAGE = "usage: python -m gridtmrgen.spacing CELL [CELL ...] [--block DEF GDS]"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    block = None
+    if "--block" in argv:
+        at = argv.index("--block")
+        block, argv = argv[at + 1:at + 3], argv[:at] + argv[at + 3:]
+        if len(block) != 2 or any(word.startswith("--") for word in block):
+            print(USAGE, file=sys.stderr)
+            return 2
     if not argv:
-        print("usage: python -m gridtmrgen.spacing CELL [CELL ...]", file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
-    failed = False
+    failed = bool(block) and main_block(*block) != 0
 
     # The layouts measured must be the circuits signoff extracted: every cell
     # named whose subcircuit the netlist holds is checked, and one must be.

@@ -14,6 +14,14 @@ BODIES = {
     "hvtmrdff_x1": FLIP_FLOP,
     "hvttmrdff_tight_x1": FLIP_FLOP,
     "hvttmrdff_slow_x1": FLIP_FLOP,
+    "hvinv_x1": ("A, Y", ["input A;", "output Y;", "", "assign Y = !A;"]),
+    "hvinv_x4": ("A, Y", ["input A;", "output Y;", "", "assign Y = !A;"]),
+    "hvbuf_x2": ("A, Y", ["input A;", "output Y;", "", "assign Y = A;"]),
+    "hvtiehi": ("Y", ["output Y;", "", "assign Y = 1'b1;"]),
+    "hvtielo": ("Y", ["output Y;", "", "assign Y = 1'b0;"]),
+    "hvfill_1": ("", []),
+    "hvfill_2": ("", []),
+    "hvfill_4": ("", []),
 }
 
 def specify(figures):
@@ -25,11 +33,12 @@ def specify(figures):
     if "constraint_template" in figures["point"] and figures["setup"]:
         clock, data = figures["point"]["constraint_template"]
         lines.append(f"  // setup and hold at a CK slew of {clock:g} ns and a D slew of {data:g} ns")
-    for related, pin, kind, rise, fall in figures["delays"]:
+    for related, pin, kind, rise, fall, sense in figures["delays"]:
         if kind == "rising_edge":
             lines.append(f"  (posedge {related} => ({pin} +: D)) = ({rise:.3f}, {fall:.3f});")
         else:
-            lines.append(f"  ({related} +=> {pin}) = ({rise:.3f}, {fall:.3f});")
+            polarity = {"positive_unate": "+", "negative_unate": "-"}.get(sense, "")
+            lines.append(f"  ({related} {polarity}=> {pin}) = ({rise:.3f}, {fall:.3f});")
     for edge, word in (("rise", "posedge"), ("fall", "negedge")):
         if edge in figures["setup"] and edge in figures["hold"]:
             pin, related, setup = figures["setup"][edge]

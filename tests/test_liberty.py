@@ -49,7 +49,7 @@ def test_flop_written_and_read_back(tmp_path):
     figures = liberty.specify_figures(path)
     i, j = liberty.DELAY_POINT
     assert figures["delays"] == [("CK", "Q", "rising_edge", pytest.approx(0.1 * (1 + i + 10 * j)),
-                                  pytest.approx(0.1 * (1 + i + 10 * j)))]
+                                  pytest.approx(0.1 * (1 + i + 10 * j)), "non_unate")]
     i, j = liberty.CONSTRAINT_POINT
     assert figures["setup"]["rise"][2] == pytest.approx(0.01 * (1 + i + 10 * j))
     assert figures["hold"]["fall"][2] == pytest.approx(-0.01 * (1 + i + 10 * j))
@@ -65,6 +65,65 @@ def test_specify_block_from_the_figures(tmp_path):
     assert "$setuphold(posedge CK, posedge D, 0.120, -0.120);" in model
     assert "$width(negedge CK, 0.340);" in model
     assert "input slew of 0.25 ns and a load of 12 fF" in model
+
+
+def inverter():
+    arc = {"from": "A", "sense": "negative_unate"}
+    for edge in ("rise", "fall"):
+        arc[f"cell_{edge}"] = grid(1e-10 if edge == "rise" else 2e-10)
+        arc[f"{edge}_transition"] = grid(1e-11)
+        arc[f"{edge}_power"] = grid(1e-14)
+    return {
+        "cell": "hvinv_x1", "corner": CORNER, "kind": "logic", "slews": SLEWS, "loads": LOADS,
+        "constraint_slews": CONSTRAINT, "digests": {"netlist": "0" * 64},
+        "leakage": [{"when": "!A", "power": 1e-12}, {"when": "A", "power": 3e-12}],
+        "function": "!A", "output": "Y", "inputs": ["A"], "arcs": [arc],
+        "capacitance": {"A": {"rise": 4e-15, "fall": 4e-15}},
+    }
+
+
+def test_inverting_arc_in_the_specify_block(tmp_path):
+    path = tmp_path / "hvinv_x1.lib"
+    liberty.write(inverter(), 8.47, path)
+    figures = liberty.specify_figures(path)
+    assert figures["delays"][0][-1] == "negative_unate"
+    i, j = liberty.DELAY_POINT
+    rise, fall = 0.1 * (1 + i + 10 * j), 0.2 * (1 + i + 10 * j)
+    assert f"(A -=> Y) = ({rise:.3f}, {fall:.3f});" in verilog.model("hvinv_x1", figures)
+
+
+def test_buffer_arc_in_the_specify_block(tmp_path):
+    found = inverter() | {"cell": "hvbuf_x2", "function": "A"}
+    found["arcs"][0]["sense"] = "positive_unate"
+    path = tmp_path / "hvbuf_x2.lib"
+    liberty.write(found, 19.76, path)
+    assert "(A +=> Y)" in verilog.model("hvbuf_x2", liberty.specify_figures(path))
+
+
+def test_tie_cell_without_when(tmp_path):
+    found = inverter() | {"cell": "hvtiehi", "function": "1", "inputs": [], "arcs": [], "capacitance": {},
+                          "leakage": [{"when": "", "power": 5e-13}]}
+    path = tmp_path / "hvtiehi.lib"
+    liberty.write(found, 8.47, path)
+    text = path.read_text()
+    assert "when" not in text and "cell_leakage_power : 0.5;" in text
+    assert 'function : "1";' in text
+    assert liberty.specify_figures(path)["delays"] == []
+
+
+@pytest.mark.parametrize("power, written", [(3.6e-18, "0"), (-3.6e-18, "0"), (2e-15, "0.002")])
+def test_leakage_under_resolution_written_as_zero(tmp_path, power, written):
+    found = inverter() | {"cell": "hvtiehi", "function": "1", "inputs": [], "arcs": [], "capacitance": {},
+                          "leakage": [{"when": "", "power": power}]}
+    liberty.write(found, 8.47, tmp_path / "hvtiehi.lib")
+    assert f"cell_leakage_power : {written};" in (tmp_path / "hvtiehi.lib").read_text()
+
+
+def test_negative_leakage_refused(tmp_path):
+    found = inverter()
+    found["leakage"][1]["power"] = -2e-15
+    with pytest.raises(LibertyError, match="leakage of -0.002 pW in state A"):
+        liberty.write(found, 8.47, tmp_path / "hvinv_x1.lib")
 
 
 def test_area_from_the_lef(tmp_path):

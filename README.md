@@ -31,9 +31,11 @@ Two commands set up and check the library:
 `make` creates the virtual environment in `.venv` with the pinned packages
 (pdkmaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout and
 pytest, all from PyPI), builds every cell and view that exists into `build/`,
-extracts the cells with `signoff extract` and characterises them (1522 s on 6
-cores of this machine, 149 minutes of CPU, in the run that made the committed
-Liberty). `make test` runs the unit tests and, beside them, `signoff run
+extracts the cells with `signoff extract`, characterises them (1589 s on 6
+cores of this machine, beside other jobs, in the run that made the committed
+Liberty) and places
+and routes the block with OpenROAD-flow-scripts, which must be installed at
+`$FLOW_HOME`. `make test` runs the unit tests and, beside them, `signoff run
 signoff/hvlib.toml` whole on the build that `make` left, then prints
 `signoff/pending`.
 
@@ -52,11 +54,23 @@ views with a fresh build.
 | hvtmrdff_x1 | D, CK, Q | spatial TMR flip-flop | 317 | drawn |
 | hvttmrdff_tight_x1 | D, CK, Q | temporal TMR, T = 300 ps | 341 | drawn |
 | hvttmrdff_slow_x1 | D, CK, Q | temporal TMR, T = 600 ps | 359 | drawn |
-| hvinv_x1, hvinv_x4, hvbuf_x2, hvtiehi, hvtielo, hvfill_1, hvfill_2, hvfill_4 | | row cells | | not drawn yet |
+| hvinv_x1 | A, Y | Y = !A, one finger | 3 | drawn |
+| hvinv_x4 | A, Y | Y = !A, four fingers | 8 | drawn |
+| hvbuf_x2 | A, Y | Y = A, one finger into two | 7 | drawn |
+| hvtiehi | Y | constant 1 | 3 | drawn |
+| hvtielo | Y | constant 0 | 3 | drawn |
+| hvfill_1, hvfill_2, hvfill_4 | VDD, VSS | rails, wells and ThickGateOx only | 1, 2, 4 | drawn |
 
 Every site is 0.48 um wide and every row 5.88 um (14 Metal1 tracks) high.
 Widths come from `build/report/generator.md`, which also gives each cell's
 device and net count and says which tool drew it.
+
+The row cells use fingers of the one device width of the template (0.76 um),
+so drive grows with width. For comparison, the kit's thin-oxide sg13g2_inv_1
+is 3 sites and sg13g2_buf_2 5 sites wide on its 3.78 um row. The tie cells hold
+the gate of their output device through a diode-connected device of the other
+type, so no gate connects to a rail. The fill cells carry the row's NWell
+and ThickGateOx, so a filled gap keeps the oxide continuous (TGO.e).
 
 ### Guard-gate filter
 
@@ -181,8 +195,8 @@ calculation from the extracted netlist and the kit's devices, at tt:
 | leakage of hvmaj3_x1 in A&B&C | 0.7462 pW | 0.7459 pW, every device alone at the cell's operating point |
 
 signoff's logic, liberty and arcs checks with the TMR cells' Liberty took 1658 s
-on 4 cores and 96 minutes of CPU, so CI characterises and re-simulates only
-hvdff_x1, hvmaj3_x1, hvggf_x1 and hvtap, and leaves the TMR cells' Liberty out of its Liberty list
+on 4 cores and 96 minutes of CPU, so CI characterises and re-simulates every
+cell but the three TMR cells, and leaves the TMR cells' Liberty out of its Liberty list
 (`t_cells` in `signoff/hvlib.toml`). Each Liberty file records the sha256 of the
 netlist, the characteriser and the settings it came from, and a unit test
 fails when the build's differ. After any change to these, run `make liberty`
@@ -227,6 +241,37 @@ flip-flops, as a lock bit without guard gates would have. The results go to
 `doc/studies/guard_gate.md` gives the guard gate's cut-off, its margin over
 that transient and its leakage.
 
+## Block
+
+cfgreg8 (`block/`) is an eight-bit TMR configuration register with a lock
+bit that uses every cell of the library. Bits 0 to 3 are hvtmrdff_x1, bits 4
+and 5 hvttmrdff_tight_x1 and bits 6 and 7 hvttmrdff_slow_x1. While the lock
+bit is 1, a strobe rewrites each bit with its own value through hvmaj3_x1
+gates used as AND and OR, so no clock is gated. The lock bit is three
+hvdff_x1, each with an hvggf_x1 of its own on D and on CK, placed as one copy
+at a fixed position, and voted by an hvmaj3_x1. `block/README.md` gives the
+ports, the floorplan and the constraints.
+
+    make block        # platform folder and a full OpenROAD-flow-scripts run
+    make block-sim    # the netlist over the cells' Verilog models
+
+`make block` writes an ORFS platform from the kit's technology LEF and the
+library's views into a folder outside the repository, then places and routes
+the block from scratch into `build/block`. signoff's routed check runs the
+kit's DRC and LVS on `build/block/6_final.gds`, and the spacing bench measures
+the lock copies in the routed block (`spacing.lock_um`, at least 5.0 um).
+`tests/test_block.py` runs the testbench, which writes, locks, writes while
+locked and unlocks, and checks that a broken hold path fails it.
+
+| figure | value |
+|---|---|
+| die | 213.12 x 94.08 um |
+| core | 14 rows of 420 sites, 201.6 x 82.32 um |
+| instances | 89 cells, 28 hvtap and 598 hvfill |
+| utilisation | 61.7 % |
+| least spacing of the lock copies | 18.735 um (spacing bench) |
+| flow wall time | 129 s on 2 cores (`taskset -c 6,7 make block`) |
+
 ## Sign-off state
 
 `signoff/pending` lists everything that is not built or not met yet, each with
@@ -241,6 +286,7 @@ keeps the review of the plan and the test or run that covers each case.
 | `rules/` | the row template and the cell parameters |
 | `views/` | committed CDL, LEF, Verilog and Liberty, all generated |
 | `signoff/` | the sign-off configuration, the locked specification limits and the pending list |
+| `block/` | cfgreg8's netlist, constraints, flow configuration and testbench |
 | `doc/` | the design review and the studies |
 | `benches/` | SPICE decks of the studies |
 | `tests/` | unit tests, their inputs in `tests/cases`, and fault patches in `tests/faults` |

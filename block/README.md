@@ -1,0 +1,86 @@
+# cfgreg8
+
+cfgreg8 is an eight-bit configuration register with a lock bit, built only
+from the hv33 library's own cells. Every bit and the lock bit are written at
+the rising edge of `strobe`. While the lock bit is 1, a strobe rewrites each
+bit with its own value, so no clock is gated. `cfgreg8.v` is the structural
+netlist, and the flow places it as written.
+
+| port | direction | function |
+|---|---|---|
+| strobe | in | writes the eight bits and the lock bit at its rising edge |
+| d[7:0] | in | data written while the lock bit is 0 |
+| lock_d | in | next value of the lock bit |
+| q[7:0] | out | voted register outputs, each through an hvbuf_x2 |
+| locked | out | voted lock bit |
+| id[3:0] | out | identification code 4'b1010, from tie cells |
+
+| bits | register cell |
+|---|---|
+| 0 to 3 | hvtmrdff_x1 |
+| 4, 5 | hvttmrdff_tight_x1 |
+| 6, 7 | hvttmrdff_slow_x1 |
+| lock | three hvdff_x1, each with an hvggf_x1 on D and on CK, voted by an hvmaj3_x1 |
+
+Each bit's next value is `(d & !locked) | (q & locked)`, made from three
+hvmaj3_x1 (two used as AND with a tied-low input, one as OR with a tied-high
+input). The strobe enters through one hvggf_x1 and an hvbuf_x2, then two
+levels of hvinv_x4. Every register has a clock inverter of its own, because a
+TMR cell's CK pin is about 62 fF and every driver's max_capacitance is 75 fF.
+
+## Building
+
+    make block        # platform folder and a full ORFS run
+    make block-sim    # the netlist over the cells' Verilog models
+
+`make block` needs the cells' LEF, Liberty and GDS (`make cells`, `make
+liberty`). It writes the ORFS platform `hv33` with `python -m
+gridtmrgen.platform` into `BLOCK_PLATFORM`, a folder under
+`/tmp/gridtmrgen` by default, since the kit's files must stay out of the
+repository. ORFS then runs from scratch in `build/block/orfs`, and the routed
+database and stream are copied to `build/block/6_final.odb` and
+`build/block/6_final.gds`, which `signoff run signoff/hvlib.toml --only
+routed` checks. Run it on two cores with `taskset -c 6,7 make block`.
+
+## Floorplan
+
+The die is 213.12 by 94.08 um, and the core holds 14 rows of 420 sites
+(201.6 by 82.32 um), so a row takes the widest TMR cell and both end taps.
+hvtap is placed at the row ends only, since every cell ties its own wells,
+and every gap is filled with hvfill cells. Signal pins are on the top and
+bottom edges.
+
+The three lock copies are placed before global placement and fixed there, in
+rows 2, 7 and 11, each as guard gate on D, guard gate on CK and flip-flop side
+by side (`floorplan.tcl`). Their diffusions are at least 17.8 um apart.
+
+No supply via is placed over the rows, because the TMR cells and hvggf_x1
+run Metal2 and Metal3 joins over their own rails. The Metal1 rails run out to
+the die's edges, and a VDD and VSS pair of TopMetal1 stripes in each side
+margin feeds them. The stripes are the block's supply pins. `pdn_check.tcl`
+stops the flow if a supply via lands over the rows.
+
+The flow must not restructure the netlist. `keep.tcl` marks every instance
+and signal net dont_touch (ORFS then logs ODB-0383 for each instance at every
+global connection, which is expected), CTS skips the strobe tree, and the
+platform's dont_use list keeps registers, guard gates, voters, ties, taps and
+fills away from the resizer.
+
+## Constraints
+
+The strobe is a 100 ns clock. Inputs arrive at most 40 ns after the strobe
+edge and must be held 6 ns after it. lock_d passes one guard gate fewer than
+its clock and sets that hold (4.0 ns at ss with the 0.5 ns uncertainty).
+Outputs are budgeted 40 ns into a 50 fF load.
+
+## Results
+
+| figure | value |
+|---|---|
+| die | 213.12 x 94.08 um (20050 um²) |
+| core | 201.6 x 82.32 um (16596 um²) |
+| utilisation | 61.7 % (cell area 10234 um², fills not counted) |
+| logic instances | 89, plus 28 hvtap and 598 hvfill |
+| worst setup slack | 53.7 ns at tt, 50.7 ns at ss |
+| worst hold slack | 2.98 ns at tt, 1.98 ns at ss |
+| least max_capacitance slack | 0.4 fF at tt (bit6_join into the D pin of hvttmrdff_slow_x1) |
