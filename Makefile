@@ -11,7 +11,7 @@ BLOCK_PLATFORM ?= /tmp/gridtmrgen/$(shell printf %s $(CURDIR) | sha256sum | cut 
 BLOCK_WORK := $(CURDIR)/build/block/orfs
 BLOCK_RESULTS := $(BLOCK_WORK)/results/hv33/cfgreg8/base
 
-.PHONY: all cells extract liberty block block-sim views unit signoff pending test strike clean
+.PHONY: all cells extract liberty block block-sim block-sta views unit signoff pending test strike blockstrike clean
 
 all: cells extract liberty block
 
@@ -44,6 +44,10 @@ block: $(VENV)/done
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.gds build/block/ || status=$$?; \
 	echo "=== block: $$(( $$(date +%s) - begin )) s"; exit $$status
 
+# cfgreg8's routed netlist timed with its parasitics at tt and ss
+block-sta: $(VENV)/done
+	$(PYTHON) -m gridtmrgen.timing tt ss
+
 # cfgreg8's netlist simulated over the cells' Verilog models
 block-sim:
 	@mkdir -p build/block-sim
@@ -54,7 +58,7 @@ views: $(VENV)/done
 	$(PYTHON) -m gridtmrgen views
 
 unit: $(VENV)/done
-	@begin=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
+	@begin=$$(date +%s); $(NICE) $(PYTHON) -m pytest -v tests; status=$$?; \
 	echo "=== unit tests: $$(( $$(date +%s) - begin )) s"; exit $$status
 
 # signoff's verdict is kept while the pending list is printed; it checks the
@@ -69,14 +73,19 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The unit tests take one core and signoff the rest, so they run side by side.
+# The unit tests run beside signoff at the lowest priority, so they take the
+# cores that signoff leaves idle, as in its faults.
 test:
-	@$(MAKE) --no-print-directory -j2 unit signoff
+	@$(MAKE) --no-print-directory -j2 unit signoff NICE="nice -n 19"
 
 # strike-width study on the extracted library cells, written to doc/studies
 strike: cells
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/hvlib.toml hvdff_x1 hvmaj3_x1 hvggf_x1 hvtmrdff_x1
 	$(PYTHON) -m gridtmrgen.strike build/extracted/hvdff_x1.spice
+
+# strikes on cfgreg8's strobe path and lock bit, written to doc/studies
+blockstrike: $(VENV)/done
+	$(PYTHON) -m gridtmrgen.blockstrike
 
 clean:
 	rm -rf build

@@ -61,13 +61,20 @@ module cfgreg8_tb;
     write(8'h3c, 0);
     check(8'h3c, 0, "write 3c");
 
-    // lock again on the complement, so every bit holds both values
-    write(8'h3c, 1);
-    check(8'h3c, 1, "lock on 3c");
-    write(8'hc3, 1);
-    check(8'h3c, 1, "locked write c3");
+    // lock on alternating bits and on their complement, so every bit holds
+    // both values and differs from its neighbours
+    write(8'ha5, 1);
+    check(8'ha5, 1, "lock on a5");
+    write(8'h5a, 1);
+    check(8'ha5, 1, "locked write 5a");
+    write(8'h5a, 0);
+    check(8'ha5, 0, "unlock on a5");
+    write(8'h5a, 1);
+    check(8'h5a, 1, "lock on 5a");
+    write(8'ha5, 1);
+    check(8'h5a, 1, "locked write a5");
     write(8'h00, 1);
-    check(8'h3c, 1, "locked write 00");
+    check(8'h5a, 1, "locked write 00");
 
     $display("%0d passed, %0d failed", checks - failures, failures);
     if (failures != 0)

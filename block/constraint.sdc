@@ -12,9 +12,10 @@ set_load 50 [all_outputs]
 # d and lock_d reach the registers before the filtered strobe does, so the
 # sender must hold them after the strobe rises. lock_d passes one guard gate
 # fewer than its clock and needs the longest hold, 4.0 ns at ss with the
-# clock uncertainty, which 6 ns covers.
+# clock uncertainty. A strike may stretch that by one guard delay (2.5 ns at
+# ss), so the inputs are held 7 ns.
 set_input_delay -clock strobe -max 40 [get_ports {d[*] lock_d}]
-set_input_delay -clock strobe -min 6 [get_ports {d[*] lock_d}]
+set_input_delay -clock strobe -min 7 [get_ports {d[*] lock_d}]
 
 # outputs
 set_output_delay -clock strobe -max 40 [get_ports {q[*] locked}]

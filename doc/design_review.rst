@@ -411,11 +411,11 @@ simulations, not from the project's benches.
      - medium
      - The block's constraints give the input hold, and the characteriser
        starts its bracket from the measured guard delay.
-     - ``block/constraint.sdc`` holds d and lock_d 6 ns after the strobe.
-       lock_d passes one guard gate fewer than its clock and needs 2.99 ns at
-       tt and 4.02 ns at ss, d needs 2.2 ns and 2.7 ns (OpenSTA on the routed
-       block with its SPEF, run once outside CI). CI does not time the block.
-       Pending row ``review:block_input_hold``.
+     - ``block/constraint.sdc`` holds d and lock_d 7 ns after the strobe.
+       lock_d passes one guard gate fewer than its clock and needs 4.02 ns at
+       ss. ``tests/test_timing.py`` times the routed block with its SPEF at
+       tt and ss in CI (``make block-sta``), and every setup, hold, slew and
+       capacitance slack must be positive (hold slack 2.98 ns at both).
    * - W6
      - On the site grid the copy spacing can take only 0.205 plus whole
        sites, so a fault 10 nm inside the rule cannot be built.
@@ -591,3 +591,83 @@ marked as trials come from those schematic simulations.
        one's figures exactly.
      - signoff rebuilt on the Liberty of hvdff_x1, hvmaj3_x1, hvggf_x1 and
        hvtap in CI.
+
+Review of the row cells and the block
+-------------------------------------
+
+These cases came from one reading of the requirements and the plan with the
+row cells and cfgreg8 as built (one-finger row cells, tie cells held by a
+diode-connected device, fill cells with ThickGateOx, no tap named to signoff,
+a clock inverter for every register, no supply via over the rows, a 100 ns
+strobe). The reviewer ran no simulation, so its widths are estimates from the
+plan's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - Z1
+     - The strobe filter's C-element restores through two devices in series,
+       so a strike there leaves about 1.1 ns at tt and 1.3 ns at ss on the
+       strobe, stretched by the buffer and inverter stages. Every register's
+       CK guard gates see it at once, and a bench with D equal to Q would not
+       notice an extra clock edge.
+     - high
+     - The transistor-level strike bench of the strobe path and lock bit holds
+       lock_d opposite the stored lock, strikes the filter's state node and
+       every buffer net, and watches each guarded clock for an edge as well
+       as every stored value, at tt and ss.
+     - ``make blockstrike`` (``doc/studies/block_strike.md``). Pending row
+       ``review:lock_bit_strobe_strike`` until it is committed.
+   * - Z2
+     - The voted lock, its buffer and inverters, and each bit's three
+       hvmaj3_x1 in front of the TMR D pin are unguarded and shared. While
+       locked, a strike on the lock voter's inner node sets next = d | q on
+       all eight bits, and if the widened pulse outlasts the D guard delay
+       across a strobe edge every copy of every bit captures it.
+     - high
+     - Not fixed in this part. The strike sweep must reach these nets, with
+       capture-window strikes, d different from q, at tt and ss, watching
+       every copy.
+     - Not covered yet. Pending row ``review:shared_hold_path``.
+   * - Z3
+     - max_capacitance is the edge of the delay table (75 fF), not an
+       electrical limit. An x1 output slews about 1.9 ns at 75 fF at tt and
+       more at ss, past the 2 ns top of the input-slew index, and bit 6's
+       next gate drives 74.6 fF.
+     - medium
+     - Not fixed in this part. max_capacitance and max_transition are to be
+       set from the output slew at ss and the strike width at that load (W1),
+       and the block's nets reported at tt and ss.
+     - Not covered yet. Pending row ``review:transient_at_max_load``.
+   * - Z4
+     - The routed block lacks the metal, Activ and GatPoly densities of the
+       kit's density rules (TopMetal1 covers 3.1 % against 25 %).
+     - medium
+     - None in this part. Density is met when the chip is filled, and
+       signoff's routed check leaves density out, which its report notes.
+     - Pending row ``review:block_density``.
+   * - Z5
+     - The ss corner of the block is timed in one OpenSTA run outside the
+       flow, and the 6 ns input hold left about 0.7 to 0.9 ns over lock_d's
+       4.02 ns at ss once a strike stretches it by a guard delay.
+     - medium
+     - The inputs are held 7 ns (``block/constraint.sdc``), which covers
+       4.02 ns plus the 2.5 ns cut-off of hvggf_x1 at ss.
+     - ``tests/test_timing.py`` (OpenSTA on the routed block at tt and ss in
+       CI, hold slack 2.98 ns at both).
+   * - Z6
+     - The testbench wrote 00, 5a, c3 and 3c, so a hold path that takes a
+       neighbouring bit's Q passed it.
+     - low
+     - The testbench locks on a5 and on 5a, so every bit holds both values
+       and differs from its neighbours, and checks id and the strobes that
+       lock or unlock.
+     - ``tests/test_block.py``, which also plants three broken hold paths
+       that must fail the testbench. The routed netlist is not simulated
+       with delays.

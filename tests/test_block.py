@@ -27,7 +27,7 @@ def test_writes_and_locked_writes():
     assert MODELS, "no Verilog models in views/verilog"
     code, output = simulate(ROOT / "block" / "cfgreg8.v", ROOT / "build")
     assert code == 0
-    assert "11 passed, 0 failed" in output
+    assert "14 passed, 0 failed" in output
 
 
 @pytest.mark.parametrize("old, new", [
@@ -35,6 +35,8 @@ def test_writes_and_locked_writes():
     (".C(high[0]), .Y(next[0])", ".C(low[0]), .Y(next[0])"),
     # bit 5 takes d even while locked
     (".B(held[5]), .C(high[5])", ".B(loaded[5]), .C(high[5])"),
+    # bit 2 holds bit 3's value
+    (".A(stored[2]), .B(lock[0])", ".A(stored[3]), .B(lock[0])"),
 ])
 def test_broken_hold_path_fails(tmp_path, old, new):
     text = (ROOT / "block" / "cfgreg8.v").read_text()

@@ -241,6 +241,14 @@ flip-flops, as a lock bit without guard gates would have. The results go to
 `doc/studies/guard_gate.md` gives the guard gate's cut-off, its margin over
 that transient and its leakage.
 
+`make blockstrike` builds cfgreg8's strobe path and lock bit from the
+extracted cells as `block/cfgreg8.v` connects them, with the other registers'
+CK guard gates as load, and strikes the strobe filter's state node, every
+buffer and clock net and lock_d with 1000 fC at tt and ss, while lock_d is
+opposite the stored lock. A strike passes only if no lock copy's guarded clock
+crosses VDD/2 and no copy or voted value changes. The results go to
+`doc/studies/block_strike.md`.
+
 ## Block
 
 cfgreg8 (`block/`) is an eight-bit TMR configuration register with a lock
@@ -262,6 +270,9 @@ kit's DRC and LVS on `build/block/6_final.gds`, and the spacing bench measures
 the lock copies in the routed block (`spacing.lock_um`, at least 5.0 um).
 `tests/test_block.py` runs the testbench, which writes, locks, writes while
 locked and unlocks, and checks that a broken hold path fails it.
+`tests/test_timing.py` times the routed block with OpenSTA at tt and ss
+(`make block-sta`), and every setup, hold, slew and capacitance slack must be
+positive.
 
 | figure | value |
 |---|---|
@@ -271,6 +282,18 @@ locked and unlocks, and checks that a broken hold path fails it.
 | utilisation | 61.7 % |
 | least spacing of the lock copies | 18.735 um (spacing bench) |
 | flow wall time | 129 s on 2 cores (`taskset -c 6,7 make block`) |
+
+## Continuous integration
+
+`.ci/run` installs what it needs, builds and extracts every cell, characterises
+every cell but the TMR cells while it routes the block, and then runs `make
+test`. It prints each stage's wall time. On two cores (`taskset -c 0,1` on a
+clean clone, run ci3) it took 71 minutes, over the 60 that the plan allows:
+63 s install, 28 s generation and extraction, 625 s characterisation, 102 s
+routing and 3413 s for the unit tests beside `signoff run`, of which the faults
+took 766 s. signoff's simulations of the three TMR cells (logic at tt and ss,
+about 400 to 700 s a deck, and once more in the D and CK fault) and the
+abutment array (1178 s) take most of it. `signoff/pending` lists the overrun.
 
 ## Sign-off state
 

@@ -52,7 +52,8 @@ bottom edges.
 
 The three lock copies are placed before global placement and fixed there, in
 rows 2, 7 and 11, each as guard gate on D, guard gate on CK and flip-flop side
-by side (`floorplan.tcl`). Their diffusions are at least 17.8 um apart.
+by side (`floorplan.tcl`). The spacing bench measures 18.735 um between
+same-type diffusions of two copies in the routed block.
 
 No supply via is placed over the rows, because the TMR cells and hvggf_x1
 run Metal2 and Metal3 joins over their own rails. The Metal1 rails run out to
@@ -69,18 +70,24 @@ fills away from the resizer.
 ## Constraints
 
 The strobe is a 100 ns clock. Inputs arrive at most 40 ns after the strobe
-edge and must be held 6 ns after it. lock_d passes one guard gate fewer than
-its clock and sets that hold (4.0 ns at ss with the 0.5 ns uncertainty).
+edge and must be held 7 ns after it. lock_d passes one guard gate fewer than
+its clock and sets that hold: 4.0 ns at ss with the 0.5 ns uncertainty, plus
+one guard delay (2.5 ns at ss) by which a strike near the edge can stretch it.
 Outputs are budgeted 40 ns into a 50 fF load.
 
 ## Results
 
-| figure | value |
-|---|---|
-| die | 213.12 x 94.08 um (20050 um²) |
-| core | 201.6 x 82.32 um (16596 um²) |
-| utilisation | 61.7 % (cell area 10234 um², fills not counted) |
-| logic instances | 89, plus 28 hvtap and 598 hvfill |
-| worst setup slack | 53.7 ns at tt, 50.7 ns at ss |
-| worst hold slack | 2.98 ns at tt, 1.98 ns at ss |
-| least max_capacitance slack | 0.4 fF at tt (bit6_join into the D pin of hvttmrdff_slow_x1) |
+From `make block` and `make block-sta` (OpenSTA on the routed netlist with
+its SPEF and the tt and ss Liberty).
+
+| figure | tt | ss |
+|---|---|---|
+| worst setup slack | 53.66 ns | 50.69 ns |
+| worst hold slack | 2.98 ns | 2.98 ns |
+| least max_transition slack | 0.90 ns | 0.27 ns |
+| least max_capacitance slack | 0.40 fF | 1.64 fF |
+
+The least capacitance slack is on bit6_join, the hvmaj3_x1 that drives the D
+pin of hvttmrdff_slow_x1. The die is 213.12 by 94.08 um (20050 um²), the core
+201.6 by 82.32 um, and the 89 logic cells (10234 um²) fill 61.7 % of it, with
+28 hvtap and 598 hvfill besides.
