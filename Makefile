@@ -58,7 +58,7 @@ views: $(VENV)/done
 	$(PYTHON) -m gridtmrgen views
 
 unit: $(VENV)/done
-	@begin=$$(date +%s); $(NICE) $(PYTHON) -m pytest -v tests; status=$$?; \
+	@begin=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
 	echo "=== unit tests: $$(( $$(date +%s) - begin )) s"; exit $$status
 
 # signoff's verdict is kept while the pending list is printed; it checks the
@@ -73,10 +73,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# The unit tests run beside signoff at the lowest priority, so they take the
-# cores that signoff leaves idle, as in its faults.
+# The unit tests take one core and signoff the rest, so they run side by side.
+# They are not run at a lower priority: flexcell's layout solver, which runs
+# when the kit's package is imported, stops on a wall-clock timeout when it
+# gets no CPU.
 test:
-	@$(MAKE) --no-print-directory -j2 unit signoff NICE="nice -n 19"
+	@$(MAKE) --no-print-directory -j2 unit signoff
 
 # strike-width study on the extracted library cells, written to doc/studies
 strike: cells
