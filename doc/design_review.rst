@@ -113,10 +113,16 @@ is built, and each case that is not covered yet is a row of the pending list
      - Each lock flip-flop takes CK and D through its own hvggf_x1, with a
        delay above the widest transient, and the copies keep the copy
        spacing. The block bench strikes the lock's shared nets.
-     - Not built yet: the block does not exist. The strike-width study
-       (``make strike``, ``doc/studies/strike_width.md``) shows the case: one
-       1000 fC strike on the idle strobe of three hvdff_x1 flips all three
-       copies at tt and ss, with x1, x2 and x4 strobe drivers.
+     - Built in cfgreg8 (lock_gd0 to lock_gd2 and lock_gc0 to lock_gc2 in the
+       routed netlist). ``make blockstrike`` (``doc/studies/block_strike.md``)
+       strikes every net of the strobe path and lock_d with 1000 fC at tt and
+       ss, both stored values, with lock_d opposite the lock: 68 of 68 pass,
+       and the widest clock transient is 934 ps at tt and 1077 ps at ss with
+       60 fF of wire a net. Three strikes rerun with the routed SPEF's wiring
+       gave 1005 ps and 1211 ps, under the 1625 ps and 2497 ps cut-offs.
+       Before the guard gates, the strike-width study flipped all three
+       copies of a plain lock. Pending row ``review:lock_bit_strobe_strike``
+       until the whole study runs on the routed wiring.
    * - S2
      - The 300 ps offset of ttmr_tight cannot mask a 1000 fC strike on D,
        whose transient outlasts 300 ps, so two copies sample the same wrong
@@ -622,8 +628,12 @@ plan's figures.
        lock_d opposite the stored lock, strikes the filter's state node and
        every buffer net, and watches each guarded clock for an edge as well
        as every stored value, at tt and ss.
-     - ``make blockstrike`` (``doc/studies/block_strike.md``). Pending row
-       ``review:lock_bit_strobe_strike`` until it is committed.
+     - ``make blockstrike`` (``doc/studies/block_strike.md``): 68 strikes,
+       none of which moves a guarded lock clock, a copy or the voted lock.
+       The filter's state node gives the widest transient, 934 ps at tt and
+       1077 ps at ss with 60 fF of wire a net, and 1005 ps and 1211 ps with
+       the routed wiring (three strikes rerun), against 1625 ps and 2497 ps.
+       Pending row ``review:lock_bit_strobe_strike``.
    * - Z2
      - The voted lock, its buffer and inverters, and each bit's three
        hvmaj3_x1 in front of the TMR D pin are unguarded and shared. While

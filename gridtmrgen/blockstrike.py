@@ -42,9 +42,9 @@ CUTOFF_PS = {"tt": 1625.0, "ss": 2497.0}
 
 # Every clock net and lock_d is taken as one Metal2 wire across the core's half
 # perimeter (201.6 + 82.3 um) at 0.2 fF/um, the tech LEF's 0.093 fF/um to
-# substrate doubled for neighbours. That is above the wiring of every clock,
-# strobe and lock_d net in the routed block's SPEF (at most 8.1 fF), so the
-# widths err long.
+# substrate doubled for neighbours. The routed block's nets carry far less (at
+# most 8.1 fF in its SPEF), and less wire widens a strike upstream of the clock
+# nets, so --spef takes the routed wiring instead.
 WIRE_FF = 60.0
 
 # The write is timed for ss, whose guard delay is the longest. The strike comes
@@ -331,6 +331,31 @@ def cells_text(design, paths):
     return "\n".join(parts) + "\n"
 
 
+def routed(design):
+    """Nets of the bench that the block routes, whose wiring a SPEF file gives."""
+    nets = [stage.pins["Y"] for stage in design.stages] + ["lock_d"]
+    for copy in design.copies:
+        nets += [copy.d, copy.ck, copy.q]
+    return nets + [design.voter.pins["Y"]]
+
+
+def spef_wiring(text, design, source):
+    """Total capacitance in fF of every routed net of the bench, from a SPEF file."""
+    unit = re.search(r"^\*C_UNIT\s+(\S+)\s+(\w+)", text, re.M)
+    scale = {"PF": 1e3, "FF": 1.0}.get(unit.group(2).upper()) if unit else None
+    if scale is None:
+        raise BlockStrikeError(f"{source}: no capacitance unit of PF or FF")
+    scale *= float(unit.group(1))
+    names = dict(re.findall(r"^(\*\d+)\s+(\S+)\s*$", text, re.M))
+    wiring = {}
+    for key, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
+        wiring[net_name(names.get(key, key).replace("\\", ""))] = float(value) * scale
+    missing = [net for net in routed(design) if net not in wiring]
+    if missing:
+        raise BlockStrikeError(f"{source}: no net {', '.join(missing)}, so it is not the SPEF of this netlist")
+    return {net: wiring[net] for net in routed(design)}
+
+
 def circuit(design, extra, wire_ff):
     lines = ["* strobe path"]
     for stage in design.stages:
@@ -347,8 +372,10 @@ def circuit(design, extra, wire_ff):
                 lines.append(f"x{register.name}_gc{k} {net} {register.name}_ck{k} vdd 0 {GUARD}")
             lines.append(f"c{register.name}_ck {net} 0 {extra[register.cell]:.4g}f")
     lines.append("* routing")
-    for net in design.clocks + ["lock_d"]:
-        lines.append(f"cwire_{net} {net} 0 {wire_ff:.4g}f")
+    if isinstance(wire_ff, dict):
+        lines += [f"cwire_{net} {net} 0 {wire_ff[net]:.4g}f" for net in routed(design)]
+    else:
+        lines += [f"cwire_{net} {net} 0 {wire_ff:.4g}f" for net in design.clocks + ["lock_d"]]
 
     lines.append("* lock bit")
     lines.append(f"xlock_driver lock_in lock_d vdd 0 {LOCK_DRIVER}")
@@ -591,9 +618,11 @@ def every_case(design, corners, nets=None, stored=(1, 0)):
 
 
 def study(rtl, extracted, out, corners=tuple(CORNERS), nets=None, stored=(1, 0), wire_ff=WIRE_FF, workers=1,
-          again=False):
+          again=False, spef=None):
     """Strike every case in a folder of its own, or with again read the results of the last run from its folders."""
     design = block(rtl.read_text(), str(rtl))
+    if spef:
+        wire_ff = spef_wiring(spef.read_text(), design, str(spef))
     if again:
         paths = {cell: out / "netlists" / f"{cell}.spice" for cell in cells_needed(design)}
         check_ports(paths)
@@ -629,7 +658,7 @@ def study(rtl, extracted, out, corners=tuple(CORNERS), nets=None, stored=(1, 0),
                 future.cancel()
             raise
     rows = {corner: [done[case.name] for case in cases if case.corner == corner] for corner in corners}
-    return design, extra, rows
+    return design, extra, rows, wire_ff
 
 
 # report
@@ -643,7 +672,7 @@ def listed(items):
 
 
 def report(design, extra, rows, found, wire_ff, note, path):
-    corners = ", ".join(f"{corner} ({CORNERS[corner][1]:g} V, {CORNERS[corner][2]} C)" for corner in rows)
+    corners = listed(f"{corner} ({CORNERS[corner][1]:g} V, {CORNERS[corner][2]} C)" for corner in rows)
     stored = sorted({row["stored"] for group in rows.values() for row in group}, reverse=True)
     lock_clocks = list(dict.fromkeys(copy.clock for copy in design.copies))
     header = f"with {note['command']}"
@@ -690,9 +719,21 @@ def report(design, extra, rows, found, wire_ff, note, path):
         "The registers themselves are not simulated, so a transient on their clock net is judged only",
         "against the cut-off of their guard gates.",
         "",
-        f"The block is not routed yet, so every clock net and lock_d carries {wire_ff:g} fF of wire. This is",
-        "one Metal2 wire across the core's half perimeter (284 um) at 0.2 fF/um, which is the tech LEF's",
-        "0.093 fF/um to substrate doubled for neighbours.",
+    ]
+    if isinstance(wire_ff, dict):
+        lines += [
+            f"Every routed net of the bench carries its total capacitance from {note.get('spef')}, from",
+            f"{min(wire_ff.values()):.2f} fF to {max(wire_ff.values()):.2f} fF, as a capacitor to ground. The clock nets carry "
+            + listed(f"{wire_ff[net]:.2f} fF ({net})" for net in design.clocks) + ".",
+        ]
+    else:
+        lines += [
+            f"Every clock net and lock_d carries {wire_ff:g} fF of wire, and the other nets of the strobe path",
+            "none. This is an estimate of one Metal2 wire across the core's half perimeter (284 um) at",
+            "0.2 fF/um, which is the tech LEF's 0.093 fF/um to substrate doubled for neighbours. The",
+            "routed wiring of the block is not used.",
+        ]
+    lines += [
         "",
         "## Bench",
         "",
@@ -741,7 +782,9 @@ def report(design, extra, rows, found, wire_ff, note, path):
         "",
         "The margin is the cut-off over the widest transient, less one. The table below gives every",
         f"strike, with widths in ps and peaks in V. The lock copies are clocked from {listed(lock_clocks)}.",
-        "A plain current source drives a weakly held net far past the rails, which the peaks show.",
+        "A struck net named after an instance is an inner net of that instance (c of the strobe filter,",
+        "an of the buffer). Masked means that the clock net stayed on its side of VDD/2. A plain current",
+        "source drives a weakly held net far past the rails, which the peaks show.",
         "",
         "| corner | struck net | lock stored | peak | " + " | ".join(design.clocks)
         + " | lock_clock crossed | copies changed | voted changed | verdict |",
@@ -775,6 +818,9 @@ def report(design, extra, rows, found, wire_ff, note, path):
         f"each with one thread, pinned with taskset to core{'s' if len(cores) != 1 else ''} "
         f"{listed(map(str, cores))}. It took {note['wall_s']:.0f} s of wall time and {note['cpu_s']:.0f} s of CPU time.",
     ]
+    if "rewritten" in note:
+        lines += ["", f"This page was written again by `{note['rewritten']}`, which reads the saved ngspice output",
+                  "of that run and checks that every deck is the one that the bench writes now."]
     ran = {row["net"] for group in rows.values() for row in group}
     left = [net for net in design.targets if net not in ran]
     if left:
@@ -815,6 +861,7 @@ def main(argv=None):
     parser.add_argument("--stored", action="append", type=int, choices=(1, 0))
     parser.add_argument("--cutoff", action="append", type=cutoff_pair, default=[])
     parser.add_argument("--wire-ff", type=float, default=WIRE_FF)
+    parser.add_argument("--spef", type=Path, help="take the wiring of every routed net from this SPEF file")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--report-only", action="store_true",
                         help="write the report again from the folders of the last run, without ngspice")
@@ -830,8 +877,9 @@ def main(argv=None):
     try:
         if options.report_only and not noted.is_file():
             raise BlockStrikeError(f"no {noted}; run the bench first")
-        design, extra, rows = study(options.rtl, options.extracted, options.out, corners, options.net,
-                                    tuple(options.stored or (1, 0)), options.wire_ff, workers, options.report_only)
+        design, extra, rows, wire = study(options.rtl, options.extracted, options.out, corners, options.net,
+                                          tuple(options.stored or (1, 0)), options.wire_ff, workers,
+                                          options.report_only, options.spef)
         found = verdicts(rows, cutoffs)
     except StrikeError as error:
         print(f"blockstrike: {error}", file=sys.stderr)
@@ -850,9 +898,10 @@ def main(argv=None):
         note = {"command": " ".join(["python -m gridtmrgen.blockstrike"] + [shlex.quote(each) for each in arguments]),
                 "workers": workers, "cores": cores, "wall_s": time.monotonic() - begin,
                 "cpu_s": usage.ru_utime + usage.ru_stime,
-                "cases": sorted(row["case"] for group in rows.values() for row in group)}
+                "cases": sorted(row["case"] for group in rows.values() for row in group),
+                "spef": str(options.spef) if options.spef else None}
         noted.write_text(json.dumps(note, indent=1) + "\n")
-    report(design, extra, rows, found, options.wire_ff, note, options.doc)
+    report(design, extra, rows, found, wire, note, options.doc)
 
     for corner, summary in found.items():
         print(f"blockstrike: {corner} widest clock transient {fmt_width(summary['width_ps'])} ps against a cut-off "

@@ -322,3 +322,47 @@ def test_run_without_a_result_fails_its_corner(tmp_path):
     text = path.read_text()
     assert "| tt | lock_d | 0 | no result |" in text and "- tt_lock_d_0: lock_d at 2.5 V" in text
     assert "| 1 of 2 | FAIL |" in text
+
+
+# writing the report again from the run folders
+def test_reread_takes_only_an_unchanged_deck(tmp_path):
+    extra = dict.fromkeys(blockstrike.REGISTERS, 25.0)
+    cells = tmp_path / "cells.spice"
+    folder = tmp_path / CASE.name
+    folder.mkdir()
+    (folder / "deck.sp").write_text(blockstrike.deck(DESIGN, CASE, cells, extra))
+    (folder / "ngspice.out").write_text(TEXT)
+    assert blockstrike.reread(DESIGN, CASE, cells, extra, folder, tmp_path, 60.0)["passed"]
+    with pytest.raises(ERROR, match="not the deck this bench writes now"):
+        blockstrike.reread(DESIGN, CASE, cells, extra, folder, tmp_path, 50.0)
+    (folder / "ngspice.out").unlink()
+    with pytest.raises(ERROR, match="no earlier run"):
+        blockstrike.reread(DESIGN, CASE, cells, extra, folder, tmp_path, 60.0)
+
+
+# wiring from the routed block
+def spef_text(unit="1 PF", skip=None):
+    nets = [net for net in blockstrike.routed(DESIGN) if net != skip]
+    lines = ["*SPEF \"IEEE 1481-1998\"", f"*C_UNIT {unit}", "*NAME_MAP"]
+    lines += [f"*{n + 1} {re.sub(r'_(\d)$', r'[\1]', net)}" for n, net in enumerate(nets)]
+    lines += [f"*D_NET *{n + 1} {0.001 * (n + 1):g}" for n, net in enumerate(nets)]
+    return "\n".join(lines) + "\n"
+
+
+def test_spef_gives_every_routed_net():
+    wiring = blockstrike.spef_wiring(spef_text(), DESIGN, "cfgreg8.spef")
+    print(f"spef: clock_2 {wiring['clock_2']:.1f} fF")
+    assert wiring["strobe_filtered"] == pytest.approx(1.0) and set(wiring) == set(blockstrike.routed(DESIGN))
+    assert blockstrike.spef_wiring(spef_text("1 FF"), DESIGN, "s")["strobe_filtered"] == pytest.approx(0.001)
+    text = blockstrike.deck(DESIGN, CASE, Path("/cells.spice"), dict.fromkeys(blockstrike.REGISTERS, 25.0), wiring)
+    assert f"cwire_lock_q_0 lock_q_0 0 {wiring['lock_q_0']:.4g}f" in text
+
+
+def test_spef_without_a_net_of_the_bench_fails():
+    with pytest.raises(ERROR, match="s: no net clock_2, so it is not the SPEF"):
+        blockstrike.spef_wiring(spef_text(skip="clock_2"), DESIGN, "s")
+
+
+def test_spef_without_a_unit_fails():
+    with pytest.raises(ERROR, match="no capacitance unit"):
+        blockstrike.spef_wiring(spef_text("1 KOHM"), DESIGN, "s")

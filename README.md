@@ -247,7 +247,11 @@ CK guard gates as load, and strikes the strobe filter's state node, every
 buffer and clock net and lock_d with 1000 fC at tt and ss, while lock_d is
 opposite the stored lock. A strike passes only if no lock copy's guarded clock
 crosses VDD/2 and no copy or voted value changes. The results go to
-`doc/studies/block_strike.md`.
+`doc/studies/block_strike.md`: all 68 strikes pass, and the widest clock
+transient is 934 ps at tt and 1077 ps at ss with 60 fF of wire a net, against
+cut-offs of 1625 ps and 2497 ps. `--spef` takes the routed wiring instead,
+which widens the strikes upstream of the clock nets (1005 ps and 1211 ps in
+three strikes rerun that way).
 
 ## Block
 
@@ -288,12 +292,13 @@ positive.
 `.ci/run` installs what it needs, builds and extracts every cell, characterises
 every cell but the TMR cells while it routes the block, and then runs `make
 test`. It prints each stage's wall time. On two cores (`taskset -c 0,1` on a
-clean clone, run ci3) it took 71 minutes, over the 60 that the plan allows:
-63 s install, 28 s generation and extraction, 625 s characterisation, 102 s
-routing and 3413 s for the unit tests beside `signoff run`, of which the faults
-took 766 s. signoff's simulations of the three TMR cells (logic at tt and ss,
-about 400 to 700 s a deck, and once more in the D and CK fault) and the
-abutment array (1178 s) take most of it. `signoff/pending` lists the overrun.
+clean clone, run ci5) it took 4028 s, 67 minutes, over the 60 that the plan
+allows: 58 s install, 29 s generation and extraction, 593 s characterisation
+with the routing beside it (187 s), and 3348 s for `signoff run` with the unit
+tests beside it (900 s), of which the faults took 924 s. signoff's simulations
+of the three TMR cells (logic at tt and ss, about 400 to 700 s a deck, and once
+more in the D and CK fault) and the abutment array (1315 s) take most of it.
+`signoff/pending` lists the overrun.
 
 ## Sign-off state
 
