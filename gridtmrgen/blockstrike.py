@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import bench
 from .strike import (CHARGE_FC, CORNERS, REST_TOLERANCE, TAU_FALL_PS, TAU_RISE_PS, Driver, State, StrikeError,
-                     peak_current_ma, probe)
+                     joined, peak_current_ma, probe)
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "block_strike.sp"
@@ -271,16 +271,6 @@ def check_ports(paths):
         if len(heads) != 1 or [port.upper() for port in heads[0]] != wanted:
             found = " ".join(heads[0]) if len(heads) == 1 else f"{len(heads)} subcircuits {cell}"
             raise BlockStrikeError(f"{path}: {cell} has ports {found}, not {' '.join(wanted)}")
-
-
-def joined(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def gated(text, net):

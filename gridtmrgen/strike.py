@@ -225,14 +225,20 @@ def netlists(drivers, load):
     return paths
 
 
-def probe(driver, text, source):
-    """The netlist and a copy of the driver's subcircuit with every struck or watched net brought out as a port."""
+def joined(text):
+    """Lines of a SPICE netlist with every continuation line joined to the one before."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def probe(driver, text, source):
+    """The netlist and a copy of the driver's subcircuit with every struck or watched net brought out as a port."""
+    lines = joined(text)
     cell = driver.cell or driver.name
     starts = [n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
     if not starts:
