@@ -5,6 +5,7 @@ import itertools
 import json
 import os
 import re
+import resource
 import sys
 import time
 import tomllib
@@ -12,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench
+from . import bench, runner
 
 SETTINGS = Path("rules/liberty.toml")
 LIMITS = Path("signoff/hvlib.limits.toml")
@@ -149,12 +150,7 @@ def settings(path=SETTINGS):
 # deck parts
 
 def header(corner, kit):
-    models = Path(kit) / "libs.tech" / "ngspice" / "models"
-    return "\n".join([
-        f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-    ])
+    return tuple(runner.models(corner.process, corner.temp, corner.vdd, kit))
 
 
 def ramp(level, points, vdd, slew):
@@ -181,17 +177,14 @@ def charge(name, source, start, stop):
     return f"meas tran {name} integ i({source}) from={start:.6e} to={stop:.6e}"
 
 
-def deck(title, corner, kit, netlist, circuit, stop, step, measures, nodesets=(), start=""):
-    lines = [f"* {title}", header(corner, kit), f".include {Path(netlist).resolve()}", *circuit]
-    if nodesets:
-        lines.append(".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in nodesets))
-    lines += [".control", f"tran {step / 10:.3e} {stop:.6e} 0 {step:.3e} {start}".rstrip(), *measures, ".endc",
-              ".end", ""]
-    return "\n".join(lines)
+def deck(title, corner, kit, netlist, circuit, stop, step, measures, state=None, save=None):
+    return runner.Deck(title, header(corner, kit), (netlist,), tuple(circuit), tuple(measures), stop=stop, step=step,
+                       state=state or {}, save=save)
 
 
 def simulate(folder, text, kit, wanted):
-    return bench.parse(bench.ngspice(folder, text, kit, CharacteriseError), wanted, CharacteriseError)
+    values, _ = runner.simulate(text, folder, kit, wanted, CharacteriseError)
+    return values
 
 
 def settled(value, level, vdd, what):
@@ -199,45 +192,39 @@ def settled(value, level, vdd, what):
         raise CharacteriseError(f"{what} is at {value:.3f} V, not within {SETTLED:.0%} of {level * vdd:g} V")
 
 
-def state_nodesets(context, cell, corner, when, dut):
-    """Every node of a flip-flop DUT as the state transient left it in the when-state."""
+def stored_state(context, cell, corner, when, u):
+    """Every node of flip-flop DUT u, supply and inputs included, at the operating point of the when-state."""
     try:
         nodes = context["states"][(cell, corner.name)][when]
     except KeyError:
-        raise CharacteriseError(f"no settled state {when} of {cell} at {corner.name}") from None
-    return [(f"q_{dut}" if inner == OUTPUT else f"{dut}.{inner}", volts) for inner, volts in nodes.items()]
+        raise CharacteriseError(f"no stored state {when} of {cell} at {corner.name}") from None
+    return {name.format(u): volts for name, volts in nodes.items()}
 
 
-OUTPUT = "<Q>"
+OUTPUT = "q_xdut{}"
+DUT_NODE = re.compile(r"(vdd|d|ck|q_xdut)(\d+)|xdut(\d+)(\..+)")
 
 
 def read_nodes(path, count):
-    """Node voltages that ngspice's wrnodev wrote, split by DUT."""
+    """Node voltages that ngspice's wrnodev wrote, split by DUT, each named with {} for its DUT's number."""
     found = [{} for _ in range(count)]
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise CharacteriseError(f"cannot read the node voltages {path}: {error}") from None
-    for line in lines:
-        if line.startswith("*") or not line.strip():
-            continue
-        match = re.fullmatch(rf"\.ic v\(([^)]+)\)\s*=\s*({bench.NUMBER})", line.strip())
+    for name, volts in runner.read_nodes(path, CharacteriseError).items():
+        match = DUT_NODE.fullmatch(name)
         if not match:
-            raise CharacteriseError(f"{path}: cannot read {line!r}")
-        name, volts = match[1], float(match[2])
-        inner = re.fullmatch(r"xdut(\d+)\.(.+)", name)
-        output = re.fullmatch(r"q_xdut(\d+)", name)
-        if inner and int(inner[1]) < count:
-            found[int(inner[1])][inner[2]] = volts
-        elif output and int(output[1]) < count:
-            found[int(output[1])][OUTPUT] = volts
-    if any(OUTPUT not in nodes or len(nodes) < 2 for nodes in found):
+            continue
+        if match[1]:
+            u, key = int(match[2]), match[1] + "{}"
+        else:
+            u, key = int(match[3]), "xdut{}" + match[4]
+        if u < count:
+            found[u][key] = volts
+    if any(OUTPUT not in nodes or not any(key.startswith("xdut") for key in nodes) for nodes in found):
         raise CharacteriseError(f"{path} lacks the nodes of some DUT")
     return found
 
 
 def flop_states(task, context):
-    """Clock every when-state in, let it settle, and keep each DUT's node voltages."""
+    """Clock every when-state in, solve its operating point, and keep the node voltages and the leakage."""
     cell, corner = task.cell, task.corner
     setup = context["settings"]
     vdd = corner.vdd
@@ -261,18 +248,24 @@ def flop_states(task, context):
             measures.append(find(f"s{u}_{c}", node_name(f"xdut{u}", node), stop - 1e-12))
             wanted.append(f"s{u}_{c}")
     folder = context["runs"] / task.label
-    measures.append("wrnodev nodes.txt")
 
     # Power up from 0 V with uic: the large cells find no operating point
     # of their own, and every node at 0 V is a consistent start.
-    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop,
-                setup["timing"][cell]["search_step"], measures, start="uic")
-    values = simulate(folder, text, context["kit"], wanted)
+    text = runner.Deck(task.label, header(corner, context["kit"]), (context["netlist"](cell),), tuple(circuit),
+                       tuple(measures), stop=stop, step=setup["timing"][cell]["search_step"], power_up=True,
+                       save="nodes.txt")
+    values, result = runner.simulate(text, folder, context["kit"], wanted, CharacteriseError)
     for u, state in enumerate(states):
         for c in range(len(CELLS[cell].stored)):
             settled(values[f"s{u}_{c}"], state["Q"], vdd, f"{cell} copy {c} in state {when_text(state)}")
-    nodes = read_nodes(folder / "nodes.txt", len(states))
-    return {when_text(state): found for state, found in zip(states, nodes)}
+    nodes = read_nodes(result.folder / "nodes.txt", len(states))
+
+    # the operating point of each state from there, which later decks start from
+    points, leakage = {}, []
+    for u, (state, found) in enumerate(zip(states, nodes)):
+        power, points[when_text(state)] = operating_point(task, context, state, u, found)
+        leakage.append({"when": when_text(state), "power": power})
+    return {"nodes": points, "leakage": leakage}
 
 
 def node_name(dut, node):
@@ -311,7 +304,7 @@ def flop_delay(task, context):
     events = [START_NS * 1e-9 + length + k * slot for k in range(len(FLOP_SLOTS))]
     stop = events[-1] + slot
 
-    circuit, measures, wanted, nodesets = [], [], [], []
+    circuit, measures, wanted, initial = [], [], [], {}
     for u, load in enumerate(loads):
         dut = f"xdut{u}"
         levels = {"D": [], "CK": []}
@@ -324,7 +317,7 @@ def flop_delay(task, context):
             f"{dut} d{u} ck{u} q_{dut} vdd{u} 0 {cell}",
             f"cload{u} q_{dut} 0 {load:.6e}",
         ]
-        nodesets += state_nodesets(context, cell, corner, "!D&!CK&!Q", dut)
+        initial |= stored_state(context, cell, corner, "!D&!CK&!Q", u)
 
         # levels, supply and pin charge of every slot
         for k, (at, after) in enumerate(zip(events, Q_AFTER)):
@@ -361,7 +354,7 @@ def flop_delay(task, context):
 
     folder = context["runs"] / task.label
     text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop, timing["step"], measures,
-                nodesets)
+                initial)
     values = simulate(folder, text, context["kit"], wanted)
 
     found = []
@@ -516,7 +509,7 @@ def constraint_run(folder, cell, corner, context, offsets, slews, label):
     clocks = [START_NS * 1e-9 + period / 2 + longest + k * period for k in range(2 * len(TESTS))]
     stop = clocks[-1] + period
 
-    circuit, measures, wanted, nodesets = [], [], [], []
+    circuit, measures, wanted, initial = [], [], [], {}
     for u, ((ck_slew, d_slew), row) in enumerate(zip(slews, offsets)):
         dut = f"xdut{u}"
         ck = [(at, level) for c in clocks for at, level in ((c, 1), (c + period / 2, 0))]
@@ -533,7 +526,7 @@ def constraint_run(folder, cell, corner, context, offsets, slews, label):
             f"{dut} d{u} ck{u} q_{dut} vdd{u} 0 {cell}",
             f"cload{u} q_{dut} 0 {setup['loads'][0]:.6e}",
         ]
-        nodesets += state_nodesets(context, cell, corner, "!D&!CK&!Q", dut)
+        initial |= stored_state(context, cell, corner, "!D&!CK&!Q", u)
         for t in range(len(TESTS)):
             edge = clocks[2 * t + 1]
             for c, node in enumerate(flop.stored):
@@ -542,7 +535,7 @@ def constraint_run(folder, cell, corner, context, offsets, slews, label):
                 wanted += [f"p{u}_{t}_{c}", f"s{u}_{t}_{c}"]
 
     step = setup["timing"][cell]["search_step"]
-    text = deck(label, corner, context["kit"], context["netlist"](cell), circuit, stop, step, measures, nodesets)
+    text = deck(label, corner, context["kit"], context["netlist"](cell), circuit, stop, step, measures, initial)
     values = simulate(folder, text, context["kit"], wanted)
     outcomes = []
     for u in range(len(slews)):
@@ -622,7 +615,7 @@ def pulse_run(folder, cell, corner, context, widths, label):
     length = slew / (HIGH - LOW)
     settle = setup["timing"][cell]["settle"][corner.name]
     start = START_NS * 1e-9 + length
-    circuit, measures, wanted, nodesets = [], [], [], []
+    circuit, measures, wanted, initial = [], [], [], {}
     stop = start + max(widths) + length + settle
     for u, (width, (_, level, data)) in enumerate(zip(widths, PULSES)):
         dut = f"xdut{u}"
@@ -634,13 +627,13 @@ def pulse_run(folder, cell, corner, context, widths, label):
             f"cload{u} q_{dut} 0 {setup['loads'][0]:.6e}",
         ]
         state = {"D": data, "CK": level, "Q": 1 - data}
-        nodesets += state_nodesets(context, cell, corner, when_text(state), dut)
+        initial |= stored_state(context, cell, corner, when_text(state), u)
         for c, node in enumerate(flop.stored):
             measures += [find(f"s{u}_{c}", node_name(dut, node), stop - 1e-12),
                          find(f"b{u}_{c}", node_name(dut, node), start - length)]
             wanted += [f"s{u}_{c}", f"b{u}_{c}"]
     step = setup["timing"][cell]["search_step"]
-    text = deck(label, corner, context["kit"], context["netlist"](cell), circuit, stop, step, measures, nodesets)
+    text = deck(label, corner, context["kit"], context["netlist"](cell), circuit, stop, step, measures, initial)
     values = simulate(folder, text, context["kit"], wanted)
     outcomes = []
     for u, (_, _, data) in enumerate(PULSES):
@@ -688,55 +681,64 @@ def when_text(state):
     return "&".join(pin if level else f"!{pin}" for pin, level in state.items())
 
 
-def leakage(task, context):
-    """Operating point of every when-state, one ngspice run each, since one stuck DUT would hold up the rest."""
+def operating_point(task, context, state, u, nodesets=None):
+    """Leakage power of one when-state, and every node voltage of a flip-flop, from one DUT's operating point.
+
+    Each state has a run of its own, since one stuck DUT would hold up the rest.
+    A flip-flop's op starts from the node voltages that the state transient left
+    in DUT u, so that it settles in the stored value.
+    """
     cell, corner = task.cell, task.corner
     entry, vdd = CELLS[cell], corner.vdd
-    found = []
-    for u, state in enumerate(leakage_states(cell)):
-        dut = "xdut0"
-        circuit, nodesets, lines, wanted = [f"vsup0 vdd0 0 {vdd:g}"], [], [], ["leak", "out"]
-        if isinstance(entry, Flop):
-            circuit += [f"vd0 d0 0 {state['D'] * vdd:g}", f"vck0 ck0 0 {state['CK'] * vdd:g}",
-                        f"{dut} d0 ck0 q_{dut} vdd0 0 {cell}"]
-            nodesets = state_nodesets(context, cell, corner, when_text(state), dut)
-            output = f"q_{dut}"
-            for c, node in enumerate(entry.stored):
-                lines += [f"let stored{c} = v({node_name(dut, node)})", f"print stored{c}"]
-                wanted.append(f"stored{c}")
-        else:
-            nodes = []
-            for pin in entry.inputs:
-                circuit.append(f"v{pin.lower()}0 {pin.lower()}0 0 {state[pin] * vdd:g}")
-                nodes.append(f"{pin.lower()}0")
-            circuit.append(f"{dut} {' '.join(nodes)} y0 vdd0 0 {cell}")
-            output = "y0"
-        lines += [f"let leak = -i(vsup0) * {vdd:g}", f"let out = v({output})", "print leak", "print out"]
+    dut = "xdut0"
+    circuit, lines, wanted = [f"vsup0 vdd0 0 {vdd:g}"], [], ["leak", "out"]
+    if isinstance(entry, Flop):
+        circuit += [f"vd0 d0 0 {state['D'] * vdd:g}", f"vck0 ck0 0 {state['CK'] * vdd:g}",
+                    f"{dut} d0 ck0 q_{dut} vdd0 0 {cell}"]
+        output = f"q_{dut}"
+        for c, node in enumerate(entry.stored):
+            lines += [f"let stored{c} = v({node_name(dut, node)})", f"print stored{c}"]
+            wanted.append(f"stored{c}")
+    else:
+        nodes = []
+        for pin in entry.inputs:
+            circuit.append(f"v{pin.lower()}0 {pin.lower()}0 0 {state[pin] * vdd:g}")
+            nodes.append(f"{pin.lower()}0")
+        circuit.append(f"{dut} {' '.join(nodes)} y0 vdd0 0 {cell}")
+        output = "y0"
+    lines += [f"let leak = -i(vsup0) * {vdd:g}", f"let out = v({output})", "print leak", "print out"]
+    save = "nodes.txt" if isinstance(entry, Flop) else None
+    guess = {name.format(0): volts for name, volts in (nodesets or {}).items() if name.startswith(("xdut", "q_"))}
 
-        folder = context["runs"] / f"{task.label}_{u}"
-        text = "\n".join([f"* {task.label} {when_text(state)}", header(corner, context["kit"]),
-                          f".include {Path(context['netlist'](cell)).resolve()}", *circuit,
-                          ".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in nodesets) if nodesets else "",
-                          ".control", "op", *lines, ".endc", ".end", ""])
-        output_text = bench.ngspice(folder, text, context["kit"], CharacteriseError)
+    folder = context["runs"] / f"{task.label}_op{u}"
+    text = runner.Deck(f"{task.label} {when_text(state)}", header(corner, context["kit"]), (context["netlist"](cell),),
+                       tuple(circuit), op=True, op_control=tuple(lines), nodesets=guess, save=save)
+    result = runner.run(text, folder, context["kit"], CharacteriseError)
 
-        # ngspice falls back to a pseudo-transient, whose currents are not converged
-        if re.search(r"source stepping failed", output_text, re.IGNORECASE):
-            raise CharacteriseError(f"no operating point of {cell} in {when_text(state)} ({folder})")
-        values = bench.parse(output_text, wanted, CharacteriseError)
-        expected = state["Q"] if isinstance(entry, Flop) else evaluate(entry.function, state)
-        settled(values["out"], expected, vdd, f"{cell} output in state {when_text(state)} ({folder})")
-        for c in range(len(getattr(entry, "stored", ()))):
-            settled(values[f"stored{c}"], state["Q"], vdd, f"{cell} copy {c} in state {when_text(state)} ({folder})")
-        found.append({"when": when_text(state), "power": values["leak"]})
-    return found
+    # ngspice falls back to a pseudo-transient, whose currents are not converged
+    if re.search(r"source stepping failed", result.text, re.IGNORECASE):
+        raise CharacteriseError(f"no operating point of {cell} in {when_text(state)} ({folder})")
+    values = runner.parse(result.text, wanted, CharacteriseError)
+    expected = state["Q"] if isinstance(entry, Flop) else evaluate(entry.function, state)
+    settled(values["out"], expected, vdd, f"{cell} output in state {when_text(state)} ({folder})")
+    for c in range(len(getattr(entry, "stored", ()))):
+        settled(values[f"stored{c}"], state["Q"], vdd, f"{cell} copy {c} in state {when_text(state)} ({folder})")
+    if save is None:
+        return values["leak"], None
+    return values["leak"], read_nodes(folder / save, 1)[0]
+
+
+def leakage(task, context):
+    """Operating point of every when-state of a combinational cell."""
+    return [{"when": when_text(state), "power": operating_point(task, context, state, u)[0]}
+            for u, state in enumerate(leakage_states(task.cell))]
 
 
 # tasks and assembly
 
 def tasks(cell, corner, setup):
     entry = CELLS[cell]
-    found = [Task("leakage", cell, corner)] if entry is not None else []
+    found = [Task("leakage", cell, corner)] if isinstance(entry, Logic) else []
     if isinstance(entry, Flop):
         found.append(Task("pulse", cell, corner))
         if not entry.composed:
@@ -751,13 +753,17 @@ RUNNERS = {"leakage": leakage, "pulse": flop_pulses, "constraint": flop_constrai
 
 
 def run_task(task, context):
+    """A task's result, wall seconds and the CPU seconds of its ngspice runs."""
     start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     entry = CELLS[task.cell]
     if task.kind == "delay":
         result = (flop_delay if isinstance(entry, Flop) else logic_delay)(task, context)
     else:
         result = RUNNERS[task.kind](task, context)
-    return result, time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return result, time.monotonic() - start, cpu
 
 
 def table(rows, pick):
@@ -928,30 +934,34 @@ def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, w
     composed = [name for name in names if isinstance(CELLS[name], Flop) and CELLS[name].composed]
     if composed and PLAIN_FLOP not in names:
         names = [PLAIN_FLOP, *names]
-    first = [Task("states", name, corner) for corner in corner_list for name in names if isinstance(CELLS[name], Flop)]
+    states = [Task("states", name, corner) for corner in corner_list for name in names if isinstance(CELLS[name], Flop)]
     jobs = [task for corner in corner_list for name in names for task in tasks(name, corner, setup)]
 
-    # longest first: searches, then the large cells
-    weight = {"constraint": 3, "pulse": 2, "leakage": 1, "delay": 0}
-    jobs.sort(key=lambda task: (-weight[task.kind], -(extracted / f"{task.cell}.spice").stat().st_size))
+    # longest first: states, searches, then the large cells
+    weight = {"states": 4, "constraint": 3, "pulse": 2, "leakage": 1, "delay": 0}
+    order = lambda task: (-weight[task.kind], -(extracted / f"{task.cell}.spice").stat().st_size)
     context = {"settings": setup, "kit": str(kit), "runs": out / "runs", "netlist": _Netlists(extracted), "states": {}}
     workers = workers or len(os.sched_getaffinity(0))
-    total = len(first) + len(jobs)
+    total = len(states) + len(jobs)
     print(f"characterising {len(names)} cells at {len(corner_list)} corners: {total} tasks on {workers} workers",
           flush=True)
-    results = {}
+    results, timing = {}, []
     begin = time.monotonic()
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        # settled states first, since every flip-flop deck starts from them
+        # a flip-flop's decks start from its stored states, so they wait for them
         done = 0
-        for phase in (first, jobs):
-            for task, result in _run_phase(pool, phase, context):
-                done += 1
-                if task.kind == "states":
-                    context["states"][(task.cell, task.corner.name)] = result[0]
-                else:
-                    results.setdefault((task.cell, task.corner.name), {})[(task.kind, task.index)] = result[0]
-                print(f"[{done}/{total}] {task.label} in {result[1]:.1f} s", flush=True)
+        waiting = [task for task in jobs if isinstance(CELLS[task.cell], Flop)]
+        ready = states + [task for task in jobs if task not in waiting]
+        for task, result in _run(pool, ready, context, waiting, order, workers):
+            done += 1
+            if task.kind == "states":
+                context["states"][(task.cell, task.corner.name)] = result[0]["nodes"]
+                results.setdefault((task.cell, task.corner.name), {})[("leakage", ())] = result[0]["leakage"]
+            else:
+                results.setdefault((task.cell, task.corner.name), {})[(task.kind, task.index)] = result[0]
+            timing.append({"task": task.label, "cell": task.cell, "corner": task.corner.name, "kind": task.kind,
+                           "wall_s": round(result[1], 2), "cpu_s": round(result[2], 2)})
+            print(f"[{done}/{total}] {task.label} in {result[1]:.1f} s, {result[2]:.1f} s of CPU", flush=True)
 
     written = []
     for corner in corner_list:
@@ -965,20 +975,35 @@ def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, w
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(found, indent=1) + "\n")
             written.append(path)
-    print(f"characterised in {time.monotonic() - begin:.0f} s", flush=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "tasks.json").write_text(json.dumps(timing, indent=1) + "\n")
+    cpu = sum(entry["cpu_s"] for entry in timing)
+    print(f"characterised in {time.monotonic() - begin:.0f} s, {cpu:.0f} s of CPU", flush=True)
     return written
 
 
-def _run_phase(pool, jobs, context):
-    pending = {pool.submit(run_task, task, context): task for task in jobs}
-    for future in as_completed(pending):
-        task = pending[future]
+def _run(pool, ready, context, waiting, order, workers):
+    """Run the ready tasks longest first, no more at once than there are workers, and each waiting
+    flip-flop task once its cell's states are stored."""
+    pending = {}
+    ready = sorted(ready, key=order)
+    while ready or pending:
+        while ready and len(pending) < workers:
+            task = ready.pop(0)
+            pending[pool.submit(run_task, task, context)] = task
+        future = next(as_completed(pending))
+        task = pending.pop(future)
         try:
             result = future.result()
         except CharacteriseError as error:
             for other in pending:
                 other.cancel()
             raise CharacteriseError(f"{task.label}: {error}") from None
+        if task.kind == "states":
+            context["states"][(task.cell, task.corner.name)] = result[0]["nodes"]
+            released = [other for other in waiting if (other.cell, other.corner) == (task.cell, task.corner)]
+            waiting = [other for other in waiting if other not in released]
+            ready = sorted(ready + released, key=order)
         yield task, result
 
 

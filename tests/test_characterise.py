@@ -174,8 +174,19 @@ def test_interpolation_between_and_beyond_points():
 
 def test_node_voltages_read():
     found = characterise.read_nodes(CASES / "wrnodev_two_duts.txt", 2)
-    assert found[0]["xcopy0_xff_mst"] == pytest.approx(3.3)
+    assert found[0]["xdut{}.xcopy0_xff_mst"] == pytest.approx(3.3)
+    assert found[0]["vdd{}"] == pytest.approx(3.3)
     assert found[1][characterise.OUTPUT] == pytest.approx(0.0)
+
+
+def test_stored_state_named_for_each_dut():
+    nodes = characterise.read_nodes(CASES / "wrnodev_two_duts.txt", 2)[0]
+    context = {"states": {("hvtmrdff_x1", "tt"): {"!D&!CK&!Q": nodes}}}
+    corner = characterise.Corner("tt", "tt", 3.3, 25)
+    found = characterise.stored_state(context, "hvtmrdff_x1", corner, "!D&!CK&!Q", 3)
+    assert found == {"vdd3": 3.3, "d3": 0.0, "xdut3.xcopy0_xff_mst": 3.3, "q_xdut3": 3.3}
+    with pytest.raises(CharacteriseError, match="no stored state D&CK&Q"):
+        characterise.stored_state(context, "hvtmrdff_x1", corner, "D&CK&Q", 0)
 
 
 def test_garbled_node_voltage_refused(tmp_path):
