@@ -1,12 +1,5 @@
 * Three hvdff_x1 on one strobe net, one strike on the strobe between writes
 
-* corner
-.lib cornerMOShv.lib mos_{process}
-.include {netlist}
-.param vdd={vdd}
-.temp {temp}
-.option reltol=1e-4
-
 * supplies
 vvdd vdd 0 {{vdd}}
 
@@ -16,12 +9,5 @@ vd d 0 PWL(0 {{vdd}} 3n {{vdd}} 3.02n 0)
 
 {circuits}
 
-.tran 1p {stop_ns}n 0 {max_step_ps}p
-
-* measurements
-.control
-run
+* measures
 {measures}
-quit
-.endc
-.end

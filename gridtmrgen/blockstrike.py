@@ -12,9 +12,9 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench
-from .strike import (CHARGE_FC, CORNERS, REST_TOLERANCE, TAU_FALL_PS, TAU_RISE_PS, Driver, State, StrikeError,
-                     joined, peak_current_ma, probe)
+from . import runner
+from .strike import (CHARGE_FC, CORNERS, OPTIONS, REST_TOLERANCE, START_STEP_PS, TAU_FALL_PS, TAU_RISE_PS, Driver,
+                     State, StrikeError, joined, pdk, peak_current_ma, probe, window)
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "block_strike.sp"
@@ -60,7 +60,14 @@ LOCK_D_NS = 6.5
 STRIKE_NS = 14.5
 STOP_NS = 20.5
 SETTLED_NS = 2.0
-MAX_STEP_PS = TAU_RISE_PS
+
+# The write runs once for each corner and stored value, up to WRITE_NS, and
+# saves every node voltage there, from which each strike starts. Its largest
+# step is a fifth of the input edges, while a strike run steps at most the
+# strike's rise time.
+WRITE_NS = 14.0
+WRITE_STEP_PS = 20.0
+NODES = "nodes.txt"
 
 
 class BlockStrikeError(StrikeError):
@@ -398,14 +405,12 @@ def away(level):
     return ("max", "rise", "fall") if level == 0 else ("min", "fall", "rise")
 
 
-def measures(design, case, vdd):
-    levels = expected(design, case.stored)
-    strike = f"{STRIKE_NS:g}n"
+def write_measures(design, stored, vdd):
+    levels = expected(design, stored)
     lines = [f"let half = {vdd / 2:g}"]
 
-    # measure the state before the strike
-    for when, at in (("early", STRIKE_NS - SETTLED_NS), ("rest", STRIKE_NS - 0.1)):
-        lines += [f"meas tran {when}_{net} find v({net}) at={at:g}n" for net in levels]
+    # measure the state well before the strike
+    lines += [f"meas tran early_{net} find v({net}) at={STRIKE_NS - SETTLED_NS:g}n" for net in levels]
 
     # time the write and the last edges before the strike
     for copy in design.copies:
@@ -414,6 +419,17 @@ def measures(design, case, vdd):
                   f"meas tran down_{copy.ck} when v({copy.ck})=$&half fall=1",
                   f"meas tran edge_{copy.q} when v({copy.q})=$&half cross=1",
                   f"meas tran edge_{copy.d} when v({copy.d})=$&half cross=1 td={LOCK_D_NS:g}n"]
+    return "\n".join(lines)
+
+
+def measures(design, case, vdd):
+    """Measurements of a strike run, whose time starts at WRITE_NS of the write."""
+    levels = expected(design, case.stored)
+    strike = f"{STRIKE_NS - WRITE_NS:g}n"
+    lines = [f"let half = {vdd / 2:g}"]
+
+    # measure the state just before the strike
+    lines += [f"meas tran rest_{net} find v({net}) at={STRIKE_NS - 0.1 - WRITE_NS:g}n" for net in levels]
 
     # measure the struck net and the clock nets after the strike
     extreme = "max" if levels[case.net] == 0 else "min"
@@ -430,43 +446,78 @@ def measures(design, case, vdd):
         extreme = away(levels[copy.ck])[0]
         lines.append(f"meas tran far_{copy.ck} {extreme} v({copy.ck}) from={strike}")
     for net in [copy.q for copy in design.copies] + [design.voter.pins["Y"]]:
-        lines.append(f"meas tran end_{net} find v({net}) at={STOP_NS:g}n")
+        lines.append(f"meas tran end_{net} find v({net}) at={STOP_NS - WRITE_NS:g}n")
     return "\n".join(lines)
 
 
-def names(design, case):
-    """Measurements every run must give; the crossings of a clock net come only when it passes VDD/2."""
-    wanted = [f"{when}_{net}" for when in ("early", "rest") for net in expected(design, case.stored)]
+def write_names(design):
+    """Measurements every write must give."""
+    wanted = [f"early_{net}" for net in expected(design, 1)]
     for copy in design.copies:
-        wanted += [f"start_{copy.q}", f"up_{copy.ck}", f"down_{copy.ck}", f"edge_{copy.q}", f"edge_{copy.d}",
-                   f"far_{copy.ck}", f"end_{copy.q}"]
+        wanted += [f"start_{copy.q}", f"up_{copy.ck}", f"down_{copy.ck}", f"edge_{copy.q}", f"edge_{copy.d}"]
+    return wanted
+
+
+def strike_names(design, case):
+    """Measurements every strike must give; the crossings of a clock net come only when it passes VDD/2."""
+    wanted = [f"rest_{net}" for net in expected(design, case.stored)]
+    wanted += [f"far_{copy.ck}" for copy in design.copies] + [f"end_{copy.q}" for copy in design.copies]
     wanted += ["peak", f"end_{design.voter.pins['Y']}"] + [f"far_{net}" for net in design.clocks]
     return wanted
+
+
+def names(design, case):
+    return write_names(design) + strike_names(design, case)
 
 
 def pwl(points):
     return " ".join(f"{time:g}n {value:g}" for time, value in points)
 
 
-def deck(design, case, cells, extra, wire_ff=WIRE_FF, charge_fc=CHARGE_FC):
-    process, vdd, temp = CORNERS[case.corner]
+def fill(title, vdd, stimulus, strobe, lock_in, circuit_text, strike, measure_text):
+    text = TEMPLATE.read_text().format(title=title, vdd=vdd, stimulus=stimulus, strobe=strobe, lock_in=lock_in,
+                                       circuit=circuit_text, strike=strike, measures=measure_text)
+    title, lines, control = runner.template(TEMPLATE, text, ("measures",), BlockStrikeError)
+    return title, lines, control["measures"]
+
+
+def write_deck(design, corner, stored, cells, extra, kit, wire_ff=WIRE_FF):
+    """The write of the lock and the wait up to WRITE_NS, which saves every node voltage at its end."""
+    process, vdd, temp = CORNERS[corner]
     rise, fall = STROBE_NS
     strobe = [(0, 0), (rise, 0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0)]
-    written = vdd * (1 - case.stored)
+    written = vdd * (1 - stored)
     lock_in = [(0, written), (LOCK_D_NS, written), (LOCK_D_NS + EDGE_NS, vdd - written)]
+    title, lines, control = fill(
+        f"write of the lock at {stored}, {corner}", f"{vdd:g}",
+        "write the lock with one strobe pulse, then turn lock_d to the other value",
+        f"PWL({pwl(strobe)})", f"PWL({pwl(lock_in)})", circuit(design, extra, wire_ff), "",
+        write_measures(design, stored, vdd))
+
+    # start every copy at the other value, so that only a write can make the rest check pass
+    starts = {copy.q: vdd - vdd * stored for copy in design.copies}
+    return runner.Deck(title, tuple(runner.models(process, temp, vdd, kit)), (cells,), lines, control,
+                       stop=WRITE_NS * 1e-9, step=WRITE_STEP_PS * 1e-12, start_step=START_STEP_PS * 1e-12,
+                       state=starts, options=OPTIONS, save=NODES)
+
+
+def deck(design, case, cells, extra, kit, nodes, wire_ff=WIRE_FF, charge_fc=CHARGE_FC):
+    """One strike, from the node voltages that the write left, with time starting at WRITE_NS."""
+    process, vdd, temp = CORNERS[case.corner]
     level = expected(design, case.stored)[case.net]
     source, sink = (case.net, "0") if level else ("vdd", case.net)
     peak = peak_current_ma(charge_fc)
-    strike = f"istrike {source} {sink} EXP(0 {peak:.6g}m {STRIKE_NS:g}n {TAU_RISE_PS:g}p {STRIKE_NS:g}n {TAU_FALL_PS:g}p)"
-
-    # start every copy at the other value, so that only a write can make the rest check pass
-    starts = [f".ic v({copy.q})={vdd - vdd * case.stored:g}" for copy in design.copies]
-    return TEMPLATE.read_text().format(
-        title=f"{case.net} struck with the lock at {case.stored}, {case.corner}", process=process,
-        cells=cells, temp=temp, vdd=vdd, strobe=pwl(strobe), lock_in=pwl(lock_in),
-        circuit=circuit(design, extra, wire_ff) + "\n" + "\n".join(starts), charge_fc=f"{charge_fc:g}",
-        strike_ns=f"{STRIKE_NS:g}", strike=strike, stop_ns=f"{STOP_NS:g}", max_step_ps=f"{MAX_STEP_PS:g}",
-        measures=measures(design, case, vdd))
+    strike_ns = STRIKE_NS - WRITE_NS
+    strike = "\n".join([
+        f"* one {charge_fc:g} fC double-exponential strike at {STRIKE_NS:g} ns of the write",
+        f"istrike {source} {sink} EXP(0 {peak:.6g}m {strike_ns:g}n {TAU_RISE_PS:g}p {strike_ns:g}n {TAU_FALL_PS:g}p)"])
+    title, lines, control = fill(
+        f"{case.net} struck with the lock at {case.stored}, {case.corner}", f"{vdd:g}",
+        f"held as the write left them at {WRITE_NS:g} ns", "0", f"{vdd * case.stored:g}",
+        circuit(design, extra, wire_ff), strike, measures(design, case, vdd))
+    return runner.Deck(title, tuple(runner.models(process, temp, vdd, kit)), (cells,), lines, control,
+                       stop=(STOP_NS - WRITE_NS) * 1e-9, step=TAU_RISE_PS * 1e-12, start_step=START_STEP_PS * 1e-12,
+                       state=nodes, options=OPTIONS, event=window(strike_ns))
 
 
 # decisions
@@ -575,22 +626,59 @@ def verdicts(all_rows, cutoffs):
 
 
 # running
-def run(design, case, cells, extra, folder, kit, wire_ff):
-    vdd = CORNERS[case.corner][1]
-    text = bench.ngspice(folder, deck(design, case, cells, extra, wire_ff), kit, BlockStrikeError)
-    values = bench.parse(text, names(design, case), BlockStrikeError)
-    return outcome(values, design, case, vdd)
+@dataclass
+class Written:
+    values: dict
+    nodes: dict
 
 
-def reread(design, case, cells, extra, folder, kit, wire_ff):
-    """The result of an earlier run in folder, whose deck must be the one this code writes now."""
-    written, output = folder / "deck.sp", folder / "ngspice.out"
-    if not written.is_file() or not output.is_file():
-        raise BlockStrikeError(f"{case.name}: no earlier run in {folder}")
-    if written.read_text() != deck(design, case, cells, extra, wire_ff):
-        raise BlockStrikeError(f"{case.name}: {written} is not the deck this bench writes now; rerun the bench")
-    values = bench.parse(output.read_text(), names(design, case), BlockStrikeError)
-    return outcome(values, design, case, CORNERS[case.corner][1])
+def write(design, corner, stored, cells, extra, folder, kit, wire_ff):
+    """Write the lock once for a corner and stored value; every strike of them starts where it ends."""
+    values, result = runner.simulate(write_deck(design, corner, stored, cells, extra, kit, wire_ff), folder, kit,
+                                     write_names(design), BlockStrikeError)
+    return Written(values, runner.read_nodes(result.folder / NODES, BlockStrikeError))
+
+
+def run(design, case, cells, extra, folder, kit, wire_ff, written):
+    values, _ = runner.simulate(deck(design, case, cells, extra, kit, written.nodes, wire_ff), folder, kit,
+                                strike_names(design, case), BlockStrikeError)
+    return outcome(written.values | values, design, case, CORNERS[case.corner][1])
+
+
+def earlier(current, folder, what):
+    """Output and folder of an earlier run of a deck, from the rung of the ladder that the runner finished on.
+
+    Every rung's deck must be the one this code writes now.
+    """
+    stopped = None
+    for rung in runner.LADDER:
+        place = folder if rung == runner.LADDER[0] else folder / rung
+        kept, output = place / "deck.sp", place / "ngspice.out"
+        if not kept.is_file() or not output.is_file():
+            break
+        if kept.read_text() != current.text(rung, stopped):
+            raise BlockStrikeError(f"{what}: {kept} is not the deck this bench writes now; rerun the bench")
+        text = output.read_text()
+        stopped = runner.ended(text)
+        if stopped is not None and stopped >= current.stop * (1 - runner.END_TOLERANCE):
+            return text, place
+        stopped = stopped or 0.0
+    raise BlockStrikeError(f"{what}: no earlier run in {folder} that finished")
+
+
+def rewrite(design, corner, stored, cells, extra, folder, kit, wire_ff):
+    """The write of an earlier run in folder."""
+    text, place = earlier(write_deck(design, corner, stored, cells, extra, kit, wire_ff), folder,
+                          f"write of {stored} at {corner}")
+    return Written(runner.parse(text, write_names(design), BlockStrikeError),
+                   runner.read_nodes(place / NODES, BlockStrikeError))
+
+
+def reread(design, case, cells, extra, folder, kit, wire_ff, written):
+    """The result of an earlier strike in folder."""
+    text, _ = earlier(deck(design, case, cells, extra, kit, written.nodes, wire_ff), folder, case.name)
+    values = runner.parse(text, strike_names(design, case), BlockStrikeError)
+    return outcome(written.values | values, design, case, CORNERS[case.corner][1])
 
 
 def failed(case, error):
@@ -624,16 +712,35 @@ def study(rtl, extracted, out, corners=tuple(CORNERS), nets=None, stored=(1, 0),
     if again and (not cells.is_file() or cells.read_text() != text):
         raise BlockStrikeError(f"{cells} does not match the netlists in {out / 'netlists'}; rerun the bench")
     cells.write_text(text)
-    kit = Path(os.environ["PDK_ROOT"]) / bench.KIT
+    kit = pdk()
     cases = every_case(design, corners, nets, stored)
+    pairs = list(dict.fromkeys((case.corner, case.stored) for case in cases))
+    first, then = (rewrite, reread) if again else (write, run)
 
-    # one folder and one single-threaded ngspice per case
-    done = {}
-    task = reread if again else run
+    # one folder and one single-threaded ngspice per write and per strike
+    writes, done = {}, {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(task, design, case, cells.resolve(), extra, out / case.name, kit, wire_ff): case
-                   for case in cases}
+        futures = {pool.submit(first, design, corner, value, cells.resolve(), extra, out / f"write_{corner}_{value}",
+                               kit, wire_ff): (corner, value) for corner, value in pairs}
         try:
+            for future in as_completed(futures):
+                corner, value = futures[future]
+                try:
+                    writes[(corner, value)] = future.result()
+                    print(f"blockstrike: write of {value} at {corner} done", flush=True)
+                except StrikeError as error:
+                    writes[(corner, value)] = error
+                    print(f"blockstrike: write of {value} at {corner} gives no result: {error}", flush=True)
+
+            # strike each case from the end of its write
+            futures = {}
+            for case in cases:
+                written = writes[(case.corner, case.stored)]
+                if isinstance(written, Written):
+                    futures[pool.submit(then, design, case, cells.resolve(), extra, out / case.name, kit, wire_ff,
+                                        written)] = case
+                else:
+                    done[case.name] = failed(case, written)
             for future in as_completed(futures):
                 case = futures[future]
                 try:
@@ -737,6 +844,8 @@ def report(design, extra, rows, found, wire_ff, note, path):
         f"double-exponential current source with {TAU_RISE_PS:g} ps and {TAU_FALL_PS:g} ps time constants and a peak of",
         f"{peak_current_ma(CHARGE_FC):.1f} mA, from the struck net to the rail that pulls the net away from its level.",
         f"Every strike has a run of its own, at {corners}, with the lock storing {listed(map(str, stored))}.",
+        f"The write runs once for each corner and stored value, up to {WRITE_NS:g} ns, and every strike run starts",
+        "from the node voltages at its end.",
         "",
         "A strike passes only if no guarded clock of a lock copy (lock_clock) crosses VDD/2, no copy",
         "changes and the voted lock (lock_voted) does not change. The width on a clock net is the time",
@@ -798,13 +907,15 @@ def report(design, extra, rows, found, wire_ff, note, path):
         lines += [f"- {row['error']}" for row in errors]
 
     count = sum(len(group) for group in rows.values())
+    writes = len({(row["corner"], row["stored"]) for group in rows.values() for row in group})
     cores = note["cores"]
     lines += [
         "",
         "## Run",
         "",
-        f"Every figure above comes from one run of `{note['command']}`, which made {count} ngspice",
-        f"run{'s' if count != 1 else ''} on {note['workers']} worker{'s' if note['workers'] != 1 else ''}, "
+        f"Every figure above comes from one run of `{note['command']}`, which made {writes} write",
+        f"run{'s' if writes != 1 else ''} and {count} strike run{'s' if count != 1 else ''} of ngspice on "
+        f"{note['workers']} worker{'s' if note['workers'] != 1 else ''}, "
         f"each with one thread, pinned with taskset to core{'s' if len(cores) != 1 else ''} "
         f"{listed(map(str, cores))}. It took {note['wall_s']:.0f} s of wall time and {note['cpu_s']:.0f} s of CPU time.",
     ]

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import bench
+from .runner import Deck, signoff, template
 
 CELL = "hvggf_x1"
 POLARITIES = ("rise", "fall")
@@ -18,8 +19,13 @@ LONG = 1.1
 # Ramps of 150 ps from rail to rail stand for an x1 HV inverter driving A, whose
 # edges into this cell measure 100 ps falling and 290 ps rising (10 % to 90 %, tt).
 EDGE_PS = 150.0
-MAX_STEP_PS = EDGE_PS / 10
 TAIL_PS = 5000.0
+
+# Steps of a fifth of a ramp gave the cut-offs of steps of a tenth at tt and ss,
+# with line and switching delays within 2.3 ps of 3 ps steps, in a third to a
+# half less time. Steps of a third moved the falling cut-off at ss by one
+# bisection step.
+MAX_STEP_PS = EDGE_PS / 5
 
 # Start every cell at the pulse level and return A to rest one tail before the
 # pulse. The operating point of the line's off stacks depends on the path that
@@ -29,6 +35,15 @@ TAIL_PS = 5000.0
 # made the cut-offs 37 to 84 ps longer at tt and ss.
 RETURN_PS = 200.0
 START_PS = RETURN_PS + EDGE_PS + TAIL_PS
+
+# Keep the first step of 1 ps and the reltol of 1e-4 (ngspice's default is
+# 1e-3) with which the bench's figures were taken.
+START_STEP_PS = 1.0
+OPTIONS = "reltol=1e-4"
+
+# Read final levels 1 ps before the stop time, since the run's last point can
+# land one rounding short of it, and a find at the stop time then fails.
+FINAL_READ_PS = 1.0
 
 # The cut-off came out 1 % to 6 % below line plus switching delay at tt and ss,
 # since A may return before Y has crossed VDD/2. 20 % is three times that and
@@ -91,7 +106,7 @@ def measures(pulse, vdd, stop):
     lines = [
         f"meas tran ready_{name} find v(y_{name}) at={start}",
         f"meas tran peak_{name} {extreme} v(y_{name}) from={start}",
-        f"meas tran rest_{name} find v(y_{name}) at={stop:.3f}p",
+        f"meas tran rest_{name} find v(y_{name}) at={stop - FINAL_READ_PS:.3f}p",
     ]
     if pulse.timing:
         lines += [
@@ -103,14 +118,12 @@ def measures(pulse, vdd, stop):
     return lines
 
 
-def names(pulses, leakage):
+def names(pulses):
     wanted = []
     for pulse in pulses:
         wanted += [f"ready_{pulse.name}", f"peak_{pulse.name}", f"rest_{pulse.name}"]
         if pulse.timing:
             wanted += [f"line_{pulse.name}", f"switch_{pulse.name}"]
-    if leakage:
-        wanted += ["supply_a0", "supply_a1"]
     return wanted
 
 
@@ -125,23 +138,29 @@ def leakage_pulses(pulses):
 
 
 def deck(label, pulses, vdd, header, netlist, leakage=False):
+    """Transient of the pulses, or with leakage the operating point of the same cells alone."""
     stop = stop_ps(pulses)
-    analyses = []
+    supply, measure_lines = [], []
     if leakage:
         at_zero, at_one = leakage_pulses(pulses)
-        analyses = [
-            "op",
+        supply = [
             f"let supply_a0 = -i(vsupply_{at_zero.name})",
             f"let supply_a1 = -i(vsupply_{at_one.name})",
             "print supply_a0 supply_a1",
         ]
-    measure_lines = [line for pulse in pulses for line in measures(pulse, vdd, stop)]
-    return TEMPLATE.read_text().format(
-        label=label, header=header, netlist=netlist, vdd=f"{vdd:g}",
+    else:
+        measure_lines = [line for pulse in pulses for line in measures(pulse, vdd, stop)]
+    text = TEMPLATE.read_text().format(
+        label=label, vdd=f"{vdd:g}",
         circuits="\n\n".join(circuit(pulse, vdd) for pulse in pulses),
-        analyses="\n".join(analyses), stop_ps=f"{stop:.3f}", max_step_ps=f"{MAX_STEP_PS:g}",
-        measures="\n".join(measure_lines),
+        leakage="\n".join(supply), measures="\n".join(measure_lines),
     )
+    title, circuit_lines, control = template(TEMPLATE, text, ("leakage", "measures"), FilterError)
+    if leakage:
+        return Deck(title, tuple(signoff(header)), (netlist,), circuit_lines, op=True, op_control=control["leakage"],
+                    options=OPTIONS)
+    return Deck(title, tuple(signoff(header)), (netlist,), circuit_lines, control["measures"], stop=stop * 1e-12,
+                step=MAX_STEP_PS * 1e-12, start_step=START_STEP_PS * 1e-12, options=OPTIONS)
 
 
 def parse(text, wanted):
@@ -170,10 +189,24 @@ def check_rest(values, pulses, vdd):
                               f"not back at rest ({rest:g} V)")
 
 
-def run(simulate, label, pulses, vdd, leakage=False):
-    values = parse(simulate(label, pulses, leakage), names(pulses, leakage))
+def run(simulate, label, pulses, vdd):
+    values = parse(simulate(label, pulses, False), names(pulses))
     check_rest(values, pulses, vdd)
     return values
+
+
+def leakage(simulate, pulses, vdd):
+    """Supply power with A at 0 and at 1, in pW, from the operating point of the cells in pulses.
+
+    The operating point is a deck of its own, so that a failed source stepping
+    in the output is its own and not the transient's. ngspice then falls back
+    to a pseudo-transient, whose currents are not the DC leakage.
+    """
+    text = simulate("leakage", pulses, True)
+    if re.search(r"source stepping failed", text, re.IGNORECASE):
+        raise FilterError("no operating point for leakage: source stepping failed")
+    values = parse(text, ["supply_a0", "supply_a1"])
+    return {state: values[f"supply_{state}"] * vdd * 1e12 for state in ("a0", "a1")}
 
 
 def check_ends(narrow, wide):
@@ -215,19 +248,22 @@ def check_delays(cutoffs, line, switch, tolerance=TOLERANCE):
 
 
 def measure(simulate, vdd, report):
-    # simulate both ends first, with edge delays and leakage
+    # simulate both ends first, with edge delays, then leakage
     low, high = BRACKET_PS
     narrow = [Pulse("narrow", polarity, low) for polarity in POLARITIES]
     wide = [Pulse("wide", polarity, high, timing=True) for polarity in POLARITIES]
     begun = time.monotonic()
-    values = run(simulate, "ends", wide + narrow, vdd, leakage=True)
+    values = run(simulate, "ends", wide + narrow, vdd)
     check_ends({pulse.polarity: passed(values, pulse, vdd) for pulse in narrow},
                {pulse.polarity: passed(values, pulse, vdd) for pulse in wide})
     report(f"ends: {low:.0f} ps removed and {high:.0f} ps passed in both polarities "
            f"({time.monotonic() - begun:.1f} s)")
     line = {pulse.polarity: values[f"line_{pulse.name}"] * 1e12 for pulse in wide}
     switch = {pulse.polarity: values[f"switch_{pulse.name}"] * 1e12 for pulse in wide}
-    leakage = {state: values[f"supply_{state}"] * vdd * 1e12 for state in ("a0", "a1")}
+    begun = time.monotonic()
+    supply = leakage(simulate, wide + narrow, vdd)
+    report(f"leakage: {supply['a0']:.3g} pW with A = 0, {supply['a1']:.3g} pW with A = 1 "
+           f"({time.monotonic() - begun:.1f} s)")
 
     # bisect both polarities in lockstep
     def trial(step, widths):
@@ -269,8 +305,8 @@ def measure(simulate, vdd, report):
         "short_excursion_fall_pct": excursion["fall"],
         "long_passed": int(all(passed(values, pulse, vdd) for pulse in checks["long"])),
         "line_case_passed": int(all(passed(values, pulse, vdd) for pulse in checks["line"])),
-        "leakage_a0_pw": leakage["a0"],
-        "leakage_a1_pw": leakage["a1"],
+        "leakage_a0_pw": supply["a0"],
+        "leakage_a1_pw": supply["a1"],
     }
 
 

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from . import bench
+from . import bench, runner
 
 LIBERTY = Path("views") / "liberty"
 FLOOR_PW = 0.01
@@ -26,14 +26,24 @@ WINDOW_S = 10e-3
 
 # Ideal ramps of 100 ps. Every level of D and CK is held 10 ns, well above the
 # guard gates' cut-off of 2.6 ns at ss plus the 1.2 ns offset of the last copy.
+# The writes end 10 ns after the last edge, and the hold carries on from there.
 EDGE_PS = 100.0
 START_PS = 500.0
 GAP_PS = 10000.0
-STEP_PS = EDGE_PS / 10
 
-# The step is left free to grow in the hold up to a fifth of a window, so each
-# window spans at least five points.
+# Let the hold's step grow to a fiftieth of the hold, and to at most a fifth of
+# a window, so each window spans at least five points.
+HOLD_POINTS = 50
 WINDOW_POINTS = 5
+NODES = "nodes.txt"
+
+# Tighten the tolerances of both decks. Gmin is set to 1e-20 S because it moved
+# the transient's supply current and not the operating point's. On hvggf_x1 at
+# tt it added 350 pA to 0.28 pA at 1e-12 S, 0.36 pA at 1e-15 S and under 0.2 %
+# at 1e-20 S. abstol of 1e-14 A gave the currents of 1e-15 A within 0.01 % on
+# hvmaj3_x1 and one hvttmrdff_slow_x1, while 1e-15 A stopped the deck of eight
+# hvttmrdff_slow_x1 at its first timepoint.
+OPTIONS = "reltol=1e-4 abstol=1e-14 gmin=1e-20"
 
 
 class LeakageError(Exception):
@@ -217,7 +227,7 @@ UNITS = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "": 1.0}
 
 def power_unit(text, path, line):
     """Watts of one unit of leakage_power_unit."""
-    match = re.fullmatch(rf"\s*({bench.NUMBER})\s*([munpf]?)W\s*", text)
+    match = re.fullmatch(rf"\s*({runner.NUMBER})\s*([munpf]?)W\s*", text)
     if not match or float(match.group(1)) <= 0:
         raise LeakageError(f"{path}:{line}: leakage_power_unit {text!r} is not a power such as 1pW")
     return float(match.group(1)) * UNITS[match.group(2)]
@@ -285,7 +295,7 @@ def liberty_states(path, name):
     return list(states.values())
 
 
-# deck
+# decks
 
 def ramp(points, vdd):
     return " ".join(f"{moment:.3f}p {level * vdd:g}" for moment, level in points)
@@ -297,21 +307,29 @@ def step(level, moment):
 
 
 def schedule(cell, state):
-    """PWL points of every input. A flip-flop starts with D at Q, is clocked, released and given D."""
+    """PWL points of every input. A flip-flop starts with D at Q, is clocked, released if CK ends low, and given D."""
     levels = state.levels
     if not cell.flop:
         return {pin: [(0.0, 1 - levels[pin])] + step(levels[pin], START_PS) for pin in cell.inputs}
     release = START_PS + GAP_PS
-    write = release + GAP_PS
-    data = [(0.0, levels["Q"]), (write, levels["Q"]), (write + EDGE_PS, levels["D"])]
     ck = [(0.0, 0)] + step(1, START_PS)
+    write = release
     if levels["CK"] == 0:
         ck += step(0, release)
+        write += GAP_PS
+    data = [(0.0, levels["Q"]), (write, levels["Q"]), (write + EDGE_PS, levels["D"])]
     return {"D": data, "CK": ck}
 
 
 def active_ps(cell):
+    """End of the last edge of the longest writes."""
     return START_PS + (2 * GAP_PS if cell.flop else 0.0) + EDGE_PS
+
+
+def writes_s(cell, state):
+    """Length of the deck that clocks a state in, its last level held as long as every other."""
+    last = max(points[-1][0] for points in schedule(cell, state).values())
+    return (last + GAP_PS) * 1e-12
 
 
 def supply(vdd, hold, window):
@@ -319,18 +337,71 @@ def supply(vdd, hold, window):
     return " ".join(f"{seconds(moment)} {vdd:g}" for moment in (0.0, hold, hold + window, hold + 2 * window))
 
 
-def circuit(name, cell, state, vdd, hold, window):
+def nets(cell, state):
+    return {port: f"{port.lower()}_{state.name}" for port in cell.ports}
+
+
+def dut(name, cell, state):
     label = state.name
-    nets = {port: f"{port.lower()}_{label}" for port in cell.ports}
-    lines = [f"* {state.when}", f"vsupply_{label} vdd_{label} 0 PWL({supply(vdd, hold, window)})"]
-    for pin, points in schedule(cell, state).items():
-        lines.append(f"v{pin.lower()}_{label} {nets[pin]} 0 PWL({ramp(points, vdd)})")
-    lines.append(f"xdut_{label} {' '.join(nets[port] for port in cell.ports)} vdd_{label} 0 {name}")
-    return "\n".join(lines)
+    return f"xdut_{label} {' '.join(nets(cell, state)[port] for port in cell.ports)} vdd_{label} 0 {name}"
 
 
 def seconds(value):
     return f"{value * 1e3:.9g}m"
+
+
+def writes_deck(name, state, vdd, header, netlist):
+    """Clock a state in from the operating point, then save every node voltage."""
+    cell = CELLS[name]
+    label = state.name
+    lines = [f"* {state.when}", f"vsupply_{label} vdd_{label} 0 {vdd:g}"]
+    for pin, points in schedule(cell, state).items():
+        lines.append(f"v{pin.lower()}_{label} {nets(cell, state)[pin]} 0 PWL({ramp(points, vdd)})")
+    lines.append(dut(name, cell, state))
+    return runner.Deck(f"Leakage of {name} in {state.when}, writes", tuple(runner.signoff(header)), (netlist,),
+                       tuple(lines), stop=writes_s(cell, state), step=EDGE_PS * 1e-12, options=OPTIONS, save=NODES)
+
+
+def check_hold(name, hold):
+    cell = CELLS[name]
+    if hold * 1e12 < 2 * active_ps(cell):
+        raise LeakageError(f"{name}: a hold of {hold:g} s is shorter than twice the {active_ps(cell):.0f} ps of writes")
+
+
+def hold_step(hold, window):
+    return min(runner.hold_step(hold + 2 * window, HOLD_POINTS), window / WINDOW_POINTS)
+
+
+def hold_deck(name, state, vdd, header, netlist, nodes, hold=HOLD_S, window=WINDOW_S):
+    """Hold a state from the node voltages where its writes ended, every input at its last level."""
+    cell = CELLS[name]
+    check_hold(name, hold)
+    label = state.name
+    lines = [f"* {state.when}", f"vsupply_{label} vdd_{label} 0 PWL({supply(vdd, hold, window)})"]
+    for pin, points in schedule(cell, state).items():
+        lines.append(f"v{pin.lower()}_{label} {nets(cell, state)[pin]} 0 {points[-1][1] * vdd:g}")
+    lines.append(dut(name, cell, state))
+    control = measures(cell, state, hold, window) + [f"let points_{label} = length(time)", f"print points_{label}"]
+    return runner.Deck(f"Leakage of {name} in {state.when}, hold", tuple(runner.signoff(header)), (netlist,),
+                       tuple(lines), tuple(control), stop=hold + 2 * window, step=hold_step(hold, window),
+                       state=nodes, options=OPTIONS)
+
+
+def held_nodes(path, name, state):
+    """Node voltages of one state's circuit in a file that wrnodev wrote; every net of the cell must be there."""
+    cell = CELLS[name]
+    label = state.name
+    found = runner.read_nodes(path, LeakageError)
+
+    # Keep only the state's own nodes, since writes that finished on the
+    # runner's fine rung also saved the node of its step grid.
+    own = set(nets(cell, state).values()) | {f"vdd_{label}"}
+    nodes = {node: volts for node, volts in found.items() if node in own or node.startswith(f"xdut_{label}.")}
+    wanted = sorted(own) + [f"xdut_{label}.{net}" for net in cell.stored]
+    missing = [node for node in wanted if node not in nodes]
+    if missing:
+        raise LeakageError(f"{path} holds no voltage of {', '.join(missing)}")
+    return nodes
 
 
 def measures(cell, state, hold, window):
@@ -350,47 +421,6 @@ def names(cell, states):
     for state in states:
         wanted += [f"{kind}_{state.name}" for kind in ("early", "late", "out") + cell.stored]
     return wanted
-
-
-TEMPLATE = """\
-* Leakage of {name} in every when-state
-
-* corner and cells
-.include {header}
-.include {netlist}
-
-* options
-* Gmin is set to 1e-20 S because it moved the transient's supply current and
-* not the operating point's. On hvggf_x1 at tt it added 350 pA to 0.28 pA at
-* 1e-12 S, 0.36 pA at 1e-15 S and under 0.2 % at 1e-20 S. abstol of 1e-14 A
-* gave the currents of 1e-15 A within 0.01 % on hvmaj3_x1 and one
-* hvttmrdff_slow_x1, while 1e-15 A stopped the deck of eight
-* hvttmrdff_slow_x1 at its first timepoint. Gear is used because the
-* trapezoidal method stopped on a timestep too small as the step grew.
-.option reltol=1e-4 abstol=1e-14 gmin=1e-20 method=gear gminsteps=0
-
-{circuits}
-
-* analyses
-.control
-tran {step_ps:g}p {stop} 0 {max_step}
-{measures}
-quit
-.endc
-.end
-"""
-
-
-def deck(name, states, vdd, header, netlist, hold=HOLD_S, window=WINDOW_S):
-    cell = CELLS[name]
-    if hold * 1e12 < 2 * active_ps(cell):
-        raise LeakageError(f"{name}: a hold of {hold:g} s is shorter than twice the {active_ps(cell):.0f} ps of writes")
-    return TEMPLATE.format(
-        name=name, header=header, netlist=netlist,
-        circuits="\n\n".join(circuit(name, cell, state, vdd, hold, window) for state in states),
-        step_ps=STEP_PS, stop=seconds(hold + 2 * window), max_step=seconds(window / WINDOW_POINTS),
-        measures="\n".join(line for state in states for line in measures(cell, state, hold, window)),
-    )
 
 
 # comparison
@@ -441,7 +471,7 @@ def parse(text, wanted):
         # name the stop, which ngspice prints on stderr after the failed measures
         return stopped and f"the transient stopped early (ngspice: {stopped.group().strip()})"
 
-    return bench.parse(text, wanted, LeakageError, explain)
+    return runner.parse(text, wanted, LeakageError, explain)
 
 
 def measure(simulate, tables, vdd, report, hold=HOLD_S, window=WINDOW_S):
@@ -450,10 +480,13 @@ def measure(simulate, tables, vdd, report, hold=HOLD_S, window=WINDOW_S):
     # One state a run: a deck of eight TMR cells took longer than eight decks of one.
     def run(name, state):
         begun = time.monotonic()
-        text = simulate(name, [state], hold, window)
-        values = parse(text, names(CELLS[name], [state]))
+        writes, held = simulate(name, state, hold, window)
+        label = f"{name} {state.when}"
+        values = parse(held.text, names(CELLS[name], [state]) + [f"points_{state.name}"])
         errors = compare(name, [state], values, vdd, report)
-        report(f"{name} {state.when}: simulated in {time.monotonic() - begun:.1f} s")
+        report(f"{label}: writes in {writes.cpu:.1f} s of CPU ({writes.integration}), hold in "
+               f"{values[f'points_{state.name}']:.0f} time points and {held.cpu:.1f} s of CPU ({held.integration})")
+        report(f"{label}: simulated in {time.monotonic() - begun:.1f} s")
         return errors
 
     # two runs at a time
@@ -467,13 +500,25 @@ def measure(simulate, tables, vdd, report, hold=HOLD_S, window=WINDOW_S):
     return max(errors)
 
 
-def runner(folder, header, netlist, vdd, kit):
-    """One single-threaded ngspice process and one folder per cell and state."""
+def simulator(folder, header, netlist, vdd, kit):
+    """Writes and hold of one state, each a single-threaded ngspice run in a folder of its own."""
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    run = bench.Runner(folder, kit, lambda label, name, states, hold, window: deck(name, states, vdd, header, netlist,
-                                                                                  hold, window), LeakageError)
-    return lambda name, states, hold, window: run("_".join([name, *(state.name for state in states)]), name, states,
-                                                  hold, window)
+
+    def simulate(name, state, hold, window):
+        check_hold(name, hold)
+        place = Path(folder) / f"{name}_{state.name}"
+
+        # clock the state in
+        writes = runner.run(writes_deck(name, state, vdd, header, netlist), place / "writes", kit, LeakageError)
+        parse(writes.text, [])
+
+        # hold it from where the writes ended
+        nodes = held_nodes(writes.folder / NODES, name, state)
+        held = runner.run(hold_deck(name, state, vdd, header, netlist, nodes, hold, window), place / "hold", kit,
+                          LeakageError)
+        return writes, held
+
+    return simulate
 
 
 def cells(argv):
@@ -510,7 +555,7 @@ def main(argv=None, root=Path(".")):
         corner, vdd, folder, header, netlist, kit = setting(chosen)
         # read every Liberty file ahead of the simulations
         tables = {name: liberty_states(Path(root) / LIBERTY / corner / f"{name}.lib", name) for name in chosen}
-        worst = measure(runner(folder, header, netlist, vdd, kit), tables, vdd, report)
+        worst = measure(simulator(folder, header, netlist, vdd, kit), tables, vdd, report)
     except LeakageError as error:
         report(f"failed: {error}")
         return 1

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import bench
+from .runner import Deck, signoff, template
 
 CELLS = ("hvttmrdff_tight_x1", "hvttmrdff_slow_x1")
 COPIES = (0, 1, 2)
@@ -21,6 +22,15 @@ REST = 0.10
 # at tt and ss, in less than half the run time.
 EDGE_PS = 100.0
 MAX_STEP_PS = EDGE_PS / 2
+
+# Keep the first step of 1 ps and the reltol of 1e-4 (ngspice's default is
+# 1e-3) with which the bench's figures were taken.
+START_STEP_PS = 1.0
+OPTIONS = "reltol=1e-4"
+
+# Read final levels 1 ps before the stop time, since the run's last point can
+# land one rounding short of it, and a find at the stop time then fails.
+FINAL_READ_PS = 1.0
 
 # Let D fall once before the two measured edges, so the off stacks of the
 # guard gates and lines start from where a write leaves them and not from the
@@ -115,7 +125,8 @@ def edges_measures(vdd):
                 f"meas tran delay_{edge}_{copy} trig v(d) val={half} td={start:.3f}p {edge}=1 "
                 f"targ v({data_node(copy)}) val={half} td={start:.3f}p {edge}=1",
             ]
-    lines += [f"meas tran rest_end_{copy} find v({data_node(copy)}) at={DELAY_STOP_PS:.3f}p" for copy in COPIES]
+    end = DELAY_STOP_PS - FINAL_READ_PS
+    lines += [f"meas tran rest_end_{copy} find v({data_node(copy)}) at={end:.3f}p" for copy in COPIES]
     return lines
 
 
@@ -152,7 +163,7 @@ def trial_measures(trial, vdd):
     stored = f"v(xdut_{name}.q{trial.copy})"
     return [
         f"meas tran written_{name} find {stored} at={CLOCK_PS:.3f}p",
-        f"meas tran stored_{name} find {stored} at={CAPTURE_STOP_PS:.3f}p",
+        f"meas tran stored_{name} find {stored} at={CAPTURE_STOP_PS - FINAL_READ_PS:.3f}p",
         f"meas tran dpin_{name} when v(d_{name})={vdd / 2:g} rise=1",
         f"meas tran ckpin_{name} when v(ck_{name})={vdd / 2:g} rise=2",
     ]
@@ -173,11 +184,11 @@ def deck(label, items, cell, vdd, header, netlist):
         stop = CAPTURE_STOP_PS
     else:
         raise OffsetError(f"{label}: a run holds either one edges cell or capture trials alone")
-    return TEMPLATE.read_text().format(
-        label=label, cell=cell, header=header, netlist=netlist, vdd=f"{vdd:g}",
-        circuits="\n\n".join(circuits), stop_ps=f"{stop:.3f}", max_step_ps=f"{MAX_STEP_PS:g}",
-        measures="\n".join(measure_lines),
-    )
+    text = TEMPLATE.read_text().format(label=label, cell=cell, vdd=f"{vdd:g}", circuits="\n\n".join(circuits),
+                                       measures="\n".join(measure_lines))
+    title, circuit_lines, control = template(TEMPLATE, text, ("measures",), OffsetError)
+    return Deck(title, tuple(signoff(header)), (netlist,), circuit_lines, control["measures"], stop=stop * 1e-12,
+                step=MAX_STEP_PS * 1e-12, start_step=START_STEP_PS * 1e-12, options=OPTIONS)
 
 
 def parse(text, wanted):

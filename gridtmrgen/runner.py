@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -77,6 +78,10 @@ class Deck:
     save: str = None
 
     def __post_init__(self):
+        for name in ("corner", "circuit", "control", "op_control"):
+            lines = getattr(self, name)
+            if not isinstance(lines, (list, tuple)) or not all(isinstance(line, str) for line in lines):
+                raise RunError(f"{self.title}: {name} must be a sequence of deck lines, not {type(lines).__name__}")
         if not self.op and self.stop <= 0:
             raise RunError(f"{self.title}: a deck needs an operating point or a transient")
         if self.stop > 0 and not 0 < self.step <= self.stop:
@@ -210,6 +215,9 @@ def run(deck, folder, kit, error=RunError, ladder=LADDER):
             attempts.append(f"{rung}: no time point ({first_failure(text)})")
             continue
         if end >= deck.stop * (1 - END_TOLERANCE):
+            if attempts:
+                print(f"runner: {deck.title} finished with {rung} after {'; '.join(attempts)}", file=sys.stderr,
+                      flush=True)
             return Result(text, rung, place, cpu, attempts + [rung])
         stopped = end
         attempts.append(f"{rung}: stopped at {end * 1e9:.4g} ns of {deck.stop * 1e9:.4g} ns")
@@ -222,6 +230,32 @@ def first_failure(text):
         if re.search(FAILURE, line, re.IGNORECASE):
             return line.strip()
     return ""
+
+
+def template(path, text, labels, error=RunError):
+    """Title, circuit lines and control groups of a filled deck template.
+
+    The control groups follow the circuit, each under its label line; their
+    labels are left out, since the runner writes them into its .control block.
+    """
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("* "):
+        raise error(f"{path} does not begin with a title line")
+    circuit, found, current = [], {}, None
+    for line in lines[1:]:
+        label = line[2:].strip() if line.startswith("* ") else None
+        if label in labels:
+            current = found.setdefault(label, [])
+        elif current is None:
+            circuit.append(line)
+        elif line.strip():
+            current.append(line)
+    missing = [label for label in labels if label not in found]
+    if missing:
+        raise error(f"{path} has no group {', '.join(missing)}")
+    while circuit and not circuit[-1].strip():
+        circuit.pop()
+    return lines[0][2:], tuple(circuit), {label: tuple(group) for label, group in found.items()}
 
 
 def parse(text, wanted, error=RunError, explain=None):

@@ -2,14 +2,13 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
+from . import runner
 from .tmr import VOTES
 
 TAU_RISE_PS = 5.0
@@ -25,8 +24,21 @@ RUNS = {"tt": ("tt", CHARGE_FC), "ss": ("ss", CHARGE_FC), "tt_2000fC": ("tt", 2 
 EXTRACT = "PATH=$PWD/.venv/bin:$PATH signoff extract signoff/hvlib.toml"
 LOAD = "hvdff_x1"
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+WIDTH_TEMPLATE = BENCHES / "strike_width.sp"
+LOCK_TEMPLATE = BENCHES / "lock_strike.sp"
+
+# Put 1 aF on every net, because floating nets in the delay-line stacks
+# otherwise stop the run (time step too small). reltol is tightened as it was
+# when the study's figures were first taken, and so is the first step.
+OPTIONS = "reltol=1e-4 cshunt=1e-18"
+LOCK_OPTIONS = "reltol=1e-4"
+START_STEP_PS = 1.0
+
+# The strike's current falls to 7 % of its peak 400 ps after it starts, and
+# the runner's fine rung steps at most 1 ps over that window.
+FINE_PS = 400.0
+HELD_RAMP_NS = 1.0
 
 
 class StrikeError(Exception):
@@ -274,8 +286,8 @@ def node(case, net):
     return "n" if net == case.driver.output else f"n_{net.lower()}"
 
 
-def circuit(case, charge_fc, strike_ns, vdd):
-    """The driver in the case's state with three flip-flop pins on its output, and the currents on the struck net."""
+def circuit(case):
+    """The driver in the case's state with three flip-flop pins on its output."""
     driver, state = case.driver, case.state
     supplies = {"VDD": "vdd", "VSS": "0"}
     connections = []
@@ -293,75 +305,96 @@ def circuit(case, charge_fc, strike_ns, vdd):
         ports = {"D": "0", "CK": "0", "Q": f"q_load{copy}"}
         ports[NETS[case.net]] = "n"
         lines.append(f"xload{copy} {ports['D']} {ports['CK']} {ports['Q']} vdd 0 {LOAD}")
-    for net, value in state.initial.items():
-        lines.append(f".ic v({node(case, net)})={vdd if value else 0}")
-
-    # add the strike and the source that holds its peak current in the second run
-    struck = node(case, case.node)
-    source, sink = (struck, "0") if case.level == "high" else ("vdd", struck)
-    peak = peak_current_ma(charge_fc)
-    lines.append(f"istrike {source} {sink} EXP(0 {peak:.6g}m {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p)")
-    lines.append(f"ihold {source} {sink} PWL(0 0 1n 0)")
     return "\n".join(lines)
 
 
+def initial(case, vdd):
+    """Stored values of a TMR driver's copies, pinned while ngspice solves the operating point."""
+    return {node(case, net): vdd if value else 0 for net, value in case.state.initial.items()}
+
+
+def poles(case):
+    """Nodes between which a current pulls the struck net away from its level."""
+    struck = node(case, case.node)
+    return (struck, "0") if case.level == "high" else ("vdd", struck)
+
+
+def strike_source(case, charge_fc, strike_ns):
+    source, sink = poles(case)
+    peak = peak_current_ma(charge_fc)
+    return "\n".join([
+        f"* one {charge_fc:g} fC double-exponential strike at {strike_ns:g} ns",
+        f"istrike {source} {sink} EXP(0 {peak:.6g}m {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p)",
+    ])
+
+
+def held_source(case, charge_fc):
+    """The strike's peak current ramped up over 1 ns and held, since solving for it at once fails on some nets."""
+    source, sink = poles(case)
+    return "\n".join([
+        f"* the peak current of one {charge_fc:g} fC strike, ramped up over {HELD_RAMP_NS:g} ns and held",
+        f"ihold {source} {sink} PWL(0 0 {HELD_RAMP_NS:g}n {peak_current_ma(charge_fc):.6g}m)",
+    ])
+
+
 def names(case):
-    """Measurements that every case must give; away and back come only from an output that crosses."""
-    required = ["peak", "swing"] + [f"rest_{net.lower()}" for net in case.watched]
-    return required + ["held"] if case.held else required
+    """Measurements that every strike run must give; away and back come only from an output that crosses."""
+    return ["peak", "swing"] + [f"rest_{net.lower()}" for net in case.watched]
 
 
 def measures(case, strike_ns, vdd):
     struck = f"v({node(case, case.node)})"
     if case.output_level == "high":
-        away, back, extreme = "fall", "rise", "min"
+        away, back, extreme, beyond = "fall", "rise", "min", "<"
     else:
-        away, back, extreme = "rise", "fall", "max"
+        away, back, extreme, beyond = "rise", "fall", "max", ">"
     lines = [
         f"let half = {vdd / 2}",
         f"meas tran peak {'min' if case.level == 'high' else 'max'} {struck} from={strike_ns}n",
         f"meas tran swing {extreme} v(n) from={strike_ns}n",
-        f"meas tran away when v(n)=$&half {away}=1 td={strike_ns}n",
-        f"meas tran back when v(n)=$&half {back}=1 td={strike_ns}n",
+        f"if swing {beyond} half",
+        f"  meas tran away when v(n)=$&half {away}=1 td={strike_ns}n",
+        f"  meas tran back when v(n)=$&half {back}=1 td={strike_ns}n",
+        "end",
     ]
     rest_ns = strike_ns - 0.1
     lines += [f"meas tran rest_{net.lower()} find v({node(case, net)}) at={rest_ns:.6g}n" for net in case.watched]
     return "\n".join(lines)
 
 
-def deck(corner, case, netlist, probe_text, charge_fc=CHARGE_FC, strike_ns=1.0, stop_ns=4.0, hold_ns=3.0):
+def fill(template, **fields):
+    """Title, circuit lines and measures of a filled template."""
+    title, lines, control = runner.template(template, template.read_text().format(**fields), ("measures",),
+                                            StrikeError)
+    return title, lines, control["measures"]
+
+
+def window(strike_ns):
+    """The strike, from its start until its current has fallen to 7 % of the peak, as the runner's fastest event."""
+    return strike_ns * 1e-9, strike_ns * 1e-9 + FINE_PS * 1e-12
+
+
+def deck(corner, case, netlist, probe_text, kit, charge_fc=CHARGE_FC, strike_ns=1.0, stop_ns=4.0):
     process, vdd, temp = CORNERS[corner]
-    template = (BENCHES / "strike_width.sp").read_text()
-    peak = peak_current_ma(charge_fc)
-
-    # ramp the held current up instead of solving for it at once, which fails to converge on some nets
-    hold = []
-    if case.held:
-        hold = [f"alter @istrike[exp] = [ 0 0 {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p ]",
-                f"alter @ihold[pwl] = [ 0 0 1n {peak:.6g}m ]",
-                f"tran 10p {hold_ns}n",
-                f"meas tran held find v({node(case, case.node)}) at={hold_ns - 0.5}n"]
-    return template.format(
-        process=process, netlist=netlist, vdd=vdd, temp=temp, charge_fc=charge_fc,
-        strike_ns=strike_ns, stop_ns=stop_ns, max_step_ps=TAU_RISE_PS, driver=probe_text,
-        circuit=circuit(case, charge_fc, strike_ns, vdd), measures=measures(case, strike_ns, vdd),
-        hold="\n".join(hold),
-    )
+    title, lines, control = fill(WIDTH_TEMPLATE, driver=probe_text, circuit=circuit(case),
+                                 source=strike_source(case, charge_fc, strike_ns),
+                                 measures=measures(case, strike_ns, vdd))
+    return runner.Deck(title, tuple(runner.models(process, temp, vdd, kit)), (netlist,), lines, control,
+                       stop=stop_ns * 1e-9, step=TAU_RISE_PS * 1e-12, start_step=START_STEP_PS * 1e-12,
+                       state=initial(case, vdd), options=OPTIONS, event=window(strike_ns))
 
 
-def parse(text, names):
-    """Read 'name = value' lines of ngspice's measurements; every name must be there."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(rf"\s*(\w+)\s*=\s*({NUMBER})(\s|$)", line)
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-        elif re.match(r"\s*\w+\s*=", line) and "failed" not in line:
-            raise StrikeError(f"cannot read the measurement line {line.strip()!r}")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise StrikeError(f"ngspice gave no value for {', '.join(missing)}")
-    return values
+def held_deck(corner, case, netlist, probe_text, kit, charge_fc=CHARGE_FC, hold_ns=3.0):
+    """The second run, which holds the strike's peak current on the struck net, or None where no peak is checked."""
+    if not case.held:
+        return None
+    process, vdd, temp = CORNERS[corner]
+    found = f"meas tran held find v({node(case, case.node)}) at={hold_ns - 0.5}n"
+    title, lines, control = fill(WIDTH_TEMPLATE, driver=probe_text, circuit=circuit(case),
+                                 source=held_source(case, charge_fc), measures=found)
+    return runner.Deck(title + ", peak current held", tuple(runner.models(process, temp, vdd, kit)), (netlist,),
+                       lines, control, stop=hold_ns * 1e-9, step=runner.hold_step(hold_ns * 1e-9),
+                       start_step=START_STEP_PS * 1e-12, state=initial(case, vdd), options=OPTIONS)
 
 
 def check_rest(values, case, vdd, tolerance=REST_TOLERANCE):
@@ -460,21 +493,24 @@ def lock_circuit(drive, charge_fc, strike_ns):
     return "\n".join(lines)
 
 
-def lock_deck(corner, netlist, charge_fc=1000.0, strike_ns=5.0, stop_ns=8.0):
+def lock_names():
+    return [f"{when}{copy}_x{drive}" for drive in DRIVES for copy in range(3) for when in ("before", "after")]
+
+
+def lock_deck(corner, netlist, kit, charge_fc=1000.0, strike_ns=5.0, stop_ns=8.0):
     process, vdd, temp = CORNERS[corner]
-    template = (BENCHES / "lock_strike.sp").read_text()
     measure_lines = []
     for drive in DRIVES:
         for copy in range(3):
             node = f"v(q{copy}_x{drive})"
             measure_lines.append(f"meas tran before{copy}_x{drive} find {node} at={strike_ns - 0.5}n")
             measure_lines.append(f"meas tran after{copy}_x{drive} find {node} at={stop_ns}n")
-    return template.format(
-        process=process, netlist=netlist, vdd=vdd, temp=temp, strike_ns=strike_ns, stop_ns=stop_ns,
-        max_step_ps=TAU_RISE_PS,
-        circuits="\n\n".join(lock_circuit(drive, charge_fc, strike_ns) for drive in DRIVES),
-        measures="\n".join(measure_lines),
-    )
+    title, lines, control = fill(LOCK_TEMPLATE, strike_ns=f"{strike_ns:g}",
+                                 circuits="\n\n".join(lock_circuit(drive, charge_fc, strike_ns) for drive in DRIVES),
+                                 measures="\n".join(measure_lines))
+    return runner.Deck(title, tuple(runner.models(process, temp, vdd, kit)), (netlist,), lines, control,
+                       stop=stop_ns * 1e-9, step=TAU_RISE_PS * 1e-12, start_step=START_STEP_PS * 1e-12,
+                       options=LOCK_OPTIONS, event=window(strike_ns))
 
 
 def lock_results(values, vdd):
@@ -494,28 +530,16 @@ def lock_results(values, vdd):
     return flipped
 
 
-def simulate(folder, deck_text, names):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copyfile(kit / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck_text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    (folder / "ngspice.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise StrikeError(f"ngspice failed, see {folder / 'ngspice.out'}")
-    output = done.stdout + done.stderr
-    stuck = [sign for sign in ("solution failed", "Timestep too small", "aborted") if sign in output]
-    if stuck:
-        raise StrikeError(f"ngspice did not finish a run ({stuck[0]}), see {folder / 'ngspice.out'}")
-    return parse(done.stdout, names)
+def pdk():
+    """The kit that PDK_ROOT points to."""
+    if not os.environ.get("PDK_ROOT"):
+        raise StrikeError("PDK_ROOT is not set; it must point to the folder that holds ihp-sg13g2")
+    return Path(os.environ["PDK_ROOT"]) / runner.KIT
 
 
-def lock_run(corner, netlist, folder, charge_fc=1000.0):
-    names = [f"{when}{copy}_x{drive}" for drive in DRIVES for copy in range(3) for when in ("before", "after")]
-    values = simulate(folder, lock_deck(corner, Path(netlist).resolve(), charge_fc), names)
+def lock_run(corner, netlist, folder, kit, charge_fc=1000.0):
+    values, _ = runner.simulate(lock_deck(corner, Path(netlist).resolve(), kit, charge_fc), folder, kit,
+                                lock_names(), StrikeError)
     return lock_results(values, CORNERS[corner][1])
 
 
@@ -538,9 +562,14 @@ def check_peaks(rows, vdd, tolerance=PEAK_TOLERANCE):
                               f"peak current held, outside {tolerance:.0%}")
 
 
-def run(corner, case, netlist, probe_text, folder, charge_fc=CHARGE_FC):
+def run(corner, case, netlist, probe_text, folder, kit, charge_fc=CHARGE_FC):
     vdd = CORNERS[corner][1]
-    values = simulate(folder, deck(corner, case, Path(netlist).resolve(), probe_text, charge_fc), names(case))
+    netlist = Path(netlist).resolve()
+    values, _ = runner.simulate(deck(corner, case, netlist, probe_text, kit, charge_fc), folder, kit, names(case),
+                                StrikeError)
+    held = held_deck(corner, case, netlist, probe_text, kit, charge_fc)
+    if held is not None:
+        values |= runner.simulate(held, Path(folder) / "held", kit, ["held"], StrikeError)[0]
     check_rest(values, case, vdd)
     return result(values, vdd, case)
 
@@ -688,6 +717,7 @@ def report(all_rows, steps, locks, drivers, path):
 def study(drivers, load, out, doc):
     paths = netlists(drivers, load)
     probes = {driver.name: probe(driver, *driver_text(driver, paths)) for driver in drivers}
+    kit = pdk()
 
     # give every simulation a folder and an ngspice process of its own
     jobs = {}
@@ -695,15 +725,15 @@ def study(drivers, load, out, doc):
         for case in every_case(drivers):
             if charge == CHARGE_FC or case.stepped:
                 jobs[("width", run_name, case.name)] = (
-                    run, corner, case, paths[LOAD], probes[case.driver.name], out / run_name / case.name, charge)
+                    run, corner, case, paths[LOAD], probes[case.driver.name], out / run_name / case.name, kit, charge)
     for corner in CORNERS:
-        jobs[("lock", corner)] = (lock_run, corner, paths[LOAD], out / f"lock_{corner}", CHARGE_FC)
-    jobs[("lock", "tt_10fC")] = (lock_run, "tt", paths[LOAD], out / "lock_tt_10fC", 10.0)
+        jobs[("lock", corner)] = (lock_run, corner, paths[LOAD], out / f"lock_{corner}", kit, CHARGE_FC)
+    jobs[("lock", "tt_10fC")] = (lock_run, "tt", paths[LOAD], out / "lock_tt_10fC", kit, 10.0)
 
-    # run them on one worker a core, the largest driver first
+    # run them on one worker a core that this process may use, the largest driver first
     size = {key: len(job[4]) if key[0] == "width" else 0 for key, job in jobs.items()}
     done = {}
-    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         futures = {pool.submit(jobs[key][0], *jobs[key][1:]): key for key in sorted(jobs, key=size.get, reverse=True)}
         try:
             for future in as_completed(futures):

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from gridtmrgen import bench, blockstrike
+from gridtmrgen import blockstrike, runner
 
 TREE = (CASES / "blockstrike_tree.v").read_text()
 TEXT = (CASES / "blockstrike_measures.txt").read_text()
@@ -14,6 +14,9 @@ DESIGN = blockstrike.block(TREE, "blockstrike_tree.v")
 CASE = blockstrike.Case("tt", 1, "clock_2")
 VDD = 3.3
 ERROR = blockstrike.BlockStrikeError
+KIT = Path("/pdk") / runner.KIT
+EXTRA = dict.fromkeys(blockstrike.REGISTERS, 25.0)
+NODES = {"strobe": 0.0, "lock_q_0": 3.3}
 
 
 def changed(text, name, value):
@@ -28,7 +31,7 @@ def dropped(text, name):
 
 
 def decide(text, case=CASE):
-    values = bench.parse(text, blockstrike.names(DESIGN, case), ERROR)
+    values = runner.parse(text, blockstrike.names(DESIGN, case), ERROR)
     return blockstrike.outcome(values, DESIGN, case, VDD)
 
 
@@ -81,19 +84,45 @@ def test_block_refuses_positional_connections():
         blockstrike.block(text, "tree")
 
 
-# the deck
-def test_deck_strikes_away_from_the_level_and_asks_for_every_measurement():
-    extra = {cell: 25.0 for cell in blockstrike.REGISTERS}
-    low = blockstrike.deck(DESIGN, CASE, Path("/cells.spice"), extra)
-    high = blockstrike.deck(DESIGN, blockstrike.Case("ss", 0, "strobe_gf_c"), Path("/cells.spice"), extra)
+# the decks
+def test_write_deck_starts_every_copy_at_the_other_value():
+    low = blockstrike.write_deck(DESIGN, "tt", 1, Path("/cells.spice"), EXTRA, KIT)
+    high = blockstrike.write_deck(DESIGN, "ss", 0, Path("/cells.spice"), EXTRA, KIT)
+    text = low.text()
+    print(text.splitlines()[0])
+    assert ".ic v(lock_q_0)=0" in text and ".ic v(lock_q_0)=3" in high.text()
+    assert "vstrobe strobe 0 PWL(0n 0 0.5n 0 0.6n 3.3 5.5n 3.3 5.6n 0)" in text
+    assert "vlock lock_in 0 PWL(0n 0 6.5n 0 6.6n 3.3)" in text
+    assert "istrike" not in text and "wrnodev nodes.txt" in text
+    assert "tran 1.0000e-12 1.400000000e-08 0 2.0000e-11\n" in text
+    assert ".option klu gminsteps=0 method=gear reltol=1e-4 cshunt=1e-18" in text
+    for name in blockstrike.write_names(DESIGN):
+        assert re.search(rf"meas tran {name} ", text), name
+
+
+def test_strike_deck_strikes_away_from_the_level_and_asks_for_every_measurement():
+    low = blockstrike.deck(DESIGN, CASE, Path("/cells.spice"), EXTRA, KIT, NODES).text()
+    high = blockstrike.deck(DESIGN, blockstrike.Case("ss", 0, "strobe_gf_c"), Path("/cells.spice"), EXTRA, KIT,
+                            NODES).text()
     print(low.splitlines()[0])
-    assert "istrike vdd clock_2 EXP(0 6.89655m 14.5n 5p 14.5n 150p)" in low
+    assert "istrike vdd clock_2 EXP(0 6.89655m 0.5n 5p 0.5n 150p)" in low
     assert "istrike strobe_gf_c 0 EXP(" in high
-    assert ".ic v(lock_q_0)=0" in low and ".ic v(lock_q_0)=3" in high
+    assert "vstrobe strobe 0 0\n" in low and "vlock lock_in 0 3.3\n" in low and "vlock lock_in 0 0\n" in high
+    assert ".ic v(strobe)=0\n" in low and ".ic v(lock_q_0)=3.3\n" in low
     assert "xstrobe_gf strobe strobe_filtered vdd 0 strobe_gf_c strobe_gf_ai strobe_gf_ad probe_hvggf_x1" in low
     assert low.count(f" {blockstrike.GUARD}\n") == 8 * 3 + 6
-    for name in blockstrike.names(DESIGN, CASE):
+    assert "tran 1.0000e-12 6.500000000e-09 0 5.0000e-12\n" in low
+    assert "meas tran rest_lock_q_0 find v(lock_q_0) at=0.4n" in low
+    assert "meas tran end_lock_voted find v(lock_voted) at=6.5n" in low
+    for name in blockstrike.strike_names(DESIGN, CASE):
         assert re.search(rf"meas tran {name} ", low), name
+
+
+def test_strike_deck_steps_finely_over_the_strike_alone():
+    deck = blockstrike.deck(DESIGN, CASE, Path("/cells.spice"), EXTRA, KIT, NODES)
+    assert deck.event == pytest.approx((0.5e-9, 0.9e-9))
+    grid = next(line for line in deck.text("fine").splitlines() if line.startswith("vrunner_grid"))
+    assert grid.split("pwl(")[1].split()[0] == "5.000000e-10"
 
 
 def test_register_wiring_checks_the_guard_gates(tmp_path):
@@ -166,8 +195,10 @@ def test_ngspice_exit_code_fails(tmp_path, monkeypatch):
     (kit / "libs.tech" / "ngspice" / ".spiceinit").write_text("* kit\n")
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(ERROR, match="ngspice failed with code 1"):
-        blockstrike.run(DESIGN, CASE, tmp_path / "cells.spice", dict.fromkeys(blockstrike.REGISTERS, 25.0),
-                        tmp_path / "run", kit, 60.0)
+        blockstrike.write(DESIGN, "tt", 1, tmp_path / "cells.spice", EXTRA, tmp_path / "write", kit, 60.0)
+    written = blockstrike.Written({}, NODES)
+    with pytest.raises(ERROR, match="ngspice failed with code 1"):
+        blockstrike.run(DESIGN, CASE, tmp_path / "cells.spice", EXTRA, tmp_path / "run", kit, 60.0, written)
 
 
 # the state at the strike
@@ -286,7 +317,7 @@ def test_real_output():
     text = REAL.read_text()
     case = blockstrike.Case(*re.search(r"case (\w+) (\d) (\w+)", text.splitlines()[0]).groups())
     case = blockstrike.Case(case.corner, int(case.stored), case.net)
-    values = bench.parse(text, blockstrike.names(DESIGN, case), ERROR)
+    values = runner.parse(text, blockstrike.names(DESIGN, case), ERROR)
     row = blockstrike.outcome(values, DESIGN, case, blockstrike.CORNERS[case.corner][1])
     print(f"real: {row['case']} {row['widths']}, {'passes' if row['passed'] else 'fails'}")
     assert row["passed"]
@@ -324,20 +355,78 @@ def test_run_without_a_result_fails_its_corner(tmp_path):
     assert "| 1 of 2 | FAIL |" in text
 
 
+def test_write_without_a_result_fails_only_its_strikes(tmp_path, monkeypatch):
+    rtl = tmp_path / "cfgreg8.v"
+    rtl.write_text(TREE)
+    (tmp_path / "out").mkdir()
+    monkeypatch.setattr(blockstrike, "copy_netlists", lambda cells, source, folder: {})
+    monkeypatch.setattr(blockstrike, "register_wiring", lambda paths, design: EXTRA)
+    monkeypatch.setattr(blockstrike, "cells_text", lambda design, paths: "* cells\n")
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    values = runner.parse(TEXT, blockstrike.write_names(DESIGN), ERROR)
+
+    def write(design, corner, stored, cells, extra, folder, kit, wire_ff):
+        if stored == 0:
+            raise ERROR(f"write of 0 at {corner}: the transient ended before its stop time in every run")
+        return blockstrike.Written(values, NODES)
+
+    def run(design, case, cells, extra, folder, kit, wire_ff, written):
+        assert written.nodes == NODES
+        return decide(TEXT, case)
+
+    monkeypatch.setattr(blockstrike, "write", write)
+    monkeypatch.setattr(blockstrike, "run", run)
+    _, _, rows, _ = blockstrike.study(rtl, tmp_path, tmp_path / "out", ("tt",), ["clock_2", "lock_d"], (1, 0),
+                                      workers=2)
+    verdicts = {row["case"]: "error" not in row for row in rows["tt"]}
+    print(f"study: {verdicts}")
+    assert verdicts == {"tt_clock_2_1": True, "tt_lock_d_1": True, "tt_clock_2_0": False, "tt_lock_d_0": False}
+    assert "write of 0 at tt" in rows["tt"][2]["error"]
+
+
 # writing the report again from the run folders
+def earlier_run(folder, deck, rung="gear", stopped=None, ended=None):
+    """A run folder as the runner leaves it for one rung."""
+    place = folder if rung == "gear" else folder / rung
+    place.mkdir(parents=True)
+    (place / "deck.sp").write_text(deck.text(rung, stopped))
+    (place / "ngspice.out").write_text(f"{TEXT}\nrunner_end = {ended or deck.stop:.9e}\n")
+    return place
+
+
 def test_reread_takes_only_an_unchanged_deck(tmp_path):
-    extra = dict.fromkeys(blockstrike.REGISTERS, 25.0)
     cells = tmp_path / "cells.spice"
+    write_folder = tmp_path / "write_tt_1"
+    place = earlier_run(write_folder, blockstrike.write_deck(DESIGN, "tt", 1, cells, EXTRA, KIT, 60.0))
+    (place / blockstrike.NODES).write_text("* Intermediate Transient Solution\n.ic v(strobe) = 0\n"
+                                           ".ic v(lock_q_0) = 3.3\n")
+    written = blockstrike.rewrite(DESIGN, "tt", 1, cells, EXTRA, write_folder, KIT, 60.0)
+    assert written.nodes == NODES and written.values["start_lock_q_0"] == pytest.approx(-0.0021)
     folder = tmp_path / CASE.name
-    folder.mkdir()
-    (folder / "deck.sp").write_text(blockstrike.deck(DESIGN, CASE, cells, extra))
-    (folder / "ngspice.out").write_text(TEXT)
-    assert blockstrike.reread(DESIGN, CASE, cells, extra, folder, tmp_path, 60.0)["passed"]
+    earlier_run(folder, blockstrike.deck(DESIGN, CASE, cells, EXTRA, KIT, NODES, 60.0))
+    assert blockstrike.reread(DESIGN, CASE, cells, EXTRA, folder, KIT, 60.0, written)["passed"]
     with pytest.raises(ERROR, match="not the deck this bench writes now"):
-        blockstrike.reread(DESIGN, CASE, cells, extra, folder, tmp_path, 50.0)
+        blockstrike.reread(DESIGN, CASE, cells, EXTRA, folder, KIT, 50.0, written)
+    with pytest.raises(ERROR, match="not the deck this bench writes now"):
+        blockstrike.reread(DESIGN, CASE, cells, EXTRA, folder, KIT, 60.0, blockstrike.Written({}, {"strobe": 0.1}))
+    with pytest.raises(ERROR, match="not the deck this bench writes now"):
+        blockstrike.rewrite(DESIGN, "tt", 1, cells, EXTRA, write_folder, KIT, 50.0)
     (folder / "ngspice.out").unlink()
     with pytest.raises(ERROR, match="no earlier run"):
-        blockstrike.reread(DESIGN, CASE, cells, extra, folder, tmp_path, 60.0)
+        blockstrike.reread(DESIGN, CASE, cells, EXTRA, folder, KIT, 60.0, written)
+
+
+def test_reread_takes_the_rung_that_finished(tmp_path):
+    cells = tmp_path / "cells.spice"
+    deck = blockstrike.deck(DESIGN, CASE, cells, EXTRA, KIT, NODES, 60.0)
+    written = blockstrike.Written({}, NODES)
+    folder = tmp_path / CASE.name
+    earlier_run(folder, deck, ended=0.6e-9)
+    with pytest.raises(ERROR, match="no earlier run .* that finished"):
+        blockstrike.reread(DESIGN, CASE, cells, EXTRA, folder, KIT, 60.0, written)
+    place = earlier_run(folder, deck, "trap")
+    print(f"reread from {place.relative_to(tmp_path)}")
+    assert blockstrike.reread(DESIGN, CASE, cells, EXTRA, folder, KIT, 60.0, written)["passed"]
 
 
 # wiring from the routed block
@@ -354,7 +443,7 @@ def test_spef_gives_every_routed_net():
     print(f"spef: clock_2 {wiring['clock_2']:.1f} fF")
     assert wiring["strobe_filtered"] == pytest.approx(1.0) and set(wiring) == set(blockstrike.routed(DESIGN))
     assert blockstrike.spef_wiring(spef_text("1 FF"), DESIGN, "s")["strobe_filtered"] == pytest.approx(0.001)
-    text = blockstrike.deck(DESIGN, CASE, Path("/cells.spice"), dict.fromkeys(blockstrike.REGISTERS, 25.0), wiring)
+    text = blockstrike.deck(DESIGN, CASE, Path("/cells.spice"), EXTRA, KIT, NODES, wiring).text()
     assert f"cwire_lock_q_0 lock_q_0 0 {wiring['lock_q_0']:.4g}f" in text
 
 

@@ -2,6 +2,7 @@ import pytest
 
 from conftest import CASES
 from gridtmrgen import filter as ggf
+from gridtmrgen import runner
 
 VDD = 3.3
 LOW, HIGH = ggf.BRACKET_PS
@@ -13,8 +14,9 @@ SWITCH = {"rise": 205.0, "fall": 475.0}
 class Stub:
     """Answers each run with ngspice's lines, passing every pulse at least as wide as its polarity's cut-off."""
 
-    def __init__(self, cutoffs, drop=None, extra="", line=LINE, switch=SWITCH):
+    def __init__(self, cutoffs, drop=None, extra="", line=LINE, switch=SWITCH, supply=""):
         self.cutoffs = cutoffs
+        self.supply = supply
         self.drop = drop
         self.extra = extra
         self.line = line
@@ -23,6 +25,8 @@ class Stub:
 
     def __call__(self, label, pulses, leakage):
         self.runs.append((label, pulses))
+        if leakage:
+            return "supply_a0 = 2.766e-13\nsupply_a1 = 3.330e-13\n" + self.supply
         lines = []
         for pulse in pulses:
             rest, active = ggf.levels(pulse.polarity, VDD)
@@ -36,8 +40,6 @@ class Stub:
                 switch = self.switch[pulse.polarity] * 1e-12
                 lines.append(f"line_{pulse.name}          =  {line:e} targ=  6.8e-09 trig=  5.4e-09")
                 lines.append(f"switch_{pulse.name}        =  {switch:e} targ=  7.0e-09 trig=  6.8e-09")
-        if leakage:
-            lines += ["supply_a0 = 2.766e-13", "supply_a1 = 3.330e-13"]
         lines = [line for line in lines if self.drop is None or not line.startswith(self.drop + " ")]
         return "\n".join(lines) + "\n" + self.extra
 
@@ -77,8 +79,9 @@ def test_runs_in_lockstep_after_the_ends():
     stub = Stub({"rise": 1570.0, "fall": 1663.0})
     figures = measure(stub)
     labels = [label for label, _ in stub.runs]
-    assert labels == ["ends"] + [f"step{step}" for step in range(1, ggf.STEPS + 1)] + ["checks"]
-    assert all(sorted(pulse.polarity for pulse in pulses) == ["fall", "rise"] for _, pulses in stub.runs[1:-1])
+    assert labels == ["ends", "leakage"] + [f"step{step}" for step in range(1, ggf.STEPS + 1)] + ["checks"]
+    assert all(sorted(pulse.polarity for pulse in pulses) == ["fall", "rise"] for _, pulses in stub.runs[2:-1])
+    assert stub.runs[1][1] == stub.runs[0][1]
     assert figures["long_passed"] == 1
     assert figures["line_case_passed"] == 0
     assert figures["short_excursion_pct"] == pytest.approx(5.0)
@@ -172,11 +175,17 @@ def test_output_not_at_rest_before_the_pulse():
         measure(stub)
 
 
+def test_leakage_from_a_pseudo_transient_fails():
+    text = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    with pytest.raises(ggf.FilterError, match="no operating point for leakage: source stepping failed"):
+        measure(Stub({"rise": 1570.0, "fall": 1663.0}, supply=text))
+
+
 def test_parse_real_output():
     text = (CASES / "ggf_ends.txt").read_text()
     pulses = [ggf.Pulse("wide", polarity, HIGH, timing=True) for polarity in ggf.POLARITIES]
     pulses += [ggf.Pulse("narrow", polarity, LOW) for polarity in ggf.POLARITIES]
-    values = ggf.parse(text, ggf.names(pulses, leakage=True))
+    values = ggf.parse(text, ggf.names(pulses) + ["supply_a0", "supply_a1"])
     assert [ggf.passed(values, pulse, VDD) for pulse in pulses] == [True, True, False, False]
     assert 1000e-12 < values["line_wide_rise"] < 2000e-12
     assert 0 < values["supply_a0"] < 1e-11
@@ -184,16 +193,73 @@ def test_parse_real_output():
 
 def test_deck():
     pulses = [ggf.Pulse("wide", polarity, HIGH, timing=True) for polarity in ggf.POLARITIES]
-    text = ggf.deck("ends", pulses, VDD, "/x/header.spice", "/x/cells.spice", leakage=True)
-    assert text.startswith("* Guard-gate filter hvggf_x1")
+    text = ggf.deck("ends", pulses, VDD, "/x/header.spice", "/x/cells.spice").text()
+    print(text)
+    assert text.startswith("* Guard-gate filter hvggf_x1: pulses on A, run ends\n")
     assert ".include /x/header.spice\n.include /x/cells.spice" in text
+    assert "* load supply\nvsupply_load vload 0 3.3" in text
     assert "xdut_wide_rise a_wide_rise y_wide_rise vdd_wide_rise 0 hvggf_x1" in text
     assert ("va_wide_fall a_wide_fall 0 PWL(0.000p 0 200.000p 0 350.000p 3.3 5350.000p 3.3 5500.000p 0 "
             "10350.000p 0 10500.000p 3.3)") in text
     assert "meas tran peak_wide_fall min v(y_wide_fall) from=5350.000p" in text
     assert "targ v(xdut_wide_rise.ad) val=1.65 td=5350.000p rise=1" in text
-    assert "tran 1p 15350.000p 0 15p" in text
-    assert "op\nlet supply_a0 = -i(vsupply_wide_fall)\nlet supply_a1 = -i(vsupply_wide_rise)" in text
+    assert "\nop\n" not in text
+
+
+def test_leakage_deck():
+    pulses = [ggf.Pulse("wide", polarity, HIGH, timing=True) for polarity in ggf.POLARITIES]
+    deck = ggf.deck("leakage", pulses, VDD, "/x/header.spice", "/x/cells.spice", leakage=True)
+    assert deck.op and deck.stop == 0 and deck.control == ()
+    assert deck.options == "reltol=1e-4"
+    text = deck.text()
+    assert "xdut_wide_fall a_wide_fall y_wide_fall vdd_wide_fall 0 hvggf_x1" in text
+    assert (".control\nop\nlet supply_a0 = -i(vsupply_wide_fall)\nlet supply_a1 = -i(vsupply_wide_rise)\n"
+            "print supply_a0 supply_a1\nquit\n") in text
+    assert "tran " not in text and "meas " not in text
+
+
+def test_deck_steps_and_options():
+    pulses = [ggf.Pulse("step", polarity, 1600.0) for polarity in ggf.POLARITIES]
+    deck = ggf.deck("step1", pulses, VDD, "/x/header.spice", "/x/cells.spice")
+    assert (deck.stop, deck.step, deck.start_step) == pytest.approx((11950e-12, 30e-12, 1e-12))
+    assert ggf.MAX_STEP_PS == ggf.EDGE_PS / 5
+    assert not deck.op and deck.op_control == ()
+    assert deck.options == "reltol=1e-4"
+    text = deck.text()
+    assert "tran 1.0000e-12 1.195000000e-08 0 3.0000e-11\n" in text
+    assert ".option klu gminsteps=0 method=gear reltol=1e-4\n" in text
+    assert "\nop\n" not in text
+
+    # every measure stands in the control block after the transient
+    control = text.split(".control\n")[1].split("\n")
+    measures = [line for line in control if line.startswith("meas ")]
+    assert len(measures) == 3 * len(pulses)
+    assert control.index(measures[0]) > control.index("print runner_end")
+
+    # the final level is read 1 ps before the stop time
+    assert "meas tran rest_step_fall find v(y_step_fall) at=11949.000p" in text
+
+
+def test_template_leaves_options_and_analyses_to_the_runner():
+    template = ggf.TEMPLATE.read_text().lower()
+    for word in (".option", ".control", ".endc", ".end\n", "tran ", "gminsteps", "method", "{header}", "{netlist}"):
+        assert word not in template, word
+    assert template.startswith("* guard-gate filter hvggf_x1")
+
+
+def test_template_without_a_measures_group():
+    with pytest.raises(ggf.FilterError, match="has no group measures"):
+        runner.template(ggf.TEMPLATE, "* title\nv1 a 0 1\n* leakage\nprint x\n", ("leakage", "measures"),
+                        ggf.FilterError)
+
+
+def test_groups_of_a_template():
+    title, circuit, control = runner.template(
+        ggf.TEMPLATE, "* run a\n\n* supply\nv1 a 0 1\n\n* leakage\nop_line\n\n* measures\n"
+        "meas tran x find v(a) at=1n\n", ("leakage", "measures"))
+    assert title == "run a"
+    assert circuit == ("", "* supply", "v1 a 0 1")
+    assert control == {"leakage": ("op_line",), "measures": ("meas tran x find v(a) at=1n",)}
 
 
 def test_pulse_shorter_than_its_edges():

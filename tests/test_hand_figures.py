@@ -4,14 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from gridtmrgen import bench, characterise, liberty
+from gridtmrgen import liberty, runner
 
 from conftest import ROOT
 
 EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL = ROOT / "views" / "liberty" / "tt"
 VDD = 3.3
-KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / bench.KIT
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / runner.KIT
 
 # thick oxide of sg13_hv_nmos and sg13_hv_pmos (the kit's sg13g2_moshv_mod.lib:
 # toxo 7.4256 nm, epsroxo 3.9, lov 63.9 nm on each side)
@@ -53,10 +53,15 @@ def pin(library, name):
     return liberty.children(liberty.children(library, "cell")[0], "pin", name)[0]
 
 
-def simulate(tmp_path, lines, wanted):
-    deck = "\n".join(["* hand figure", f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt", ".temp 25",
-                      *lines, ".end", ""])
-    return bench.parse(bench.ngspice(tmp_path, deck, KIT, RuntimeError), wanted, RuntimeError)
+def operating_point(circuit, control, includes=()):
+    """A deck that solves the operating point at tt and 25 C, then runs the control lines."""
+    return runner.Deck("hand figure", tuple(runner.models("tt", 25, VDD, KIT)), includes, tuple(circuit), op=True,
+                       op_control=tuple(control))
+
+
+def simulate(folder, circuit, control, wanted):
+    values, _ = runner.simulate(operating_point(circuit, control), folder, KIT, wanted, RuntimeError)
+    return values
 
 
 @pytest.fixture(autouse=True)
@@ -89,8 +94,7 @@ def test_delay_slope_against_drive_current(tmp_path):
         f"vfull full 0 {VDD}", f"vhalf half 0 {VDD / 2}",
         f"xa full full 0 0 sg13_hv_nmos {driver[0]['line']}",
         f"xb half full 0 0 sg13_hv_nmos {driver[0]['line']}",
-        ".control", "op", "let full_a = -i(vfull)", "let half_a = -i(vhalf)", "print full_a", "print half_a",
-        ".endc"], ["full_a", "half_a"])
+    ], ["let full_a = -i(vfull)", "let half_a = -i(vhalf)", "print full_a", "print half_a"], ["full_a", "half_a"])
     current = (values["full_a"] + values["half_a"]) / 2
     hand = (loads[4] - loads[2]) * VDD / 2 / current
     print(f"Q of hvdff_x1 falling from {loads[2] * 1e15:g} to {loads[4] * 1e15:g} fF: Liberty {stated * 1e12:.0f} ps, "
@@ -120,15 +124,13 @@ def test_leakage_state_against_device_currents(tmp_path):
 
     # Read the cell's node voltages to 15 digits: an on device carries a leakage
     # path's current at a drop of picovolts, which 6 digits round to nothing.
-    lines = [f".include {EXTRACTED / f'{cell}.spice'}", f"vsup vdd 0 {VDD}", *(f"v{p} {p} 0 {VDD}" for p in "abc"),
-             f"xdut a b c y vdd 0 {cell}", ".control", "set numdgt=15", "op", "print all", ".endc"]
-    deck = "\n".join(["* hand figure", f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt", ".temp 25",
-                      *lines, ".end", ""])
-    printed = bench.ngspice(tmp_path / "cell", deck, KIT, RuntimeError)
+    circuit = [f"vsup vdd 0 {VDD}", *(f"v{p} {p} 0 {VDD}" for p in "abc"), f"xdut a b c y vdd 0 {cell}"]
+    deck = operating_point(circuit, ["set numdgt=15", "print all"], (EXTRACTED / f"{cell}.spice",))
+    printed = runner.run(deck, tmp_path / "cell", KIT, RuntimeError).text
     voltages = {"VDD": VDD, "VSS": 0.0, "A": VDD, "B": VDD, "C": VDD}
-    for name, volts in re.findall(rf"^xdut\.(\w+) = ({bench.NUMBER})$", printed, re.M):
+    for name, volts in re.findall(rf"^xdut\.(\w+) = ({runner.NUMBER})$", printed, re.M):
         voltages[name] = float(volts)
-    voltages["Y"] = float(re.search(rf"^y = ({bench.NUMBER})$", printed, re.M)[1])
+    voltages["Y"] = float(re.search(rf"^y = ({runner.NUMBER})$", printed, re.M)[1])
     assert {"out", "x", "px", "n1", "p1"} <= set(voltages), f"node voltages missing from {tmp_path / 'cell'}"
 
     # each device alone between sources at those voltages
@@ -143,9 +145,8 @@ def test_leakage_state_against_device_currents(tmp_path):
             if net == "VDD":
                 supplies.append(f"v{node}")
         lines.append(f"x{k} {' '.join(nodes)} {device['kind']} {device['line']}")
-    lines += [".control", "op", "let drawn = " + " + ".join(f"-i({source})" for source in supplies),
-              "print drawn", ".endc"]
-    current = simulate(tmp_path / "devices", lines, ["drawn"])["drawn"]
+    control = ["let drawn = " + " + ".join(f"-i({source})" for source in supplies), "print drawn"]
+    current = simulate(tmp_path / "devices", lines, control, ["drawn"])["drawn"]
     hand = current * VDD
     print(f"{cell} in A&B&C: Liberty {stated * 1e12:.4f} pW, devices from VDD {hand * 1e12:.4f} pW")
     assert 0.95 < stated / hand < 1.05

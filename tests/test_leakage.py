@@ -1,15 +1,19 @@
 import os
+import stat
+import sys
+import textwrap
 import time
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES, ROOT
-from gridtmrgen import leakage
+from gridtmrgen import leakage, runner
 
 VDD = 3.3
 MAJ3 = CASES / "leakage_hvmaj3.lib"
 GGF = CASES / "leakage_hvggf.lib"
+POINTS = 68
 
 
 def amperes(power_pw):
@@ -17,8 +21,12 @@ def amperes(power_pw):
     return -power_pw * 1e-12 / VDD
 
 
+def result(text, cpu=0.5):
+    return runner.Result(text, "gear", Path("run"), cpu, ["gear"])
+
+
 class Stub:
-    """Answers a cell's run with ngspice's lines. Each state draws its Liberty power
+    """Answers a state's writes and hold with ngspice's lines. Each state draws its Liberty power
     times factor in both windows unless powers gives (first, second) in pW, and
     every output and copy stands at the level of the state unless levels gives one."""
 
@@ -30,21 +38,22 @@ class Stub:
         self.extra = extra
         self.runs = []
 
-    def __call__(self, name, states, hold, window):
+    def __call__(self, name, state, hold, window):
         self.runs.append((name, hold, window))
         cell = leakage.CELLS[name]
-        lines = [f"Circuit: * leakage of {name} in every when-state", "No. of Data Rows : 139"]
-        for state in states:
-            label = state.name
-            first, second = self.powers.get(label, (state.liberty_pw * self.factor,) * 2)
-            lines.append(f"early_{label}  =  {amperes(first):.9e} from=  {hold:e} to=  {hold + window:e}")
-            lines.append(f"late_{label}   =  {amperes(second):.9e} from=  {hold + window:e} to=  {hold + 2 * window:e}")
-            wanted = state.levels["Q"] if cell.flop else cell.logic(state.levels)
-            for net in ("out",) + cell.stored:
-                level = self.levels.get(f"{net}_{label}", wanted * VDD)
-                lines.append(f"{net}_{label}  =  {level:e}")
+        label = state.name
+        lines = [f"Circuit: * leakage of {name} in {state.when}, hold", "No. of Data Rows : 68",
+                 f"runner_end = {hold + 2 * window:e}"]
+        first, second = self.powers.get(label, (state.liberty_pw * self.factor,) * 2)
+        lines.append(f"early_{label}  =  {amperes(first):.9e} from=  {hold:e} to=  {hold + window:e}")
+        lines.append(f"late_{label}   =  {amperes(second):.9e} from=  {hold + window:e} to=  {hold + 2 * window:e}")
+        wanted = state.levels["Q"] if cell.flop else cell.logic(state.levels)
+        for net in ("out",) + cell.stored:
+            level = self.levels.get(f"{net}_{label}", wanted * VDD)
+            lines.append(f"{net}_{label}  =  {level:e}")
+        lines.append(f"points_{label} = {POINTS:e}")
         lines = [line for line in lines if self.drop is None or not line.startswith(self.drop + " ")]
-        return "\n".join(lines) + "\n" + self.extra
+        return result("runner_end = 3.06e-08\n", 1.5), result("\n".join(lines) + "\n" + self.extra)
 
 
 def quiet(text):
@@ -215,6 +224,13 @@ def test_progress_lines():
     assert "hvggf_x1 !A: Liberty 0.909 pW, simulated 0.9272 pW, error 2.00 %" in lines
     assert "hvggf_x1 A: Liberty 1.102 pW, simulated 1.124 pW, error 2.00 %" in lines
     assert sorted(line.split(":")[0] for line in lines if ": simulated in " in line) == ["hvggf_x1 !A", "hvggf_x1 A"]
+    assert ("hvggf_x1 A: writes in 1.5 s of CPU (gear), hold in 68 time points and 0.5 s of CPU (gear)"
+            in lines)
+
+
+def test_missing_time_points():
+    with pytest.raises(leakage.LeakageError, match="no value for points_a1"):
+        run(Stub(drop="points_a1"))
 
 
 def test_garbled_current_line():
@@ -252,40 +268,216 @@ def test_output_follows_majority():
         run(Stub(levels={"out_a1_b1_c0": 0.0}), "hvmaj3_x1", MAJ3)
 
 
-# deck
+# decks
 
-def test_flip_flop_deck():
+def test_flip_flop_writes():
     states = [state("hvttmrdff_slow_x1", "!D&!CK&Q", 15.0), state("hvttmrdff_slow_x1", "D&CK&!Q", 15.0)]
-    text = leakage.deck("hvttmrdff_slow_x1", states, VDD, "/x/header.spice", "/x/cells.spice")
-    assert text.startswith("* Leakage of hvttmrdff_slow_x1 in every when-state\n")
-    assert ".include /x/header.spice\n.include /x/cells.spice" in text
-    assert ".option reltol=1e-4 abstol=1e-14 gmin=1e-20 method=gear gminsteps=0" in text
-    assert "vsupply_d0_ck0_q1 vdd_d0_ck0_q1 0 PWL(0m 3.3 80m 3.3 90m 3.3 100m 3.3)" in text
-    assert ("vd_d0_ck0_q1 d_d0_ck0_q1 0 PWL(0.000p 3.3 20500.000p 3.3 20600.000p 0)") in text
-    assert ("vck_d0_ck0_q1 ck_d0_ck0_q1 0 PWL(0.000p 0 500.000p 0 600.000p 3.3 10500.000p 3.3 "
-            "10600.000p 0)") in text
+    deck = leakage.writes_deck("hvttmrdff_slow_x1", states[0], VDD, "/x/header.spice", "/x/cells.spice")
+    text = deck.text()
+    print(text)
+    assert text.startswith("* Leakage of hvttmrdff_slow_x1 in !D&!CK&Q, writes\n.include /x/header.spice\n"
+                           ".include /x/cells.spice\n")
+    assert ".option klu gminsteps=0 method=gear reltol=1e-4 abstol=1e-14 gmin=1e-20\n" in text
+    assert "vsupply_d0_ck0_q1 vdd_d0_ck0_q1 0 3.3\n" in text
+    assert "vd_d0_ck0_q1 d_d0_ck0_q1 0 PWL(0.000p 3.3 20500.000p 3.3 20600.000p 0)" in text
+    assert "vck_d0_ck0_q1 ck_d0_ck0_q1 0 PWL(0.000p 0 500.000p 0 600.000p 3.3 10500.000p 3.3 10600.000p 0)" in text
+    assert "xdut_d0_ck0_q1 d_d0_ck0_q1 ck_d0_ck0_q1 q_d0_ck0_q1 vdd_d0_ck0_q1 0 hvttmrdff_slow_x1" in text
+    assert "tran 1.0000e-11 3.060000000e-08 0 1.0000e-10\n" in text
+    assert text.endswith("wrnodev nodes.txt\nquit\n.endc\n.end\n")
+    assert "meas" not in text
+
+    # give D one gap after the clock where CK ends high
+    text = leakage.writes_deck("hvttmrdff_slow_x1", states[1], VDD, "/x/header.spice", "/x/cells.spice").text()
     assert "vck_d1_ck1_q0 ck_d1_ck1_q0 0 PWL(0.000p 0 500.000p 0 600.000p 3.3)\n" in text
-    assert "xdut_d1_ck1_q0 d_d1_ck1_q0 ck_d1_ck1_q0 q_d1_ck1_q0 vdd_d1_ck1_q0 0 hvttmrdff_slow_x1" in text
-    assert "tran 10p 100m 0 2m\n" in text
-    assert "meas tran early_d1_ck1_q0 avg i(vsupply_d1_ck1_q0) from=80m to=90m" in text
-    assert "meas tran late_d1_ck1_q0 avg i(vsupply_d1_ck1_q0) from=90m to=100m" in text
-    assert "meas tran q2_d0_ck0_q1 find v(xdut_d0_ck0_q1.q2) at=100m" in text
+    assert "vd_d1_ck1_q0 d_d1_ck1_q0 0 PWL(0.000p 0 10500.000p 0 10600.000p 3.3)" in text
+    assert "tran 1.0000e-11 2.060000000e-08 0 1.0000e-10\n" in text
 
 
-def test_combinational_deck():
-    states = leakage.liberty_states(MAJ3, "hvmaj3_x1")
-    text = leakage.deck("hvmaj3_x1", states, 3.0, "h", "n", hold=1e-6, window=0.5e-6)
+def test_combinational_writes():
+    states = {item.name: item for item in leakage.liberty_states(MAJ3, "hvmaj3_x1")}
+    text = leakage.writes_deck("hvmaj3_x1", states["a1_b0_c1"], 3.0, "h", "n").text()
     assert "va_a1_b0_c1 a_a1_b0_c1 0 PWL(0.000p 0 500.000p 0 600.000p 3)" in text
     assert "vb_a1_b0_c1 b_a1_b0_c1 0 PWL(0.000p 3 500.000p 3 600.000p 0)" in text
     assert "xdut_a1_b0_c1 a_a1_b0_c1 b_a1_b0_c1 c_a1_b0_c1 y_a1_b0_c1 vdd_a1_b0_c1 0 hvmaj3_x1" in text
-    assert "meas tran out_a1_b0_c1 find v(y_a1_b0_c1) at=0.002m" in text
-    assert "tran 10p 0.002m 0 0.0001m\n" in text
-    assert text.count("vsupply_") == 8 * 3
+    assert "tran 1.0000e-11 1.060000000e-08 0 1.0000e-10\n" in text
+    assert text.count("vsupply_") == 1
+
+
+def stored_nodes(label="d1_ck1_q0", q=0.0):
+    """Node voltages of an hvtmrdff_x1 state as the writes leave them, with a node of the runner's fine rung."""
+    nodes = {f"vdd_{label}": 3.3, f"d_{label}": 3.3, f"ck_{label}": 3.3, f"q_{label}": q,
+             f"xdut_{label}.q0": q, f"xdut_{label}.q1": q, f"xdut_{label}.q2": q,
+             f"xdut_{label}.xcopy0_xgd_dp5": 3.2863, f"xdut_{label}.xcopy2_xgc_dn6": 5.22887e-10}
+    lines = ["* Intermediate Transient Solution", "* Recorded at simulation time: 2.06e-08"]
+    lines += [f".ic v({node}) = {volts:g}" for node, volts in nodes.items()]
+    return "\n".join(lines + [".ic v(runner_grid) = 0.001", ""])
+
+
+def test_hold_starts_from_the_writes(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(stored_nodes())
+    item = state("hvtmrdff_x1", "D&CK&!Q", 14.0)
+    nodes = leakage.held_nodes(path, "hvtmrdff_x1", item)
+    assert "runner_grid" not in nodes and nodes["xdut_d1_ck1_q0.xcopy2_xgc_dn6"] == 5.22887e-10
+    text = leakage.hold_deck("hvtmrdff_x1", item, VDD, "/x/header.spice", "/x/cells.spice", nodes).text()
+    print(text)
+    assert text.startswith("* Leakage of hvtmrdff_x1 in D&CK&!Q, hold\n")
+    assert ".ic v(xdut_d1_ck1_q0.xcopy0_xgd_dp5)=3.2863\n.ic v(xdut_d1_ck1_q0.xcopy2_xgc_dn6)=5.22887e-10\n" in text
+    assert ".ic v(q_d1_ck1_q0)=0\n" in text and "runner_grid" not in text
+
+    # hold every input where the writes left it
+    assert "vd_d1_ck1_q0 d_d1_ck1_q0 0 3.3\nvck_d1_ck1_q0 ck_d1_ck1_q0 0 3.3\n" in text
+    assert "vsupply_d1_ck1_q0 vdd_d1_ck1_q0 0 PWL(0m 3.3 80m 3.3 90m 3.3 100m 3.3)" in text
+    assert "PWL(0.000p" not in text and " uic" not in text
+    assert ".option klu gminsteps=0 method=gear reltol=1e-4 abstol=1e-14 gmin=1e-20\n" in text
+    assert "meas tran early_d1_ck1_q0 avg i(vsupply_d1_ck1_q0) from=80m to=90m" in text
+    assert "meas tran late_d1_ck1_q0 avg i(vsupply_d1_ck1_q0) from=90m to=100m" in text
+    assert "meas tran q2_d1_ck1_q0 find v(xdut_d1_ck1_q0.q2) at=100m" in text
+    assert "let points_d1_ck1_q0 = length(time)\nprint points_d1_ck1_q0\n" in text
+
+
+@pytest.mark.parametrize("hold,window,largest", [
+    (leakage.HOLD_S, leakage.WINDOW_S, 2e-3),
+    (1e-6, 1e-6, 3e-6 / leakage.HOLD_POINTS),
+    (80e-3, 1e-3, 1e-3 / leakage.WINDOW_POINTS),
+])
+def test_hold_step_from_the_hold(hold, window, largest):
+    item = state("hvtmrdff_x1", "D&CK&!Q", 14.0)
+    deck = leakage.hold_deck("hvtmrdff_x1", item, VDD, "h", "n", {"q_d1_ck1_q0": 0.0}, hold, window)
+    assert deck.step == pytest.approx(largest)
+    assert deck.stop == pytest.approx(hold + 2 * window)
+    assert deck.step > 100 * leakage.EDGE_PS * 1e-12
+    tran = next(line for line in deck.text().splitlines() if line.startswith("tran "))
+    assert float(tran.split()[-1]) == pytest.approx(largest, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", list(leakage.CELLS))
+def test_writes_step_from_the_edges(name):
+    cell = leakage.CELLS[name]
+    levels = {"D": 1, "CK": 0, "Q": 1} if cell.flop else {pin: 1 for pin in cell.inputs}
+    deck = leakage.writes_deck(name, leakage.State("x", levels, 1.0), VDD, "h", "n")
+    assert deck.step == pytest.approx(leakage.EDGE_PS * 1e-12)
+    assert deck.save == "nodes.txt" and not deck.state and not deck.power_up
+
+
+@pytest.mark.parametrize("text,words", [
+    ("* Intermediate Transient Solution\n", "holds no node voltage"),
+    (".ic v(q_d1_ck1_q0) = 1.2.3\n", "cannot read"),
+    (".ic v(q_d1_ck1_q0) = 0\n.ic v(xdut_d1_ck1_q0.q0) = 0\n", "holds no voltage of ck_d1_ck1_q0, d_d1_ck1_q0, "
+                                                                 "vdd_d1_ck1_q0, xdut_d1_ck1_q0.q1, xdut_d1_ck1_q0.q2"),
+    (stored_nodes(label="d1_ck1_q1"), "holds no voltage of ck_d1_ck1_q0"),
+])
+def test_garbled_node_file(tmp_path, text, words):
+    path = tmp_path / "nodes.txt"
+    path.write_text(text)
+    with pytest.raises(leakage.LeakageError, match=words):
+        leakage.held_nodes(path, "hvtmrdff_x1", state("hvtmrdff_x1", "D&CK&!Q", 14.0))
+
+
+def test_missing_node_file(tmp_path):
+    with pytest.raises(leakage.LeakageError, match="cannot read the node voltages .*nodes.txt"):
+        leakage.held_nodes(tmp_path / "nodes.txt", "hvtmrdff_x1", state("hvtmrdff_x1", "D&CK&!Q", 14.0))
 
 
 def test_hold_shorter_than_the_writes():
     with pytest.raises(leakage.LeakageError, match="shorter than twice the 20600 ps of writes"):
-        leakage.deck("hvdff_x1", [state("hvdff_x1", "D&CK&Q", 2.0)], VDD, "h", "n", hold=40e-9)
+        leakage.hold_deck("hvdff_x1", state("hvdff_x1", "D&CK&Q", 2.0), VDD, "h", "n", {}, hold=40e-9)
+
+
+# writes and hold through the runner, against a stub ngspice
+
+# Stand-in for ngspice. The writes deck leaves the node file that
+# STUB_NODES says; the hold deck answers its measures of voltages from its own
+# .ic lines, and its windows with STUB_EARLY and STUB_LATE amperes.
+NGSPICE = textwrap.dedent("""\
+    #!{python}
+    import os, re
+    deck = open("deck.sp").read()
+    with open(os.environ["STUB_DECKS"], "a") as decks:
+        decks.write(deck.splitlines()[0] + "\\n")
+    stop = float(re.search(r"^tran \\S+ (\\S+)", deck, re.MULTILINE).group(1))
+    print(f"runner_end = {{stop:e}}")
+    if "wrnodev nodes.txt" in deck:
+        nodes = os.environ["STUB_NODES"]
+        if nodes != "missing":
+            open("nodes.txt", "w").write(nodes)
+    else:
+        held = dict(re.findall(r"^\\.ic v\\(([^)]+)\\)=(\\S+)$", deck, re.MULTILINE))
+        for name, node in re.findall(r"^meas tran (\\w+) find v\\(([^)]+)\\)", deck, re.MULTILINE):
+            print(f"{{name}} = {{float(held[node]):e}}")
+        for name, kind in re.findall(r"^meas tran ((early|late)_\\w+) avg", deck, re.MULTILINE):
+            print(f"{{name}} = {{os.environ['STUB_' + kind.upper()]}}")
+        label = re.search(r"^let (points_\\w+)", deck, re.MULTILINE).group(1)
+        print(f"{{label}} = 6.800000e+01")
+    """)
+
+
+@pytest.fixture
+def ngspice(tmp_path, monkeypatch):
+    """A stub ngspice first on PATH, a kit with a .spiceinit, and a setter of the stub's answers."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(NGSPICE.format(python=sys.executable))
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("STUB_DECKS", str(tmp_path / "decks.txt"))
+    kit = tmp_path / "pdk" / runner.KIT
+    (kit / "libs.tech" / "ngspice").mkdir(parents=True)
+    (kit / "libs.tech" / "ngspice" / ".spiceinit").write_text("* kit\n")
+
+    def answer(nodes, early=amperes(14.0), late=amperes(14.0)):
+        monkeypatch.setenv("STUB_NODES", nodes)
+        monkeypatch.setenv("STUB_EARLY", f"{early:e}")
+        monkeypatch.setenv("STUB_LATE", f"{late:e}")
+        return leakage.simulator(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice", VDD, kit)
+
+    answer.decks = tmp_path / "decks.txt"
+    return answer
+
+
+def held(simulate):
+    tables = {"hvtmrdff_x1": [state("hvtmrdff_x1", "D&CK&!Q", 14.0)]}
+    lines = []
+    worst = leakage.measure(simulate, tables, VDD, lines.append)
+    print("\n".join(lines))
+    return worst, lines
+
+
+def test_hold_runs_from_the_saved_nodes(ngspice, tmp_path):
+    worst, lines = held(ngspice(stored_nodes()))
+    assert worst == pytest.approx(0.0, abs=1e-4)
+    assert ngspice.decks.read_text().splitlines() == ["* Leakage of hvtmrdff_x1 in D&CK&!Q, writes",
+                                                      "* Leakage of hvtmrdff_x1 in D&CK&!Q, hold"]
+    place = tmp_path / "run" / "hvtmrdff_x1_d1_ck1_q0"
+    assert (place / "writes" / "nodes.txt").read_text() == stored_nodes()
+    deck = (place / "hold" / "deck.sp").read_text()
+    assert ".ic v(xdut_d1_ck1_q0.xcopy2_xgc_dn6)=5.22887e-10\n" in deck
+    assert "tran 2.0000e-04 1.000000000e-01 0 2.0000e-03\n" in deck
+    assert any("hold in 68 time points" in line for line in lines)
+
+
+def test_hold_that_leaves_the_state_fails(ngspice):
+    with pytest.raises(leakage.LeakageError, match="D&CK&!Q: Q is at 3.300 V at the end, not at 0 V"):
+        held(ngspice(stored_nodes(q=3.3)))
+
+
+@pytest.mark.parametrize("nodes,words", [
+    ("missing", "cannot read the node voltages .*writes/nodes.txt"),
+    (".ic v(q_d1_ck1_q0) = 0.1.2\n", "nodes.txt: cannot read"),
+    ("* Intermediate Transient Solution\n", "holds no node voltage"),
+    (stored_nodes(label="d0_ck0_q0"), "holds no voltage of ck_d1_ck1_q0"),
+])
+def test_writes_without_good_nodes_fail(ngspice, nodes, words):
+    with pytest.raises(leakage.LeakageError, match=words):
+        held(ngspice(nodes))
+    assert ngspice.decks.read_text().splitlines() == ["* Leakage of hvtmrdff_x1 in D&CK&!Q, writes"]
+
+
+def test_unsettled_hold_fails(ngspice):
+    simulate = ngspice(stored_nodes(), early=amperes(14.2), late=amperes(14.0))
+    with pytest.raises(leakage.LeakageError, match=r"D&CK&!Q: not settled, 14.2 pW .* 14 pW .* 1.43 % apart"):
+        held(simulate)
 
 
 # command
@@ -314,7 +506,7 @@ def liberty_tree(root, source=GGF):
 def test_main_prints_one_figure(signoff_environment, monkeypatch, capsys):
     liberty_tree(signoff_environment)
     stub = Stub(powers={"a0": (0.909 * 1.03,) * 2})
-    monkeypatch.setattr(leakage, "runner", lambda *arguments: stub)
+    monkeypatch.setattr(leakage, "simulator", lambda *arguments: stub)
     assert leakage.main(["hvggf_x1"], root=signoff_environment) == 0
     captured = capsys.readouterr()
     assert captured.out == "max_error_pct = 3\n"
@@ -358,8 +550,14 @@ def test_short_hold_is_unsettled(tmp_path):
     assert models.is_file(), f"no HV models at {models}"
     header = tmp_path / "header.spice"
     header.write_text(f"* tt\n.lib {models} mos_tt\n.temp 25\n.param vdd={VDD:g}\n")
-    simulate = leakage.runner(tmp_path, header, netlist, VDD, kit)
+    simulate = leakage.simulator(tmp_path, header, netlist, VDD, kit)
     begun = time.monotonic()
     with pytest.raises(leakage.LeakageError, match="not settled") as failure:
         run(simulate, hold=1e-6, window=1e-6)
     print(f"leakage short hold: {failure.value} ({time.monotonic() - begun:.1f} s)", flush=True)
+
+    # check that the hold started from the writes' node voltages
+    for label in ("a0", "a1"):
+        nodes = runner.read_nodes(tmp_path / f"hvggf_x1_{label}" / "writes" / "nodes.txt")
+        deck = (tmp_path / f"hvggf_x1_{label}" / "hold" / "deck.sp").read_text()
+        assert f".ic v(xdut_{label}.cp)={nodes[f'xdut_{label}.cp']:.9g}\n" in deck

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from gridtmrgen import offset
+from gridtmrgen import offset, runner
 
 VDD = 3.3
 NOMINAL = 300.0
@@ -293,31 +293,64 @@ def test_negative_offset_fails_the_comparison():
 
 
 def test_edges_deck():
-    text = offset.deck("edges", [offset.Edges()], "hvttmrdff_tight_x1", VDD, "/x/header.spice", "/x/cells.spice")
+    deck = offset.deck("edges", [offset.Edges()], "hvttmrdff_tight_x1", VDD, "/x/header.spice", "/x/cells.spice")
+    text = deck.text()
+    print(text)
     assert text.startswith("* Sampling offsets of the temporal TMR cell hvttmrdff_tight_x1, run edges\n")
     assert ".include /x/header.spice\n.include /x/cells.spice" in text
+    assert "* supply\nvsupply vdd 0 3.3" in text
     assert ("vdin din 0 PWL(0.000p 0 200.000p 0 300.000p 3.3 8200.000p 3.3 8300.000p 0 16200.000p 0 "
             "16300.000p 3.3)") in text
     assert "vck ck 0 0\nxdut d ck q vdd 0 hvttmrdff_tight_x1" in text
     assert "xp_d d din vdd vdd sg13_hv_pmos w=0.76u l=0.45u" in text
     assert ("meas tran delay_fall_2 trig v(d) val=1.65 td=16200.000p fall=1 targ v(xdut.xcopy2_ds) val=1.65 "
             "td=16200.000p fall=1") in text
-    assert "meas tran rest_end_1 find v(xdut.xcopy1_ds) at=24200.000p" in text
-    assert "tran 1p 24200.000p 0 50p" in text
+    assert "meas tran rest_end_1 find v(xdut.xcopy1_ds) at=24199.000p" in text
+    assert (deck.stop, deck.step, deck.start_step) == pytest.approx((24200e-12, 50e-12, 1e-12))
+    assert "tran 1.0000e-12 2.420000000e-08 0 5.0000e-11\n" in text
+    assert not deck.op
 
 
 def test_capture_deck():
     trials = [offset.Trial(0, 250.0), offset.Trial(2, -300.0)]
-    text = offset.deck("step1", trials, "hvttmrdff_slow_x1", 3.0, "/x/header.spice", "/x/cells.spice")
+    deck = offset.deck("step1", trials, "hvttmrdff_slow_x1", 3.0, "/x/header.spice", "/x/cells.spice")
+    text = deck.text()
     assert "vckin ckin 0 PWL(0.000p 3 500.000p 3 600.000p 0 4500.000p 0 4600.000p 3 8500.000p 3 8600.000p 0 " \
            "12500.000p 0 12600.000p 3)" in text
     assert "vdin_copy0 din_copy0 0 PWL(0.000p 3 8250.000p 3 8350.000p 0)" in text
     assert "vdin_copy2 din_copy2 0 PWL(0.000p 3 8800.000p 3 8900.000p 0)" in text
     assert "xp_ck_copy2 ck_copy2 ckin vdd vdd sg13_hv_pmos w=0.76u l=0.45u" in text
     assert "xdut_copy2 d_copy2 ck_copy2 q_copy2 vdd 0 hvttmrdff_slow_x1" in text
-    assert "meas tran stored_copy2 find v(xdut_copy2.q2) at=16500.000p" in text
+    assert "meas tran stored_copy2 find v(xdut_copy2.q2) at=16499.000p" in text
     assert "meas tran ckpin_copy0 when v(ck_copy0)=1.5 rise=2" in text
-    assert "tran 1p 16500.000p 0 50p" in text
+    assert "tran 1.0000e-12 1.650000000e-08 0 5.0000e-11\n" in text
+
+
+def test_deck_options_and_measures():
+    deck = offset.deck("edges", [offset.Edges()], "hvttmrdff_tight_x1", VDD, "/x/header.spice", "/x/cells.spice")
+    assert deck.options == "reltol=1e-4"
+    assert offset.MAX_STEP_PS == offset.EDGE_PS / 2
+    text = deck.text()
+    assert ".option klu gminsteps=0 method=gear reltol=1e-4\n" in text
+
+    # every measure stands in the control block after the transient
+    control = text.split(".control\n")[1].split("\n")
+    measures = [line for line in control if line.startswith("meas ")]
+    assert len(measures) == len(offset.edges_names())
+    assert control.index(measures[0]) > control.index("print runner_end")
+    assert not any(line.startswith("meas ") for line in text.split(".control\n")[0].split("\n"))
+
+
+def test_template_leaves_options_and_analyses_to_the_runner():
+    template = offset.TEMPLATE.read_text().lower()
+    for word in (".option", ".control", ".endc", ".end\n", "tran ", "gminsteps", "method", "{header}", "{netlist}"):
+        assert word not in template, word
+    assert template.startswith("* sampling offsets of the temporal tmr cell {cell}, run {label}\n")
+
+
+def test_template_without_a_measures_group():
+    with pytest.raises(offset.OffsetError, match="has no group measures"):
+        runner.template(offset.TEMPLATE, "* title\nv1 a 0 1\n", ("measures",), offset.OffsetError)
 
 
 @pytest.mark.parametrize("lead", [offset.CLOCK_PS - offset.WRITE_PS - offset.PULSE_PS, -offset.PULSE_PS])

@@ -93,9 +93,10 @@ def test_run_that_ends_early_fails_with_a_clear_message(stub, tmp_path):
     assert rungs(calls) == ["gear", "trap", "fine"]
 
 
-def test_gear_fails_and_trapezoidal_passes(stub, tmp_path):
+def test_gear_fails_and_trapezoidal_passes(stub, tmp_path, capsys):
     calls = stub("gear_fails")
     result = runner.run(transient(), tmp_path / "run", stub.kit)
+    assert "stub finished with trap after gear: stopped at 4.2 ns" in capsys.readouterr().err
     print(f"integration {result.integration}, attempts {result.attempts}")
     assert result.integration == "trap"
     assert result.attempts == ["gear: stopped at 4.2 ns of 10 ns", "trap"]
@@ -197,10 +198,26 @@ def test_operating_point_alone():
     (dict(step=2 * STOP), "largest step"),
     (dict(state={"a": 1.0}, op=True), "takes no operating point"),
     (dict(event=(9e-9, 11e-9)), "outside the transient"),
+    (dict(control={"measures": ("meas tran x find v(a) at=1n",)}), "control must be a sequence of deck lines"),
+    (dict(circuit="v1 a 0 1"), "circuit must be a sequence of deck lines"),
 ])
 def test_deck_refused(changes, words):
     with pytest.raises(runner.RunError, match=words):
         transient(**changes)
+
+
+# templates
+
+def test_template_groups():
+    title, circuit, groups = runner.template("t.sp", "* bench\nv1 a 0 1\n\n* measures\nmeas tran x find v(a) at=1n\n",
+                                             ("measures",))
+    assert (title, circuit, groups) == ("bench", ("v1 a 0 1",), {"measures": ("meas tran x find v(a) at=1n",)})
+
+
+@pytest.mark.parametrize("text, words", [("v1 a 0 1\n* measures\n", "title line"), ("* bench\nv1 a 0 1\n", "no group")])
+def test_template_refused(text, words):
+    with pytest.raises(runner.RunError, match=words):
+        runner.template("t.sp", text, ("measures",))
 
 
 # node voltages

@@ -1,14 +1,21 @@
 import math
+import os
+import stat
+import sys
+import textwrap
+from pathlib import Path
 
 import pytest
 
 from conftest import CASES
-from gridtmrgen import strike
+from gridtmrgen import runner, strike
 
 DRIVERS = {driver.name: driver for driver in strike.DRIVERS}
 MAJORITY = DRIVERS["hvmaj3_x1"]
 TEXT = (CASES / "strike_measures.txt").read_text()
 CELLS = (CASES / "strike_maj3.spice").read_text()
+KIT = Path("/pdk") / runner.KIT
+NETLIST = Path("/x/hvdff_x1.spice")
 
 
 def case(driver, state, node, net="ck"):
@@ -20,8 +27,12 @@ MEASURED = case("hvmaj3_x1", "100", "out")
 MASKED = case("hvmaj3_x1", "100", "px")
 
 
+def parse(text, wanted=None):
+    return runner.parse(text, wanted or strike.names(MEASURED) + ["held"], strike.StrikeError)
+
+
 def values():
-    return strike.parse(TEXT, strike.names(MEASURED))
+    return parse(TEXT)
 
 
 # reading ngspice's measurements
@@ -37,36 +48,107 @@ def test_parse_reads_every_measurement():
 def test_parse_missing_measurement():
     text = "\n".join(line for line in TEXT.splitlines() if not line.startswith("swing"))
     with pytest.raises(strike.StrikeError, match="no value for swing"):
-        strike.parse(text, strike.names(MEASURED))
+        parse(text)
 
 
 def test_parse_failed_measurement():
     text = TEXT.replace("held ", "held_old ") + "\n meas tran held find v(n_out) at=0.1n failed!\n"
-    with pytest.raises(strike.StrikeError, match="no value for held"):
-        strike.parse(text, strike.names(MEASURED))
+    with pytest.raises(strike.StrikeError, match="ngspice reported: meas tran held .* failed!"):
+        parse(text)
 
 
 def test_parse_missing_rest():
     text = "\n".join(line for line in TEXT.splitlines() if not line.startswith("rest_x "))
     with pytest.raises(strike.StrikeError, match="no value for rest_x"):
-        strike.parse(text, strike.names(MEASURED))
+        parse(text)
 
 
 def test_parse_garbled_line():
     with pytest.raises(strike.StrikeError, match="cannot read"):
-        strike.parse(TEXT + "\npeak = 1.2.3x\n", strike.names(MEASURED))
+        parse(TEXT + "\npeak = 1.2.3x\n")
+
+
+# Stand-in for ngspice: prints the stored measurements and where the
+# transient ended, which is its stop time on the rungs that STUB_FINISHED
+# names and STUB_STOPPED_AT after STUB_SIGN on the others.
+STUB = textwrap.dedent("""\
+    #!{python}
+    import os, re
+    deck = open("deck.sp").read()
+    rung = "fine" if "vrunner_grid" in deck else re.search(r"method=(\\w+)", deck).group(1)
+    with open(os.environ["STUB_CALLS"], "a") as calls:
+        calls.write(rung + "\\n")
+    stop = re.search(r"^tran \\S+ (\\S+)", deck, re.M).group(1)
+    print(open(os.environ["STUB_TEXT"]).read())
+    if rung in os.environ["STUB_FINISHED"].split():
+        print("runner_end = " + stop)
+    else:
+        print(os.environ["STUB_SIGN"])
+        print("runner_end = " + os.environ["STUB_STOPPED_AT"])
+    """)
+
+
+@pytest.fixture
+def stub(tmp_path, monkeypatch):
+    """A stub ngspice first on PATH, a kit with a .spiceinit, and the rungs on which a run finishes."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(STUB.format(python=sys.executable))
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    (tmp_path / "measures.txt").write_text(TEXT)
+    monkeypatch.setenv("STUB_TEXT", str(tmp_path / "measures.txt"))
+    monkeypatch.setenv("STUB_CALLS", str(tmp_path / "calls.txt"))
+    kit = tmp_path / "pdk" / runner.KIT
+    (kit / "libs.tech" / "ngspice").mkdir(parents=True)
+    (kit / "libs.tech" / "ngspice" / ".spiceinit").write_text("* kit\n")
+
+    def scenario(finished, sign="", stopped_at="1.05e-09"):
+        monkeypatch.setenv("STUB_FINISHED", finished)
+        monkeypatch.setenv("STUB_SIGN", sign)
+        monkeypatch.setenv("STUB_STOPPED_AT", stopped_at)
+        return tmp_path / "calls.txt"
+
+    scenario.kit = kit
+    return scenario
+
+
+def strike_run(kit, folder):
+    probe_text = strike.probe(MAJORITY, CELLS, "strike_maj3.spice")
+    return strike.run("tt", MEASURED, NETLIST, probe_text, folder, kit)
 
 
 @pytest.mark.parametrize("sign", ["Transient solution failed -", "doAnalyses: TRAN:  Timestep too small; time = 1e-09"])
-def test_run_that_did_not_finish(sign, tmp_path, monkeypatch):
-    kit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    done = strike.subprocess.CompletedProcess([], 0, stdout=TEXT + "\n" + sign + "\n", stderr="")
-    monkeypatch.setattr(strike.subprocess, "run", lambda *args, **kwargs: done)
-    with pytest.raises(strike.StrikeError, match="did not finish a run"):
-        strike.simulate(tmp_path / "run", "* deck", strike.names(MEASURED))
+def test_run_that_did_not_finish(sign, stub, tmp_path):
+    calls = stub("", sign)
+    with pytest.raises(strike.StrikeError, match="ended before its stop time in every run"):
+        strike_run(stub.kit, tmp_path / "run")
+    print(f"rungs tried: {calls.read_text().split()}")
+    assert calls.read_text().split() == list(runner.LADDER)
+
+
+def test_run_finished_on_a_later_rung(stub, tmp_path):
+    calls = stub("trap fine", "doAnalyses: TRAN:  Timestep too small; time = 1.05e-09")
+    row = strike_run(stub.kit, tmp_path / "run")
+    print(f"stub run: {row['width_ps']:.0f} ps, held {row['held_v']:.2f} V")
+    assert row["held_v"] == pytest.approx(-8.732656)
+    assert calls.read_text().split() == ["gear", "trap", "gear", "trap"]
+    assert (tmp_path / "run" / "trap" / "ngspice.out").is_file()
+    assert (tmp_path / "run" / "held" / "trap" / "ngspice.out").is_file()
+
+
+def test_run_with_a_failure_line_fails(stub, tmp_path):
+    stub("gear", "")
+    (tmp_path / "measures.txt").write_text(TEXT + " meas tran back when v(n)=1.65 fall=1 td=1.0n failed!\n")
+    with pytest.raises(strike.StrikeError, match="ngspice reported: meas tran back"):
+        strike_run(stub.kit, tmp_path / "run")
+
+
+def test_run_without_a_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(strike.StrikeError, match="PDK_ROOT is not set"):
+        strike.pdk()
 
 
 # outcome of one strike
@@ -331,34 +413,69 @@ def test_tmr_entry():
 
 
 def test_deck_strike_sources():
-    deck = strike.deck("tt", MEASURED, "/x/hvdff_x1.spice", strike.probe(MAJORITY, CELLS, "strike_maj3.spice"))
-    assert ".lib cornerMOShv.lib mos_tt" in deck
-    assert "istrike n_out 0 EXP(0 6.89655m 1.0n 5.0p 1.0n 150.0p)" in deck
-    assert "ihold n_out 0 PWL(0 0 1n 0)" in deck and "alter @ihold[pwl] = [ 0 0 1n 6.89655m ]" in deck
-    assert "alter @istrike[exp] = [ 0 0 1.0n 5.0p 1.0n 150.0p ]" in deck
+    probe_text = strike.probe(MAJORITY, CELLS, "strike_maj3.spice")
+    deck = strike.deck("tt", MEASURED, NETLIST, probe_text, KIT).text()
+    print(deck.splitlines()[0])
+    assert f".lib {KIT}/libs.tech/ngspice/models/cornerMOShv.lib mos_tt" in deck
+    assert f".include {NETLIST}" in deck
+    assert "istrike n_out 0 EXP(0 6.89655m 1.0n 5.0p 1.0n 150.0p)" in deck and "ihold" not in deck
     assert deck.count(" hvdff_x1\n") == 3
     assert "xload0 0 n q_load0 vdd 0 hvdff_x1" in deck
+    held = strike.held_deck("tt", MEASURED, NETLIST, probe_text, KIT).text()
+    assert "ihold n_out 0 PWL(0 0 1n 6.89655m)" in held and "istrike" not in held
+    assert "meas tran held find v(n_out) at=2.5n" in held
+
+
+def test_deck_follows_the_simulation_practice():
+    deck = strike.deck("tt", MEASURED, NETLIST, ".subckt probe_hvmaj3_x1\n.ends", KIT)
+    text = deck.text()
+    assert ".option klu gminsteps=0 method=gear reltol=1e-4 cshunt=1e-18" in text
+    assert "tran 1.0000e-12 4.000000000e-09 0 5.0000e-12\n" in text
+    assert ".tran" not in text and "\nrun\n" not in text
+
+    # the fine rung steps at most 1 ps over the strike and its fast tail
+    grid = next(line for line in deck.text("fine").splitlines() if line.startswith("vrunner_grid"))
+    times = [float(word) for word in grid.split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert times[0] == pytest.approx(1e-9) and times[-1] == pytest.approx(1.4e-9)
+
+
+def test_deck_measures_crossings_only_where_the_output_crosses():
+    text = strike.deck("tt", MEASURED, NETLIST, ".subckt probe_hvmaj3_x1\n.ends", KIT).text()
+    control = text[text.index("let half"):]
+    assert control.index("if swing > half") < control.index("meas tran away") < control.index("end\n")
+    high = strike.deck("tt", case("hvmaj3_x1", "111", "out"), NETLIST, "* probe", KIT).text()
+    assert "if swing < half" in high
 
 
 def test_deck_strike_pulls_low_net_up():
     chosen = case("hvmaj3_x1", "111", "out", net="d")
-    deck = strike.deck("ss", chosen, "/x/hvdff_x1.spice", strike.probe(MAJORITY, CELLS, "strike_maj3.spice"))
+    deck = strike.deck("ss", chosen, NETLIST, strike.probe(MAJORITY, CELLS, "strike_maj3.spice"), KIT).text()
     assert "istrike vdd n_out EXP(" in deck
     assert "xload0 n 0 q_load0 vdd 0 hvdff_x1" in deck
+    assert "mos_ss" in deck and ".temp 125" in deck
 
 
 def test_deck_without_held_run():
     chosen = case("hvggf_x1", "a0", "c")
-    deck = strike.deck("tt", chosen, "/x/hvdff_x1.spice", ".subckt probe_hvggf_x1 A Y VDD VSS c\n.ends")
-    assert "alter @ihold" not in deck
+    assert strike.held_deck("tt", chosen, NETLIST, ".subckt probe_hvggf_x1 A Y VDD VSS c\n.ends", KIT) is None
     assert "held" not in strike.names(chosen)
 
 
 def test_deck_stored_copies():
     chosen = case("hvtmrdff_x1", "100", "xvote_out")
-    deck = strike.deck("tt", chosen, "/x/hvdff_x1.spice", ".subckt probe_hvtmrdff_x1\n.ends")
+    deck = strike.deck("tt", chosen, NETLIST, ".subckt probe_hvtmrdff_x1\n.ends", KIT).text()
     assert ".ic v(n_q0)=3.3" in deck and ".ic v(n_q1)=0" in deck and ".ic v(n_q2)=0" in deck
     assert "xdriver vdd 0 n vdd 0" in deck
+
+
+def test_template_without_measures(tmp_path):
+    template = tmp_path / "strike.sp"
+    template.write_text("* title\nvvdd vdd 0 {vdd}\n")
+    with pytest.raises(strike.StrikeError, match="has no group measures"):
+        strike.fill(template, vdd=3.3)
+    template.write_text("vvdd vdd 0 {vdd}\n* measures\n")
+    with pytest.raises(strike.StrikeError, match="does not begin with a title line"):
+        strike.fill(template, vdd=3.3)
 
 
 # lock bit
@@ -379,6 +496,18 @@ def test_lock_copies_flipped(after, count):
 def test_lock_copy_that_never_stored():
     with pytest.raises(strike.StrikeError, match="did not store the written 1"):
         strike.lock_results(lock_values([0.0, 0.0, 0.0], before=2.9), 3.3)
+
+
+def test_lock_deck():
+    deck = strike.lock_deck("ss", NETLIST, KIT)
+    text = deck.text()
+    print(text.splitlines()[0])
+    assert text.count("istrike_x") == 3 and "istrike_x4 vdd ck_x4 EXP(0 6.89655m 5.0n 5.0p 5.0n 150.0p)" in text
+    assert "mos_ss" in text and ".option klu gminsteps=0 method=gear reltol=1e-4\n" in text
+    assert "tran 1.0000e-12 8.000000000e-09 0 5.0000e-12\n" in text
+    assert deck.event == pytest.approx((5e-9, 5.4e-9))
+    for name in strike.lock_names():
+        assert f"meas tran {name} find" in text
 
 
 def test_lock_copy_between_rails():
