@@ -1,4 +1,7 @@
+import os
 import re
+import stat
+import sys
 from pathlib import Path
 
 import pytest
@@ -66,3 +69,22 @@ def signoff_environment(tmp_path, monkeypatch, signoff_cell):
                         "PDK_ROOT": str(tmp_path / "pdk")}.items():
         monkeypatch.setenv(name, value)
     return tmp_path
+
+
+@pytest.fixture
+def stub_ngspice(tmp_path, monkeypatch):
+    """Install a stand-in for ngspice, a Python script with {python} for its interpreter, first on PATH,
+    and a kit folder with a .spiceinit; returns the kit folder."""
+    def install(script):
+        folder = tmp_path / "bin"
+        folder.mkdir(exist_ok=True)
+        program = folder / "ngspice"
+        program.write_text(script.format(python=sys.executable))
+        program.chmod(program.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+        kit = tmp_path / "pdk" / "ihp-sg13g2"
+        (kit / "libs.tech" / "ngspice").mkdir(parents=True, exist_ok=True)
+        (kit / "libs.tech" / "ngspice" / ".spiceinit").write_text("* kit\n")
+        return kit
+
+    return install

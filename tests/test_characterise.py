@@ -34,6 +34,7 @@ def test_settings_read(tmp_path):
     assert found["timing"]["hvdff_x1"]["settle"]["ss"] == pytest.approx(3e-9)
 
 
+
 @pytest.mark.parametrize("old, new", [
     ('slew_ns = { value = [0.04, 0.25, 2.0], reason = "r" }', 'slew_ns = { value = [0.04, 0.25, 0.25], reason = "r" }'),
     ('constraint_slew_ns = { value = [0.04, 2.0], reason = "r" }',

@@ -240,13 +240,6 @@ def test_deck_steps_and_options():
     assert "meas tran rest_step_fall find v(y_step_fall) at=11949.000p" in text
 
 
-def test_template_leaves_options_and_analyses_to_the_runner():
-    template = ggf.TEMPLATE.read_text().lower()
-    for word in (".option", ".control", ".endc", ".end\n", "tran ", "gminsteps", "method", "{header}", "{netlist}"):
-        assert word not in template, word
-    assert template.startswith("* guard-gate filter hvggf_x1")
-
-
 def test_template_without_a_measures_group():
     with pytest.raises(ggf.FilterError, match="has no group measures"):
         runner.template(ggf.TEMPLATE, "* title\nv1 a 0 1\n* leakage\nprint x\n", ("leakage", "measures"),

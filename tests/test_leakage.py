@@ -1,6 +1,4 @@
 import os
-import stat
-import sys
 import textwrap
 import time
 from pathlib import Path
@@ -413,18 +411,10 @@ NGSPICE = textwrap.dedent("""\
 
 
 @pytest.fixture
-def ngspice(tmp_path, monkeypatch):
+def ngspice(tmp_path, monkeypatch, stub_ngspice):
     """A stub ngspice first on PATH, a kit with a .spiceinit, and a setter of the stub's answers."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(NGSPICE.format(python=sys.executable))
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    kit = stub_ngspice(NGSPICE)
     monkeypatch.setenv("STUB_DECKS", str(tmp_path / "decks.txt"))
-    kit = tmp_path / "pdk" / runner.KIT
-    (kit / "libs.tech" / "ngspice").mkdir(parents=True)
-    (kit / "libs.tech" / "ngspice" / ".spiceinit").write_text("* kit\n")
 
     def answer(nodes, early=amperes(14.0), late=amperes(14.0)):
         monkeypatch.setenv("STUB_NODES", nodes)

@@ -1,5 +1,4 @@
-import re
-from pathlib import Path
+import json
 
 import pytest
 
@@ -167,7 +166,60 @@ def test_no_characterisation_refused(tmp_path):
         liberty.write_all(source=tmp_path, out=tmp_path / "out")
 
 
-# committed Liberty against this build
+def characterised(folder, extracted, cell="hvdff_x1"):
+    """A characterisation of cell at tt whose digests match a netlist written in extracted."""
+    (extracted / f"{cell}.spice").write_text(f".subckt {cell} D CK Q VDD VSS\n.ends\n")
+    found = dict(flop(), cell=cell, digests=characterise.inputs(cell, extracted))
+    path = folder / "tt" / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(found))
+    return path
+
+
+def test_fresh_characterisation_written(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    characterised(tmp_path / "json", extracted)
+    written = liberty.write_all(source=tmp_path / "json", out=tmp_path / "out", lef_folder=ROOT / "build" / "lef",
+                                models=tmp_path / "verilog", cells=["hvdff_x1"], extracted=extracted)
+    print(*written, sep="\n")
+    assert (tmp_path / "out" / "tt" / "hvdff_x1.lib").is_file() and (tmp_path / "verilog" / "hvdff_x1.v").is_file()
+
+
+def test_stale_characterisation_refused(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    characterised(tmp_path / "json", extracted)
+    (extracted / "hvdff_x1.spice").write_text(".subckt hvdff_x1 D CK Q VDD VSS\n* changed\n.ends\n")
+    with pytest.raises(LibertyError, match="stale in its netlist"):
+        liberty.write_all(source=tmp_path / "json", out=tmp_path / "out", lef_folder=ROOT / "build" / "lef",
+                          models=tmp_path / "verilog", cells=["hvdff_x1"], extracted=extracted)
+
+
+def test_model_without_typical_liberty_refused(tmp_path):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    characterised(tmp_path / "json", extracted)
+    with pytest.raises(LibertyError, match="no typical Liberty of hvmaj3_x1"):
+        liberty.write_all(source=tmp_path / "json", out=tmp_path / "out", lef_folder=ROOT / "build" / "lef",
+                          models=tmp_path / "verilog", cells=["hvdff_x1", "hvmaj3_x1"], extracted=extracted)
+
+
+def test_guard_gate_not_for_synthesis(tmp_path):
+    logic = {"cell": "hvggf_x1", "corner": CORNER, "kind": "logic", "slews": SLEWS, "loads": LOADS,
+             "constraint_slews": CONSTRAINT, "digests": {"netlist": "0" * 64}, "leakage": [],
+             "function": "A", "output": "Y", "inputs": ["A"], "capacitance": {"A": {"rise": 4e-15, "fall": 4e-15}},
+             "arcs": [{"from": "A", "sense": "positive_unate",
+                       **{f"{kind}_{edge}": grid(1e-10) for kind in ("cell",) for edge in ("rise", "fall")},
+                       **{f"{edge}_transition": grid(1e-11) for edge in ("rise", "fall")},
+                       **{f"{edge}_power": grid(1e-14) for edge in ("rise", "fall")}}]}
+    liberty.write(logic, 10.0, tmp_path / "hvggf_x1.lib")
+    liberty.write(dict(logic, cell="hvbuf_x2"), 10.0, tmp_path / "hvbuf_x2.lib")
+    assert "dont_use : true;" in (tmp_path / "hvggf_x1.lib").read_text()
+    assert "dont_use" not in (tmp_path / "hvbuf_x2.lib").read_text()
+
+
+# committed Liberty of every cell
 
 COMMITTED = sorted((ROOT / "views" / "liberty").glob("*/*.lib"))
 
@@ -177,15 +229,3 @@ def test_every_drawn_cell_has_liberty_at_every_corner():
     for corner in characterise.corners(ROOT / "signoff" / "hvlib.limits.toml"):
         for cell in characterise.CELLS:
             assert (corner.name, cell) in names, f"no Liberty of {cell} at {corner.name}"
-
-
-@pytest.mark.parametrize("path", COMMITTED, ids=[f"{p.parent.name}/{p.stem}" for p in COMMITTED])
-def test_committed_liberty_is_from_this_netlist(path):
-    """The TMR cells' Liberty is not remade in CI, so its inputs are compared instead."""
-    stamp = path.read_text().splitlines()[1]
-    recorded = dict(re.findall(r"(\w+) sha256 ([0-9a-f]{64})", stamp))
-    netlist = ROOT / characterise.EXTRACTED / f"{path.stem}.spice"
-    assert netlist.is_file(), f"no extracted netlist {netlist}; run make extract"
-    current = characterise.inputs(path.stem, ROOT / characterise.EXTRACTED)
-    print(f"{path.parent.name}/{path.name}: {recorded}")
-    assert recorded == current, f"{path} was characterised from other inputs; run make liberty"

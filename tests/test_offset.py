@@ -341,13 +341,6 @@ def test_deck_options_and_measures():
     assert not any(line.startswith("meas ") for line in text.split(".control\n")[0].split("\n"))
 
 
-def test_template_leaves_options_and_analyses_to_the_runner():
-    template = offset.TEMPLATE.read_text().lower()
-    for word in (".option", ".control", ".endc", ".end\n", "tran ", "gminsteps", "method", "{header}", "{netlist}"):
-        assert word not in template, word
-    assert template.startswith("* sampling offsets of the temporal tmr cell {cell}, run {label}\n")
-
-
 def test_template_without_a_measures_group():
     with pytest.raises(offset.OffsetError, match="has no group measures"):
         runner.template(offset.TEMPLATE, "* title\nv1 a 0 1\n", ("measures",), offset.OffsetError)

@@ -1,12 +1,12 @@
 # Tests of the ngspice runner against a stub ngspice
-import os
-import stat
-import sys
 import textwrap
 
 import pytest
 
+from conftest import ROOT
 from gridtmrgen import runner
+
+BENCHES = ROOT / "benches"
 
 STOP = 10e-9
 
@@ -44,19 +44,11 @@ STUB = textwrap.dedent("""\
 
 
 @pytest.fixture
-def stub(tmp_path, monkeypatch):
+def stub(tmp_path, monkeypatch, stub_ngspice):
     """A stub ngspice first on PATH and a kit folder with a .spiceinit."""
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    program = bin_folder / "ngspice"
-    program.write_text(STUB.format(python=sys.executable))
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{bin_folder}:{os.environ['PATH']}")
+    kit = stub_ngspice(STUB)
     calls = tmp_path / "calls.txt"
     monkeypatch.setenv("STUB_CALLS", str(calls))
-    kit = tmp_path / "pdk" / runner.KIT
-    (kit / "libs.tech" / "ngspice").mkdir(parents=True)
-    (kit / "libs.tech" / "ngspice" / ".spiceinit").write_text("* kit\n")
 
     def scenario(name):
         monkeypatch.setenv("STUB_SCENARIO", name)
@@ -207,6 +199,15 @@ def test_deck_refused(changes, words):
 
 
 # templates
+
+@pytest.mark.parametrize("path", sorted(BENCHES.glob("*.sp")), ids=lambda path: path.name)
+def test_template_leaves_options_and_analyses_to_the_runner(path):
+    text = path.read_text().lower()
+    print(f"{path.name}: {text.splitlines()[0]}")
+    assert text.startswith("* ")
+    for word in (".option", ".control", ".endc", ".end\n", ".tran", "\ntran ", "gminsteps", "method="):
+        assert word not in text, word
+
 
 def test_template_groups():
     title, circuit, groups = runner.template("t.sp", "* bench\nv1 a 0 1\n\n* measures\nmeas tran x find v(a) at=1n\n",

@@ -1,7 +1,5 @@
 import math
 import os
-import stat
-import sys
 import textwrap
 from pathlib import Path
 
@@ -89,20 +87,12 @@ STUB = textwrap.dedent("""\
 
 
 @pytest.fixture
-def stub(tmp_path, monkeypatch):
+def stub(tmp_path, monkeypatch, stub_ngspice):
     """A stub ngspice first on PATH, a kit with a .spiceinit, and the rungs on which a run finishes."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    program = folder / "ngspice"
-    program.write_text(STUB.format(python=sys.executable))
-    program.chmod(program.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    kit = stub_ngspice(STUB)
     (tmp_path / "measures.txt").write_text(TEXT)
     monkeypatch.setenv("STUB_TEXT", str(tmp_path / "measures.txt"))
     monkeypatch.setenv("STUB_CALLS", str(tmp_path / "calls.txt"))
-    kit = tmp_path / "pdk" / runner.KIT
-    (kit / "libs.tech" / "ngspice").mkdir(parents=True)
-    (kit / "libs.tech" / "ngspice" / ".spiceinit").write_text("* kit\n")
 
     def scenario(finished, sign="", stopped_at="1.05e-09"):
         monkeypatch.setenv("STUB_FINISHED", finished)
