@@ -1,5 +1,6 @@
 # gridtmrgen
 
+SHELL := /bin/bash
 PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -13,7 +14,13 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/hv33/cfgreg8/base
 
 .PHONY: all cells extract liberty block block-sim block-sta views unit signoff pending test strike blockstrike clean
 
-all: cells extract liberty block
+# The Verilog models take their delays from the fresh Liberty and the block
+# its cells' views, so every stage waits for the one before it.
+all: $(VENV)/done
+	@$(MAKE) --no-print-directory cells
+	@$(MAKE) --no-print-directory extract
+	@$(MAKE) --no-print-directory liberty
+	@$(MAKE) --no-print-directory block
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -34,7 +41,8 @@ liberty: $(VENV)/done
 	@begin=$$(date +%s); $(PYTHON) -m gridtmrgen.characterise $(MODELS) && $(PYTHON) -m gridtmrgen.liberty; status=$$?; \
 	echo "=== characterisation: $$(( $$(date +%s) - begin )) s on $$(nproc) cores"; exit $$status
 
-# cfgreg8 placed and routed from scratch with OpenROAD-flow-scripts
+# cfgreg8 placed and routed from scratch with OpenROAD-flow-scripts, on the
+# views and Liberty in build/
 block: $(VENV)/done
 	@begin=$$(date +%s); status=0; \
 	rm -rf build/block $(BLOCK_PLATFORM); \
@@ -58,15 +66,14 @@ views: $(VENV)/done
 	$(PYTHON) -m gridtmrgen views
 
 unit: $(VENV)/done
-	@begin=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
-	echo "=== unit tests: $$(( $$(date +%s) - begin )) s"; exit $$status
+	@mkdir -p build/report; TIMEFORMAT="=== unit tests: %0R s wall, %0U s user, %0S s system"; \
+	time $(PYTHON) -m pytest -v --junitxml=build/report/unit.xml tests
 
 # signoff's verdict is kept while the pending list is printed; it checks the
 # build that make left, so run make first
 signoff: $(VENV)/done
-	@begin=$$(date +%s); status=0; \
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hvlib.toml || status=$$?; \
-	echo "=== signoff run: $$(( $$(date +%s) - begin )) s"; \
+	@status=0; TIMEFORMAT="=== signoff run: %0R s wall, %0U s user, %0S s system"; \
+	time PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/hvlib.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -681,3 +681,78 @@ plan's figures.
      - ``tests/test_block.py``, which also plants three broken hold paths
        that must fail the testbench. The routed netlist is not simulated
        with delays.
+
+Review of the plan revised for cost and hardened timing
+-------------------------------------------------------
+
+These cases came from one reading of the requirements and the plan revised
+with measured costs (one ngspice runner with a simulation practice, a guard
+gate with fewer nets, a sweep that runs outside CI where CI cannot hold it,
+CI sized to the machine that runs it, hardened limits in Liberty), with trials
+on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The list of SEU cases that CI simulates again took every case on a
+       shared net, which holds the whole capture-window sweep: about 3,000
+       cases a cell at tt, some two hours on 8 cores.
+     - high
+     - The list holds every static case on a shared net in every state,
+       every undecided or upset case, and for each shared net, state and
+       corner the three window cases closest to an upset. Its cost is a line
+       of the budget table.
+     - Not covered yet: the SEU sweep does not exist. Pending row
+       ``review:seu_ci_list``.
+   * - U2
+     - A largest step set by the deck's fastest edge (100 ps) over a 10 ms
+       leakage hold is 10^8 steps, about 44 hours of one core for one state
+       of hvtmrdff_x1.
+     - high
+     - The runner sets the step phase by phase. The leakage bench clocks
+       each state in with a deck whose step follows its 100 ps edges, saves
+       the node voltages, and holds the state in a deck of its own that
+       starts from them, with its step set by the hold (a fiftieth of it, at
+       most a fifth of a window).
+     - ``tests/test_leakage.py``: the hold deck starts from the writes'
+       node voltages and takes its step from the hold. One state of
+       hvtmrdff_x1 at tt holds in 68 time points and 2.7 s of CPU (``signoff
+       sim`` of the leakage bench). The committed bench had let its step
+       grow to 2 ms after each edge, so it met the case in 240 points.
+   * - U3
+     - Bisection at voted Q gave the C-element state node of copy 0's CK
+       guard gate, which clocks its copy at about 100 fC, no critical
+       charge.
+     - medium
+     - Copy 0's nets are bisected against copy 0's stored value in the whole
+       extracted cell, and every net of every copy gets the 1000 fC case at
+       voted Q.
+     - Not covered yet: the SEU sweep does not exist. Pending row
+       ``review:copy_bisection``.
+   * - U4
+     - The Verilog models and the block took Liberty that the build had not
+       written yet, so a changed cell committed Verilog with old delays.
+     - medium
+     - ``make`` runs generate, extract, characterise, the Verilog models from
+       the fresh Liberty, then the block, each after the one before. The
+       Liberty writer refuses a characterisation whose netlist, characteriser,
+       runner or settings have changed since it ran, and a cell without a
+       typical Liberty. The block takes its views from ``build/``.
+     - ``tests/test_liberty.py``: a stale characterisation and a missing
+       typical Liberty are refused. The clean-clone trial: see below.
+   * - U5
+     - The SEU report's digests followed source files, so a runner change for
+       characterisation alone would force hours of sweep, while an ngspice
+       upgrade changed no digest.
+     - low
+     - Digests are taken per case, of the deck text, every file it includes
+       and the ngspice version.
+     - Not covered yet: the SEU sweep does not exist. Pending row
+       ``review:seu_deck_digests``.

@@ -353,8 +353,8 @@ def flop_delay(task, context):
                 wanted.append(f"cktap{u}_{c}_{name}")
 
     folder = context["runs"] / task.label
-    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop, timing["step"], measures,
-                initial)
+    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop, timing["step"],
+                measures, initial)
     values = simulate(folder, text, context["kit"], wanted)
 
     found = []
@@ -459,7 +459,8 @@ def logic_delay(task, context):
         wanted.append(f"y{u}_start")
 
     folder = context["runs"] / task.label
-    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop, timing["step"], measures)
+    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop, timing["step"],
+                measures)
     values = simulate(folder, text, context["kit"], wanted)
 
     found = []
@@ -895,7 +896,7 @@ def inputs(cell, extracted=EXTRACTED, kit=None):
     files = {"netlist": Path(extracted) / f"{cell}.spice"}
     if isinstance(CELLS[cell], Flop) and CELLS[cell].composed:
         files["flop_netlist"] = Path(extracted) / f"{PLAIN_FLOP}.spice"
-    files |= {"characteriser": Path(__file__), "settings": SETTINGS}
+    files |= {"characteriser": Path(__file__), "runner": Path(runner.__file__), "settings": SETTINGS}
     files |= {name.split(".")[0]: kit / "libs.tech" / "ngspice" / "models" / name for name in MODEL_FILES}
     found = {}
     for what, path in files.items():

@@ -266,7 +266,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
     try:
-        write(args.out, args.lef or ["views/lef"], args.liberty or [f"views/liberty/{args.corner}"], args.gds or ["build/gds"])
+        write(args.out, args.lef or ["build/lef"], args.liberty or [f"build/liberty/{args.corner}"],
+              args.gds or ["build/gds"])
     except (PlatformError, row_rules.RuleError) as error:
         print(f"platform: {error}", file=sys.stderr)
         return 1

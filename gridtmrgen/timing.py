@@ -45,7 +45,7 @@ def failures(found):
 
 
 def run(corner, results=RESULTS, script=SCRIPT):
-    environment = dict(os.environ, CORNER=corner, LIBERTY_DIR=f"views/liberty/{corner}", RESULTS=str(results))
+    environment = dict(os.environ, CORNER=corner, LIBERTY_DIR=f"build/liberty/{corner}", RESULTS=str(results))
     for name in ("6_final.v", "6_final.sdc", "6_final.spef"):
         if not (Path(results) / name).is_file():
             raise TimingError(f"no {Path(results) / name}; run make block first")

@@ -13,11 +13,11 @@ module hvdff_x1 (D, CK, Q);
   specify
     // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
     // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
-    (posedge CK => (Q +: D)) = (0.530, 0.395);
-    $setuphold(posedge CK, posedge D, 0.093, -0.045);
-    $setuphold(posedge CK, negedge D, 0.183, -0.177);
-    $width(posedge CK, 0.168);
-    $width(negedge CK, 0.336);
+    (posedge CK => (Q +: D)) = (0.530, 0.396);
+    $setuphold(posedge CK, posedge D, 0.092, -0.044);
+    $setuphold(posedge CK, negedge D, 0.183, -0.176);
+    $width(posedge CK, 0.167);
+    $width(negedge CK, 0.339);
   endspecify
 endmodule
 `endcelldefine

@@ -30,14 +30,15 @@ Two commands set up and check the library:
 
 `make` creates the virtual environment in `.venv` with the pinned packages
 (pdkmaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout and
-pytest, all from PyPI), builds every cell and view that exists into `build/`,
-extracts the cells with `signoff extract`, characterises them (1589 s on 6
-cores of this machine, beside other jobs, in the run that made the committed
-Liberty) and places
-and routes the block with OpenROAD-flow-scripts, which must be installed at
-`$FLOW_HOME`. `make test` runs the unit tests and, beside them, `signoff run
-signoff/hvlib.toml` whole on the build that `make` left, then prints
-`signoff/pending`.
+pytest, all from PyPI), then runs four stages, each after the one before:
+it builds every cell and view into `build/`, extracts the cells with `signoff
+extract`, characterises them and writes their Liberty and the Verilog models
+with the fresh typical delays, and places and routes the block with
+OpenROAD-flow-scripts, which must be installed at `$FLOW_HOME`, on the views
+in `build/`. A cell without a fresh Liberty stops the build. `make test` runs
+the unit tests and, beside them, `signoff run signoff/hvlib.toml` whole on the
+build that `make` left, then prints `signoff/pending`. `doc/budget.md` gives
+the time of every stage.
 
 After a change to the generator or the rule file, run `make views` and commit
 what changed under `views/`. signoff's rebuilt check compares the committed
@@ -83,6 +84,10 @@ its third input, so the keeper never fights a switching input and Y holds its
 value for as long as A stays still. A pulse on A shorter than the cut-off does
 not reach Y. The cut-off and its margin over the widest strike transient are
 given in `rules/cells.toml`.
+
+hvggf_x1 is marked `dont_use` in its Liberty. Its function is that of a
+buffer, so a sizing or synthesis tool could otherwise insert a 2 ns filter as
+one. A design instantiates it by name.
 
 ### Spatial TMR flip-flop
 
@@ -165,9 +170,13 @@ run to some cells.
 | minimum CK pulse width | bisection on a high and a low pulse that must store D in every copy |
 | leakage | operating point of every when-state, from node voltages that a transient left after clocking the state in |
 
-Every flip-flop deck starts from a state that a powered-up transient clocked
-in. The TMR cells have no operating point of their own that Newton's method
-finds, so that transient starts from 0 V with `uic` and ramps the supply.
+A flip-flop's when-states are clocked in once a cell and corner by a
+powered-up transient. The TMR cells have no operating point of their own that
+Newton's method finds, so that transient starts from 0 V with `uic` and ramps
+the supply. The operating point of each state is then solved from the node
+voltages where the transient left it, which gives the state's leakage, and its
+node voltages are stored. Every later flip-flop deck starts from a stored
+state.
 
 The TMR cells are too large to simulate at every table point, so their tables
 are composed from measured parts:
@@ -194,14 +203,34 @@ calculation from the extracted netlist and the kit's devices, at tt:
 | CK rise plus fall energy of hvdff_x1 at 0.25 ns | 275 fJ | 322 fJ, C V^2 of the clock phases ckn and ckb, gates and wire |
 | leakage of hvmaj3_x1 in A&B&C | 0.7462 pW | 0.7459 pW, every device alone at the cell's operating point |
 
-signoff's logic, liberty and arcs checks with the TMR cells' Liberty took 1658 s
-on 4 cores and 96 minutes of CPU, so CI characterises and re-simulates every
-cell but the three TMR cells, and leaves the TMR cells' Liberty out of its Liberty list
-(`t_cells` in `signoff/hvlib.toml`). Each Liberty file records the sha256 of the
-netlist, the characteriser and the settings it came from, and a unit test
-fails when the build's differ. After any change to these, run `make liberty`
-for every cell and commit `views/liberty`. To re-simulate the TMR cells too,
-run `signoff run signoff/hvlib.toml -D t_cells='hvt*'`.
+CI characterises every cell, and signoff re-simulates the Liberty of every
+cell at tt and ss. Each Liberty file records the sha256 of the netlist, the
+characteriser, the runner and the settings it came from. The Liberty writer
+refuses a characterisation whose inputs have changed since it ran, so after a
+change to any of them run `make liberty` and commit `views/liberty` and
+`views/verilog`.
+
+## Simulation
+
+Every ngspice deck of the project, in the characteriser, the benches, the
+strike studies and the unit tests, is written and run by
+`gridtmrgen/runner.py`:
+
+- The operating point is solved with KLU and without gmin stepping
+  (`.option klu gminsteps=0`). No tolerance is loosened for speed.
+- A deck that needs only a known state starts from stored node voltages. They
+  are given as `.ic` without `uic`, so ngspice pins every listed node while it
+  solves the operating point. With `uic` the transient stopped at its first
+  time point on hvdff_x1, since the devices' own nodes start at 0 V.
+- The largest step is set phase by phase: by the fastest edge where inputs
+  move, and by the length of a hold, which runs as a deck of its own from the
+  node voltages where the moving phase ended (the leakage bench).
+- A transient prints the time where it ended. A run that ends before its stop
+  time is run again with trapezoidal integration instead of Gear, then with a
+  step of at most 1 ps around the deck's fastest event (or where the run
+  stopped), and is a failure if all three stop early. A run that needed a
+  second rung is reported with the integration that finished it.
+- Each run has one thread and a folder of its own.
 
 ## Benches
 
@@ -212,7 +241,7 @@ judges the specification's rows with their figures.
 |---|---|---|---|
 | ggf | `gridtmrgen/filter.py` | cut-off of hvggf_x1 by bisection in both polarities, line and switching delays, excursion of Y at 0.9 times the cut-off, 1.1 times the cut-off passed, leakage with A at 0 and 1 | ggf_short_removed, ggf_long_passed |
 | spacing | `gridtmrgen/spacing.py` | least distance between same-type diffusions of two copies, read from the GDS of each TMR cell | tmr_copy_spacing, ttmr_tight_copy_spacing, ttmr_slow_copy_spacing |
-| leakage | `gridtmrgen/leakage.py` | every when-state of every characterised cell, clocked in through a transient and held 80 ms, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
+| leakage | `gridtmrgen/leakage.py` | every when-state of every characterised cell, clocked in through a transient, then held 80 ms in a deck of its own from the node voltages where the writes ended, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
 | offset_tight, offset_slow | `gridtmrgen/offset.py` | delay from D to each copy's sampled node ds, both edges, and the offset between successive copies farthest from T | ttmr_tight_offset, ttmr_slow_offset (tt only) |
 
 `tests/test_tmr_strike.py` strikes the idle CK net of each extracted TMR cell
@@ -268,7 +297,7 @@ ports, the floorplan and the constraints.
     make block-sim    # the netlist over the cells' Verilog models
 
 `make block` writes an ORFS platform from the kit's technology LEF and the
-library's views into a folder outside the repository, then places and routes
+library's LEF, Liberty and GDS in `build/` into a folder outside the repository, then places and routes
 the block from scratch into `build/block`. signoff's routed check runs the
 kit's DRC and LVS on `build/block/6_final.gds`, and the spacing bench measures
 the lock copies in the routed block (`spacing.lock_um`, at least 5.0 um).
