@@ -333,9 +333,10 @@ limits, hardened limits, 20 ps window steps, guard gates for the lock bit).
      - Limits stay on the worst copy, with setup and hold declared in
        [models] differs where needed and checked copy by copy.
      - ``models.differs`` applies to the whole library, so it is not
-       declared (Y1). A full signoff run with the TMR cells' Liberty passed
-       every setup and hold item of the three TMR cells at tt and ss. In CI
-       their Liberty stays out of signoff's list.
+       declared (Y1). signoff's arcs check in CI passes every setup and hold
+       item of the three TMR cells at tt and ss (run ci8 of
+       ``doc/budget.md``). Copy by copy: not covered yet
+       (``review:tmr_constraint_bench``).
 
 Review of the guard gate and TMR cells as built
 -----------------------------------------------
@@ -494,12 +495,11 @@ marked as trials come from those schematic simulations.
        applies to every cell of the library at once.
      - high
      - No ``differs`` is declared, so hvdff_x1's setup and hold stay
-       re-simulated. The TMR cells' Liberty is kept out of signoff's list in
-       CI, and the project's own copy-by-copy constraint bench is to check
-       every copy at the Liberty limits and 30 % short of them.
-     - A full signoff run with the TMR cells' Liberty (1658 s on 4 cores)
-       passed every setup and hold item of the three TMR cells at tt and ss,
-       so the case did not arise there. Copy by copy: not covered yet
+       re-simulated. The project's own copy-by-copy constraint bench is to
+       check every copy at the Liberty limits and 30 % short of them.
+     - signoff's arcs check in CI passes every setup and hold item of the
+       three TMR cells at tt and ss (run ci8), so the case did not arise
+       there. Copy by copy: not covered yet
        (``review:tmr_constraint_bench``).
    * - Y2
      - The TMR cells' setup and hold are composed from hvdff_x1's table and
@@ -527,13 +527,15 @@ marked as trials come from those schematic simulations.
        remake it, and the digests left out the kit's models and hvdff_x1,
        whose limits the TMR tables take.
      - high
-     - Each Liberty records the sha256 of its netlist, hvdff_x1's netlist for
-       a TMR cell, the characteriser, its settings and the kit's
-       cornerMOShv.lib, sg13g2_moshv_mod.lib and sg13g2_moshv_parm.lib. The
-       report of a full signoff run is not yet tied to these digests.
-     - ``tests/test_liberty.py`` recomputes the digests of every committed
-       Liberty from the build. The full run: pending row
-       ``review:tmr_full_run``.
+     - CI characterises every cell, and signoff's rebuilt check compares
+       every committed Liberty with the fresh one. Each Liberty records the
+       sha256 of its netlist, hvdff_x1's netlist for a TMR cell, the
+       characteriser, the runner, its settings and the kit's cornerMOShv.lib,
+       sg13g2_moshv_mod.lib and sg13g2_moshv_parm.lib, and the Liberty
+       writer refuses a characterisation whose inputs have changed.
+     - signoff rebuilt on the Liberty of every cell at tt and ss in CI (run
+       ci8). ``tests/test_liberty.py``: a stale characterisation is
+       refused.
    * - Y5
      - ``wrnodev`` writes ``.ic`` lines, which an operating point ignores, and
        an operating point can differ from a state held 30 ms (0 to 2.4 %
@@ -558,10 +560,11 @@ marked as trials come from those schematic simulations.
        on the load.
      - low
      - None in this part. signoff's arcs check tests a grid point and the
-       sharp bends in a full run. That run passed every delay and energy of
-       the TMR cells, and failed their output slews at 1 and 4 fF by up to
-       87 %, which came from a 50 ps transient step, since made 5 ps.
-     - Not covered in CI (``review:tmr_full_run``).
+       sharp bends. An earlier full run failed the TMR cells' output slews
+       at 1 and 4 fF by up to 87 %, which came from a 50 ps transient step,
+       since made 5 ps.
+     - signoff arcs on the three TMR cells at tt and ss in CI (run ci8),
+       every delay, slew and energy item passed.
    * - Y8
      - The state transient of hvttmrdff_slow_x1 at ss may stop before its
        last copy settles.
@@ -746,7 +749,13 @@ on the extracted cells.
        runner or settings have changed since it ran, and a cell without a
        typical Liberty. The block takes its views from ``build/``.
      - ``tests/test_liberty.py``: a stale characterisation and a missing
-       typical Liberty are refused. The clean-clone trial: see below.
+       typical Liberty are refused. A trial on a clean clone of 917dc7e with
+       hvinv_x4 drawn with three fingers (device width 3.04 um to 2.28 um):
+       one ``make`` (39 minutes on 4 cores), ``make views``, and signoff's
+       rebuilt check passed 76 of 76 items, the new Verilog model of
+       hvinv_x4 included. Extraction and LVS take the fresh schematic in
+       ``build/cdl``, since with the committed one the changed cell failed
+       LVS and stopped ``make``.
    * - U5
      - The SEU report's digests followed source files, so a runner change for
        characterisation alone would force hours of sweep, while an ngspice
@@ -756,3 +765,103 @@ on the extracted cells.
        and the ngspice version.
      - Not covered yet: the SEU sweep does not exist. Pending row
        ``review:seu_deck_digests``.
+
+Review of the runner and CI as built
+------------------------------------
+
+These cases came from one reading of the requirements of the runner and the
+TMR cells' Liberty in CI and the plan as built (one runner with KLU, no gmin
+stepping, stored states given as ``.ic`` without ``uic``, a Gear,
+trapezoidal and fine-step ladder, a leakage hold as a deck of its own, four
+build stages one after the other), with schematic trials of the reviewer's
+own, marked as trials.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The setup, hold and pulse-width searches step at 50 to 100 ps. In a
+       trial on an HV master-slave flip-flop a setup found at a 100 ps step
+       was 2 to 4 ps off the one found at 1 to 10 ps, so the 1 to 2 ps moves
+       of hvdff_x1's limits come from the step as much as from the search's
+       1 ps resolution.
+     - medium
+     - Not fixed in this part. signoff's arcs check, which finds each cell
+       working at its limits and disturbed 30 % short of them, passes at tt
+       and ss. A search step from the edges near the capture edge is to
+       follow, with a test at half the step.
+     - Not covered yet. Pending row ``review:search_step``.
+   * - Q2
+     - CI on 8 cores took 3441 s against 3600 s, and the arcs check ends with
+       one TMR deck running alone for ten minutes, so a slower stage or a
+       climb of the ladder in that deck passes the budget.
+     - high
+     - None in this part beyond the measurement: ``doc/budget.md`` gives
+       every stage and check, and an issue that adds a stage adds its line.
+       A wall-clock limit on ngspice runs was not added, because the
+       project's limits are counts. signoff's own decks have its 30-minute
+       time-out.
+     - Run ci8 (3441 s). The 2-core run is over 60 minutes and listed as
+       ``ci:two_core_time``.
+   * - Q3
+     - ngspice drops an ``.ic`` or ``.nodeset`` on a node the circuit lacks
+       with a warning only, so a misnamed stored state starts a deck in
+       another state (in a trial a latch settled at mid-rail).
+     - high
+     - The runner fails a run whose output names a value on a non-existent
+       node, and drops its own grid node from saved voltages. The
+       characteriser checks every copy's stored node before each test, pulse
+       and delay slot, and at each state's operating point.
+     - ``tests/test_runner.py``: a dropped value fails. The characterisation
+       in CI, which stops on a copy that is not at its rail.
+   * - Q4
+     - signoff's own decks keep gmin stepping, so they lie outside the
+       simulation practice.
+     - medium
+     - None: signoff's decks are signoff's. ``[spice] options =
+       "gminsteps=0"`` made three TMR arcs decks fail their operating point
+       at tt, so it is not set.
+     - The trial in ``doc/budget.md``.
+   * - Q5
+     - hvmaj3_x1's rising internal energy at 75 fF is the supply energy less
+       C V^2, about 690 fJ less 675 fJ, so 0.5 % on the supply charge moved
+       it from 9.27 to 12.86 fJ at ss.
+     - medium
+     - Not fixed in this part. An integrator of the supply current inside
+       the circuit and an absolute floor for small energies are to follow.
+       signoff's arcs check, within a factor of 1.35 on rise plus fall
+       energy, passes.
+     - Not covered yet. Pending row ``review:energy_cancellation``.
+   * - Q6
+     - The Liberty writer checked only the typical Liberty before writing
+       the Verilog models, so a cell without its ss Liberty did not stop the
+       build.
+     - medium
+     - The writer refuses a cell without Liberty at every corner of the
+       specification.
+     - ``tests/test_liberty.py``: a cell without Liberty at tt or at ss is
+       refused.
+   * - Q7
+     - The Liberty's digests leave out the kit's OSDI model files and the
+       ngspice version, so a characterisation made with another build of the
+       models would be taken as fresh.
+     - low
+     - Not fixed in this part. signoff's rebuilt check in CI compares every
+       committed Liberty with a fresh characterisation, so CI does not
+       depend on the digests.
+     - Pending row ``review:characterisation_digests``.
+   * - Q8
+     - The fine rung's 1 ps grid makes ngspice take a first-order step of a
+       tenth of the gap after each corner, so the window is stepped at 0.04
+       to 0.5 ps and partly with backward Euler, not the trapezoidal rule at
+       1 ps.
+     - low
+     - Stated in the runner. The rung only decides whether a run that
+       stopped can finish, and its integration is reported.
+     - ``tests/test_runner.py``: the grid spacing and window.

@@ -392,9 +392,6 @@ def held_nodes(path, name, state):
     cell = CELLS[name]
     label = state.name
     found = runner.read_nodes(path, LeakageError)
-
-    # Keep only the state's own nodes, since writes that finished on the
-    # runner's fine rung also saved the node of its step grid.
     own = set(nets(cell, state).values()) | {f"vdd_{label}"}
     nodes = {node: volts for node, volts in found.items() if node in own or node.startswith(f"xdut_{label}.")}
     wanted = sorted(own) + [f"xdut_{label}.{net}" for net in cell.stored]

@@ -235,11 +235,12 @@ def write(found, area, path):
 
 
 def write_all(source=characterise.OUT, out=OUT, lef_folder=LEF, models=Path("build/verilog"), cells=None,
-              extracted=characterise.EXTRACTED):
+              extracted=characterise.EXTRACTED, limits=characterise.LIMITS):
     """Liberty of every characterised cell, then the Verilog model of every cell with its typical delays.
 
     A characterisation whose netlist, characteriser or settings have changed
-    since it ran is refused, and so is a cell without a typical Liberty.
+    since it ran is refused, and so is a cell without Liberty at every corner
+    of the specification.
     """
     source, out = Path(source), Path(out)
     written = []
@@ -261,10 +262,15 @@ def write_all(source=characterise.OUT, out=OUT, lef_folder=LEF, models=Path("bui
     if not written:
         raise LibertyError(f"no characterisation in {source}; run python -m gridtmrgen.characterise first")
 
+    try:
+        names = [corner.name for corner in characterise.corners(limits)]
+    except characterise.CharacteriseError as error:
+        raise LibertyError(str(error)) from None
     for cell in cells or verilog.BODIES:
+        missing = [name for name in names if not (out / name / f"{cell}.lib").is_file()]
+        if missing:
+            raise LibertyError(f"no Liberty of {cell} at {', '.join(missing)} in {out}; run make liberty")
         typical = out / "tt" / f"{cell}.lib"
-        if not typical.is_file():
-            raise LibertyError(f"no typical Liberty of {cell} in {out}; run make liberty")
         model = Path(models) / f"{cell}.v"
         model.parent.mkdir(parents=True, exist_ok=True)
         model.write_text(verilog.model(cell, specify_figures(typical)))

@@ -23,6 +23,7 @@ LADDER = ("gear", "trap", "fine")
 FINE_STEP = 1e-12
 FINE_BEFORE = 100e-12
 FINE_AFTER = 400e-12
+GRID = "runner_grid"
 
 # share of the stop time by which a run may fall short of it, since ngspice prints 7 digits
 END_TOLERANCE = 1e-5
@@ -136,11 +137,14 @@ def fine_grid(window):
 
     ngspice never steps over a source's corner, so corners bound the step
     where tran's single largest step can't be made smaller for part of a run.
+    After each corner ngspice takes one first-order step of a tenth of the
+    gap, so the window is stepped at 0.04 to 0.5 ps, mostly with the
+    trapezoidal rule.
     """
     begin, end = window
     count = max(1, round((end - begin) / FINE_STEP))
     points = [f"{begin + k * (end - begin) / count:.6e} {(k % 2) * 1e-3:g}" for k in range(count + 1)]
-    return ["* fine steps around the fastest event", f"vrunner_grid runner_grid 0 pwl({' '.join(points)})"]
+    return ["* fine steps around the fastest event", f"v{GRID} {GRID} 0 pwl({' '.join(points)})"]
 
 
 @dataclass
@@ -204,6 +208,12 @@ def run(deck, folder, kit, error=RunError, ladder=LADDER):
         place = folder if rung == ladder[0] else folder / rung
         text, seconds = ngspice(place, deck.text(rung, stopped), kit, error)
         cpu += seconds
+
+        # ngspice only warns when it drops an initial value, which would start the deck in another state
+        dropped = re.search(r"^.*on non-existent node.*$", text, re.IGNORECASE | re.MULTILINE)
+        if dropped:
+            raise error(f"{deck.title}: ngspice dropped a value on a node the circuit lacks "
+                        f"({dropped.group().strip()}), see {place / 'ngspice.out'}")
         if deck.stop <= 0:
             return Result(text, rung, place, cpu, [rung])
         end = ended(text)
@@ -291,7 +301,7 @@ def simulate(deck, folder, kit, wanted, error=RunError, explain=None):
 
 
 def read_nodes(path, error=RunError):
-    """Node voltages that ngspice's wrnodev wrote, by node name."""
+    """Node voltages that ngspice's wrnodev wrote, by node name, without the fine rung's grid."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as failure:
@@ -303,7 +313,8 @@ def read_nodes(path, error=RunError):
         match = re.fullmatch(rf"\.ic v\(([^)]+)\)\s*=\s*({NUMBER})", line.strip())
         if not match:
             raise error(f"{path}: cannot read {line!r}")
-        found[match[1]] = float(match[2])
+        if match[1] != GRID:
+            found[match[1]] = float(match[2])
     if not found:
         raise error(f"{path} holds no node voltage")
     return found

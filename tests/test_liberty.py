@@ -166,14 +166,14 @@ def test_no_characterisation_refused(tmp_path):
         liberty.write_all(source=tmp_path, out=tmp_path / "out")
 
 
-def characterised(folder, extracted, cell="hvdff_x1"):
-    """A characterisation of cell at tt whose digests match a netlist written in extracted."""
+def characterised(folder, extracted, cell="hvdff_x1", corners=("tt", "ss")):
+    """A characterisation of cell at each corner whose digests match a netlist written in extracted."""
     (extracted / f"{cell}.spice").write_text(f".subckt {cell} D CK Q VDD VSS\n.ends\n")
-    found = dict(flop(), cell=cell, digests=characterise.inputs(cell, extracted))
-    path = folder / "tt" / f"{cell}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(found))
-    return path
+    for name in corners:
+        found = dict(flop(), cell=cell, corner=dict(CORNER, name=name), digests=characterise.inputs(cell, extracted))
+        path = folder / name / f"{cell}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(found))
 
 
 def test_fresh_characterisation_written(tmp_path):
@@ -196,11 +196,21 @@ def test_stale_characterisation_refused(tmp_path):
                           models=tmp_path / "verilog", cells=["hvdff_x1"], extracted=extracted)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_cell_without_liberty_at_a_corner_refused(tmp_path, corner):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    characterised(tmp_path / "json", extracted, corners=[corner])
+    with pytest.raises(LibertyError, match=f"no Liberty of hvdff_x1 at {'ss' if corner == 'tt' else 'tt'}"):
+        liberty.write_all(source=tmp_path / "json", out=tmp_path / "out", lef_folder=ROOT / "build" / "lef",
+                          models=tmp_path / "verilog", cells=["hvdff_x1"], extracted=extracted)
+
+
 def test_model_without_typical_liberty_refused(tmp_path):
     extracted = tmp_path / "extracted"
     extracted.mkdir()
     characterised(tmp_path / "json", extracted)
-    with pytest.raises(LibertyError, match="no typical Liberty of hvmaj3_x1"):
+    with pytest.raises(LibertyError, match="no Liberty of hvmaj3_x1 at tt, ss"):
         liberty.write_all(source=tmp_path / "json", out=tmp_path / "out", lef_folder=ROOT / "build" / "lef",
                           models=tmp_path / "verilog", cells=["hvdff_x1", "hvmaj3_x1"], extracted=extracted)
 

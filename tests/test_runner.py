@@ -40,6 +40,9 @@ STUB = textwrap.dedent("""\
         print("runner_end = 1.000000e-08")
     elif scenario == "crash":
         sys.exit(3)
+    elif scenario == "dropped":
+        print("Warning : IC on non-existent node - xdut0.mfbx, ignored")
+        print("runner_end = 1.000000e-08")
     """)
 
 
@@ -145,6 +148,12 @@ def test_crash_fails(stub, tmp_path):
         runner.run(transient(), tmp_path / "run", stub.kit)
 
 
+def test_value_on_a_missing_node_fails(stub, tmp_path):
+    stub("dropped")
+    with pytest.raises(runner.RunError, match="dropped a value on a node the circuit lacks .*xdut0.mfbx"):
+        runner.run(transient(state={"xdut0.mfbx": 3.3}), tmp_path / "run", stub.kit)
+
+
 def test_missing_kit_fails(stub, tmp_path):
     stub("passes")
     with pytest.raises(runner.RunError, match="no kit's .spiceinit"):
@@ -225,7 +234,8 @@ def test_template_refused(text, words):
 
 def test_read_nodes(tmp_path):
     path = tmp_path / "nodes.txt"
-    path.write_text("* Intermediate Transient Solution\n.ic v(xdut0.mst) = 3.63e-06\n.ic v(q_xdut0) = 3.3\n")
+    path.write_text("* Intermediate Transient Solution\n.ic v(xdut0.mst) = 3.63e-06\n.ic v(q_xdut0) = 3.3\n"
+                    ".ic v(runner_grid) = 0.001\n")
     assert runner.read_nodes(path) == {"xdut0.mst": 3.63e-06, "q_xdut0": 3.3}
 
 

@@ -194,14 +194,15 @@ are composed from measured parts:
   guard gates' cut-off.
 
 `tests/test_hand_figures.py` compares one figure of each kind with a hand
-calculation from the extracted netlist and the kit's devices, at tt:
+calculation from the extracted netlist and the kit's devices, at tt (figures
+as the test printed them on the committed Liberty):
 
 | figure | Liberty | hand calculation |
 |---|---|---|
 | D capacitance of hvdff_x1 | 4.15 fF | 5.26 fF, gate oxide over W (L + 2 overlaps) of its two gates plus its wire |
 | fall delay of hvdff_x1 from 12 to 75 fF at 0.25 ns | 287 ps | 268 ps, the added charge to VDD/2 over the output NFET's mean current (388 uA) |
 | CK rise plus fall energy of hvdff_x1 at 0.25 ns | 275 fJ | 322 fJ, C V^2 of the clock phases ckn and ckb, gates and wire |
-| leakage of hvmaj3_x1 in A&B&C | 0.7462 pW | 0.7459 pW, every device alone at the cell's operating point |
+| leakage of hvmaj3_x1 in A&B&C | 0.7463 pW | 0.7458 pW, every device alone at the cell's operating point |
 
 CI characterises every cell, and signoff re-simulates the Liberty of every
 cell at tt and ss. Each Liberty file records the sha256 of the netlist, the
@@ -318,16 +319,15 @@ positive.
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, builds and extracts every cell, characterises
-every cell but the TMR cells while it routes the block, and then runs `make
-test`. It prints each stage's wall time. On two cores (`taskset -c 0,1` on a
-clean clone, run ci5) it took 4028 s, 67 minutes, over the 60 that the plan
-allows: 58 s install, 29 s generation and extraction, 593 s characterisation
-with the routing beside it (187 s), and 3348 s for `signoff run` with the unit
-tests beside it (900 s), of which the faults took 924 s. signoff's simulations
-of the three TMR cells (logic at tt and ss, about 400 to 700 s a deck, and once
-more in the D and CK fault) and the abutment array (1315 s) take most of it.
-`signoff/pending` lists the overrun.
+`.ci/run` installs what it needs, builds and extracts every cell,
+characterises every cell, routes the block on the fresh views and then runs
+`make test`. It prints each stage's wall and CPU time. On the 8-core machine
+(clean clone, run ci8) it took 3441 s, 57 minutes: 53 s install, 22 s
+generation and extraction, 1029 s characterisation, 80 s routing and 2253 s
+for `signoff run` with the unit tests beside it. On two cores (`taskset -c
+0,1`, run ci2) it took CI2_TOTAL_TEXT, over the 60 minutes that the plan
+allows, and `signoff/pending` lists the overrun. `doc/budget.md` gives both
+runs by stage, by signoff check and by cell.
 
 ## Sign-off state
 
@@ -339,11 +339,11 @@ keeps the review of the plan and the test or run that covers each case.
 
 | folder | holds |
 |---|---|
-| `gridtmrgen/` | the generator, the characteriser, the Liberty writer and the benches |
+| `gridtmrgen/` | the generator, the characteriser, the Liberty writer, the ngspice runner and the benches |
 | `rules/` | the row template and the cell parameters |
 | `views/` | committed CDL, LEF, Verilog and Liberty, all generated |
 | `signoff/` | the sign-off configuration, the locked specification limits and the pending list |
 | `block/` | cfgreg8's netlist, constraints, flow configuration and testbench |
-| `doc/` | the design review and the studies |
+| `doc/` | the design review, the CI budget and the studies |
 | `benches/` | SPICE decks of the studies |
 | `tests/` | unit tests, their inputs in `tests/cases`, and fault patches in `tests/faults` |

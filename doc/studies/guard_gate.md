@@ -14,17 +14,17 @@ The filter bench (`ggf`, `gridtmrgen/filter.py`) runs on the netlist that
 `signoff extract` writes. It finds the narrowest pulse on A that takes Y across
 VDD/2 by bisection, for positive and negative pulses. The cut-off is the
 narrower of the two, because a strike can leave a pulse of either sign on CK
-or D. The figures below come from the bench in one `signoff run
-signoff/hvlib.toml --only spec,faults` of the cell as committed.
+or D. The figures below come from the bench in the CI run ci8 of
+`doc/budget.md` (`signoff run signoff/hvlib.toml`), on the runner.
 
 | figure | tt | ss |
 |---|---|---|
 | cut-off, positive pulse | 1728 ps | 2497 ps |
 | cut-off, negative pulse | 1625 ps | 2497 ps |
 | cut-off D | 1625 ps | 2497 ps |
-| line delay A to ad, A rising | 1619 ps | 2263 ps |
-| line delay A to ad, A falling | 1175 ps | 1851 ps |
-| C-element switching delay, worse edge | 477 ps | 709 ps |
+| line delay A to ad, A rising | 1617 ps | 2261 ps |
+| line delay A to ad, A falling | 1176 ps | 1852 ps |
+| C-element switching delay, worse edge | 475 ps | 708 ps |
 | worst excursion of Y at 0.9 D | 2.3 % of VDD | 3.0 % of VDD |
 | 1.1 D passes both polarities | yes | yes |
 | 1.1 times the shorter line delay passes both polarities | no | no |
