@@ -141,10 +141,25 @@ def settings(path=SETTINGS):
         found["timing"][name] = {
             "settle": {corner: float(x) * 1e-9 for corner, x in settle.items()},
             "search_settle": {corner: float(x) * 1e-9 for corner, x in search_settle.items()},
-            "step": float(value("timing", name, "step_ps")) * 1e-12,
+            "step": delay_steps(value("timing", name, "step_ps"), len(found["slews"]), f"{path}: timing.{name}"),
             "search_step": float(value("timing", name, "search_step_ps")) * 1e-12,
         }
     return found
+
+
+def delay_steps(value, count, what):
+    """Largest step of the delay decks at each input slew, in seconds: one value for all, or one a slew."""
+    steps = value if isinstance(value, list) else [value] * count
+    if len(steps) != count:
+        raise CharacteriseError(f"{what}: step_ps needs one value or one for each of the {count} slews, "
+                                f"not {len(steps)}")
+    try:
+        steps = [float(step) * 1e-12 for step in steps]
+    except (TypeError, ValueError):
+        raise CharacteriseError(f"{what}: step_ps must be numbers, not {value!r}") from None
+    if any(not step > 0 for step in steps):
+        raise CharacteriseError(f"{what}: step_ps must be positive, not {value!r}")
+    return steps
 
 
 # deck parts
@@ -353,8 +368,8 @@ def flop_delay(task, context):
                 wanted.append(f"cktap{u}_{c}_{name}")
 
     folder = context["runs"] / task.label
-    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop, timing["step"],
-                measures, initial)
+    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop,
+                timing["step"][slew_at], measures, initial)
     values = simulate(folder, text, context["kit"], wanted)
 
     found = []
@@ -459,8 +474,8 @@ def logic_delay(task, context):
         wanted.append(f"y{u}_start")
 
     folder = context["runs"] / task.label
-    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop, timing["step"],
-                measures)
+    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop,
+                timing["step"][slew_at], measures)
     values = simulate(folder, text, context["kit"], wanted)
 
     found = []
@@ -922,6 +937,14 @@ def assemble(cell, corner, setup, results, plain=None):
     return found
 
 
+def task_order(extracted):
+    """Sort key that puts the longest tasks first: states, searches, then the large cells, and of a
+    cell's delay decks the slowest input slew first."""
+    weight = {"states": 4, "constraint": 3, "pulse": 2, "leakage": 1, "delay": 0}
+    return lambda task: (-weight[task.kind], -(Path(extracted) / f"{task.cell}.spice").stat().st_size,
+                         -task.index[-1] if task.kind == "delay" else 0)
+
+
 def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, workers=None):
     out, extracted = Path(out), Path(extracted)
     for name in names:
@@ -938,9 +961,7 @@ def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, w
     states = [Task("states", name, corner) for corner in corner_list for name in names if isinstance(CELLS[name], Flop)]
     jobs = [task for corner in corner_list for name in names for task in tasks(name, corner, setup)]
 
-    # longest first: states, searches, then the large cells
-    weight = {"states": 4, "constraint": 3, "pulse": 2, "leakage": 1, "delay": 0}
-    order = lambda task: (-weight[task.kind], -(extracted / f"{task.cell}.spice").stat().st_size)
+    order = task_order(extracted)
     context = {"settings": setup, "kit": str(kit), "runs": out / "runs", "netlist": _Netlists(extracted), "states": {}}
     workers = workers or len(os.sched_getaffinity(0))
     total = len(states) + len(jobs)

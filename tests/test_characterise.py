@@ -32,7 +32,13 @@ def test_settings_read(tmp_path):
     found = characterise.settings(write(tmp_path, SETTINGS))
     assert found["slews"] == pytest.approx([0.04e-9, 0.25e-9, 2.0e-9])
     assert found["timing"]["hvdff_x1"]["settle"]["ss"] == pytest.approx(3e-9)
+    assert found["timing"]["hvdff_x1"]["step"] == pytest.approx([10e-12] * 3)
 
+
+def test_step_for_each_slew(tmp_path):
+    text = SETTINGS.replace("step_ps = { value = 10,", "step_ps = { value = [5, 10, 20],")
+    found = characterise.settings(write(tmp_path, text))
+    assert found["timing"]["hvdff_x1"]["step"] == pytest.approx([5e-12, 10e-12, 20e-12])
 
 
 @pytest.mark.parametrize("old, new", [
@@ -42,6 +48,11 @@ def test_settings_read(tmp_path):
     ('steps = { value = 8, reason = "r" }', 'steps = { value = 8 }'),
     ('bracket_ps = { value = 256, reason = "r" }', ''),
     ('version = 1', 'version = = 1'),
+    ('step_ps = { value = 10,', 'step_ps = { value = [5, 10],'),
+    ('step_ps = { value = 10,', 'step_ps = { value = [5, 10, 10, 20],'),
+    ('step_ps = { value = 10,', 'step_ps = { value = [5, 0, 10],'),
+    ('step_ps = { value = 10,', 'step_ps = { value = -10,'),
+    ('step_ps = { value = 10,', 'step_ps = { value = "fine",'),
 ])
 def test_settings_refused(tmp_path, old, new):
     print(f"changing {old!r}")
@@ -216,3 +227,17 @@ def test_slew_past_the_table_refused(slew):
     with pytest.raises(CharacteriseError, match="outside"):
         characterise.bilinear(axis, grid, slew, 0.25e-9)
 
+
+
+# scheduling
+
+def test_longest_tasks_first(tmp_path):
+    (tmp_path / "small.spice").write_text("x" * 10)
+    (tmp_path / "large.spice").write_text("x" * 100)
+    corner = characterise.Corner("tt", "tt", 3.3, 25.0)
+    found = [characterise.Task("delay", "small", corner, (0,)), characterise.Task("delay", "large", corner, (0,)),
+             characterise.Task("delay", "large", corner, (4,)), characterise.Task("delay", "small", corner, ("A", 3)),
+             characterise.Task("pulse", "small", corner), characterise.Task("states", "small", corner)]
+    ordered = sorted(found, key=characterise.task_order(tmp_path))
+    assert [task.label for task in ordered] == ["small_tt_states", "small_tt_pulse", "large_tt_delay_4",
+                                                "large_tt_delay_0", "small_tt_delay_A_3", "small_tt_delay_0"]
