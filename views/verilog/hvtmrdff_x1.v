@@ -13,7 +13,7 @@ module hvtmrdff_x1 (D, CK, Q);
   specify
     // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
     // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
-    (posedge CK => (Q +: D)) = (2.645, 2.496);
+    (posedge CK => (Q +: D)) = (2.646, 2.497);
     $setuphold(posedge CK, posedge D, 0.106, -0.058);
     $setuphold(posedge CK, negedge D, -0.019, 0.026);
     $width(posedge CK, 1.756);

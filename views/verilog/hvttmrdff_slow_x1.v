@@ -13,9 +13,9 @@ module hvttmrdff_slow_x1 (D, CK, Q);
   specify
     // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
     // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
-    (posedge CK => (Q +: D)) = (2.676, 2.527);
-    $setuphold(posedge CK, posedge D, 1.232, -0.058);
-    $setuphold(posedge CK, negedge D, 1.055, 0.026);
+    (posedge CK => (Q +: D)) = (2.677, 2.528);
+    $setuphold(posedge CK, posedge D, 1.233, -0.058);
+    $setuphold(posedge CK, negedge D, 1.055, 0.025);
     $width(posedge CK, 1.779);
     $width(negedge CK, 1.706);
   endspecify

@@ -13,9 +13,9 @@ module hvttmrdff_tight_x1 (D, CK, Q);
   specify
     // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
     // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
-    (posedge CK => (Q +: D)) = (2.664, 2.515);
-    $setuphold(posedge CK, posedge D, 0.641, -0.058);
-    $setuphold(posedge CK, negedge D, 0.554, 0.026);
+    (posedge CK => (Q +: D)) = (2.665, 2.516);
+    $setuphold(posedge CK, posedge D, 0.642, -0.058);
+    $setuphold(posedge CK, negedge D, 0.555, 0.025);
     $width(posedge CK, 1.769);
     $width(negedge CK, 1.699);
   endspecify
