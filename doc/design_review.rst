@@ -562,9 +562,10 @@ marked as trials come from those schematic simulations.
      - None in this part. signoff's arcs check tests a grid point and the
        sharp bends. An earlier full run failed the TMR cells' output slews
        at 1 and 4 fF by up to 87 %, which came from a 50 ps transient step,
-       since made 5 ps.
-     - signoff arcs on the three TMR cells at tt and ss in CI (run ci8),
-       every delay, slew and energy item passed.
+       since made 5 ps at those loads and 10 ps from 12 fF, where Q's slews
+       exceed 80 ps.
+     - signoff arcs on the three TMR cells at tt and ss in CI (runs ci8,
+       ci6 and ci8b), every delay, slew and energy item passed.
    * - Y8
      - The state transient of hvttmrdff_slow_x1 at ss may stop before its
        last copy settles.
@@ -802,12 +803,14 @@ own, marked as trials.
        one TMR deck running alone for ten minutes, so a slower stage or a
        climb of the ladder in that deck passes the budget.
      - high
-     - None in this part beyond the measurement: ``doc/budget.md`` gives
-       every stage and check, and an issue that adds a stage adds its line.
-       A wall-clock limit on ngspice runs was not added, because the
-       project's limits are counts. signoff's own decks have its 30-minute
-       time-out.
-     - Run ci8 (3441 s). The 2-core run is over 60 minutes and listed as
+     - The TMR cells' delay decks step at 10 ps from the 0.25 ns slew on,
+       where Q's slews exceed 80 ps, which cut the characterisation from
+       7968 s to 6043 s of CPU and from 1029 s to 773 s of wall time; the
+       budget gives every stage and check, and an issue that adds a stage
+       adds its line. A wall-clock limit on ngspice runs was not added,
+       because the project's limits are counts. signoff's own decks have its
+       30-minute time-out.
+     - Run ci8b (3064 s). The 2-core run is over 60 minutes and listed as
        ``ci:two_core_time``.
    * - Q3
      - ngspice drops an ``.ic`` or ``.nodeset`` on a node the circuit lacks

@@ -225,7 +225,9 @@ strike studies and the unit tests, is written and run by
   time point on hvdff_x1, since the devices' own nodes start at 0 V.
 - The largest step is set phase by phase: by the fastest edge where inputs
   move, and by the length of a hold, which runs as a deck of its own from the
-  node voltages where the moving phase ended (the leakage bench).
+  node voltages where the moving phase ended (the leakage bench). In the TMR
+  cells' delay decks the fastest edge is Q's, so they step at 5 ps at the two
+  smallest loads and at 10 ps from 12 fF (`step_ps` in `rules/liberty.toml`).
 - A transient prints the time where it ended. A run that ends before its stop
   time is run again with trapezoidal integration instead of Gear, then with a
   step of at most 1 ps around the deck's fastest event (or where the run
@@ -252,12 +254,13 @@ finds, at tt, the latest D edge before CK that each copy of
 hvttmrdff_tight_x1 still captures, and compares the differences with the
 offsets of the bench within 20 %.
 
-The offsets of the committed cells, from `signoff sim` of each bench at tt and ss (only tt is judged):
+The offsets of the committed cells, at tt from the bench in the CI run ci8 of
+`doc/budget.md` and at ss from `signoff sim` of each bench (only tt is judged):
 
 | cell | tt | ss |
 |---|---|---|
-| hvttmrdff_tight_x1 | 284 to 313 ps | 454 to 491 ps |
-| hvttmrdff_slow_x1 | 558 to 590 ps | 871 to 956 ps |
+| hvttmrdff_tight_x1 | 285 to 315 ps | 454 to 493 ps |
+| hvttmrdff_slow_x1 | 559 to 591 ps | 872 to 957 ps |
 
 ## Studies
 
@@ -322,12 +325,14 @@ positive.
 `.ci/run` installs what it needs, builds and extracts every cell,
 characterises every cell, routes the block on the fresh views and then runs
 `make test`. It prints each stage's wall and CPU time. On the 8-core machine
-(clean clone, run ci8) it took 3441 s, 57 minutes: 53 s install, 22 s
-generation and extraction, 1029 s characterisation, 80 s routing and 2253 s
+(clean clone, run ci8b) it took 3064 s, 51 minutes: 47 s install, 22 s
+generation and extraction, 773 s characterisation, 82 s routing and 2137 s
 for `signoff run` with the unit tests beside it. On two cores (`taskset -c
-0,1`, run ci2) it took CI2_TOTAL_TEXT, over the 60 minutes that the plan
-allows, and `signoff/pending` lists the overrun. `doc/budget.md` gives both
-runs by stage, by signoff check and by cell.
+0,1`, run ci2b, of e749089, before the TMR cells' delay decks took their
+coarser step at the larger slews) it took 9104 s, 152 minutes, over the 60
+minutes that the plan allows, and `signoff/pending` lists the overrun. The CI
+budget in `doc/budget.md` gives the runs by stage, by signoff check and by
+cell.
 
 ## Sign-off state
 

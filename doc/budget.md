@@ -2,79 +2,98 @@
 
 CI must end within 60 minutes on the machine that runs it, which has 8 cores
 today, and its time on 2 cores is measured as well. This page gives the time
-of one clean-clone run of `.ci/run` on each, by stage, by signoff check and by
-cell. Every figure names its run. CPU time is user plus system time of every
+of clean-clone runs of `.ci/run`, by stage, by signoff check and by cell.
+Every figure names its run. CPU time is user plus system time of every
 process that a stage waited for, as the stage lines of `.ci/run` print it. An
 issue that adds a stage adds its line here.
 
 | run | commit | machine |
 |---|---|---|
-| ci8 | 901f12e | `git clone` of main, `HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores, nothing else running |
-| ci2 | 901f12e | the same under `taskset -c 0,1`, with other jobs on cores 2 to 7 |
+| ci8b | 61e7842 | `git clone` of main, `HOME=$(mktemp -d) CI=true bash .ci/run`, 8 cores, nothing else running |
+| ci2b | e749089 | the same under `taskset -c 0,1`, with run ci6 and simulation trials on cores 2 to 7 |
+| ci8 | 901f12e | as ci8b, before the TMR cells' delay decks took a coarser step at the larger slews |
+| ci6 | bb53cd9 | as ci8b under `taskset -c 2-7`, beside ci2b; its rebuilt check failed on the three TMR cells' Verilog models, which 1f03485 then renewed from this run |
+
+ci2b ran the code before the step list of the TMR cells' delay decks
+(bb53cd9), so its characterisation is slower than that commit's would be.
+No 2-core run of the final commit was made, because a 2-core run takes over
+two hours and the 8-core run had to follow it on an idle machine.
 
 ## Stages
 
-| stage | ci8 wall s | ci8 CPU s | ci2 wall s | ci2 CPU s |
-|---|---|---|---|---|
-| install | 53 | 50 | CI2_INSTALL |
-| generate | 14 | 15 | CI2_GENERATE |
-| extract | 8 | 19 | CI2_EXTRACT |
-| characterise (every cell, tt and ss) | 1029 | 7968 | CI2_CHAR |
-| block (OpenROAD-flow-scripts) | 80 | 138 | CI2_BLOCK |
-| test: `signoff run` whole, with the unit tests beside it | 2253 | 10855 | CI2_TEST |
-| of which the unit tests (609) | 637 | 693 | CI2_UNIT |
-| total | 3441 (57.4 min) | | CI2_TOTAL |
+| stage | ci8b wall s | ci8b CPU s | ci2b wall s | ci2b CPU s | ci8 wall s | ci8 CPU s |
+|---|---|---|---|---|---|---|
+| install | 47 | 44 | 51 | 49 | 53 | 50 |
+| generate | 14 | 14 | 15 | 14 | 14 | 15 |
+| extract | 8 | 18 | 11 | 16 | 8 | 19 |
+| characterise (every cell, tt and ss) | 773 | 6048 | 3401 | 6789 | 1029 | 7968 |
+| block (OpenROAD-flow-scripts) | 82 | 144 | 111 | 151 | 80 | 138 |
+| test: `signoff run` whole, with the unit tests beside it | 2137 | 10773 | 5512 | 10966 | 2253 | 10855 |
+| of which the unit tests | 639 | 681 | 882 | 676 | 637 | 693 |
+| total | 3064 (51.1 min) | | 9104 (151.7 min) | | 3441 (57.4 min) | |
 
 The characterisation and the signoff run take almost all of it. The stages
 run one after the other, because the Verilog models take their delays from
-the fresh Liberty and the block takes the fresh views.
+the fresh Liberty and the block takes the fresh views. On 2 cores the same
+simulations take less CPU time than on 8 busy cores (ci2b's characterisation
+6785 s against ci8's 7968 s on the same decks but for the step list), since
+the cores share their caches and clock.
 
 ## signoff checks
 
 signoff runs its checks side by side on every core it may use, so the seconds
 of report.json overlap and add up to more than the run's wall time.
 
-| check | ci8 s | ci2 s |
-|---|---|---|
-| lock | 0.4 | CI2_lock |
-| drc | 81 | CI2_drc |
-| abutment | 1019 | CI2_abutment |
-| lvs | 8 | CI2_lvs |
-| pex | 7 | CI2_pex |
-| lef | 3 | CI2_lef |
-| original | 3 | CI2_original |
-| routed | 553 | CI2_routed |
-| logic | 658 | CI2_logic |
-| liberty | 8 | CI2_liberty |
-| arcs | 1873 | CI2_arcs |
-| spec (the project's benches) | 380 | CI2_spec |
-| rebuilt | 9 | CI2_rebuilt |
-| faults (5) | 377 | CI2_faults |
+| check | ci8b s | ci2b s | ci8 s |
+|---|---|---|---|
+| lock | 0.1 | 0.0 | 0.4 |
+| drc | 93 | 452 | 81 |
+| abutment | 1329 | 1479 | 1019 |
+| lvs | 11 | 382 | 8 |
+| pex | 11 | 382 | 7 |
+| lef | 10 | 10 | 3 |
+| original | 8 | 3 | 3 |
+| routed | 330 | 685 | 553 |
+| logic | 821 | 2565 | 658 |
+| liberty | 11 | 13 | 8 |
+| arcs | 1769 | 4931 | 1873 |
+| spec (the project's benches) | 624 | 1718 | 380 |
+| rebuilt | 10 | 16 | 9 |
+| faults (5) | 367 | 579 | 377 |
 
-In ci8 the arcs check ends last: for its final ten minutes one TMR deck runs
-alone.
+In ci8 and ci8b the arcs check ends last: hvttmrdff_slow_x1's two decks at tt
+(906 and 257 s of CPU alone) run one after the other and start after the
+first wave of decks. The faults then take about six minutes, set by the
+D and CK fault's logic decks of hvttmrdff_tight_x1 and by the leakage bench.
 
 ## By cell
 
-| cell | characterisation CPU s (ci8) | signoff model decks CPU s | unit tests s (ci8) |
+| cell | characterisation CPU s (ci8b) | signoff model decks CPU s | unit tests s (ci8b) |
 |---|---|---|---|
-| hvttmrdff_tight_x1 | 2276 | DECK_tight | 450 (the capture bisection) and 51 (the CK strike) |
-| hvttmrdff_slow_x1 | 2274 | DECK_slow | 51 (the CK strike) |
-| hvtmrdff_x1 | 2148 | DECK_tmr | 51 (the CK strike) |
-| hvdff_x1 | 813 | DECK_dff | |
-| hvmaj3_x1 | 277 | DECK_maj3 | |
-| hvggf_x1 | 81 | DECK_ggf | |
-| hvbuf_x2 | 46 | DECK_buf | |
-| hvinv_x4 | 39 | DECK_inv4 | |
-| hvinv_x1 | 9 | DECK_inv1 | |
-| hvtiehi, hvtielo | 0 | DECK_ties | |
+| hvttmrdff_slow_x1 | 1776 | 2623 | 51 (the CK strike) |
+| hvttmrdff_tight_x1 | 1653 | 2301 | 452 (the capture bisection) and 48 (the CK strike) |
+| hvtmrdff_x1 | 1495 | 1431 | 54 (the CK strike) |
+| hvdff_x1 | 676 | 60 |  |
+| hvmaj3_x1 | 276 | 11 |  |
+| hvggf_x1 | 62 | 16 |  |
+| hvinv_x4 | 49 | 4 |  |
+| hvbuf_x2 | 46 | 5 |  |
+| hvinv_x1 | 9 | 3 |  |
+| hvtielo | 0 | 1 |  |
+| hvtiehi | 0 | 1 |  |
 | taps and fills | none | none | |
-| total | 7963 | DECK_total | 627 |
+| total | 6043 | 6454 | 604 (the whole suite 630) |
 
-In the characterisation the TMR cells' delay decks take 4659 s, their pulse
-width searches 1501 s and their states 538 s; hvdff_x1's setup and hold search
-takes 621 s. The unit tests other than the three that simulate a TMR cell take
-under 25 s together.
+signoff's model decks were timed by running again, four at a time on cores
+2 to 7 beside other jobs, the command line that signoff logged for each
+ngspice deck of ci8's logic and arcs checks (76 decks with the arcs check's
+leakage decks, one ngspice run each, every one finished with status 0). The
+decks of ci8b differ from them only by the TMR cells' renewed Liberty.
+
+In ci8b's characterisation the TMR cells' delay decks take 3022 s of CPU,
+their pulse width searches 1412 s and their states 490 s; hvdff_x1's setup
+and hold search takes 521 s. The unit tests other than the three that
+simulate a TMR cell take 26 s together.
 
 ## Speed-up of the simulation practice
 
@@ -86,8 +105,8 @@ of ci8 on the same extracted netlists, in CPU seconds.
 | hvtmrdff_x1 states with their leakage, tt | 112 | 76 | 1.5 |
 | hvtmrdff_x1 minimum pulse widths, tt | 373 | 224 | 1.7 |
 | hvtmrdff_x1 delay deck at 0.25 ns, tt | 134 | 129 | 1.04 |
-| hvdff_x1 setup and hold, tt | DFF_OLD | 281 | DFF_SPEEDUP |
-| whole characterisation | CHAR_OLD | CHAR_NEW | CHAR_SPEEDUP |
+| hvdff_x1 setup and hold, tt | 326 | 281 | 1.16 |
+| 57 tasks of the whole characterisation (every states, search and delay task that the run before the runner finished) | 8040 | 5460 | 1.47 |
 | ggf bench, tt and ss | 66, 68 | 39, 37 | 1.7, 1.9 |
 | offset_tight bench, tt and ss | 17.4, 16.9 | 19.3, 17.7 | 0.90, 0.95 |
 | offset_slow bench, tt and ss | 19.9, 20.0 | 21.3, 19.6 | 0.93, 1.02 |
@@ -99,30 +118,70 @@ of ci8 on the same extracted netlists, in CPU seconds.
 | unit test of the CK strike, one TMR cell | 70 to 80 wall | 38 to 46 wall | 1.8 |
 | unit test of the capture bisection | 500 | 464 | 1.08 |
 
-The matched characterisation tasks ran side by side on two otherwise idle
-cores. The bench figures come from `signoff sim` of each bench before and
-after, on cores shared with other jobs, which moved single runs by up to
-25 %.
+The whole characterisation before the runner was not timed on the same
+machine: a run of it stopped after 57 of its 150 tasks. Those 57 tasks took
+8040 s of CPU with the old code and 5460 s with the runner, both on cores
+shared with other jobs. The matched single tasks ran side by side on two
+otherwise idle cores. The bench figures come from `signoff sim` of each bench
+before and after, on cores shared with other jobs, which moved single runs by
+up to 25 %.
 
 Most of the gain comes from KLU, which halved a deck of eight TMR cells, and
 from decks that start from stored node voltages instead of an operating point
-that needed gmin and source stepping. The TMR cells' delay decks gained
-little: they run 46 to 67 ns at a 5 ps step, which their own internal edges
-need (a 16 ps step moved the CK pin charge at ss by 3 %), and Gear integration,
-the runner's first rung, takes 10 to 15 % more time points than the
-trapezoidal rule at the same step. The offset bench is slower for the same
-reason. The leakage bench is slower because each state now loads the models
-twice, once for the writes and once for the hold.
+that needed gmin and source stepping. The offset bench is slower because
+Gear integration, the runner's first rung, takes 10 to 15 % more time points
+than the trapezoidal rule at the same step. The leakage bench is slower
+because each state now loads the models twice, once for the writes and once
+for the hold.
 
 One hold of the leakage bench, hvtmrdff_x1 in !D&!CK&!Q at tt, takes 68 time
 points and 2.7 s of CPU, with its step set by the hold (a fiftieth of it and at
 most a fifth of a 10 ms window). The single deck before let its step grow to
 2 ms after each edge and took 240 time points for the writes and the hold.
 
+### The TMR cells' delay decks
+
+These decks run 46 to 91 ns, and their time points are set by the largest
+step, not by the error control: hvtmrdff_x1's deck at 0.25 ns and tt took
+9318 points at a 5 ps step and 991 at 50 ps, with no rejected point. They
+gained 1.04 times from the runner alone. Trials on that cell's decks of run
+ci8 (single ngspice runs, against the same deck at a 1 ps step):
+
+| deck | step | CPU s | worst delay or tap error | worst charge error | Q slew at the deck's load |
+|---|---|---|---|---|---|
+| 0.04 ns, 1 fF, tt | 5 ps | 91 | 0.29 ps | 0.37 % | 27.84 ps against 27.19 ps |
+| 0.04 ns, 1 fF, tt | 7 ps | 64 | 0.48 ps | 0.75 % | 28.54 ps |
+| 0.04 ns, 1 fF, tt | 10 ps | 52 | 0.89 ps | 0.70 % | 29.73 ps |
+| 0.25 ns, 12 fF, tt | 5 ps | 83 to 94 | 0.33 ps | 0.08 % | 86.55 ps against 86.32 ps |
+| 0.25 ns, 12 fF, tt | 10 ps | 46 | 1.24 ps | 0.18 % | 87.17 ps |
+| 2 ns, 75 fF, ss | 5 ps | 175 | 0.22 ps | 0.01 % | 627.65 ps against 627.63 ps |
+| 2 ns, 75 fF, ss | 10 ps | 88 | 0.78 ps | 0.02 % | 627.66 ps |
+
+A 10 ps step is therefore taken from the 0.25 ns slew on, where Q's slews
+exceed 80 ps, and 5 ps stays at 0.04 and 0.1 ns (`step_ps` in
+`rules/liberty.toml`). Two other ways were tried and not kept: a 50 ps step
+with a step grid (a source whose corners bound the step) over 3 ns after each
+input edge took 35 % less time but moved the pin charges by up to 3.2 % at
+0.04 ns, since ngspice takes a first-order step after every corner; and a
+sinusoid on a node of its own, gated to the same windows, held the step by
+its truncation error at equal accuracy but saved only 12 %, because the
+error control then rejected one point in five. Shorter event slots were
+measured and not taken either: the supply charge of a slot still grows by up
+to 0.15 % in its last nanosecond at tt, and at ss and 75 fF by 1 % in its
+last 2.8 ns, so a shorter slot would move the energies (and the slots at ss
+may themselves miss some tenths of a percent of the charge).
+
+On the three TMR cells, with hvdff_x1, the step list took the delay decks at
+0.25 to 2 ns from 3271 s to 1329 s of CPU on cores 2 to 7 (runs beside
+other jobs, in which the unchanged decks at 0.04 and 0.1 ns went from 1790
+s to 1372 s), and the whole characterisation from 7968 s of CPU (ci8) to
+6043 s (ci8b).
+
 ## Figures that moved
 
-Liberty of every cell, before and after, as signoff's rebuilt check compared
-them (1 % or 0.5 ps). Every other figure stayed within that tolerance.
+Liberty of every cell, before and after the runner, as signoff's rebuilt
+check compared them (1 % or 0.5 ps). Every other figure stayed within that
+tolerance.
 
 | figure | before | after | reason |
 |---|---|---|---|
@@ -134,7 +193,18 @@ them (1 % or 0.5 ps). Every other figure stayed within that tolerance.
 | hvmaj3_x1 rising internal energy at two points at tt and two at ss | 0.297, -0.465, -0.591, 9.27 fJ | 0.333, -0.436, -0.567, 12.86 fJ | each is the supply energy less the load's C V^2, about 690 fJ against 675 fJ at 75 fF, so Gear's 0.5 % on the supply charge moves it by up to 40 % |
 | hvggf_x1 | no dont_use | dont_use | intended |
 
-Bench figures that moved, from `signoff sim` before and after:
+The step list then moved the TMR cells' Liberty, run ci6 against the views
+of ci8's code, all within 1 % or 0.5 ps:
+
+| figure | before | after |
+|---|---|---|
+| hvttmrdff_tight_x1 Q fall slew, 0.04 ns and 12 fF, tt (the worst, 0.82 %) | 87.00 ps | 87.71 ps |
+| CK to Q of the three cells at tt, the Verilog models' typical delays | 2.645 ns and 2.496 ns (hvtmrdff_x1) | 2.646 ns and 2.497 ns |
+| setup and hold of the three cells, composed from the copies' taps | | at most 0.94 ps apart |
+| D rise capacitance of the three cells | 64.39 fF (hvtmrdff_x1, tt) | 64.33 fF (0.1 %) |
+| energies | | at most 0.05 % apart |
+
+Bench figures that moved, from `signoff sim` before and after the runner:
 
 | bench | figure | before | after | reason |
 |---|---|---|---|---|
@@ -161,4 +231,8 @@ and the deck of hvtmrdff_x1 timed out after 30 minutes, so three items failed
 and 55 went unreported, and 28 figures differed slightly (CK to Q at 75 fF of
 hvtmrdff_x1 at ss: 4904 ps against 4897 ps). The option is therefore not used.
 The two runs shared the machine with other jobs, so their times (44 and 76
-minutes) were not compared.
+minutes) were not compared. One arcs deck of hvttmrdff_slow_x1 at tt, cut to
+its first transient, spends 3.4 s of its 28 s in the operating point (1418
+iterations, source stepping after both gmin stepping methods fail) and the
+rest in the transient, so the option could save at most about an eighth of
+those decks.
