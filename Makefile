@@ -33,11 +33,11 @@ cells: $(VENV)/done
 # netlists with parasitics of every drawn cell, for characterisation
 extract: $(VENV)/done
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/hvlib.toml \
-	    $$($(PYTHON) -c 'from gridtmrgen.build import CELLS; print(*CELLS)')
+	    $$($(PYTHON) -c 'from gridtmrgen.library import NAMES; print(*NAMES)')
 
 # Liberty of every corner, and the Verilog models with the typical delays
 liberty: $(VENV)/done
-	@begin=$$(date +%s); $(PYTHON) -m gridtmrgen.characterise $(MODELS) && $(PYTHON) -m gridtmrgen.liberty; status=$$?; \
+	@begin=$$(date +%s); $(PYTHON) -m gridtmrgen.characterise $(MODELS) && $(PYTHON) -m gridtmrgen.views.liberty; status=$$?; \
 	echo "=== characterisation: $$(( $$(date +%s) - begin )) s on $$(nproc) cores"; exit $$status
 
 # cfgreg8 placed and routed from scratch with OpenROAD-flow-scripts, on the
@@ -45,7 +45,7 @@ liberty: $(VENV)/done
 block: $(VENV)/done
 	@begin=$$(date +%s); status=0; \
 	rm -rf build/block $(BLOCK_PLATFORM); \
-	$(PYTHON) -m gridtmrgen.platform $(BLOCK_PLATFORM) && \
+	$(PYTHON) -m gridtmrgen.block.platform $(BLOCK_PLATFORM) && \
 	MAKEFLAGS= $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	    PLATFORM_DIR=$(BLOCK_PLATFORM) WORK_HOME=$(BLOCK_WORK) finish && \
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.gds build/block/ || status=$$?; \
@@ -53,7 +53,7 @@ block: $(VENV)/done
 
 # cfgreg8's routed netlist timed with its parasitics at tt and ss
 block-sta: $(VENV)/done
-	$(PYTHON) -m gridtmrgen.timing tt ss
+	$(PYTHON) -m gridtmrgen.block.timing tt ss
 
 # cfgreg8's netlist simulated over the cells' Verilog models
 block-sim:
@@ -89,11 +89,11 @@ test:
 # strike-width study on the extracted library cells, written to doc/studies
 strike: cells
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/hvlib.toml hvdff_x1 hvmaj3_x1 hvggf_x1 hvtmrdff_x1
-	$(PYTHON) -m gridtmrgen.strike build/extracted/hvdff_x1.spice
+	$(PYTHON) -m gridtmrgen.benches.strike build/extracted/hvdff_x1.spice
 
 # strikes on cfgreg8's strobe path and lock bit, written to doc/studies
 blockstrike: $(VENV)/done
-	$(PYTHON) -m gridtmrgen.blockstrike
+	$(PYTHON) -m gridtmrgen.benches.blockstrike
 
 clean:
 	rm -rf build

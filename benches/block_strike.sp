@@ -1,4 +1,4 @@
-* cfgreg8 strobe path and lock bit, {title}, deck written by gridtmrgen.blockstrike
+* cfgreg8 strobe path and lock bit, {title}, deck written by gridtmrgen.benches.blockstrike
 
 * supplies
 vvdd vdd 0 {vdd}

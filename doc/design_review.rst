@@ -52,9 +52,12 @@ Review of the plan
      - high
      - Setup on the last copy, hold on the first, from their stored nodes,
        with an own constraint bench.
-     - Not covered yet: the temporal cells are drawn, with copy k sampling
-       guarded D through k offset lines of its own, but no characteriser or
-       constraint bench exists.
+     - The characteriser takes each copy's setup and hold from hvdff_x1's
+       own table, moved by the copy's D path less its CK path, and the
+       Liberty gives the worst copy at each point. signoff's arcs check
+       re-simulates them at tt and ss in CI (run ci8b of the CI budget). The
+       project's own copy-by-copy constraint bench: not built yet
+       (``review:tmr_constraint_bench``).
    * - R4
      - A pulse of 1.1 times the line delay cannot pass a correct filter.
      - medium
@@ -85,8 +88,10 @@ Review of the plan
        cores.
      - high
      - Lockstep bisection, edge-limited time steps, stage times printed.
-     - ``.ci/run`` prints the time of each stage. The stages that would cost
-       the most (characterisation, SEU sweep) do not exist yet.
+     - ``.ci/run`` prints the time of each stage. On two cores CI took
+       9104 s, of which characterisation 3401 s and the signoff run 5512 s
+       (run ci2b of the CI budget), so the 60 minutes are not met
+       (``ci:two_core_time``). The SEU sweep does not exist yet.
 
 Second review of the plan
 -------------------------
@@ -248,7 +253,7 @@ study and one DC sweep of an HV drain below ground.
        a neighbour at the spacing limit and one step inside it). Every pin of
        every cell reaches a track (``build/report/generator.md``), and
        signoff drc, lvs and lef pass with the widened pins. The block's
-       platform (``gridtmrgen/platform.py``) sets the Metal2 tracks at the
+       platform (``gridtmrgen/block/platform.py``) sets the Metal2 tracks at the
        rule file's 0.24 um offset, and every pin of cfgreg8 has an access
        point.
    * - V6
@@ -868,3 +873,94 @@ own, marked as trials.
      - Stated in the runner. The rung only decides whether a run that
        stopped can finish, and its integration is reported.
      - ``tests/test_runner.py``: the grid spacing and window.
+
+Review of the cell table and the package in stages
+--------------------------------------------------
+
+These cases came from one reading of the requirements of the cell table and
+the package in stages and the plan as built (one table of cells in
+``gridtmrgen/library.py`` that every stage reads, checked for contradictions
+when it is imported, and one sub-package a stage).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Every view names its generator's path in its first line and every
+       Liberty the digest of the characteriser, so the move rewrites those
+       lines in every view. Once the views are committed again, signoff's
+       rebuilt check compares the new build with the new views and cannot
+       show that no figure moved.
+     - high
+     - The build before the change and the build after it are compared line
+       by line with only the first line of each view and the digest line of
+       each Liberty left out.
+     - The build of this change (make cells, extract, liberty and block in
+       the working copy, run c18) against the build of a1e77ea in run ci8c.
+       CDL, LEF and Verilog differ in their first line only, and the 30
+       Liberty files in their first line and in the digests of the
+       characteriser and the new cell table only. The extracted netlists,
+       the generator report and cfgreg8's routed DEF are byte-identical, and
+       the GDS are equal by klayout's layout comparison.
+   * - P2
+     - The characterisation kind is worked out from the entry (a flip-flop
+       entry or a function), so a new kind of register could be taken as an
+       existing one.
+     - medium
+     - None in this part. The kind is derived in the table module from its
+       own fields, and the TMR cells' constraints follow each copy's stored
+       node and taps, which the entry holds. The table refuses an entry that
+       is both a flip-flop and a logic cell, and a flip-flop whose signal
+       pins are not D, CK and Q.
+     - ``tests/test_library.py``: both cases refused.
+   * - P3
+     - The strike and offset benches keep the names of the inner nets they
+       strike or measure, so a renamed net could leave a strike on a node of
+       its own.
+     - medium
+     - The strike studies bring every struck net out through a probe copy of
+       the cell, which refuses a net that the extracted cell does not have,
+       and the runner fails a run that drops a value on a missing node.
+     - ``tests/test_strike.py``: a missing net refused.
+       ``tests/test_runner.py``: a value on a missing node.
+   * - P4
+     - A table check that only ever sees the committed table cannot be
+       shown to fail, and an agreement test on a subset passes a cell that
+       was dropped from signoff.
+     - medium
+     - Every rule of the table check is tried on one broken copy of the
+       table. The specification's cells and the README's must equal the
+       table's, and every cell that a bench or a fault of signoff names must
+       be in it.
+     - ``tests/test_library.py``. signoff's faults check (5 fault patches,
+       moved to the new paths).
+   * - P5
+     - The Liberty records the digest of the whole cell table, so any edit
+       of it makes every Liberty stale.
+     - low
+     - None. CI characterises every cell on every run, so this costs only a
+       local ``make liberty`` of the whole library after a table edit.
+     - Not covered.
+   * - P6
+     - A marked row cell can contradict its function, and two cells can
+       carry one mark, so the block flow would tie or buffer with the wrong
+       cell while its DRC and LVS still pass.
+     - medium
+     - The table needs exactly one tap, high tie, low tie and buffer, the
+       function 1 or 0 on a tie, A on a buffer and !A on an inverter, no
+       signal pin on a tap or fill, and every flip-flop and every dont_use
+       cell kept from the flow.
+     - ``tests/test_library.py``: a case of each refused.
+   * - P7
+     - A circuit's port order could differ from the table's pins, which LVS
+       cannot see, and a cell parameter could be left unread.
+     - medium
+     - Every circuit takes its ports and directions from the table entry.
+     - ``tests/test_library.py``: every circuit's ports and directions
+       against the table, and every parameter of ``rules/cells.toml`` read.

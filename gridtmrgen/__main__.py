@@ -1,5 +1,6 @@
+# Build of every cell, or of the cells named
 import sys
 
-from .build import main
+from .layout.build import main
 
 sys.exit(main())

@@ -1,3 +1,4 @@
+# Shared fixtures of the unit tests
 import os
 import re
 import stat

@@ -1,6 +1,7 @@
+# Tests of the benches' shared settings
 import pytest
 
-from gridtmrgen import bench
+from gridtmrgen.benches import bench
 
 
 class Refused(Exception):

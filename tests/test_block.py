@@ -1,3 +1,4 @@
+# Tests of cfgreg8 over the cells' Verilog models
 import os
 import shutil
 import subprocess

@@ -1,10 +1,12 @@
+# Tests of the lock bit's copy spacing in the routed block
 import re
 
 import klayout.db as kdb
 import pytest
 
 from conftest import CASES
-from gridtmrgen import spacing, ties
+from gridtmrgen.benches import spacing
+from gridtmrgen.layout import ties
 
 # stand-in masters, 4 um wide: a flip-flop and a wider-diffusion guard gate
 MASTERS = {

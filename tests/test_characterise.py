@@ -1,3 +1,4 @@
+# Tests of the characteriser
 import pytest
 
 from gridtmrgen import characterise
@@ -91,7 +92,7 @@ def test_settled_limits():
 # functions and side states
 
 def test_side_states_of_the_voter():
-    logic = characterise.CELLS["hvmaj3_x1"]
+    logic = characterise.model("hvmaj3_x1")
     states = characterise.side_states(logic, "A")
     assert sorted(tuple(state.items()) for state, _ in states) == [(("B", 0), ("C", 1)), (("B", 1), ("C", 0))]
     assert {sense for _, sense in states} == {"positive_unate"}
@@ -213,7 +214,7 @@ def test_missing_dut_refused():
 
 
 def test_unknown_cell_refused():
-    with pytest.raises(CharacteriseError, match="no characterisation"):
+    with pytest.raises(CharacteriseError, match="no cell nokit_cell in the cell table"):
         characterise.characterise(["nokit_cell"], characterise.corners(), characterise.settings(), "/nonexistent")
 
 

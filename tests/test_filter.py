@@ -1,7 +1,8 @@
+# Tests of the guard-gate filter bench
 import pytest
 
 from conftest import CASES
-from gridtmrgen import filter as ggf
+from gridtmrgen.benches import filter as ggf
 from gridtmrgen import runner
 
 VDD = 3.3

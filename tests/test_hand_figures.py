@@ -1,10 +1,12 @@
+# Liberty figures against hand calculations
 import os
 import re
 from pathlib import Path
 
 import pytest
 
-from gridtmrgen import liberty, runner
+from gridtmrgen import runner
+from gridtmrgen.views import liberty
 
 from conftest import ROOT
 

@@ -1,3 +1,4 @@
+# Tests of the leakage bench
 import os
 import textwrap
 import time
@@ -6,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from gridtmrgen import leakage, runner
+from gridtmrgen import runner
+from gridtmrgen.benches import leakage
 
 VDD = 3.3
 MAJ3 = CASES / "leakage_hvmaj3.lib"

@@ -1,9 +1,11 @@
+# Tests of the Liberty writer and reader and the Verilog models
 import json
 
 import pytest
 
-from gridtmrgen import characterise, liberty, verilog
-from gridtmrgen.liberty import LibertyError
+from gridtmrgen import characterise, library
+from gridtmrgen.views import liberty, verilog
+from gridtmrgen.views.liberty import LibertyError
 
 from conftest import CASES, ROOT
 
@@ -237,5 +239,5 @@ COMMITTED = sorted((ROOT / "views" / "liberty").glob("*/*.lib"))
 def test_every_drawn_cell_has_liberty_at_every_corner():
     names = {(path.parent.name, path.stem) for path in COMMITTED}
     for corner in characterise.corners(ROOT / "signoff" / "hvlib.limits.toml"):
-        for cell in characterise.CELLS:
+        for cell in library.NAMES:
             assert (corner.name, cell) in names, f"no Liberty of {cell} at {corner.name}"

@@ -1,3 +1,4 @@
+# Tests of the temporal TMR offset bench
 import os
 import subprocess
 import time
@@ -7,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from gridtmrgen import offset, runner
+from gridtmrgen import runner
+from gridtmrgen.benches import offset
 
 VDD = 3.3
 NOMINAL = 300.0

@@ -1,3 +1,4 @@
+# Tests of the cell parameter file
 import pytest
 
 from conftest import PARAMS

@@ -1,10 +1,11 @@
+# Tests of the Metal1 pins over the Metal2 tracks
 import tomllib
 
 import klayout.db as kdb
 import pytest
 
 from conftest import CASES
-from gridtmrgen import gds, pins
+from gridtmrgen.layout import gds, pins
 
 CASE_LIST = tomllib.loads((CASES / "pins.toml").read_text())["case"]
 ARGS = dict(width_um=2.4, pitch_um=0.48, offset_um=0.24, via_half_um=0.105, via_length_um=0.29, space_um=0.18)

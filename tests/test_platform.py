@@ -1,10 +1,11 @@
+# Tests of the ORFS platform
 import re
 import shutil
 
 import pytest
 
 from conftest import ROOT
-from gridtmrgen import platform
+from gridtmrgen.block import platform
 
 VIEWS = (ROOT / "views" / "lef", ROOT / "views" / "liberty" / "tt", ROOT / "build" / "gds")
 SUFFIX = {"lef": "lef", "liberty": "lib", "gds": "gds"}

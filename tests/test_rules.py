@@ -1,3 +1,4 @@
+# Tests of the row template rule file
 import pytest
 
 from conftest import CASES, RULES, drop_key, set_value

@@ -1,10 +1,12 @@
+# Tests of the TMR copy spacing bench
 import tomllib
 
 import klayout.db as kdb
 import pytest
 
 from conftest import CASES, RULES
-from gridtmrgen import spacing, ties
+from gridtmrgen.benches import spacing
+from gridtmrgen.layout import ties
 
 CASE_LIST = tomllib.loads((CASES / "spacing.toml").read_text())["case"]
 MEASURED = [case for case in CASE_LIST if "error" not in case]

@@ -1,3 +1,4 @@
+# Tests of the strike-width study
 import math
 import os
 import textwrap
@@ -6,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES
-from gridtmrgen import runner, strike
+from gridtmrgen import runner
+from gridtmrgen.benches import strike
 
 DRIVERS = {driver.name: driver for driver in strike.DRIVERS}
 MAJORITY = DRIVERS["hvmaj3_x1"]

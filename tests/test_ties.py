@@ -1,10 +1,12 @@
+# Tests of the tie distance check
 import tomllib
 
 import klayout.db as kdb
 import pytest
 
 from conftest import CASES, PARAMS, RULES
-from gridtmrgen import build, canvas, rules, ties
+from gridtmrgen import rules
+from gridtmrgen.layout import build, canvas, ties
 
 CASE_LIST = tomllib.loads((CASES / "ties.toml").read_text())["case"]
 

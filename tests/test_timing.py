@@ -1,7 +1,8 @@
+# Tests of the routed block's timing
 import pytest
 
 from conftest import CASES, ROOT
-from gridtmrgen import timing
+from gridtmrgen.block import timing
 
 REPORT = (CASES / "sta_ss.txt").read_text()
 

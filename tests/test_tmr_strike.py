@@ -1,3 +1,4 @@
+# Strike on the CK net of the extracted TMR cells
 import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -6,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES, ROOT
-from gridtmrgen import runner, strike
+from gridtmrgen import runner
+from gridtmrgen.benches import strike
 
 CELLS = ("hvtmrdff_x1", "hvttmrdff_tight_x1", "hvttmrdff_slow_x1")
 TEMPLATE = CASES / "tmr_ck_strike.sp"

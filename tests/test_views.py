@@ -1,8 +1,12 @@
+# Tests of the built cells' views
 import klayout.db as kdb
 import pytest
 
 from conftest import PARAMS, RULES
-from gridtmrgen import build, canvas, circuits, gds, lef, rules, spacing, tmr, verilog
+from gridtmrgen import library, rules
+from gridtmrgen.benches import spacing
+from gridtmrgen.layout import build, canvas, gds, tmr
+from gridtmrgen.views import lef, verilog
 
 
 @pytest.fixture(scope="module")
@@ -11,7 +15,7 @@ def built(tmp_path_factory):
     loaded = rules.load(RULES)
     params = rules.load_params(PARAMS)
     factory = canvas.make_factory(loaded)
-    for name in build.CELLS:
+    for name in library.NAMES:
         build.build_cell(name, loaded, factory, out, params)
     return out, loaded
 
@@ -99,13 +103,13 @@ def test_lef_refuses_damaged_layout(built, tmp_path, change, message):
     out, loaded = built
     path = damaged(out, "hvmaj3_x1", change, tmp_path)
     with pytest.raises(lef.LefError, match=message):
-        lef.write_cell(path, "hvmaj3_x1", circuits.hvmaj3(loaded), loaded, tmp_path / "out.lef")
+        lef.write_cell(path, "hvmaj3_x1", library.cell("hvmaj3_x1").pins, loaded, tmp_path / "out.lef")
 
 
 def test_lef_refuses_missing_cell(built, tmp_path):
     out, loaded = built
     with pytest.raises(lef.LefError, match="no cell hvother"):
-        lef.write_cell(out / "gds" / "hvmaj3_x1.gds", "hvother", circuits.hvmaj3(loaded), loaded,
+        lef.write_cell(out / "gds" / "hvmaj3_x1.gds", "hvother", library.cell("hvmaj3_x1").pins, loaded,
                        tmp_path / "out.lef")
 
 
@@ -118,7 +122,7 @@ def test_verilog_models():
 def test_copy_spacing_matches_placement(built):
     out, loaded = built
     params = rules.load_params(PARAMS)
-    _, placement = tmr.build("hvtmrdff_x1", out, loaded, rules.kit_rules(), params["tmr.copy_spacing"])
+    _, placement = tmr.build("hvtmrdff_x1", library.cell("hvtmrdff_x1").subcells, out, loaded, rules.kit_rules(), params["tmr.copy_spacing"])
     layout = kdb.Layout()
     layout.read(str(out / "gds" / "hvtmrdff_x1.gds"))
     measured = spacing.measure(layout, "hvtmrdff_x1").distance_um

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .ties import ACTIV, PSD
+from ..layout.ties import ACTIV, PSD
 
 GATPOLY = (5, 0)
 
@@ -339,7 +339,7 @@ def main_block(def_path, gds_path, cell_folder=GDS):
     return 0
 
 
-USAGE = "usage: python -m gridtmrgen.spacing CELL [CELL ...] [--block DEF GDS]"
+USAGE = "usage: python -m gridtmrgen.benches.spacing CELL [CELL ...] [--block DEF GDS]"
 
 
 def main(argv=None):

@@ -18,7 +18,7 @@ def export(cell, pins):
     top = layout.cell(cell.name)
     drawn = []
 
-    # pin labels take the cell's port names
+    # give the pin labels the cell's port names
     text_layer = layout.layer(*METAL1_TEXT)
     found = set()
     for shape in list(top.shapes(text_layer).each()):
@@ -34,7 +34,7 @@ def export(cell, pins):
         raise ValueError(f"{cell.name}: no label for {', '.join(sorted(missing))}")
     drawn.append("pin labels renamed")
 
-    # placement boundary
+    # draw the placement boundary
     box = cell.layout.boundary
     dbu = layout.dbu
     top.shapes(layout.layer(*BOUNDARY)).insert(

@@ -20,7 +20,7 @@ def _region(layout, cell, layer):
 
 
 def _disc(radius):
-    # 64 corners, one on each axis, inside the circle
+    # approximate the circle by 64 corners inside it, one on each axis
     points = [kdb.Point(round(radius * math.cos(2 * math.pi * k / 64)),
                         round(radius * math.sin(2 * math.pi * k / 64))) for k in range(64)]
     return kdb.Polygon(points)
@@ -37,7 +37,7 @@ def distances(layout, cell_name, limit_um):
     psd = _region(layout, cell, PSD)
     nwell = _region(layout, cell, NWELL)
 
-    # diffusions and ties by well
+    # sort diffusions and ties by well
     kinds = {
         "P+Activ in NWell": (activ & psd & nwell, (activ & nwell) - psd, "NWell tie"),
         "N+Activ in substrate": ((activ - psd) - nwell, (activ & psd) - nwell, "substrate tie"),

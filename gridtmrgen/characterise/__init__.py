@@ -13,7 +13,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bench, runner
+from .. import library, runner
+from ..library import Flop, evaluate
 
 SETTINGS = Path("rules/liberty.toml")
 LIMITS = Path("signoff/hvlib.limits.toml")
@@ -39,51 +40,28 @@ class Corner:
 
 
 @dataclass(frozen=True)
-class Flop:
-    """A rising-edge flip-flop D, CK, Q, and the nodes of each copy that store its value."""
-    stored: tuple
-    d_taps: tuple = ()
-    ck_taps: tuple = ()
-
-    @property
-    def composed(self):
-        return bool(self.d_taps)
-
-
-@dataclass(frozen=True)
 class Logic:
     inputs: tuple
     output: str
     function: str
 
 
-def tmr(d_tap):
-    copies = range(3)
-    return Flop(
-        stored=tuple(f"q{k}" for k in copies),
-        d_taps=tuple(f"xcopy{k}_{d_tap}" for k in copies),
-        ck_taps=tuple(f"xcopy{k}_ckg" for k in copies),
-    )
+def model(cell):
+    """What a cell of the table is characterised as: its Flop, a Logic, or None for a physical cell."""
+    try:
+        entry = library.cell(cell)
+    except library.CellError as error:
+        raise CharacteriseError(str(error)) from None
+    if entry.kind == "flop":
+        return entry.flop
+    if entry.kind == "logic":
+        return Logic(entry.inputs, entry.output, entry.function)
+    return None
 
 
-CELLS = {
-    "hvdff_x1": Flop(stored=("Q",)),
-    "hvmaj3_x1": Logic(("A", "B", "C"), "Y", "(A&B)|(B&C)|(C&A)"),
-    "hvggf_x1": Logic(("A",), "Y", "A"),
-    "hvtap": None,
-    "hvtmrdff_x1": tmr("dg"),
-    "hvttmrdff_tight_x1": tmr("ds"),
-    "hvttmrdff_slow_x1": tmr("ds"),
-    "hvinv_x1": Logic(("A",), "Y", "!A"),
-    "hvinv_x4": Logic(("A",), "Y", "!A"),
-    "hvbuf_x2": Logic(("A",), "Y", "A"),
-    "hvtiehi": Logic((), "Y", "1"),
-    "hvtielo": Logic((), "Y", "0"),
-    "hvfill_1": None,
-    "hvfill_2": None,
-    "hvfill_4": None,
-}
-PLAIN_FLOP = "hvdff_x1"
+def plain_flop(cell):
+    """The flip-flop whose constraints a composed flip-flop's copies take."""
+    return library.cell(cell).subcells["flop"]
 
 
 # settings
@@ -259,7 +237,7 @@ def flop_states(task, context):
             f"vck{u} ck{u} 0 {ramp(0, ck, vdd, slew)}",
             f"xdut{u} d{u} ck{u} q_xdut{u} vdd{u} 0 {cell}",
         ]
-        for c, node in enumerate(CELLS[cell].stored):
+        for c, node in enumerate(model(cell).stored):
             measures.append(find(f"s{u}_{c}", node_name(f"xdut{u}", node), stop - 1e-12))
             wanted.append(f"s{u}_{c}")
     folder = context["runs"] / task.label
@@ -271,7 +249,7 @@ def flop_states(task, context):
                        save="nodes.txt")
     values, result = runner.simulate(text, folder, context["kit"], wanted, CharacteriseError)
     for u, state in enumerate(states):
-        for c in range(len(CELLS[cell].stored)):
+        for c in range(len(model(cell).stored)):
             settled(values[f"s{u}_{c}"], state["Q"], vdd, f"{cell} copy {c} in state {when_text(state)}")
     nodes = read_nodes(result.folder / "nodes.txt", len(states))
 
@@ -310,7 +288,7 @@ class Task:
 def flop_delay(task, context):
     """One input slew, every load: CK to Q rise and fall, D and CK pin charge and energy."""
     cell, corner, (slew_at,) = task.cell, task.corner, task.index
-    flop, setup = CELLS[cell], context["settings"]
+    flop, setup = model(cell), context["settings"]
     vdd, slew = corner.vdd, setup["slews"][slew_at]
     timing = setup["timing"][cell]
     length = slew / (HIGH - LOW)
@@ -413,14 +391,6 @@ def flop_delay(task, context):
 
 # combinational delay decks
 
-def evaluate(function, levels):
-    text = function
-    for pin, level in sorted(levels.items(), key=lambda item: -len(item[0])):
-        text = text.replace(pin, str(int(level)))
-    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    return int(eval(text, {"__builtins__": {}}))
-
-
 def side_states(logic, pin):
     """States of the other inputs in which the output follows pin, and its sense there."""
     others = [other for other in logic.inputs if other != pin]
@@ -436,7 +406,7 @@ def side_states(logic, pin):
 
 def logic_delay(task, context):
     cell, corner, (pin, slew_at) = task.cell, task.corner, task.index
-    logic, setup = CELLS[cell], context["settings"]
+    logic, setup = model(cell), context["settings"]
     vdd, slew = corner.vdd, setup["slews"][slew_at]
     timing = setup["timing"][cell]
     length = slew / (HIGH - LOW)
@@ -516,7 +486,7 @@ def constraint_run(folder, cell, corner, context, offsets, slews, label):
     An edge before each test stores the other value than the test wants, so that the
     test's edge must write the cell, as an edge after a legal write of the other value does.
     """
-    flop, setup = CELLS[cell], context["settings"]
+    flop, setup = model(cell), context["settings"]
     vdd = corner.vdd
     settle = setup["timing"][cell]["search_settle"][corner.name]
     longest = max(s / (HIGH - LOW) for pair in slews for s in pair)
@@ -625,7 +595,7 @@ PULSES = (("high", 0, 1), ("high", 0, 0), ("low", 1, 1), ("low", 1, 0))
 
 def pulse_run(folder, cell, corner, context, widths, label):
     """One DUT for each of PULSES stores D, the other value than it holds, through a pulse of widths[u]."""
-    flop, setup = CELLS[cell], context["settings"]
+    flop, setup = model(cell), context["settings"]
     vdd = corner.vdd
     slew = setup["constraint_slews"][0]
     length = slew / (HIGH - LOW)
@@ -685,7 +655,7 @@ def flop_pulses(task, context):
 # leakage
 
 def leakage_states(cell):
-    entry = CELLS[cell]
+    entry = model(cell)
     if isinstance(entry, Flop):
         return [dict(zip(("D", "CK", "Q"), values)) for values in itertools.product((0, 1), repeat=3)]
     if isinstance(entry, Logic):
@@ -705,7 +675,7 @@ def operating_point(task, context, state, u, nodesets=None):
     in DUT u, so that it settles in the stored value.
     """
     cell, corner = task.cell, task.corner
-    entry, vdd = CELLS[cell], corner.vdd
+    entry, vdd = model(cell), corner.vdd
     dut = "xdut0"
     circuit, lines, wanted = [f"vsup0 vdd0 0 {vdd:g}"], [], ["leak", "out"]
     if isinstance(entry, Flop):
@@ -753,7 +723,7 @@ def leakage(task, context):
 # tasks and assembly
 
 def tasks(cell, corner, setup):
-    entry = CELLS[cell]
+    entry = model(cell)
     found = [Task("leakage", cell, corner)] if isinstance(entry, Logic) else []
     if isinstance(entry, Flop):
         found.append(Task("pulse", cell, corner))
@@ -772,7 +742,7 @@ def run_task(task, context):
     """A task's result, wall seconds and the CPU seconds of its ngspice runs."""
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    entry = CELLS[task.cell]
+    entry = model(task.cell)
     if task.kind == "delay":
         result = (flop_delay if isinstance(entry, Flop) else logic_delay)(task, context)
     else:
@@ -787,7 +757,7 @@ def table(rows, pick):
 
 
 def assemble_logic(cell, corner, setup, results):
-    logic = CELLS[cell]
+    logic = model(cell)
     slews = setup["slews"]
     arcs, pins = [], {}
     for pin in logic.inputs:
@@ -839,7 +809,7 @@ def bilinear(axis, grid, x, y):
 
 
 def assemble_flop(cell, corner, setup, results, plain):
-    flop = CELLS[cell]
+    flop = model(cell)
     slews, loads = setup["slews"], setup["loads"]
     rows = [results[("delay", (i,))] for i in range(len(slews))]
     middle = rows[len(slews) // 2][0]
@@ -874,7 +844,7 @@ def assemble_flop(cell, corner, setup, results, plain):
 def compose_constraints(cell, setup, diagonal, plain):
     """Each copy's setup and hold at the pins: the plain flip-flop's own at the slews that its guard gates give,
     moved by the copy's D path less its CK path. The cell takes the worst copy at each point."""
-    flop = CELLS[cell]
+    flop = model(cell)
     slews, chosen = setup["slews"], setup["constraint_slews"]
     at = [slews.index(s) for s in chosen]
     axis = chosen
@@ -907,11 +877,12 @@ MODEL_FILES = ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib
 
 def inputs(cell, extracted=EXTRACTED, kit=None):
     """Digests of what a cell's figures come from, so that a committed Liberty can be told stale."""
-    kit = Path(kit or Path(os.environ.get("PDK_ROOT", "")) / bench.KIT)
+    kit = Path(kit or Path(os.environ.get("PDK_ROOT", "")) / runner.KIT)
     files = {"netlist": Path(extracted) / f"{cell}.spice"}
-    if isinstance(CELLS[cell], Flop) and CELLS[cell].composed:
-        files["flop_netlist"] = Path(extracted) / f"{PLAIN_FLOP}.spice"
-    files |= {"characteriser": Path(__file__), "runner": Path(runner.__file__), "settings": SETTINGS}
+    if isinstance(model(cell), Flop) and model(cell).composed:
+        files["flop_netlist"] = Path(extracted) / f"{plain_flop(cell)}.spice"
+    files |= {"characteriser": Path(__file__), "cells": Path(library.__file__), "runner": Path(runner.__file__),
+              "settings": SETTINGS}
     files |= {name.split(".")[0]: kit / "libs.tech" / "ngspice" / "models" / name for name in MODEL_FILES}
     found = {}
     for what, path in files.items():
@@ -923,7 +894,7 @@ def inputs(cell, extracted=EXTRACTED, kit=None):
 
 
 def assemble(cell, corner, setup, results, plain=None):
-    entry = CELLS[cell]
+    entry = model(cell)
     found = {"cell": cell, "corner": vars(corner), "slews": setup["slews"], "loads": setup["loads"],
              "constraint_slews": setup["constraint_slews"], "leakage": results.get(("leakage", ()), [])}
     if isinstance(entry, Flop):
@@ -948,17 +919,15 @@ def task_order(extracted):
 def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, workers=None):
     out, extracted = Path(out), Path(extracted)
     for name in names:
-        if name not in CELLS:
-            raise CharacteriseError(f"no characterisation for {name}; known cells: {', '.join(CELLS)}")
-        timed = isinstance(CELLS[name], Flop) or (isinstance(CELLS[name], Logic) and CELLS[name].inputs)
+        timed = isinstance(model(name), Flop) or (isinstance(model(name), Logic) and model(name).inputs)
         if timed and name not in setup["timing"]:
             raise CharacteriseError(f"{SETTINGS} has no timing.{name}")
         if not (extracted / f"{name}.spice").is_file():
             raise CharacteriseError(f"no extracted netlist {extracted / f'{name}.spice'}; run signoff extract first")
-    composed = [name for name in names if isinstance(CELLS[name], Flop) and CELLS[name].composed]
-    if composed and PLAIN_FLOP not in names:
-        names = [PLAIN_FLOP, *names]
-    states = [Task("states", name, corner) for corner in corner_list for name in names if isinstance(CELLS[name], Flop)]
+    composed = [name for name in names if isinstance(model(name), Flop) and model(name).composed]
+    plain_flops = list(dict.fromkeys(plain_flop(name) for name in composed))
+    names = [*(flop for flop in plain_flops if flop not in names), *names]
+    states = [Task("states", name, corner) for corner in corner_list for name in names if isinstance(model(name), Flop)]
     jobs = [task for corner in corner_list for name in names for task in tasks(name, corner, setup)]
 
     order = task_order(extracted)
@@ -972,7 +941,7 @@ def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, w
     with ProcessPoolExecutor(max_workers=workers) as pool:
         # a flip-flop's decks start from its stored states, so they wait for them
         done = 0
-        waiting = [task for task in jobs if isinstance(CELLS[task.cell], Flop)]
+        waiting = [task for task in jobs if isinstance(model(task.cell), Flop)]
         ready = states + [task for task in jobs if task not in waiting]
         for task, result in _run(pool, ready, context, waiting, order, workers):
             done += 1
@@ -987,11 +956,11 @@ def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, w
 
     written = []
     for corner in corner_list:
-        plain = None
-        if composed:
-            plain = assemble(PLAIN_FLOP, corner, setup, results[(PLAIN_FLOP, corner.name)])["constraints"]
+        plain = {flop: assemble(flop, corner, setup, results[(flop, corner.name)])["constraints"]
+                 for flop in plain_flops}
         for name in names:
-            found = assemble(name, corner, setup, results.get((name, corner.name), {}), plain)
+            own = plain[plain_flop(name)] if name in composed else None
+            found = assemble(name, corner, setup, results.get((name, corner.name), {}), own)
             found["digests"] = inputs(name, extracted, kit)
             path = out / corner.name / f"{name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -1039,13 +1008,13 @@ class _Netlists:
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gridtmrgen.characterise")
-    parser.add_argument("cells", nargs="*", default=[name for name in CELLS])
+    parser.add_argument("cells", nargs="*", default=list(library.NAMES))
     parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
     try:
-        kit = Path(os.environ["PDK_ROOT"]) / bench.KIT
+        kit = Path(os.environ["PDK_ROOT"]) / runner.KIT
     except KeyError:
         print("characterise: PDK_ROOT is not set", file=sys.stderr)
         return 1
@@ -1062,6 +1031,3 @@ def main(argv=None):
         return 1
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -2,8 +2,8 @@
 import os
 from pathlib import Path
 
-from . import runner
-from .runner import KIT, NUMBER, parse
+from .. import runner
+from ..runner import KIT, NUMBER, parse
 
 NEEDED = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT")
 

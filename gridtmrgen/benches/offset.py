@@ -9,10 +9,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import library
 from . import bench
-from .runner import Deck, signoff, template
+from ..runner import Deck, signoff, template
 
-CELLS = ("hvttmrdff_tight_x1", "hvttmrdff_slow_x1")
+# temporal TMR cells, whose copies take offset lines
+CELLS = tuple(entry.name for entry in library.CELLS if "stages" in entry.parameters)
 COPIES = (0, 1, 2)
 EDGES = ("rise", "fall")
 REST = 0.10
@@ -63,7 +65,7 @@ CAPTURE_STEPS = 8
 # still refuses a factor of 2 or a swapped sign.
 CAPTURE_TOLERANCE = 0.20
 
-TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "ttmr_offset.sp"
+TEMPLATE = Path(__file__).resolve().parents[2] / "benches" / "ttmr_offset.sp"
 
 
 class OffsetError(Exception):
@@ -366,7 +368,7 @@ def positive_ps(text):
 
 
 def nominal_ps(argv):
-    parser = Arguments(prog="python -m gridtmrgen.offset", add_help=False, allow_abbrev=False)
+    parser = Arguments(prog="python -m gridtmrgen.benches.offset", add_help=False, allow_abbrev=False)
     parser.add_argument("--nominal-ps", type=positive_ps, required=True)
     return parser.parse_args(argv).nominal_ps
 

@@ -5,10 +5,12 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
+from functools import partial
 from itertools import product
 from pathlib import Path
 
-from . import bench, runner
+from .. import library, runner
+from . import bench
 
 LIBERTY = Path("views") / "liberty"
 FLOOR_PW = 0.01
@@ -73,31 +75,16 @@ class Cell:
         return self.ports if self.flop else self.inputs
 
 
-def majority(levels):
-    return int(levels["A"] + levels["B"] + levels["C"] >= 2)
+def view(entry):
+    """The bench's view of a cell of the table, or None for a cell without states to clock in."""
+    if entry.kind == "flop":
+        return Cell(tuple(entry.signals), entry.output, stored=entry.flop.stored if entry.flop.composed else ())
+    if entry.kind == "logic" and entry.inputs:
+        return Cell(tuple(entry.signals), entry.output, partial(library.evaluate, entry.function))
+    return None
 
 
-def follower(levels):
-    return levels["A"]
-
-
-def inverter(levels):
-    return 1 - levels["A"]
-
-
-FLOP = ("D", "CK", "Q")
-COPIES = ("q0", "q1", "q2")
-CELLS = {
-    "hvdff_x1": Cell(FLOP, "Q"),
-    "hvmaj3_x1": Cell(("A", "B", "C", "Y"), "Y", majority),
-    "hvggf_x1": Cell(("A", "Y"), "Y", follower),
-    "hvtmrdff_x1": Cell(FLOP, "Q", stored=COPIES),
-    "hvttmrdff_tight_x1": Cell(FLOP, "Q", stored=COPIES),
-    "hvttmrdff_slow_x1": Cell(FLOP, "Q", stored=COPIES),
-    "hvinv_x1": Cell(("A", "Y"), "Y", inverter),
-    "hvinv_x4": Cell(("A", "Y"), "Y", inverter),
-    "hvbuf_x2": Cell(("A", "Y"), "Y", follower),
-}
+CELLS = {entry.name: view(entry) for entry in library.CELLS if view(entry)}
 
 
 @dataclass(frozen=True)

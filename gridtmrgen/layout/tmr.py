@@ -6,12 +6,12 @@ from .ties import ACTIV, NWELL, PSD
 
 TGO = (44, 0)
 
-# Metal3 heights of the joins, clear of the guard gate's own joins at 2.52 and 3.36 um
+# keep the Metal3 heights of the joins clear of the guard gate's own joins at 2.52 and 3.36 um
 COPY_BUSES = (0.84, 1.68)
 LINE_BUS = 1.26
 TOP_BUSES = {"D": 2.10, "CK": 2.94, "q0": 4.20, "q1": 3.78, "q2": 4.20}
 
-# voter input of each copy, so that q1 is short and q0 and q2 end on either side
+# give each copy its voter input, so that q1 is short and q0 and q2 end on either side
 VOTES = {"q0": "C", "q1": "A", "q2": "B"}
 
 
@@ -166,25 +166,25 @@ class Assembly:
         cell.shapes(layer(*gds.METAL1_TEXT)).insert(kdb.Text(name, kdb.Trans(box.center() - kdb.Point(0, 0))))
 
 
-def copy_cell(assembly, name, lines=0, line=None):
+def copy_cell(assembly, parts, name, lines=0, line=None):
     """One copy: a guard gate on D, one on CK, offset lines if any, and the flip-flop."""
     layout = assembly.layout
     copy = layout.create_cell(name)
-    guard = assembly.cell("hvggf_x1")
-    flop = assembly.cell("hvdff_x1")
+    guard = assembly.cell(parts["guard"])
+    flop = assembly.cell(parts["flop"])
     # The lines sit next to the flip-flop, so that the last one drives a
     # short wire as the one before it does, and the offsets of the two
     # copies with lines match.
     guard_d = copy.insert(kdb.CellInstArray(guard.cell_index(), kdb.Trans(0, 0)))
-    x = assembly.width("hvggf_x1")
+    x = assembly.width(parts["guard"])
     guard_ck = copy.insert(kdb.CellInstArray(guard.cell_index(), kdb.Trans(x, 0)))
-    x += assembly.width("hvggf_x1")
+    x += assembly.width(parts["guard"])
     chain = [guard_d]
     for _ in range(lines):
         chain.append(copy.insert(kdb.CellInstArray(assembly.cell(line).cell_index(), kdb.Trans(x, 0))))
         x += assembly.width(line)
     flop_at = copy.insert(kdb.CellInstArray(flop.cell_index(), kdb.Trans(x, 0)))
-    width = x + assembly.width("hvdff_x1")
+    width = x + assembly.width(parts["flop"])
     assembly.row_layers(copy, width)
 
     # Guarded D leaves on the same Metal3 height in every copy, so that the
@@ -197,8 +197,11 @@ def copy_cell(assembly, name, lines=0, line=None):
     return copy, {"D": guard_d, "CK": guard_ck, "Q": flop_at}, width
 
 
-def build(name, out, rules, kit, spacing_um, lines=(0, 0, 0), line=None):
-    """Draw a TMR cell whose copy k has lines[k] offset lines; returns the layout and the placement."""
+def build(name, parts, out, rules, kit, spacing_um, lines=(0, 0, 0), line=None):
+    """Draw a TMR cell from the guard gate, flip-flop and voter in parts, copy k with lines[k] offset lines.
+
+    Returns the layout and the placement.
+    """
     assembly = Assembly(name, out, rules, kit)
     layout = assembly.layout
     dbu = layout.dbu
@@ -208,13 +211,13 @@ def build(name, out, rules, kit, spacing_um, lines=(0, 0, 0), line=None):
     for k, count in enumerate(lines):
         if count not in made:
             copy_name = f"{name}_copy" if len(set(lines)) == 1 else f"{name}_copy{k}"
-            made[count] = copy_cell(assembly, copy_name, count, line)
+            made[count] = copy_cell(assembly, parts, copy_name, count, line)
         copies.append(made[count])
-    voter = assembly.cell("hvmaj3_x1")
-    voter_width = assembly.width("hvmaj3_x1")
+    voter = assembly.cell(parts["voter"])
+    voter_width = assembly.width(parts["voter"])
     site = round(rules["row.site_width"] / dbu)
 
-    # copies apart by the spacing between their outermost diffusions
+    # set the copies apart by the spacing between their outermost diffusions
     extents = [_diffusion_extent(layout, copy) for copy, _, _ in copies]
     widths = [width for _, _, width in copies]
     spacing = round(spacing_um / dbu)
@@ -235,7 +238,7 @@ def build(name, out, rules, kit, spacing_um, lines=(0, 0, 0), line=None):
     width = -(-(starts[2] + widths[2]) // site) * site
     assembly.row_layers(top, width)
 
-    # D and CK pins in the first gap, on Metal2 tracks
+    # place the D and CK pins in the first gap, on Metal2 tracks
     gap_left = widths[0]
     first_track = assembly.offset + -(-(gap_left + 2 * site - assembly.offset) // assembly.pitch) * assembly.pitch
     tracks = {"D": first_track, "CK": first_track + 2 * assembly.pitch}
@@ -248,7 +251,7 @@ def build(name, out, rules, kit, spacing_um, lines=(0, 0, 0), line=None):
         assembly.label(top, pin, kdb.Box(track - pin_half, pin_low, track + pin_half, pin_high))
         inputs[pin] = kdb.Point(track, (pin_low + pin_high) // 2)
 
-    # Q is the voter's output pin, labelled in the top cell
+    # label the voter's output pin as Q in the top cell
     y_piece = _pieces(layout, voter, "Y")[0].transformed(vote.trans)
     top.shapes(layout.layer(*gds.METAL1)).insert(y_piece)
     top.shapes(layout.layer(*gds.METAL1_PIN)).insert(y_piece)
@@ -259,7 +262,7 @@ def build(name, out, rules, kit, spacing_um, lines=(0, 0, 0), line=None):
         top.shapes(layout.layer(*gds.METAL1_PIN)).insert(box)
         top.shapes(layout.layer(*gds.METAL1_TEXT)).insert(kdb.Text(rail, kdb.Trans(box.center() - kdb.Point(0, 0))))
 
-    # shared inputs to every copy, copies' outputs to the voter
+    # join the shared inputs to every copy and the copies' outputs to the voter
     def through(k, part, pin):
         inner = copies[k][1][part]
         x, y = landing(layout, inner.cell, pin, assembly.pitch, assembly.offset, assembly.half, assembly.length)

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import bench
-from .runner import Deck, signoff, template
+from ..runner import Deck, signoff, template
 
 CELL = "hvggf_x1"
 POLARITIES = ("rise", "fall")
@@ -50,7 +50,7 @@ FINAL_READ_PS = 1.0
 # still refuses a factor of 2.
 TOLERANCE = 0.20
 
-TEMPLATE = Path(__file__).resolve().parent.parent / "benches" / "ggf_filter.sp"
+TEMPLATE = Path(__file__).resolve().parents[2] / "benches" / "ggf_filter.sp"
 
 
 class FilterError(Exception):

@@ -36,7 +36,7 @@ class Maj3(_acc.ActiveColumnsCell):
         """The majority body; line is a delay line to the left whose ad net drives the B gates."""
         ckt = self.circuit
 
-        # nets
+        # make the nets
         a = ckt.new_net(name="a", external=True)
         c = ckt.new_net(name="c", external=True)
         y = ckt.new_net(name="y", external=True)
@@ -51,7 +51,7 @@ class Maj3(_acc.ActiveColumnsCell):
         else:
             b, b_start, line_columns, line_rows, line_m1 = line
 
-        # diffusion and gate columns, left to right
+        # place the diffusion and gate columns, left to right
         x_nsd0, px_psd0, sd0 = self._diffusion("sd0", x, px)
         _, xb_knot, _, gate_xb = self._gate("gate_xb", b, joined=True)
         sd1 = self._rails("sd1")
@@ -64,7 +64,7 @@ class Maj3(_acc.ActiveColumnsCell):
         _, abb_knot, _, gate_abb = self._gate("gate_abb", b, joined=True)
         sd5 = self._rails("sd5")
 
-        # poly pads
+        # add the poly pads
         a_npad = self.polypad(name="a_npad", net=a, left=gate_xb)
         a_ppad = self.polypad(name="a_ppad", net=a, left=gate_xb)
         c_npad = self.polypad(name="c_npad", net=c)
@@ -77,7 +77,7 @@ class Maj3(_acc.ActiveColumnsCell):
         inv_nmos, _, inv_pmos, gate_inv = self._gate("gate_inv", out, joined=False, left=(inv_npad, inv_ppad))
         y_nsd, y_psd, sd6 = self._diffusion("sd6", y, y)
 
-        # poly rows, bottom to top
+        # run the poly rows, bottom to top
         in_nrow, in_prow, ai_row = line_rows
         c_nrow = self.polyrow(name="c_nrow", elements=(c_nmos, c_npad))
         inv_nrow = self.polyrow(name="inv_nrow", elements=(inv_npad, inv_nmos))
@@ -90,7 +90,7 @@ class Maj3(_acc.ActiveColumnsCell):
         c_prow = self.polyrow(name="c_prow", elements=(c_pmos, c_ppad))
         inv_prow = self.polyrow(name="inv_prow", elements=(inv_ppad, inv_pmos))
 
-        # x and px joins, one Metal1 row just inside each device row
+        # join x and px, one Metal1 row just inside each device row
         x_knot0 = self.m1knot(name="x_knot0", net=x)
         x_knot1 = self.m1knot(name="x_knot1", net=x)
         px_knot0 = self.m1knot(name="px_knot0", net=px)
@@ -106,14 +106,14 @@ class Maj3(_acc.ActiveColumnsCell):
             self.m1column(name="px_col1", elements=(px_knot1, px_psd1)),
         ))
 
-        # out to the inverter, through both of its gate pads
+        # take out to the inverter, through both of its gate pads
         out_nknot = self.m1knot(name="out_nknot", net=out)
         out_pknot = self.m1knot(name="out_pknot", net=out)
         out_nrow = self.m1row(name="out_nrow", elements=(out_nknot, inv_npad))
         out_prow = self.m1row(name="out_prow", elements=(out_pknot, inv_ppad))
         out_col = self.m1column(name="out_col", elements=(out_nsd, out_nknot, out_pknot, out_psd))
 
-        # pins
+        # draw the pins
         a_pin = self.m1pin(name="a_pin", elements=(a_npad, a_ppad), bottom=x_knot1, top=px_knot1)
         c_pin = self.m1pin(name="c_pin", elements=(c_npad, c_ppad))
         y_pin = self.m1pin(name="y_pin", elements=(y_nsd, y_psd))
@@ -172,7 +172,7 @@ class GuardGate(Maj3):
         ai = ckt.new_net(name="_ai", external=False)
         ad = ckt.new_net(name="_ad", external=False)
 
-        # input inverter, split gates so that the ai row can pass
+        # split the input inverter's gates so that the ai row can pass
         ai_nsd = self.signal_nsd(name="ai_nsd", net=ai, with_contact=True)
         ai_psd = self.signal_psd(name="ai_psd", net=ai, with_contact=True)
         ai_pad = self.polypad(name="ai_pad", net=ai)
@@ -190,7 +190,7 @@ class GuardGate(Maj3):
             self.vss_sd(name="line_vss"), self.vdd_sd(name="line_vdd"),
         ))
 
-        # stacked inverter: spare PFETs on VDD first, then the series PFETs
+        # stack the inverter, spare PFETs on VDD first, then the series PFETs
         columns = [ai_sd, in_gate, rail]
         knots = []
         depth = self.nmos_depth
@@ -212,7 +212,7 @@ class GuardGate(Maj3):
             columns.append(self.activecolumn(name=f"line_sd{k}", connect=False, elements=(nsd, psd)))
         ai_row = self.polyrow(name="ai_row", elements=(ai_pad, *knots))
 
-        # ad, with the pad that starts the body's B row
+        # draw ad, with the pad that starts the body's B row
         # The pad sits right of the ad column, since a pad between two gates
         # breaks Gat.b against the last gate of the stack.
         ad_nsd = self.signal_nsd(name="ad_nsd", net=ad, with_contact=True)
@@ -267,14 +267,14 @@ class OffsetLine(_acc.ActiveColumnsCell):
         y = ckt.new_net(name="y", external=True)
         (first_n, first_p, first_columns), (second_n, second_p, second_columns) = self.stages
 
-        # s, with the pad that starts the middle row
+        # draw s, with the pad that starts the middle row
         s_nsd = self.signal_nsd(name="s_nsd", net=s, with_contact=True)
         s_psd = self.signal_psd(name="s_psd", net=s, with_contact=True)
         s_pad = self.polypad(name="s_pad", net=s)
         columns = [self.activecolumn(name="s_sd", connect=False, elements=(s_nsd, s_psd))]
         s_col = self.m1column(name="s_col", elements=(s_nsd, s_pad, s_psd))
 
-        # first stack, split gates from s towards the rails
+        # stack the first stage, split gates from s towards the rails
         depth = first_columns
         first_nmos, first_pmos = [], []
         for k in reversed(range(depth)):
@@ -294,7 +294,7 @@ class OffsetLine(_acc.ActiveColumnsCell):
             self.vss_sd(name="line_vss"), self.vdd_sd(name="line_vdd"),
         )))
 
-        # second stack, joined gates from the rails towards y
+        # stack the second stage, joined gates from the rails towards y
         depth = second_columns
         knots = []
         for k in range(depth):
@@ -322,7 +322,10 @@ class OffsetLine(_acc.ActiveColumnsCell):
 
 
 class Dff(_fab._DFF):
-    """Flexcell's master-slave flip-flop with every device at the canvas minimum."""
+    """Flexcell's master-slave flip-flop with every device at the canvas minimum.
+
+    _DFF is private to c4m-flexcell, so this holds only at the pinned 0.4.7.
+    """
 
     def __init__(self, *, name, fab):
         super().__init__(name=name, fab=fab, drive=0)
@@ -333,6 +336,7 @@ class Tap(_fab._Tie):
 
     Two sites wide: the contacts of a one-site tie come within 0.09 um of the
     edge, which breaks Act.b against a neighbour, and its Activ misses Act.d.
+    _Tie is private to c4m-flexcell, so this holds only at the pinned 0.4.7.
     """
 
     def __init__(self, *, name, fab, width=2):
@@ -350,14 +354,20 @@ class MinimumWidth:
 
 
 class Inv(MinimumWidth, _fab._Inv):
-    """Flexcell's inverter, one finger a drive step."""
+    """Flexcell's inverter, one finger a drive step.
+
+    _Inv is private to c4m-flexcell, so this holds only at the pinned 0.4.7.
+    """
 
     def __init__(self, *, name, fab, fingers):
         super().__init__(name=name, fab=fab, drive=fingers)
 
 
 class Buf(MinimumWidth, _fab._Buf):
-    """Flexcell's buffer, one finger into the given fingers."""
+    """Flexcell's buffer, one finger into the given fingers.
+
+    _Buf is private to c4m-flexcell, so this holds only at the pinned 0.4.7.
+    """
 
     def __init__(self, *, name, fab, fingers):
         super().__init__(name=name, fab=fab, drive_first=0, drive_second=fingers)
@@ -379,7 +389,7 @@ class Tie(_acc.ActiveColumnsCell):
         y = ckt.new_net(name="y", external=True)
         inner = ckt.new_net(name="_n", external=False)
 
-        # output and inner net on the outer diffusion
+        # put the output and the inner net on the outer diffusion
         if self.high:
             inner_sd = self.signal_nsd(name="n_nsd", net=inner, with_contact=True)
             y_sd = self.signal_psd(name="y_psd", net=y, with_contact=True)
@@ -390,7 +400,7 @@ class Tie(_acc.ActiveColumnsCell):
             elements = (y_sd, inner_sd)
         outer = self.activecolumn(name="outer_sd", connect=False, elements=elements)
 
-        # both gates on the inner net
+        # gate both devices from the inner net
         nmos = self.nmos(name="nmos", net=inner, w_size="min")
         knot = self.polyknot(name="knot", net=inner)
         pmos = self.pmos(name="pmos", net=inner, w_size="min")
@@ -399,7 +409,7 @@ class Tie(_acc.ActiveColumnsCell):
             self.vss_sd(name="vss_sd"), self.vdd_sd(name="vdd_sd"),
         ))
 
-        # diode join from the inner diffusion to a pad left of the gates
+        # join the inner diffusion to a pad left of the gates, as the diode
         pad = self.polypad(name="n_pad", net=inner)
         row = self.polyrow(name="n_row", elements=(pad, knot))
         if self.high:
@@ -417,43 +427,16 @@ class Tie(_acc.ActiveColumnsCell):
 
 
 class Fill(_fab._Fill):
-    """Rails, wells, implants and ThickGateOx of the row, and nothing else."""
+    """Rails, wells, implants and ThickGateOx of the row, and nothing else.
+
+    _Fill is private to c4m-flexcell, so this holds only at the pinned 0.4.7.
+    """
 
 
-# layout class and the map from flexcell's net names to the cell's pins
-LAYOUTS = {
-    "hvdff_x1": (Dff, {"i": "D", "clk": "CK", "q": "Q", "vdd": "VDD", "vss": "VSS"}),
-    "hvmaj3_x1": (Maj3, {"a": "A", "b": "B", "c": "C", "y": "Y", "vdd": "VDD", "vss": "VSS"}),
-    "hvtap": (Tap, {"vdd": "VDD", "vss": "VSS"}),
-    "hvggf_x1": (GuardGate, {"i": "A", "a": "A", "c": "Y", "y": "Y", "vdd": "VDD", "vss": "VSS"}),
-    "hvinv_x1": (Inv, {"i": "A", "nq": "Y", "vdd": "VDD", "vss": "VSS"}),
-    "hvinv_x4": (Inv, {"i": "A", "nq": "Y", "vdd": "VDD", "vss": "VSS"}),
-    "hvbuf_x2": (Buf, {"i": "A", "q": "Y", "vdd": "VDD", "vss": "VSS"}),
-    "hvtiehi": (Tie, {"y": "Y", "vdd": "VDD", "vss": "VSS"}),
-    "hvtielo": (Tie, {"y": "Y", "vdd": "VDD", "vss": "VSS"}),
-    "hvfill_1": (Fill, {"vdd": "VDD", "vss": "VSS"}),
-    "hvfill_2": (Fill, {"vdd": "VDD", "vss": "VSS"}),
-    "hvfill_4": (Fill, {"vdd": "VDD", "vss": "VSS"}),
-}
-
-# cell parameters that the layout class takes
-ARGUMENTS = {
-    "hvinv_x1": {"fingers": 1},
-    "hvinv_x4": {"fingers": 4},
-    "hvbuf_x2": {"fingers": 2},
-    "hvtiehi": {"high": True},
-    "hvtielo": {"high": False},
-    "hvfill_1": {"width": 1},
-    "hvfill_2": {"width": 2},
-    "hvfill_4": {"width": 4},
-}
+CLASSES = {cell_class.__name__: cell_class for cell_class in (Dff, Maj3, Tap, GuardGate, Inv, Buf, Tie, Fill)}
 
 
-def draw(factory, name, params=None):
-    cell_class, pins = LAYOUTS[name]
-    if cell_class is GuardGate:
-        cell = factory.new_cell(name=name, cell_class=cell_class,
-                                nmos_depth=params["ggf.line_nmos"], pmos_depth=params["ggf.line_pmos"])
-    else:
-        cell = factory.new_cell(name=name, cell_class=cell_class, **ARGUMENTS.get(name, {}))
-    return cell, pins
+def draw(factory, entry, params=None):
+    """Layout of a drawn cell of the table, and the map from flexcell's net names to its pins."""
+    cell = factory.new_cell(name=entry.name, cell_class=CLASSES[entry.layout], **entry.resolved(params or {}))
+    return cell, entry.nets

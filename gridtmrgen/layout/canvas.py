@@ -6,7 +6,7 @@ from pdkmaster.design import library as _lbry
 from c4m.flexcell import factory as _fab
 from c4m.pdk.ihpsg13g2 import pdkmaster as _kit
 
-# PDKMaster names of the HV devices, and the kit's SPICE names
+# map PDKMaster's HV devices to the kit's SPICE names
 MODELS = {"sg13g2_hv_nmos": "sg13_hv_nmos", "sg13g2_hv_pmos": "sg13_hv_pmos"}
 
 tech = _kit.tech
@@ -24,7 +24,7 @@ def _device(name):
 
 
 def make_canvas(rules):
-    # flexcell draws pSD from the NWell edge
+    # refuse a pSD edge apart from the NWell edge, since flexcell draws pSD from it
     if rules["wells.psd_edge"] != rules["wells.nwell_edge"]:
         raise ValueError("the generator draws pSD from the NWell edge, so wells.psd_edge must equal wells.nwell_edge")
 

@@ -6,25 +6,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import canvas, cells, circuits, gds, lef, pins, rules as rule_file, straps, ties, tmr
+from .. import library, rules as rule_file
+from ..views import lef
+from . import canvas, cells, circuits, gds, pins, straps, ties, tmr
 
-CELLS = ("hvdff_x1", "hvmaj3_x1", "hvtap", "hvggf_x1", "hvtmrdff_x1", "hvttmrdff_tight_x1", "hvttmrdff_slow_x1",
-         "hvinv_x1", "hvinv_x4", "hvbuf_x2", "hvtiehi", "hvtielo", "hvfill_1", "hvfill_2", "hvfill_4")
-
-# cells drawn from other cells, and the cells they take
-ASSEMBLED = {
-    "hvtmrdff_x1": ("hvggf_x1", "hvdff_x1", "hvmaj3_x1"),
-    "hvttmrdff_tight_x1": ("hvggf_x1", "hvdff_x1", "hvmaj3_x1"),
-    "hvttmrdff_slow_x1": ("hvggf_x1", "hvdff_x1", "hvmaj3_x1"),
-}
-
-# temporal TMR cells: the parameter of their offset line
-TEMPORAL = {"hvttmrdff_tight_x1": "ttmr_tight.line", "hvttmrdff_slow_x1": "ttmr_slow.line"}
-
-# Metal3 height of the join of each net drawn in more than one Metal1 piece
-BUSES = {"hvggf_x1": {"A": 3.36, "Y": 2.52}}
-LEF_CLASS = {"hvtap": "CORE WELLTAP", "hvtiehi": "CORE TIEHIGH", "hvtielo": "CORE TIELOW",
-             "hvfill_1": "CORE SPACER", "hvfill_2": "CORE SPACER", "hvfill_4": "CORE SPACER"}
 VIEWS = ("cdl", "lef", "verilog", "liberty")
 
 
@@ -36,14 +21,15 @@ def landings(layout, name, width_um, rules, kit):
     )
 
 
-def finish(name, layout, gds_path, netlist, rules, out, cell_class="CORE"):
+def finish(entry, layout, gds_path, netlist, rules, out):
     """Write the layout, check the tie distance, and write the LEF.
 
     Returns the layout as read back and its farthest diffusion from a tie.
     """
+    name = entry.name
     gds.write(layout, gds_path)
 
-    # R1: every diffusion near a tie of its well
+    # check that every diffusion is near a tie of its well (R1)
     layout = kdb.Layout()
     layout.read(str(gds_path))
     activ = layout.find_layer(*ties.ACTIV)
@@ -53,42 +39,43 @@ def finish(name, layout, gds_path, netlist, rules, out, cell_class="CORE"):
         ties.check(layout, name, rules["ties.max_distance"])
         farthest = ties.worst_distance(layout, name, rules["grid"], rules["ties.max_distance"])
 
-    # abstract and model
+    # write the abstract
     lef_path = out / "lef" / f"{name}.lef"
     lef_path.parent.mkdir(parents=True, exist_ok=True)
-    lef.write_cell(gds_path, name, netlist, rules, lef_path, cell_class)
+    lef.write_cell(gds_path, name, entry.pins, rules, lef_path, entry.lef_class)
     return layout, farthest
 
 
 def build_cell(name, rules, factory, out, params):
-    netlist = circuits.NETLISTS[name](rules, params)
+    entry = library.cell(name)
+    netlist = circuits.netlist(entry, rules, params)
 
-    # schematic first, from the cell's own netlist
+    # write the schematic first, from the cell's own netlist
     cdl = out / "cdl" / f"{name}.cdl"
     cdl.parent.mkdir(parents=True, exist_ok=True)
     cdl.write_text(netlist.cdl())
 
     gds_path = out / "gds" / f"{name}.gds"
-    if name in ASSEMBLED:
-        return build_assembled(name, rules, factory, out, params, netlist, gds_path)
+    if entry.assembled:
+        return build_assembled(entry, rules, factory, out, params, netlist, gds_path)
 
-    # layout, with signal pins widened over the Metal2 tracks
-    cell, pin_names = cells.draw(factory, name, params)
+    # draw the layout, with signal pins widened over the Metal2 tracks
+    cell, pin_names = cells.draw(factory, entry, params)
     layout, drawn = gds.export(cell, pin_names)
     off_track = []
-    if any(pin not in ("VDD", "VSS") for pin in pin_names.values()):
+    if entry.signals:
         kit = rule_file.kit_rules()
         placed = landings(layout, name, cell.layout.boundary.right, rules, kit)
         off_track = sorted({pin for pin, track, _ in placed if track is None})
         drawn.append("Metal1 over the Metal2 tracks at pins")
 
-        # nets in several Metal1 pieces, joined on Metal3
-        for net, bus_y in BUSES.get(name, {}).items():
+        # join nets drawn in several Metal1 pieces on Metal3
+        for net, bus_y in entry.buses.items():
             points = [(x, y) for pin, x, y in placed if pin == net]
             straps.join(layout, layout.cell(name), net, points, bus_y, kit)
-        if name in BUSES:
-            drawn.append(f"Via1, Metal2, Via2 and Metal3 joining {', '.join(BUSES[name])}")
-    _, farthest = finish(name, layout, gds_path, netlist, rules, out, LEF_CLASS.get(name, "CORE"))
+        if entry.buses:
+            drawn.append(f"Via1, Metal2, Via2 and Metal3 joining {', '.join(entry.buses)}")
+    _, farthest = finish(entry, layout, gds_path, netlist, rules, out)
 
     sites = round(cell.layout.boundary.right / rules["row.site_width"])
     path = "c4m-flexcell and PDKMaster, klayout.db"
@@ -97,22 +84,25 @@ def build_cell(name, rules, factory, out, params):
             f"{', '.join(off_track) or 'none'} | {path} | {', '.join(drawn)} |")
 
 
-def build_assembled(name, rules, factory, out, params, netlist, gds_path):
+def build_assembled(entry, rules, factory, out, params, netlist, gds_path):
+    name = entry.name
     kit = rule_file.kit_rules()
-    if name in TEMPORAL:
-        # the offset line is drawn as a cell of its own, for the copies to take
+    arguments = entry.resolved(params)
+    if "stages" in arguments:
+        # draw the offset line as a cell of its own, for the copies to take
         line = f"{name}_line"
-        cell = factory.new_cell(name=line, cell_class=cells.OffsetLine, stages=params[TEMPORAL[name]])
+        cell = factory.new_cell(name=line, cell_class=cells.OffsetLine, stages=arguments["stages"])
         layout, _ = gds.export(cell, {"i": "A", "y": "Y", "vdd": "VDD", "vss": "VSS"})
         placed = landings(layout, line, cell.layout.boundary.right, rules, kit)
         missing = sorted({pin for pin, track, _ in placed if track is None})
         if missing:
             raise pins.PinError(f"{line}: no Via1 landing for {', '.join(missing)}")
         gds.write(layout, out / "gds" / f"{line}.gds")
-        layout, placement = tmr.build(name, out, rules, kit, params["tmr.copy_spacing"], (0, 1, 2), line)
+        layout, placement = tmr.build(name, entry.subcells, out, rules, kit, params["tmr.copy_spacing"], (0, 1, 2),
+                                      line)
     else:
-        layout, placement = tmr.build(name, out, rules, kit, params["tmr.copy_spacing"])
-    layout, farthest = finish(name, layout, gds_path, netlist, rules, out)
+        layout, placement = tmr.build(name, entry.subcells, out, rules, kit, params["tmr.copy_spacing"])
+    layout, farthest = finish(entry, layout, gds_path, netlist, rules, out)
 
     width = kdb.Region(layout.cell(name).shapes(layout.find_layer(*gds.BOUNDARY))).bbox().width() * layout.dbu
     sites = round(width / rules["row.site_width"])
@@ -122,18 +112,19 @@ def build_assembled(name, rules, factory, out, params, netlist, gds_path):
     shapes = (f"copies at x = {copies} um, diffusion gaps {gaps} um{below}; "
               "rails, NWell, ThickGateOx, pins, Via1, Metal2, Via2 and Metal3 joins")
     return (f"| {name} | {sites} | {netlist.devices()} | {netlist.nets()} | {farthest:.3f} | none | "
-            f"klayout.db from {', '.join(ASSEMBLED[name])} | {shapes} |")
+            f"klayout.db from {', '.join(entry.subcells.values())} | {shapes} |")
 
 
-def build(rules_path="rules/hv33.toml", out="build", names=CELLS, params_path="rules/cells.toml"):
+def build(rules_path="rules/hv33.toml", out="build", names=library.NAMES, params_path="rules/cells.toml"):
     out = Path(out)
+    entries = [library.cell(name) for name in names]
     rules = rule_file.load(rules_path)
     params = rule_file.load_params(params_path, rules["grid"])
     factory = canvas.make_factory(rules)
     rows = []
     wanted = []
-    for name in names:
-        for needed in (*ASSEMBLED.get(name, ()), name):
+    for entry in entries:
+        for needed in (*entry.subcells.values(), entry.name):
             if needed not in wanted:
                 wanted.append(needed)
     for name in wanted:
@@ -180,8 +171,8 @@ def main(argv=None):
             return 1
         return 0
     try:
-        build(names=argv or CELLS)
-    except (rule_file.RuleError, ties.TieError, lef.LefError, pins.PinError, straps.StrapError, tmr.TmrError,
+        build(names=argv or library.NAMES)
+    except (library.CellError, rule_file.RuleError, ties.TieError, lef.LefError, pins.PinError, straps.StrapError, tmr.TmrError,
             ValueError) as error:
         print(f"gridtmrgen: {error}", file=sys.stderr)
         return 1

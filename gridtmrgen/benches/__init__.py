@@ -1,0 +1,1 @@
+# Benches of the cells and the block, on the ngspice runner

@@ -1,0 +1,1 @@
+# Block flow: ORFS platform and timing of cfgreg8

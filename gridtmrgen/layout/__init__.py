@@ -1,0 +1,1 @@
+# Layout stage: canvas, circuits, cells, TMR assembly, pins, ties and GDS

@@ -1,0 +1,1 @@
+# Views: LEF, Verilog and Liberty writers

@@ -142,12 +142,14 @@ tie of its well than the rule file allows.
 | generator report | not committed | `build/report/generator.md` |
 
 The schematic is written from the cell's own netlist in
-`gridtmrgen/circuits.py` before the layout is drawn, and LVS compares the two.
+`gridtmrgen/layout/circuits.py` before the layout is drawn, and LVS compares the two.
 The schematic of hvtmrdff_x1 defines its copy cell and takes hvggf_x1,
 hvdff_x1 and hvmaj3_x1 from their own files. Pins are on Metal1. Where a net of
 a cell is drawn in more than one Metal1 piece (A and Y of hvggf_x1), the pieces
 are joined with Via1 on the Metal2 tracks, short Metal2 stubs and Metal3.
-The datasheets follow.
+No datasheets are written yet, and the pending list holds them
+(`views:datasheets`). Until then, the Liberty at each corner and the bench
+figures below give each cell's timing, power and leakage.
 
 ## Characterisation
 
@@ -206,7 +208,7 @@ as the test printed them on the committed Liberty):
 
 CI characterises every cell, and signoff re-simulates the Liberty of every
 cell at tt and ss. Each Liberty file records the sha256 of the netlist, the
-characteriser, the runner and the settings it came from. The Liberty writer
+characteriser, the cell table, the runner and the settings it came from. The Liberty writer
 refuses a characterisation whose inputs have changed since it ran, so after a
 change to any of them run `make liberty` and commit `views/liberty` and
 `views/verilog`.
@@ -242,10 +244,10 @@ judges the specification's rows with their figures.
 
 | bench | command | figures | rows |
 |---|---|---|---|
-| ggf | `gridtmrgen/filter.py` | cut-off of hvggf_x1 by bisection in both polarities, line and switching delays, excursion of Y at 0.9 times the cut-off, 1.1 times the cut-off passed, leakage with A at 0 and 1 | ggf_short_removed, ggf_long_passed |
-| spacing | `gridtmrgen/spacing.py` | least distance between same-type diffusions of two copies, read from the GDS of each TMR cell | tmr_copy_spacing, ttmr_tight_copy_spacing, ttmr_slow_copy_spacing |
-| leakage | `gridtmrgen/leakage.py` | every when-state of every characterised cell, clocked in through a transient, then held 80 ms in a deck of its own from the node voltages where the writes ended, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
-| offset_tight, offset_slow | `gridtmrgen/offset.py` | delay from D to each copy's sampled node ds, both edges, and the offset between successive copies farthest from T | ttmr_tight_offset, ttmr_slow_offset (tt only) |
+| ggf | `gridtmrgen/benches/filter.py` | cut-off of hvggf_x1 by bisection in both polarities, line and switching delays, excursion of Y at 0.9 times the cut-off, 1.1 times the cut-off passed, leakage with A at 0 and 1 | ggf_short_removed, ggf_long_passed |
+| spacing | `gridtmrgen/benches/spacing.py` | least distance between same-type diffusions of two copies, read from the GDS of each TMR cell | tmr_copy_spacing, ttmr_tight_copy_spacing, ttmr_slow_copy_spacing |
+| leakage | `gridtmrgen/benches/leakage.py` | every when-state of every characterised cell, clocked in through a transient, then held 80 ms in a deck of its own from the node voltages where the writes ended, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
+| offset_tight, offset_slow | `gridtmrgen/benches/offset.py` | delay from D to each copy's sampled node ds, both edges, and the offset between successive copies farthest from T | ttmr_tight_offset, ttmr_slow_offset (tt only) |
 
 `tests/test_tmr_strike.py` strikes the idle CK net of each extracted TMR cell
 with 1000 fC while D differs from Q, at tt and ss, and checks that no copy
@@ -344,7 +346,7 @@ keeps the review of the plan and the test or run that covers each case.
 
 | folder | holds |
 |---|---|
-| `gridtmrgen/` | the generator, the characteriser, the Liberty writer, the ngspice runner and the benches |
+| `gridtmrgen/` | the package, one folder a stage (below), with the cell table (`library.py`), the rule file reader and the ngspice runner |
 | `rules/` | the row template and the cell parameters |
 | `views/` | committed CDL, LEF, Verilog and Liberty, all generated |
 | `signoff/` | the sign-off configuration, the locked specification limits and the pending list |
@@ -352,3 +354,20 @@ keeps the review of the plan and the test or run that covers each case.
 | `doc/` | the design review, the CI budget and the studies |
 | `benches/` | SPICE decks of the studies |
 | `tests/` | unit tests, their inputs in `tests/cases`, and fault patches in `tests/faults` |
+
+| package folder | holds |
+|---|---|
+| `gridtmrgen/layout` | canvas, circuits, cell layouts, TMR assembly, pins, ties, joins above Metal1, GDS export, and the build of every cell (`python -m gridtmrgen`) |
+| `gridtmrgen/views` | LEF, Verilog and Liberty writers |
+| `gridtmrgen/characterise` | characterisation of the extracted cells (`python -m gridtmrgen.characterise`) |
+| `gridtmrgen/benches` | spacing, filter, offset and leakage benches, and the strike studies |
+| `gridtmrgen/block` | ORFS platform and timing of cfgreg8 |
+
+Each cell is one entry of the cell table in `gridtmrgen/library.py`, which
+every stage reads: its pins and their use, its circuit, its layout class and
+arguments or the cells it is assembled from, its LEF class, its function or
+stored nodes, and its marks for the Liberty and the block flow. To add a cell
+or a drive, you add its entry there, with a circuit and, for a new layout, a
+layout class. Every stage refuses a cell that is not in the table, and
+`tests/test_library.py` checks the cell table above and the specification's
+cell list against it.

@@ -35,7 +35,7 @@ TMR cell's CK pin is about 62 fF and every driver's max_capacitance is 75 fF.
 
 `make block` needs the cells' LEF, Liberty and GDS (`make cells`, `make
 liberty`). It writes the ORFS platform `hv33` with `python -m
-gridtmrgen.platform` into `BLOCK_PLATFORM`, a folder under
+gridtmrgen.block.platform` into `BLOCK_PLATFORM`, a folder under
 `/tmp/gridtmrgen` by default, since the kit's files must stay out of the
 repository. ORFS then runs from scratch in `build/block/orfs`, and the routed
 database and stream are copied to `build/block/6_final.odb` and
