@@ -1,4 +1,4 @@
-* Strike width on a net of three hvdff_x1, driven by a library cell struck on one of its nets
+* Strike width on a net of three hvdff_x1 pins and its wire, driven by a library cell struck on one of its nets
 
 * supplies
 vvdd vdd 0 {{vdd}}

@@ -376,11 +376,14 @@ simulations, not from the project's benches.
        the block's repair enforces it. A stronger voter and output stage (two
        fingers on the majority devices, an x4 output) is the alternative for
        Q.
-     - Not covered yet: the study loads every net with three hvdff_x1 pins.
-       In cfgreg8 a TMR cell's CK pin is about 62 fF, so each register has a
-       clock inverter of its own, and the hvmaj3_x1 into the D pin of bit 6
-       drives 74.6 fF against its 75 fF limit at tt. Pending row
-       ``review:transient_at_max_load``.
+     - The Strike width study loads each net to the driver's
+       max_capacitance (75 fF) as well as to three hvdff_x1 pins. At 75 fF
+       the widest transient is 2109 ps at tt and 3015 ps at ss, from the Y of
+       hvggf_x1, past the cut-off of 1625 and 2497 ps (run s19 of the Guard
+       gate filter study). Not met. In cfgreg8 a TMR cell's CK pin is about
+       62 fF, so each register has a clock inverter of its own, and the
+       hvmaj3_x1 into the D pin of bit 6 drives 74.6 fF against its 75 fF
+       limit at tt. Pending row ``review:transient_at_max_load``.
    * - W2
      - Each guard gate still adds 24 inner nets, so the six of a TMR cell
        add about 144, and the capture window is about 5.5 ns at tt and 7.7 ns

@@ -422,7 +422,7 @@ def test_deck_follows_the_simulation_practice():
     deck = strike.deck("tt", MEASURED, NETLIST, ".subckt probe_hvmaj3_x1\n.ends", KIT)
     text = deck.text()
     assert ".option klu gminsteps=0 method=gear reltol=1e-4 cshunt=1e-18" in text
-    assert "tran 1.0000e-12 4.000000000e-09 0 5.0000e-12\n" in text
+    assert "tran 1.0000e-12 6.000000000e-09 0 5.0000e-12\n" in text
     assert ".tran" not in text and "\nrun\n" not in text
 
     # the fine rung steps at most 1 ps over the strike and its fast tail
@@ -505,3 +505,66 @@ def test_lock_deck():
 def test_lock_copy_between_rails():
     with pytest.raises(strike.StrikeError, match="between the rails"):
         strike.lock_results(lock_values([0.0, 1.6, 0.0]), 3.3)
+
+
+# the heaviest load that a driver's Liberty allows
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def liberty(folder, cell, pins):
+    """A Liberty of one cell whose pins carry the given attributes."""
+    groups = "".join(f"    pin ({pin}) {{\n" + "".join(f"      {key} : {value};\n" for key, value in attributes.items())
+                     + "    }\n" for pin, attributes in pins.items())
+    path = folder / "tt" / f"{cell}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"library ({cell}_tt) {{\n  cell ({cell}) {{\n{groups}  }}\n}}\n")
+
+
+def test_committed_heaviest_loads():
+    loads = strike.heaviest_loads(strike.DRIVERS, "tt", ROOT / "views" / "liberty")
+    print(f"heaviest loads at tt: {loads}")
+    assert loads["inv_x1"] == loads["hvmaj3_x1"] == loads["hvtmrdff_x1"] == 75.0
+
+
+@pytest.mark.parametrize("first, second", [(40.0, 60.0), (60.0, 40.0)])
+def test_model_of_no_cell_takes_the_largest(tmp_path, first, second):
+    liberty(tmp_path, "hvinv_x1", {"Y": {"max_capacitance": first}})
+    liberty(tmp_path, "hvinv_x4", {"Y": {"max_capacitance": second}})
+    drivers = [strike.inverter(1), strike.inverter(2), strike.inverter(4)]
+    loads = strike.heaviest_loads(drivers, "tt", tmp_path)
+    assert loads == {"inv_x1": first, "inv_x2": 60.0, "inv_x4": second}
+
+
+@pytest.mark.parametrize("load, passes", [(12.0, True), (11.99, False)])
+def test_load_just_below_the_pins(tmp_path, load, passes):
+    liberty(tmp_path, "hvinv_x1", {"Y": {"max_capacitance": load}})
+    liberty(tmp_path, "hvdff_x1", {"D": {"capacitance": 4.0}, "CK": {"capacitance": 3.0}})
+    if passes:
+        _, wire = strike.wires([strike.inverter(1)], "tt", tmp_path)
+        assert wire[("ck", "inv_x1")] == pytest.approx(3.0) and wire[("d", "inv_x1")] == pytest.approx(0.0)
+    else:
+        with pytest.raises(strike.StrikeError, match="below the 12.00 fF of three hvdff_x1 D pins"):
+            strike.wires([strike.inverter(1)], "tt", tmp_path)
+
+
+@pytest.mark.parametrize("pins, words", [
+    ({"Y": {}}, "no max_capacitance on pin Y of hvinv_x1"),
+    ({"A": {"max_capacitance": 75}}, "no max_capacitance on pin Y"),
+    ({"Y": {"max_capacitance": "many"}}, "is 'many', not a number"),
+])
+def test_garbled_load_refused(tmp_path, pins, words):
+    liberty(tmp_path, "hvinv_x1", pins)
+    with pytest.raises(strike.StrikeError, match=words):
+        strike.heaviest_loads([strike.inverter(1)], "tt", tmp_path)
+
+
+def test_missing_liberty_refused(tmp_path):
+    with pytest.raises(strike.StrikeError, match="cannot read .*hvinv_x1.lib"):
+        strike.heaviest_loads([strike.inverter(1)], "tt", tmp_path)
+
+
+def test_wire_on_the_driven_net():
+    text = strike.deck("tt", MEASURED, NETLIST, ".subckt probe_hvmaj3_x1\n.ends", KIT, wire_ff=62.5).text()
+    assert "cwire n 0 62.5f" in text
+    held = strike.held_deck("tt", MEASURED, NETLIST, ".subckt probe_hvmaj3_x1\n.ends", KIT, wire_ff=62.5).text()
+    assert "cwire n 0 62.5f" in held

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from .. import library, runner
 from ..layout.tmr import VOTES
+from ..views import liberty as liberty_view
 
 TAU_RISE_PS = 5.0
 TAU_FALL_PS = 150.0
@@ -20,9 +21,18 @@ STEP_TOLERANCE = 0.10
 PEAK_TOLERANCE = 0.25
 REST_TOLERANCE = 0.10
 CHARGE_FC = 1000.0
-RUNS = {"tt": ("tt", CHARGE_FC), "ss": ("ss", CHARGE_FC), "tt_2000fC": ("tt", 2 * CHARGE_FC)}
+# corner, charge and whether the net carries the heaviest load or only the three pins
+# The charge step and the held peak are checked on the three pins, where one
+# device restores the net and the strike outruns the net's own recharge. At the
+# heaviest load the recharge adds to both: a run of this study that checked
+# them there stopped on inv_x1 held high at tt, with a step of 125 ps against
+# 104 ps and a peak of -4.37 V against -8.49 V held.
+RUNS = {"tt": ("tt", CHARGE_FC, True), "ss": ("ss", CHARGE_FC, True), "tt_pins": ("tt", CHARGE_FC, False),
+        "ss_pins": ("ss", CHARGE_FC, False), "tt_pins_2000fC": ("tt", 2 * CHARGE_FC, False)}
+PINS = {"tt": "tt_pins", "ss": "ss_pins"}
 EXTRACT = "PATH=$PWD/.venv/bin:$PATH signoff extract signoff/hvlib.toml"
 LOAD = "hvdff_x1"
+LIBERTY = Path("views/liberty")
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 WIDTH_TEMPLATE = BENCHES / "strike_width.sp"
@@ -38,6 +48,10 @@ START_STEP_PS = 1.0
 # The strike's current falls to 7 % of its peak 400 ps after it starts, and
 # the runner's fine rung steps at most 1 ps over that window.
 FINE_PS = 400.0
+
+# The run ends 5 ns after the strike, since at the heaviest load a net stays
+# past VDD/2 for about 3 ns at ss.
+STOP_NS = 6.0
 HELD_RAMP_NS = 1.0
 
 
@@ -147,8 +161,9 @@ def voter(a, b, c, prefix, output):
 def inverter(fingers):
     states = (State("high", {"A": 0}, {"Y": "high"}, {"Y": "high"}),
               State("low", {"A": 1}, {"Y": "low"}, {"Y": "low"}))
+    drawn = f"hvinv_x{fingers}"
     return Driver(f"inv_x{fingers}", ("A", "Y", "VDD", "VSS"), "Y", states, ("Y",), stepped=("Y",),
-                  body=pair("Y", "A", fingers))
+                  body=pair("Y", "A", fingers), stands_for=drawn if drawn in library.NAMES else "")
 
 
 def buffer():
@@ -214,6 +229,53 @@ def tmr(cell):
 # The temporal TMR cells end in the same voter as hvtmrdff_x1, so only the
 # latter is struck, which halves the run time of the study.
 DRIVERS = (inverter(1), inverter(2), inverter(4), buffer(), majority(), guard(), tmr("hvtmrdff_x1"))
+
+
+def pin_figure(cell, corner, pin, attribute, folder=LIBERTY):
+    """A number that a cell's Liberty at a corner gives on one pin."""
+    path = Path(folder) / corner / f"{cell}.lib"
+    try:
+        found = liberty_view.parse(path.read_text())
+    except (OSError, liberty_view.LibertyError) as error:
+        raise StrikeError(f"cannot read {path}: {error}") from None
+    values = [each[2].get(attribute) for group in liberty_view.children(found, "cell", cell)
+              for each in liberty_view.children(group, "pin", pin)]
+    if len(values) != 1 or values[0] is None:
+        raise StrikeError(f"{path}: no {attribute} on pin {pin} of {cell}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise StrikeError(f"{path}: {attribute} of pin {pin} is {values[0]!r}, not a number") from None
+
+
+def heaviest_loads(drivers, corner, folder=LIBERTY):
+    """The load in fF that each driver's Liberty allows on its output at a corner, its max_capacitance.
+
+    A transistor-level model of no library cell takes the largest max_capacitance of the others.
+    """
+    found = {}
+    for driver in drivers:
+        cell = driver.cell or driver.stands_for
+        if cell:
+            found[driver.name] = pin_figure(cell, corner, library.cell(cell).output, "max_capacitance", folder)
+    if not found:
+        raise StrikeError("no driver stands for a library cell, so no load is known")
+    largest = max(found.values())
+    return {driver.name: found.get(driver.name, largest) for driver in drivers}
+
+
+def wires(drivers, corner, folder=LIBERTY):
+    """Capacitance to ground on each driven net, in fF, that brings it with three load pins to the heaviest load."""
+    loads = heaviest_loads(drivers, corner, folder)
+    found = {}
+    for net, pin in NETS.items():
+        pins = 3 * pin_figure(LOAD, corner, pin, "capacitance", folder)
+        for name, load in loads.items():
+            if load < pins:
+                raise StrikeError(f"{name}: its max_capacitance of {load:g} fF at {corner} is below the "
+                                  f"{pins:.2f} fF of three {LOAD} {pin} pins")
+            found[(net, name)] = load - pins
+    return loads, found
 
 
 def every_case(drivers):
@@ -286,8 +348,8 @@ def node(case, net):
     return "n" if net == case.driver.output else f"n_{net.lower()}"
 
 
-def circuit(case):
-    """The driver in the case's state with three flip-flop pins on its output."""
+def circuit(case, wire_ff=0.0):
+    """The driver in the case's state with three flip-flop pins and wire_ff to ground on its output."""
     driver, state = case.driver, case.state
     supplies = {"VDD": "vdd", "VSS": "0"}
     connections = []
@@ -305,6 +367,8 @@ def circuit(case):
         ports = {"D": "0", "CK": "0", "Q": f"q_load{copy}"}
         ports[NETS[case.net]] = "n"
         lines.append(f"xload{copy} {ports['D']} {ports['CK']} {ports['Q']} vdd 0 {LOAD}")
+    if wire_ff:
+        lines.append(f"cwire n 0 {wire_ff:.6g}f")
     return "\n".join(lines)
 
 
@@ -374,9 +438,10 @@ def window(strike_ns):
     return strike_ns * 1e-9, strike_ns * 1e-9 + FINE_PS * 1e-12
 
 
-def deck(corner, case, netlist, probe_text, kit, charge_fc=CHARGE_FC, strike_ns=1.0, stop_ns=4.0):
+def deck(corner, case, netlist, probe_text, kit, charge_fc=CHARGE_FC, strike_ns=1.0, stop_ns=STOP_NS,
+         wire_ff=0.0):
     process, vdd, temp = CORNERS[corner]
-    title, lines, control = fill(WIDTH_TEMPLATE, driver=probe_text, circuit=circuit(case),
+    title, lines, control = fill(WIDTH_TEMPLATE, driver=probe_text, circuit=circuit(case, wire_ff),
                                  source=strike_source(case, charge_fc, strike_ns),
                                  measures=measures(case, strike_ns, vdd))
     return runner.Deck(title, tuple(runner.models(process, temp, vdd, kit)), (netlist,), lines, control,
@@ -384,13 +449,13 @@ def deck(corner, case, netlist, probe_text, kit, charge_fc=CHARGE_FC, strike_ns=
                        state=initial(case, vdd), options=OPTIONS, event=window(strike_ns))
 
 
-def held_deck(corner, case, netlist, probe_text, kit, charge_fc=CHARGE_FC, hold_ns=3.0):
+def held_deck(corner, case, netlist, probe_text, kit, charge_fc=CHARGE_FC, hold_ns=3.0, wire_ff=0.0):
     """The second run, which holds the strike's peak current on the struck net, or None where no peak is checked."""
     if not case.held:
         return None
     process, vdd, temp = CORNERS[corner]
     found = f"meas tran held find v({node(case, case.node)}) at={hold_ns - 0.5}n"
-    title, lines, control = fill(WIDTH_TEMPLATE, driver=probe_text, circuit=circuit(case),
+    title, lines, control = fill(WIDTH_TEMPLATE, driver=probe_text, circuit=circuit(case, wire_ff),
                                  source=held_source(case, charge_fc), measures=found)
     return runner.Deck(title + ", peak current held", tuple(runner.models(process, temp, vdd, kit)), (netlist,),
                        lines, control, stop=hold_ns * 1e-9, step=runner.hold_step(hold_ns * 1e-9),
@@ -429,7 +494,7 @@ def result(values, vdd, case):
         "case": case.name, "net": case.net, "driver": case.driver.name, "state": case.state.name,
         "node": case.node, "level": case.level, "stepped": case.stepped,
         "bound": case.driver.bound if bounded else None, "width_ps": width_ps, "peak_v": values["peak"],
-        "swing_v": swing, "held_v": values["held"] if case.held else None,
+        "swing_v": swing, "held_v": values.get("held") if case.held else None,
         "rest_v": values[f"rest_{case.node.lower()}"],
     }
 
@@ -563,19 +628,19 @@ def check_peaks(rows, vdd, tolerance=PEAK_TOLERANCE):
                               f"peak current held, outside {tolerance:.0%}")
 
 
-def run(corner, case, netlist, probe_text, folder, kit, charge_fc=CHARGE_FC):
+def run(corner, case, netlist, probe_text, folder, kit, charge_fc=CHARGE_FC, wire_ff=0.0, with_held=True):
     vdd = CORNERS[corner][1]
     netlist = Path(netlist).resolve()
-    values, _ = runner.simulate(deck(corner, case, netlist, probe_text, kit, charge_fc), folder, kit, names(case),
-                                StrikeError)
-    held = held_deck(corner, case, netlist, probe_text, kit, charge_fc)
+    values, _ = runner.simulate(deck(corner, case, netlist, probe_text, kit, charge_fc, wire_ff=wire_ff), folder, kit,
+                                names(case), StrikeError)
+    held = held_deck(corner, case, netlist, probe_text, kit, charge_fc, wire_ff=wire_ff) if with_held else None
     if held is not None:
         values |= runner.simulate(held, Path(folder) / "held", kit, ["held"], StrikeError)[0]
     check_rest(values, case, vdd)
     return result(values, vdd, case)
 
 
-def report(all_rows, steps, locks, drivers, path):
+def report(all_rows, steps, locks, drivers, path, loads, pins):
     hand = TAU_FALL_PS * math.log(2)
     lines = [
         "<!-- Generated by gridtmrgen (gridtmrgen/benches/strike.py) with make strike. Do not edit. -->",
@@ -584,32 +649,51 @@ def report(all_rows, steps, locks, drivers, path):
         "The guard delay of the TMR cells must exceed the widest transient that one 1000 fC strike can",
         "put on a CK or D net. This study drives such a net with each library cell that can sit upstream",
         "of it, strikes the cell on each net that can move its output, and measures how long the driven",
-        "net stays past VDD/2. The net is loaded by the CK or D pins of three hvdff_x1, and every cell",
-        "but the transistor-level inverters and buffer comes from its extracted netlist",
-        "(`signoff extract`). The strike is an ideal current source between the struck net and a rail",
+        "net stays past VDD/2. The net carries the heaviest load that the driving cell's Liberty allows",
+        "at the corner (its max_capacitance): the CK or D pins of three hvdff_x1 and a capacitor to",
+        "ground for the rest. Every cell but the transistor-level inverters and buffer comes from its",
+        "extracted netlist (`signoff extract`). The strike is an ideal current source between the",
+        "struck net and a rail",
         "that pulls the net away from its level, a double exponential with 5 ps rise and 150 ps fall",
         f"time constants and a peak of {peak_current_ma(CHARGE_FC):.1f} mA. Every figure below comes from one run",
         "of `make strike`, which you rerun after any change to these cells.",
         "",
         "## Widest transients",
         "",
-        "| corner | net | width ps | driver | state | struck net |",
-        "|---|---|---|---|---|---|",
+        "| corner | load | net | width ps | driver | state | struck net |",
+        "|---|---|---|---|---|---|---|",
     ]
-    for corner, rows in all_rows.items():
-        for net in NETS:
-            row = widest(rows, net)
-            lines.append(f"| {corner} | {NETS[net]} | {row['width_ps']:.0f} | {row['driver']} | {row['state']} | "
-                         f"{row['node']} |")
+    for load, chosen in (("heaviest", all_rows), ("three pins", pins)):
+        for corner, rows in chosen.items():
+            for net in NETS:
+                row = widest(rows, net)
+                lines.append(f"| {corner} | {load} | {NETS[net]} | {row['width_ps']:.0f} | {row['driver']} | "
+                             f"{row['state']} | {row['node']} |")
     for corner, rows in all_rows.items():
         row = widest(rows)
+        heaviest = loads[corner][0][row["driver"]]
         lines += ["", f"The widest transient at {corner} over all cells is {row['width_ps']:.0f} ps, from "
-                      f"{row['driver']} in state {row['state']} struck on {row['node']} (on {NETS[row['net']]}). "
-                      f"The guard delay at {corner} must exceed it."]
+                      f"{row['driver']} in state {row['state']} struck on {row['node']} (on {NETS[row['net']]}, "
+                      f"{heaviest:g} fF). The guard delay at {corner} must exceed it."]
     ran = {driver.name for driver in drivers}
     left_out = [driver.name for driver in DRIVERS if driver.name not in ran]
     if left_out:
         lines += ["", f"This run left out {', '.join(left_out)}, so these figures do not cover it."]
+    lines += [
+        "",
+        "## Loads",
+        "",
+        "A model of no library cell (inv_x2) takes the largest max_capacitance of the others.",
+        "",
+        "| driver | " + " | ".join(f"load {corner} fF | wire {corner} fF, CK / D" for corner in loads) + " |",
+        "|---|" + "---|---|" * len(loads),
+    ]
+    for driver in drivers:
+        cells = [driver.name]
+        for corner, (heaviest, wire) in loads.items():
+            cells += [f"{heaviest[driver.name]:g}",
+                      " / ".join(f"{wire[(net, driver.name)]:.1f}" for net in NETS)]
+        lines.append("| " + " | ".join(cells) + " |")
     lines += [
         "",
         "## Drivers",
@@ -620,7 +704,7 @@ def report(all_rows, steps, locks, drivers, path):
     for driver in drivers:
         source = "extracted" if driver.cell else "transistor level"
         if driver.stands_for:
-            source += f", stands for {driver.stands_for} (not drawn yet)"
+            source += f", stands for {driver.stands_for}"
         states = ", ".join(state.name for state in driver.states)
         struck = ", ".join(dict.fromkeys(net for state in driver.states for net in state.struck))
         lines.append(f"| {driver.name} | {source} | {states} | {struck} |")
@@ -665,13 +749,15 @@ def report(all_rows, steps, locks, drivers, path):
         "the gates of the whole delay line and ad is restored through its stacks, so both settle too",
         "slowly for the peak to approach a held level.",
         "",
-        "The step is the extra width that 2000 fC gives at tt. It must lie within",
+        "The step is the extra width that 2000 fC gives at tt, taken on the three pins alone, against",
+        "1000 fC on the same load. It must lie within",
         f"{STEP_TOLERANCE:.0%} of 150 ps times ln 2 ({hand:.0f} ps), because the net returns when the strike's tail",
         "falls below the current of its restoring device. That holds where one device restores the",
         "struck net and the strike does not move its gate, which are the inverter outputs, mid of",
         "buf_x2 and the outputs Y of hvmaj3_x1 and Q of hvtmrdff_x1. Elsewhere the net returns through",
         "two devices in series, through a pass device from another net, or with the keeper switched,",
-        "and the 2000 fC run is not made.",
+        "and the 2000 fC run is not made. At the heaviest load the net's own recharge adds to the step,",
+        "so the step is not taken there.",
         "",
         "No inner net of hvmaj3_x1 may leave a wider transient than out in the same state, which is",
         "what allows hvtmrdff_x1 to be struck on its voter's out alone.",
@@ -679,20 +765,25 @@ def report(all_rows, steps, locks, drivers, path):
         "## Results",
         "",
         "Widths and steps are in ps, peaks and held levels in V. A plain current source drives a net",
-        "far past the rails, which the peaks show, so the widths err long.",
+        "far past the rails, which the peaks show, so the widths err long. The widths are given at the",
+        "heaviest load and on the three pins alone, the peaks and held levels on the three pins.",
         "",
-        "| net | driver | state | struck net | width tt | width ss | peak tt | peak ss | held tt | held ss | step |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| net | driver | state | struck net | width tt | width ss | width tt, pins | width ss, pins | "
+        "peak tt | peak ss | held tt | held ss | step |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    by_corner = {corner: {row["case"]: row for row in rows} for corner, rows in all_rows.items()}
+    runs = {**{corner: rows for corner, rows in all_rows.items()},
+            **{f"{corner} pins": rows for corner, rows in pins.items()}}
+    by_run = {name: {row["case"]: row for row in rows} for name, rows in runs.items()}
     first = next(iter(all_rows))
     for row in all_rows[first]:
-        found = [by_corner[corner][row["case"]] for corner in all_rows]
+        found = [by_run[name][row["case"]] for name in runs]
+        light = [by_run[f"{corner} pins"][row["case"]] for corner in pins]
         cells = [NETS[row["net"]], row["driver"], row["state"], row["node"]]
         cells += ["masked, " + f"{each['swing_v']:.2f}" if each["width_ps"] is None else f"{each['width_ps']:.0f}"
                   for each in found]
-        cells += [f"{each['peak_v']:.2f}" for each in found]
-        cells += ["" if each["held_v"] is None else f"{each['held_v']:.2f}" for each in found]
+        cells += [f"{each['peak_v']:.2f}" for each in light]
+        cells += ["" if each["held_v"] is None else f"{each['held_v']:.2f}" for each in light]
         cells.append(f"{steps[row['case']]:.0f}" if row["case"] in steps else "")
         lines.append("| " + " | ".join(cells) + " |")
     lines += [
@@ -719,14 +810,17 @@ def study(drivers, load, out, doc):
     paths = netlists(drivers, load)
     probes = {driver.name: probe(driver, *driver_text(driver, paths)) for driver in drivers}
     kit = pdk()
+    loads = {corner: wires(drivers, corner) for corner in CORNERS}
 
     # give every simulation a folder and an ngspice process of its own
     jobs = {}
-    for run_name, (corner, charge) in RUNS.items():
+    for run_name, (corner, charge, heaviest) in RUNS.items():
         for case in every_case(drivers):
             if charge == CHARGE_FC or case.stepped:
+                wire = loads[corner][1][(case.net, case.driver.name)] if heaviest else 0.0
                 jobs[("width", run_name, case.name)] = (
-                    run, corner, case, paths[LOAD], probes[case.driver.name], out / run_name / case.name, kit, charge)
+                    run, corner, case, paths[LOAD], probes[case.driver.name], out / run_name / case.name, kit, charge,
+                    wire, not heaviest)
     for corner in CORNERS:
         jobs[("lock", corner)] = (lock_run, corner, paths[LOAD], out / f"lock_{corner}", kit, CHARGE_FC)
     jobs[("lock", "tt_10fC")] = (lock_run, "tt", paths[LOAD], out / "lock_tt_10fC", kit, 10.0)
@@ -739,7 +833,10 @@ def study(drivers, load, out, doc):
         try:
             for future in as_completed(futures):
                 key = futures[future]
-                done[key] = future.result()
+                try:
+                    done[key] = future.result()
+                except StrikeError as error:
+                    raise StrikeError(f"{' '.join(key)}: {error}") from None
                 print(f"strike: {' '.join(key)} done ({len(done)} of {len(jobs)})", flush=True)
         except BaseException:
             for future in futures:
@@ -748,16 +845,18 @@ def study(drivers, load, out, doc):
 
     # collect the results in table order, check them and write the report
     all_rows = {run_name: [done[key] for key in jobs if key[:2] == ("width", run_name)] for run_name in RUNS}
-    steps = charge_steps(all_rows["tt"], all_rows["tt_2000fC"])
+    steps = charge_steps(all_rows["tt_pins"], all_rows["tt_pins_2000fC"])
     for corner in CORNERS:
-        check_peaks(all_rows[corner], CORNERS[corner][1])
+        check_peaks(all_rows[PINS[corner]], CORNERS[corner][1])
         check_bound(all_rows[corner])
+        check_bound(all_rows[PINS[corner]])
     small = done[("lock", "tt_10fC")]
     if any(small.values()):
         raise StrikeError(f"10 fC flipped lock copies {small}; its peak current is below every driver's")
     locks = {corner: done[("lock", corner)] for corner in CORNERS}
     widths = {corner: all_rows[corner] for corner in CORNERS}
-    report(widths, steps, locks, drivers, doc)
+    pins = {corner: all_rows[PINS[corner]] for corner in CORNERS}
+    report(widths, steps, locks, drivers, doc, loads, pins)
     return widths
 
 

@@ -267,8 +267,9 @@ The offsets of the committed cells, at tt from the bench in the CI run ci8 of
 ## Studies
 
 `make strike` extracts the library's cells and measures how long one 1000 fC
-strike holds a CK or D net of three flip-flops past VDD/2, for every cell that
-can drive such a net: HV inverters of one, two and four fingers, a two-stage
+strike holds a CK or D net past VDD/2, loaded to the driving cell's
+max_capacitance and to three flip-flop pins alone, for every cell that can
+drive such a net: HV inverters of one, two and four fingers, a two-stage
 buffer, hvmaj3_x1, hvggf_x1 and the TMR cells, each struck on its output and
 inner nets in every state. It also strikes the shared strobe of three plain
 flip-flops, as a lock bit without guard gates would have. The results go to

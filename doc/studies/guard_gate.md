@@ -10,7 +10,7 @@ nets.
 
 ## Cut-off
 
-The filter bench (`ggf`, `gridtmrgen/filter.py`) runs on the netlist that
+The filter bench (`ggf`, `gridtmrgen/benches/filter.py`) runs on the netlist that
 `signoff extract` writes. It finds the narrowest pulse on A that takes Y across
 VDD/2 by bisection, for positive and negative pulses. The cut-off is the
 narrower of the two, because a strike can leave a pulse of either sign on CK
@@ -46,20 +46,46 @@ then failed to pass as a negative pulse at ss, so the stack holds 8 PFETs.
 
 ## Margin over the widest strike
 
-The Strike width study, written by `make strike`, gives the
-widest transient that one 1000 fC strike leaves on a net of three hvdff_x1
-pins, over every driver in the library.
+The Strike width study, written by `make strike`, gives the widest transient
+that one 1000 fC strike leaves on a CK or D net, over every driver in the
+library. It loads the net to the heaviest load that the driver's Liberty
+allows (max_capacitance, 75 fF for every cell) and, as before, to three
+hvdff_x1 pins alone. The figures come from the run of the study made with this
+page (run s19).
 
-| corner | widest transient | from | cut-off D | margin |
-|---|---|---|---|---|
-| tt | 1079 ps | voter state node of a TMR cell, one copy disagreeing | 1625 ps | 51 % |
-| ss | 1332 ps | voter state node of a TMR cell, one copy disagreeing | 2497 ps | 87 % |
+| corner | load | widest transient | from | cut-off D | margin |
+|---|---|---|---|---|---|
+| tt | 75 fF | 2109 ps | output Y of hvggf_x1, A at 1, on D | 1625 ps | -23 % |
+| ss | 75 fF | 3015 ps | output Y of hvggf_x1, A at 1, on D | 2497 ps | -17 % |
+| tt | three pins | 1079 ps | voter state node of a TMR cell, one copy disagreeing | 1625 ps | 51 % |
+| ss | three pins | 1332 ps | voter state node of a TMR cell, one copy disagreeing | 2497 ps | 87 % |
 
-The margin is kept large on purpose. The widths grow with the load on the
-struck net, and a TMR cell's input with its wiring is heavier than three
-flip-flop pins (case W1 of the design review). The strike source is ideal and
-errs long, so a narrower guard gate is left until the output loads are bounded
-in Liberty.
+At the heaviest load that Liberty allows, the cut-off is not met at either
+corner, so the rule stands as a listed miss (`review:transient_at_max_load`,
+case W1 of the design review). Every x1 output (hvinv_x1, hvmaj3_x1, the Q of
+the TMR cells and the Y of hvggf_x1) leaves about 2.0 to 2.1 ns at tt and 2.9
+to 3.0 ns at ss on 75 fF. The strike source is ideal and errs long.
+
+Schematic trials of other delay lines (run t19, the filter bench's bisection
+on schematic netlists through the runner, without wiring) show which way the
+two ways out lead.
+
+| line | nets | devices | cut-off tt | cut-off ss | 1.1 D passes |
+|---|---|---|---|---|---|
+| 12 NFETs and 8 PFETs, 4 MOS capacitors on ai (as drawn) | 27 | 38 | 1672 ps | 2459 ps | yes |
+| 16 NFETs and 12 PFETs, 4 MOS capacitors on ai | 35 | 46 | 2234 ps | 3125 ps | no |
+| 4 NFETs and 3 PFETs, 17 MOS capacitors on ad | 14 | 38 | 1194 ps | 1728 ps | no |
+| 2 and 2 into 3 and 2, 15 MOS capacitors on ad | 14 | 36 | 1006 ps | 1541 ps | yes |
+
+A cut-off above the widest transient at 75 fF needs a deeper stack than the
+drawn one, with more nets, while a line of about 14 nets and no more devices
+reaches only about 70 % of today's cut-off. The other way is a max_capacitance
+for each output that keeps its widest transient under the cut-off with a
+stated margin. In trials of the same study (run t19) with the driven net at
+about 28 and 43 fF in total, the widest transient was 1185 and 1463 ps at tt
+and 1540 and 1978 ps at ss, against 1079 and 1332 ps on the three pins (about
+15 fF). Today's guard gate therefore holds its rule with a margin of 10 % up to
+about 40 fF, and a line of 14 nets only up to about 15 fF.
 
 ## Leakage
 
