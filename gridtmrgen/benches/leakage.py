@@ -9,7 +9,8 @@ from functools import partial
 from itertools import product
 from pathlib import Path
 
-from .. import library, runner
+from .. import runner
+from ..library import CELLS as TABLE, evaluate
 from . import bench
 
 LIBERTY = Path("views") / "liberty"
@@ -80,11 +81,11 @@ def view(entry):
     if entry.kind == "flop":
         return Cell(tuple(entry.signals), entry.output, stored=entry.flop.stored if entry.flop.composed else ())
     if entry.kind == "logic" and entry.inputs:
-        return Cell(tuple(entry.signals), entry.output, partial(library.evaluate, entry.function))
+        return Cell(tuple(entry.signals), entry.output, partial(evaluate, entry.function))
     return None
 
 
-CELLS = {entry.name: view(entry) for entry in library.CELLS if view(entry)}
+CELLS = {entry.name: view(entry) for entry in TABLE if view(entry)}
 
 
 @dataclass(frozen=True)

@@ -22,8 +22,7 @@ def only(role):
 # row cells that the flow places itself, from the cell table
 TAP = only("tap").name
 FILLS = tuple(entry.name for entry in sorted(library.row("fill"), key=lambda entry: -entry.arguments["width"]))
-TIE_HIGH = (only("tie_high").name, only("tie_high").output)
-TIE_LOW = (only("tie_low").name, only("tie_low").output)
+TIE_HIGH, TIE_LOW = ((tie.name, tie.output) for tie in (only("tie_high"), only("tie_low")))
 BUFFER = (only("buffer").name, *only("buffer").inputs, only("buffer").output)
 ROW_CELLS = tuple(entry.name for entry in library.CELLS if entry.row)
 DONT_USE = tuple(entry.name for entry in library.CELLS if entry.flow_dont_use)

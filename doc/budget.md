@@ -13,6 +13,8 @@ issue that adds a stage adds its line here.
 | ci2b | e749089 | the same under `taskset -c 0,1`, with run ci6 and simulation trials on cores 2 to 7 |
 | ci8 | 901f12e | as ci8b, before the TMR cells' delay decks took a coarser step at the larger slews |
 | ci6 | bb53cd9 | as ci8b under `taskset -c 2-7`, beside ci2b; its rebuilt check failed on the three TMR cells' Verilog models, which 1f03485 then renewed from this run |
+| ci18 | dea52db | as ci8b, the cell table and the package in stages |
+| ci19a | d68deeb | as ci8b, the strike-width study at the heaviest load (not part of CI) |
 
 ci2b ran the code before the step list of the TMR cells' delay decks
 (bb53cd9), so its characterisation is slower than that commit's would be.
@@ -38,6 +40,18 @@ the fresh Liberty and the block takes the fresh views. On 2 cores the same
 simulations take less CPU time than on 8 busy cores (ci2b's characterisation
 6785 s against ci8's 7968 s on the same decks but for the step list), since
 the cores share their caches and clock.
+
+The cell table and the strike study's loads added no stage. In ci18 and
+ci19a the stages took, in wall and CPU seconds: install 48 and 43, generate 14
+and 13, extract 5 and 4, characterise 712 (5569 s of CPU) and 686 (5397 s),
+block 79 and 69, the signoff run with the unit tests beside it 2281 and 1803,
+of which the unit tests 637 and 563, and 3141 s (52.4 min) and 2620 s (43.7
+min) in all. The tests they added (`tests/test_library.py` and the 14 load
+tests of the strike study) take 0.07 s on 8 cores and 0.05 s under `taskset
+-c 0,1` by pytest's own durations; run alone, each file spends about 8 s on
+either, almost all of it importing the kit's flexcell package, which the
+suite pays once. No 2-core run of these commits was made, so
+`ci:two_core_time` keeps the figure of ci2b.
 
 ## signoff checks
 
