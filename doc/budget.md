@@ -46,7 +46,7 @@ ci19a the stages took, in wall and CPU seconds: install 48 and 43, generate 14
 and 13, extract 5 and 4, characterise 712 (5569 s of CPU) and 686 (5397 s),
 block 79 and 69, the signoff run with the unit tests beside it 2281 and 1803,
 of which the unit tests 637 and 563, and 3141 s (52.4 min) and 2620 s (43.7
-min) in all. The tests they added (`tests/test_library.py` and the 14 load
+min) in all. The tests they added (`tests/test_library.py` and the 10 load
 tests of the strike study) take 0.07 s on 8 cores and 0.05 s under `taskset
 -c 0,1` by pytest's own durations; run alone, each file spends about 8 s on
 either, almost all of it importing the kit's flexcell package, which the
