@@ -86,10 +86,13 @@ pending:
 test:
 	@$(MAKE) --no-print-directory -j2 unit signoff
 
-# strike-width study on the extracted library cells, written to doc/studies
+# strike widths of every output on the extracted cells, and the max_capacitance
+# they allow, written to views/max_capacitance.toml and doc/studies; run make
+# liberty after it
 strike: cells
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/hvlib.toml hvdff_x1 hvmaj3_x1 hvggf_x1 hvtmrdff_x1
-	$(PYTHON) -m gridtmrgen.benches.strike build/extracted/hvdff_x1.spice
+	@$(MAKE) --no-print-directory extract
+	@begin=$$(date +%s); $(PYTHON) -m gridtmrgen.benches.strike; status=$$?; \
+	echo "=== strike: $$(( $$(date +%s) - begin )) s on $$(nproc) cores"; exit $$status
 
 # strikes on cfgreg8's strobe path and lock bit, written to doc/studies
 blockstrike: $(VENV)/done

@@ -1,10 +1,10 @@
-* Strike width on a net of three hvdff_x1 pins and its wire, driven by a library cell struck on one of its nets
+* Strike on one net of a library cell whose output drives a load capacitor
 
 * supplies
-vvdd vdd 0 {{vdd}}
+vvdd vdd 0 {vdd}
 
-* driver, its struck and watched nets brought out as ports
-{driver}
+* the cell's subcircuit with the struck net brought out as a port
+{cell}
 
 {circuit}
 

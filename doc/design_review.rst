@@ -370,20 +370,20 @@ simulations, not from the project's benches.
        for 2.26 ns at tt and 3.21 ns at ss, and every guard gate passes it.
        The voter's x1 output driving Q behaves the same way.
      - high
-     - Not fixed in this part. Each output's Liberty max_capacitance is to be
-       set from the strike width at that load, both polarities, at each
-       corner, so that it stays under the cut-off with a stated margin, and
-       the block's repair enforces it. A stronger voter and output stage (two
-       fingers on the majority devices, an x4 output) is the alternative for
-       Q.
-     - The Strike width study loads each net to the driver's
-       max_capacitance (75 fF) as well as to three hvdff_x1 pins. At 75 fF
-       the widest transient is 2109 ps at tt and 3015 ps at ss, from the Y of
-       hvggf_x1, past the cut-off of 1625 and 2497 ps (run s19 of the Guard
-       gate filter study). Not met. In cfgreg8 a TMR cell's CK pin is about
-       62 fF, so each register has a clock inverter of its own, and the
-       hvmaj3_x1 into the D pin of bit 6 drives 74.6 fF against its 75 fF
-       limit at tt. Pending row ``review:transient_at_max_load``.
+     - Each output's Liberty max_capacitance is the largest load at which
+       its widest 1000 fC transient stays 10 % under the guard gate's cut-off
+       at the corner (M1 to M4), so STA and the block's repair enforce the
+       rule. A TMR pin takes hvbuf_x2, hvinv_x4 or hvbuf_x4, never an x1
+       output.
+     - The Strike width study writes ``views/max_capacitance.toml`` (run s28
+       of ``doc/budget.md``): 43.36 fF at tt and 52.73 fF at ss for the x1
+       outputs of hvinv_x1, hvmaj3_x1 and the TMR cells' Q, 39.84 and 48.05 fF
+       for hvdff_x1 and hvggf_x1, 103.1 and 114.8 fF for hvbuf_x2, 30.47 fF
+       for hvtiehi, and the axis end (300 fF) for hvinv_x4 and hvbuf_x4. The
+       strike_margin bench re-simulates every output at its Liberty limit in
+       CI. cfgreg8 drives every TMR D pin through an hvbuf_x2 and meets
+       max_capacitance at tt and ss. A transient passed through a loaded
+       stage is not covered (N1).
    * - W2
      - Each guard gate still adds 24 inner nets, so the six of a TMR cell
        add about 144, and the capture window is about 5.5 ns at tt and 7.7 ns
@@ -967,3 +967,135 @@ when it is imported, and one sub-package a stage).
      - Every circuit takes its ports and directions from the table entry.
      - ``tests/test_library.py``: every circuit's ports and directions
        against the table, and every parameter of ``rules/cells.toml`` read.
+
+Review of max_capacitance as the carrier of the guard rule
+----------------------------------------------------------
+
+The strike width study at the heaviest load showed the guard gate's cut-off
+short of the transients that legal loads allowed (W1), and a delay line of 14
+nets, whose cut-off was 1006 ps at tt, lay under the 1079 ps that a strike on
+the voter's state node leaves on the Q of hvtmrdff_x1 at three flip-flop pins.
+The plan therefore kept the line of 27 nets and moved the rule into Liberty.
+One reviewer read the requirements and the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - M1
+     - The SEU sweep drove D and CK through hvinv_x1, which a TMR pin of 61
+       to 70 fF puts past its limit, so the sweep struck a net that no legal
+       block has and missed the widest legal one.
+     - high
+     - Each input of a swept cell is driven by the weakest output whose
+       max_capacitance covers the pin, loaded to that limit, and that
+       output's input by hvinv_x1 at its limit, and both nets are struck.
+     - Not covered yet: the SEU sweep does not exist. In cfgreg8 every TMR D
+       pin is driven by an hvbuf_x2 and every CK pin by an hvinv_x4.
+   * - M2
+     - max_capacitance ended at the table's 75 fF, so an x4 output, which
+       leaves 758 ps at 75 fF and tt, took its limit from the end of its
+       table and not from the strike width.
+     - high
+     - The load axis is scaled by the drive that the cell table gives each
+       cell (75 fF for x1, 150 fF for x2, 300 fF for x4), and max_capacitance
+       never exceeds it.
+     - The Liberty of every cell at tt and ss. hvinv_x4 and hvbuf_x4 keep
+       their 300 fF axis end with 55.8 % and 21.1 % margin at tt (run s28).
+       ``tests/test_strike.py``: a limit past the axis refused, the committed
+       limits inside each axis.
+   * - M3
+     - "Struck on any of its nets" gave hvdff_x1 no limit, because a strike
+       on its slave node flips its stored value and Q never returns.
+     - high
+     - A width is taken only where every stored net of the cell ends where
+       it rested. A flipped stored value is an upset for the SEU sweep.
+     - ``tests/test_strike.py``: a strike that flips the slave is refused as
+       a width. The study lists the upsets of hvdff_x1 by net and state.
+   * - M4
+     - The SEU sweep's cost was stated about four times too low.
+     - medium
+     - The plan states the measured cost per case. A TMR strike case costs
+       5.0 s at a 20 ps largest step and 11.8 s at 5 ps (hvtmrdff_x1, tt,
+       75 fF, one idle core a run).
+     - ``doc/budget.md``, the strike study's and strike_margin's lines.
+
+Review of the strike limits as built
+------------------------------------
+
+One reviewer read the requirements, the plan and a description of the study,
+the limits file, the Liberty writer and the strike_margin bench as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - N1
+     - A transient that is legal at a stage's input leaves the stage wider
+       when the stage is loaded to its own limit, because its rise and fall
+       delays differ there. hvinv_x1 at its limit, struck, leaves about
+       1430 ps at tt, and hvbuf_x4 at 300 fF passes it on as about 1960 ps,
+       past the cut-off of 1625 ps.
+     - high
+     - Not fixed. The per-output rule bounds only the stage that is struck.
+       A rule for the rise and fall delay difference at the limit, balanced
+       stages or a longer guard delay are the choices, and the plan must
+       choose. The SEU sweep strikes the driver and buffer nets of each TMR
+       pin (M1).
+     - strike_margin strikes hvinv_x1 into every inverter and buffer, both
+       loaded to their limits, and row strike_margin_through_stage fails
+       (figures in the study and on the pending list,
+       ``hvlib:spec:strike_margin_through_stage``).
+   * - N2
+     - The bound comes from the standalone hvggf_x1, while the guarded nets
+       end at the guard gates inside the TMR cells, whose wiring differs.
+     - high
+     - The cut-off is the narrower of both polarities. The narrowest pulse
+       on each TMR cell's D and CK pin that moves any copy is to be measured
+       and the least taken.
+     - Not covered. Pending row ``review:guard_gate_in_situ``.
+   * - N3
+     - A case that ends undecided, or an output still away from its rail
+       with every stored net in place, could drop out of the margin unseen.
+     - high
+     - Every run climbs the runner's ladder, and a run that fails through
+       it fails the study and the bench. An upset needs a flipped stored
+       net. An output still away with every stored net in place stops the
+       study as too short to decide.
+     - ``tests/test_strike.py``: a run that never finishes, a logic output
+       and a flip-flop output that do not return.
+   * - N4
+     - The check at 1.25 times the limit passes a limit up to 20 % under
+       the largest, so a limit left stale after a change that narrows the
+       transients passes CI.
+     - medium
+     - None in CI. The study bisects to 2 % of the axis, and a change to a
+       cell's layout or to the guard gate needs ``make strike``, then
+       ``make liberty``.
+     - The study's widths at the limits, within 1.5 % of the axis under the
+       bound (run s28).
+   * - N5
+     - ``views/max_capacitance.toml`` is a generated view that CI does not
+       rebuild, so nothing shows that its limits still hold.
+     - medium
+     - strike_margin re-simulates every case of every output at its
+       committed Liberty limit on the fresh netlists at tt and ss in every CI
+       run, and a stale limit that breaks the margin fails it.
+     - Rows strike_margin and strike_limit_largest.
+   * - N6
+     - The TMR cells' struck nets were a list of names, so a new net of the
+       output stage would never be struck.
+     - low
+     - The struck nets of a TMR cell are every net of its extracted netlist
+       outside the copies, less its rails, inputs and the copies' outputs.
+     - ``tests/test_strike.py``: the struck nets of a TMR netlist.

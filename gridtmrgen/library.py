@@ -7,6 +7,7 @@ USES = ("input", "output", "power", "ground")
 PARTS = ("guard", "flop", "voter")
 ROWS = ("tap", "fill", "tie_high", "tie_low", "buffer", "inverter")
 ROW_FUNCTIONS = {"tap": None, "fill": None, "tie_high": "1", "tie_low": "0", "buffer": "A", "inverter": "!A"}
+DRIVES = (1, 2, 4, 8)
 
 
 class CellError(Exception):
@@ -48,7 +49,8 @@ class Cell:
     its stored nodes. dont_use marks the Liberty. flow_dont_use keeps the
     block flow's synthesis and resizer from choosing the cell, and row names
     what the flow places it as (tap, fill, tie_high, tie_low, buffer or
-    inverter).
+    inverter). drive is the strength of the output stage in fingers of an x1
+    inverter, by which the characteriser scales the output load axis.
     """
     name: str
     pins: tuple
@@ -66,6 +68,7 @@ class Cell:
     dont_use: bool = False
     flow_dont_use: bool = False
     row: str = None
+    drive: int = 1
 
     @property
     def ports(self):
@@ -137,9 +140,11 @@ CELLS = (
     Cell("hvinv_x1", ONE_INPUT, "hvinv", layout="Inv", nets={"i": "A", "nq": "Y", **RAIL_NETS},
          arguments={"fingers": 1}, function="!A", row="inverter"),
     Cell("hvinv_x4", ONE_INPUT, "hvinv", layout="Inv", nets={"i": "A", "nq": "Y", **RAIL_NETS},
-         arguments={"fingers": 4}, function="!A", row="inverter"),
+         arguments={"fingers": 4}, function="!A", row="inverter", drive=4),
     Cell("hvbuf_x2", ONE_INPUT, "hvbuf", layout="Buf", nets={"i": "A", "q": "Y", **RAIL_NETS},
-         arguments={"fingers": 2}, function="A", row="buffer"),
+         arguments={"fingers": 2}, function="A", row="buffer", drive=2),
+    Cell("hvbuf_x4", ONE_INPUT, "hvbuf", layout="Buf", nets={"i": "A", "q": "Y", **RAIL_NETS},
+         arguments={"fingers": 4}, function="A", drive=4),
     Cell("hvtiehi", TIE_PINS, "hvtie", layout="Tie", nets={"y": "Y", **RAIL_NETS},
          arguments={"high": True}, lef_class="CORE TIEHIGH", function="1", flow_dont_use=True, row="tie_high"),
     Cell("hvtielo", TIE_PINS, "hvtie", layout="Tie", nets={"y": "Y", **RAIL_NETS},
@@ -213,6 +218,13 @@ def check(cells):
                             f"not {entry.function}")
         if entry.row in ("tap", "fill") and entry.signals:
             problems.append(f"{name}: a cell marked {entry.row} has no signal pins")
+        if entry.drive not in DRIVES:
+            problems.append(f"{name}: drive {entry.drive!r} is not one of {', '.join(map(str, DRIVES))}")
+        if entry.drive != 1 and entry.output is None:
+            problems.append(f"{name}: a drive of {entry.drive} needs an output")
+        if entry.layout is not None and entry.arguments.get("fingers", entry.drive) != entry.drive:
+            problems.append(f"{name}: drives {entry.drive} but its output stage has {entry.arguments['fingers']} "
+                            f"fingers")
         if (entry.flop is not None or entry.dont_use) and not entry.flow_dont_use:
             problems.append(f"{name}: a flip-flop or a dont_use cell must be kept from the block flow")
     for role in ("tap", "tie_high", "tie_low", "buffer"):

@@ -1,11 +1,13 @@
 # Liberty figures against hand calculations
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from gridtmrgen import runner
+from gridtmrgen.benches import strike
 from gridtmrgen.views import liberty
 
 from conftest import ROOT
@@ -152,3 +154,42 @@ def test_leakage_state_against_device_currents(tmp_path):
     hand = current * VDD
     print(f"{cell} in A&B&C: Liberty {stated * 1e12:.4f} pW, devices from VDD {hand * 1e12:.4f} pW")
     assert 0.95 < stated / hand < 1.05
+
+
+def test_strike_width_against_recharge(tmp_path):
+    """A strike on hvinv_x1's output, held high, at the max_capacitance that the study gave it at tt.
+
+    In the hand calculation the output peaks where the strike's tail falls to
+    the restoring current, then that current recharges the load and the output's
+    own wire from the simulated peak to VDD/2 against the rest of the tail. The
+    restoring current is the cell's own at its output, from a DC sweep over that
+    range, averaged as the recharge weighs it (the range over the sum of
+    dV / I).
+    """
+    cell = "hvinv_x1"
+    limit = liberty.capacitance_limits(ROOT / "views" / "max_capacitance.toml")[cell]["tt"]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        study = strike.Study(strike.Corner.of("tt", KIT), lambda name: EXTRACTED / f"{name}.spice", KIT,
+                             tmp_path / "strike", pool)
+        chosen = next(case for case in study.cases(strike.drivers([cell], study.netlist)[0])
+                      if case.state.inputs == {"A": 0} and case.net == "Y")
+        row = study.run(chosen, limit)
+
+    # restoring current of the output from the peak to VDD/2
+    half = VDD / 2
+    deck = operating_point([f"vvdd vdd 0 {VDD}", "vy y 0 0", f"xdut 0 y vdd 0 {cell}"],
+                           [f"dc vy {row['peak_v']:.4f} {half:.4f} 0.01", "let iy = -i(vy)", "wrdata iv.txt iy"],
+                           (EXTRACTED / f"{cell}.spice",))
+    result = runner.run(deck, tmp_path / "iv", KIT, RuntimeError)
+    points = [[float(x) for x in line.split()] for line in (result.folder / "iv.txt").read_text().splitlines()
+              if line.strip()]
+    assert len(points) > 100 and all(current < 0 for _, current in points), "no restoring current read"
+    spent = sum((second[0] - first[0]) * (1 / -first[1] + 1 / -second[1]) / 2
+                for first, second in zip(points, points[1:]))
+    current = (half - row["peak_v"]) / spent
+
+    load = limit * 1e-15 + wire_capacitance(cell, "Y")
+    hand = strike.recharge_width_ps(load, current, half - row["peak_v"])
+    print(f"{cell} Y struck at {limit:g} fF and tt: {row['width_ps']:.0f} ps, peak {row['peak_v']:.2f} V; "
+          f"recharge at {current * 1e6:.0f} uA {hand:.0f} ps")
+    assert 0.75 < row["width_ps"] / hand < 1.33

@@ -13,8 +13,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import library, runner
-from .strike import (CHARGE_FC, CORNERS, OPTIONS, REST_TOLERANCE, START_STEP_PS, TAU_FALL_PS, TAU_RISE_PS, Driver,
-                     State, StrikeError, joined, pdk, peak_current_ma, probe, window)
+from .strike import (CHARGE_FC, CORNERS, OPTIONS, REST_TOLERANCE, START_STEP_PS, TAU_FALL_PS, TAU_RISE_PS,
+                     StrikeError, joined, pdk, peak_current_ma, probe, window)
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "block_strike.sp"
@@ -29,7 +29,7 @@ VOTER = "hvmaj3_x1"
 LOCK_DRIVER = "hvinv_x1"
 # buffer and inverter stages of the strobe tree: inverting or not, and the inner nets that are struck
 STAGES = {name: (library.evaluate(library.cell(name).function, {"A": 0}) == 1, nets)
-          for name, nets in (("hvbuf_x2", ("an",)), ("hvinv_x1", ()), ("hvinv_x4", ()))}
+          for name, nets in (("hvbuf_x2", ("an",)), ("hvbuf_x4", ("an",)), ("hvinv_x1", ()), ("hvinv_x4", ()))}
 REGISTERS = tuple(entry.name for entry in library.CELLS if entry.kind == "flop" and entry.flop.composed)
 VOTE_LOADS = ("hvbuf_x2",)
 INPUTS = {pin for entry in library.CELLS for pin in entry.inputs}
@@ -311,9 +311,8 @@ def register_wiring(paths, design):
 
 def exposing(cell, nets, paths):
     """The cell's netlist and a probe copy of it with nets brought out after the ports."""
-    state = State("idle", {}, dict.fromkeys(nets, "high"), {})
-    driver = Driver(cell, ("A", "Y", "VDD", "VSS"), "Y", (state,), (), cell=cell)
-    return probe(driver, paths[cell].read_text(), str(paths[cell]))
+    text = paths[cell].read_text()
+    return "\n".join([text, probe(cell, ("A", "Y", "VDD", "VSS"), nets, text, str(paths[cell]))])
 
 
 def cells_text(design, paths):

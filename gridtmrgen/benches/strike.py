@@ -1,38 +1,45 @@
-# Width of the transient that one strike leaves on a driven net
+# Strike widths on the library's outputs, and the max_capacitance they allow
+import argparse
 import math
 import os
 import re
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor, as_completed
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from .. import library, runner
-from ..layout.tmr import VOTES
+from .. import characterise, library, runner
 from ..views import liberty as liberty_view
 
 TAU_RISE_PS = 5.0
 TAU_FALL_PS = 150.0
-DRIVES = (1, 2, 4)
-NETS = {"ck": "CK", "d": "D"}
-CORNERS = {"tt": ("tt", 3.3, 25), "ss": ("ss", 3.0, 125)}
-STEP_TOLERANCE = 0.10
-PEAK_TOLERANCE = 0.25
-REST_TOLERANCE = 0.10
 CHARGE_FC = 1000.0
-# corner, charge and whether the net carries the heaviest load or only the three pins
-# The charge step and the held peak are checked on the three pins, where one
-# device restores the net and the strike outruns the net's own recharge. At the
-# heaviest load the recharge adds to both: a run of this study that checked
-# them there stopped on inv_x1 held high at tt, with a step of 125 ps against
-# 104 ps and a peak of -4.37 V against -8.49 V held.
-RUNS = {"tt": ("tt", CHARGE_FC, True), "ss": ("ss", CHARGE_FC, True), "tt_pins": ("tt", CHARGE_FC, False),
-        "ss_pins": ("ss", CHARGE_FC, False), "tt_pins_2000fC": ("tt", 2 * CHARGE_FC, False)}
-PINS = {"tt": "tt_pins", "ss": "ss_pins"}
-EXTRACT = "PATH=$PWD/.venv/bin:$PATH signoff extract signoff/hvlib.toml"
-LOAD = "hvdff_x1"
+CORNERS = {"tt": ("tt", 3.3, 25), "ss": ("ss", 3.0, 125)}
+REST_TOLERANCE = 0.10
+
+# A limit keeps the widest transient this share under the guard gate's
+# cut-off. The margin bench checks that OVER times the limit breaks it, and the
+# load is bisected to RESOLUTION of the cell's load axis.
+MARGIN = 0.10
+OVER = 1.25
+RESOLUTION = 0.02
+ROUNDS = 3
+
+STEP_TOLERANCE = 0.10
+LIMITS = Path("views/max_capacitance.toml")
 LIBERTY = Path("views/liberty")
+REPORT = Path("doc/studies/strike_width.md")
+EXTRACTED = Path("build/extracted")
+EXTRACT = "PATH=$PWD/.venv/bin:$PATH signoff extract signoff/hvlib.toml"
+GUARD = "hvggf_x1"
+# the TMR cells' extracted netlists name each copy's nets after its instance
+COPY_PREFIX = "xcopy"
+LOAD = "hvdff_x1"
+DRIVES = (1, 2, 4)
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 WIDTH_TEMPLATE = BENCHES / "strike_width.sp"
@@ -49,254 +56,160 @@ START_STEP_PS = 1.0
 # the runner's fine rung steps at most 1 ps over that window.
 FINE_PS = 400.0
 
-# The run ends 5 ns after the strike, since at the heaviest load a net stays
-# past VDD/2 for about 3 ns at ss.
+# The strike comes 1 ns into the run, which ends 5 ns later, since a net
+# loaded past its limit stays past VDD/2 for about 3 ns at ss. A largest step
+# of 20 ps gave the widths of 5 ps within 2.3 ps on hvtmrdff_x1 at 75 fF and tt
+# in 2.4 times less time, and 50 ps moved them by up to 22 ps. The state run
+# only settles the pinned nets before its node voltages are saved.
+STRIKE_NS = 1.0
 STOP_NS = 6.0
-HELD_RAMP_NS = 1.0
+STEP_PS = 20.0
+STATE_NS = 0.5
+STATE_STEP_PS = 50.0
+NODES = "nodes.txt"
+
+# hvdff_x1's latch nodes: the master holds while CK is high, the slave while CK is low
+MASTER, SLAVE = "mst", "slv"
 
 
 class StrikeError(Exception):
     pass
 
 
-@dataclass
+@dataclass(frozen=True)
 class State:
+    """Input levels, nets pinned while the operating point is solved, and the stored nets that must end where they rest."""
     name: str
     inputs: dict
-    struck: dict
-    sides: dict
-    initial: dict = field(default_factory=dict)
+    pinned: dict = field(default_factory=dict)
+    kept: tuple = ()
 
 
-@dataclass
+@dataclass(frozen=True)
 class Driver:
-    name: str
-    ports: tuple
-    output: str
+    """A cell with an output, its static states, and the nets struck in each state (None: every net but rails and inputs)."""
+    cell: str
     states: tuple
-    certain: tuple
-    stepped: tuple = ()
-    unheld: tuple = ()
-    bound: str = None
-    cell: str = None
-    body: tuple = ()
-    stands_for: str = ""
+    struck: dict = None
 
     @property
-    def exposed(self):
-        nets = []
-        for state in self.states:
-            for net in [*state.struck, *state.sides, *state.initial]:
-                if net not in self.ports and net not in nets:
-                    nets.append(net)
-        return nets
+    def entry(self):
+        return library.cell(self.cell)
+
+    @property
+    def output(self):
+        return self.entry.output
+
+    def level(self, state):
+        """The output's level in a state."""
+        entry = self.entry
+        if entry.flop is None:
+            return library.evaluate(entry.function, state.inputs)
+        stored = [state.pinned[net] for net in entry.flop.stored]
+        return int(sum(stored) * 2 > len(stored))
+
+    def nets(self, state, every):
+        if self.struck is None:
+            skipped = {pin.lower() for pin, use in self.entry.pins if use != "output"}
+            return [net for net in every if net.lower() not in skipped]
+        return list(self.struck[state.name])
 
 
-@dataclass
+@dataclass(frozen=True)
 class Case:
-    net: str
     driver: Driver
     state: State
-    node: str
+    net: str
+    level: str
+
+    @property
+    def cell(self):
+        return self.driver.cell
 
     @property
     def name(self):
-        return f"{self.net}_{self.driver.name}_{self.state.name}_{self.node.lower()}"
-
-    @property
-    def level(self):
-        return self.state.struck[self.node]
+        return f"{self.cell}_{self.state.name}_{self.net.lower()}"
 
     @property
     def output_level(self):
-        return self.state.sides[self.driver.output]
+        return "high" if self.driver.level(self.state) else "low"
 
-    @property
-    def certain(self):
-        return self.node in self.driver.certain
 
-    @property
-    def held(self):
-        return self.node not in self.driver.unheld
-
-    @property
-    def stepped(self):
-        return self.node in self.driver.stepped
-
-    @property
-    def watched(self):
-        return list(dict.fromkeys([*self.state.sides, self.node]))
+def side(value):
+    return "high" if value else "low"
 
 
 def other(level):
     return "low" if level == "high" else "high"
 
 
-def pair(out, gate, fingers):
-    return (f"xp_{out} {out} {gate} VDD VDD sg13_hv_pmos w=0.76u l=0.45u m={fingers}",
-            f"xn_{out} {out} {gate} VSS VSS sg13_hv_nmos w=0.76u l=0.45u m={fingers}")
+# drivers of every output in the cell table
 
-
-def voter(a, b, c, prefix, output):
-    """Struck nets of a voter in one input state, with the level each is pulled away from, and the checked sides.
-
-    out is joined to x or px through the C devices and to n1 or p1 through
-    the A devices, whichever conduct, and a strike on a joined net pulls out
-    with it. A net that an off device cuts from out must rest on the side
-    where a strike that pulls it away leaves that device off: x and n1 low,
-    px and p1 high. A joined net that a device of the wrong type passes rests
-    a threshold from out's rail, so only out's side is checked for it.
-    """
-    out = "low" if a + b + c >= 2 else "high"
-    joined = ("x" if c else "px", "n1" if a else "p1")
-    struck = {output: other(out), prefix + "out": out}
-    struck.update({prefix + net: out for net in joined})
-    sides = {output: other(out), prefix + "out": out}
-    for net in ("x", "n1", "px", "p1"):
-        if net not in joined:
-            sides[prefix + net] = "low" if net in ("x", "n1") else "high"
-    return struck, sides
-
-
-def inverter(fingers):
-    states = (State("high", {"A": 0}, {"Y": "high"}, {"Y": "high"}),
-              State("low", {"A": 1}, {"Y": "low"}, {"Y": "low"}))
-    drawn = f"hvinv_x{fingers}"
-    return Driver(f"inv_x{fingers}", ("A", "Y", "VDD", "VSS"), "Y", states, ("Y",), stepped=("Y",),
-                  body=pair("Y", "A", fingers), stands_for=drawn if drawn in library.NAMES else "")
-
-
-def buffer():
-    states = (State("a0", {"A": 0}, {"mid": "high"}, {"Y": "low", "mid": "high"}),
-              State("a1", {"A": 1}, {"mid": "low"}, {"Y": "high", "mid": "low"}))
-    return Driver("buf_x2", ("A", "Y", "VDD", "VSS"), "Y", states, ("mid",), stepped=("mid",),
-                  body=pair("mid", "A", 1) + pair("Y", "mid", 2), stands_for="hvbuf_x2")
-
-
-def majority():
+def logic_driver(entry):
     states = []
-    for a, b, c in product((0, 1), repeat=3):
-        struck, sides = voter(a, b, c, "", "Y")
-        states.append(State(f"{a}{b}{c}", {"A": a, "B": b, "C": c}, struck, sides))
-    return Driver("hvmaj3_x1", tuple(library.cell("hvmaj3_x1").ports), "Y", tuple(states), ("Y", "out"),
-                  stepped=("Y",), bound="out", cell="hvmaj3_x1")
+    for levels in product((0, 1), repeat=len(entry.inputs)):
+        inputs = dict(zip(entry.inputs, levels))
+        states.append(State("".join(map(str, levels)) or "static", inputs))
+    return Driver(entry.name, tuple(states))
 
 
-def guard():
-    """c is restored through a series pair and through the keeper, each joined to c by one conducting device.
+def plain_flop_driver(entry):
+    """D, CK and the stored value. The master follows D while CK is low and holds the stored value while CK is high."""
+    states = []
+    for d, ck, stored in product((0, 1), repeat=3):
+        master = stored if ck else d
+        pinned = {entry.output: stored, SLAVE: 1 - stored, MASTER: master}
+        kept = (MASTER, SLAVE) if ck else (SLAVE,)
+        states.append(State(f"d{d}ck{ck}q{stored}", {"D": d, "CK": ck}, pinned, kept))
+    return Driver(entry.name, tuple(states))
 
-    The keeper takes its gate from Y, so a strike on c or on a stack net
-    switches it, and no single steady level exists to hold the peak against.
-    ai drives the gates of the whole delay line and ad is restored through
-    its stacks, so both settle too slowly for the peak to approach the held
-    level. The line nets reach c only through one input of the C-element and
-    are struck to show that it masks them.
+
+def tmr_driver(entry, every):
+    """Each copy's stored value pinned, CK low and D opposite voted Q.
+
+    Every net outside the copies is struck in every state: Q and the voter's.
+    A copy's output is the stored node that its flip-flop's keeper reads, so a
+    strike there flips the copy, which is an upset for the SEU sweep and not a
+    transient (12 of 12 such strikes flipped their copy at 75 fF and tt in a
+    trial on hvtmrdff_x1).
     """
     states = []
-    for a in (0, 1):
-        c = "low" if a else "high"
-        line = {"ai": "low" if a else "high", "ad": "high" if a else "low"}
-        joined, cut = (("cn", "cx"), ("cp", "cpx")) if a else (("cp", "cpx"), ("cn", "cx"))
-        struck = {"c": c, "Y": other(c), **{net: c for net in joined}, **line}
-        sides = {"Y": other(c), "c": c, **line, **{net: other(c) for net in cut}}
-        states.append(State(f"a{a}", {"A": a}, struck, sides))
-    return Driver("hvggf_x1", tuple(library.cell("hvggf_x1").ports), "Y", tuple(states), ("c", "Y"),
-                  unheld=("c", "cn", "cx", "cp", "cpx", "ai", "ad"), cell="hvggf_x1")
+    copies = entry.flop.stored
+    for stored in product((0, 1), repeat=len(copies)):
+        voted = int(sum(stored) * 2 > len(stored))
+        states.append(State("".join(map(str, stored)), {"D": 1 - voted, "CK": 0}, dict(zip(copies, stored)), copies))
+    skipped = {pin.lower() for pin, use in entry.pins if use != "output"} | {net.lower() for net in copies}
+    struck = tuple(net for net in every if net.lower() not in skipped and not net.lower().startswith(COPY_PREFIX))
+    return Driver(entry.name, tuple(states), {state.name: struck for state in states})
 
 
-def tmr(cell):
-    """Each copy's stored value is set as an initial condition on its Q, with CK low and D opposite voted Q.
-
-    Q is restored by the voter's output inverter, whose input rests at a rail
-    in every state, so Q is struck only where the copies agree. The voter is
-    an hvmaj3_x1, whose own run checks that no joined net leaves a wider
-    transient than out, so only out is struck here.
-    """
-    states = []
-    inputs = sorted(VOTES, key=VOTES.get)
-    for stored in product((0, 1), repeat=3):
-        _, sides = voter(*(stored[int(net[1])] for net in inputs), "xvote_", "Q")
-        voted = int(sum(stored) >= 2)
-        struck = {"Q": "high" if voted else "low"} if len(set(stored)) == 1 else {}
-        struck["xvote_out"] = "low" if voted else "high"
-        copies = {f"q{k}": value for k, value in enumerate(stored)}
-        sides.update({net: "high" if value else "low" for net, value in copies.items()})
-        states.append(State("".join(map(str, stored)), {"D": 1 - voted, "CK": 0}, struck, sides, copies))
-    return Driver(cell, tuple(library.cell(cell).ports), "Q", tuple(states), ("Q", "xvote_out"), stepped=("Q",),
-                  cell=cell)
+def drivers(cells, netlist):
+    """A driver for each named cell with an output; netlist(cell) is the path that defines it."""
+    found = []
+    for name in cells:
+        entry = library.cell(name)
+        if entry.output is None:
+            raise StrikeError(f"{name} has no output to strike")
+        if entry.flop is None:
+            found.append(logic_driver(entry))
+        elif entry.flop.composed:
+            path = netlist(name)
+            found.append(tmr_driver(entry, nets_of(subcircuit(read(path), name, str(path))[1])))
+        else:
+            found.append(plain_flop_driver(entry))
+    return found
 
 
-# The temporal TMR cells end in the same voter as hvtmrdff_x1, so only the
-# latter is struck, which halves the run time of the study.
-DRIVERS = (inverter(1), inverter(2), inverter(4), buffer(), majority(), guard(), tmr("hvtmrdff_x1"))
+OUTPUT_CELLS = tuple(entry.name for entry in library.CELLS if entry.output is not None)
 
 
-def pin_figure(cell, corner, pin, attribute, folder=LIBERTY):
-    """A number that a cell's Liberty at a corner gives on one pin."""
-    path = Path(folder) / corner / f"{cell}.lib"
+# netlists
+
+def read(path):
     try:
-        found = liberty_view.parse(path.read_text())
-    except (OSError, liberty_view.LibertyError) as error:
-        raise StrikeError(f"cannot read {path}: {error}") from None
-    values = [each[2].get(attribute) for group in liberty_view.children(found, "cell", cell)
-              for each in liberty_view.children(group, "pin", pin)]
-    if len(values) != 1 or values[0] is None:
-        raise StrikeError(f"{path}: no {attribute} on pin {pin} of {cell}")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise StrikeError(f"{path}: {attribute} of pin {pin} is {values[0]!r}, not a number") from None
-
-
-def heaviest_loads(drivers, corner, folder=LIBERTY):
-    """The load in fF that each driver's Liberty allows on its output at a corner, its max_capacitance.
-
-    A transistor-level model of no library cell takes the largest max_capacitance of the others.
-    """
-    found = {}
-    for driver in drivers:
-        cell = driver.cell or driver.stands_for
-        if cell:
-            found[driver.name] = pin_figure(cell, corner, library.cell(cell).output, "max_capacitance", folder)
-    if not found:
-        raise StrikeError("no driver stands for a library cell, so no load is known")
-    largest = max(found.values())
-    return {driver.name: found.get(driver.name, largest) for driver in drivers}
-
-
-def wires(drivers, corner, folder=LIBERTY):
-    """Capacitance to ground on each driven net, in fF, that brings it with three load pins to the heaviest load."""
-    loads = heaviest_loads(drivers, corner, folder)
-    found = {}
-    for net, pin in NETS.items():
-        pins = 3 * pin_figure(LOAD, corner, pin, "capacitance", folder)
-        for name, load in loads.items():
-            if load < pins:
-                raise StrikeError(f"{name}: its max_capacitance of {load:g} fF at {corner} is below the "
-                                  f"{pins:.2f} fF of three {LOAD} {pin} pins")
-            found[(net, name)] = load - pins
-    return loads, found
-
-
-def every_case(drivers):
-    return [Case(net, driver, state, struck) for net in NETS for driver in drivers
-            for state in driver.states for struck in state.struck]
-
-
-def peak_current_ma(charge_fc):
-    return charge_fc / (TAU_FALL_PS - TAU_RISE_PS)
-
-
-def netlists(drivers, load):
-    """Extracted netlist of the load and of every driver cell, all from the load's folder."""
-    load = Path(load)
-    paths = {LOAD: load}
-    paths.update({driver.cell: load.parent / f"{driver.cell}.spice" for driver in drivers if driver.cell})
-    missing = [cell for cell, path in paths.items() if not path.exists()]
-    if missing:
-        raise StrikeError("no extracted netlist for " + ", ".join(f"{cell} ({paths[cell]})" for cell in missing)
-                          + f"; make it with {EXTRACT} {' '.join(missing)}")
-    return paths
+        return Path(path).read_text()
+    except OSError as error:
+        raise StrikeError(f"cannot read {path}: {error.strerror}") from None
 
 
 def joined(text):
@@ -310,10 +223,9 @@ def joined(text):
     return lines
 
 
-def probe(driver, text, source):
-    """The netlist and a copy of the driver's subcircuit with every struck or watched net brought out as a port."""
+def subcircuit(text, cell, source):
+    """Ports and body lines of a subcircuit."""
     lines = joined(text)
-    cell = driver.cell or driver.name
     starts = [n for n, line in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
     if not starts:
         raise StrikeError(f"{source} holds no subcircuit {cell}")
@@ -321,109 +233,45 @@ def probe(driver, text, source):
     ends = [n for n in range(start, len(lines)) if re.match(r"\.ends", lines[n], re.I)]
     if not ends:
         raise StrikeError(f"{source}: subcircuit {cell} has no .ends")
-    body = lines[start + 1:ends[0]]
+    ports = [port for port in lines[start].split()[2:] if "=" not in port and port.lower() != "params:"]
+    return ports, lines[start + 1:ends[0]]
 
-    # check the ports and the nets to bring out
-    ports = lines[start].split()[2:]
-    ports = [port for port in ports if "=" not in port and port.lower() != "params:"]
-    if [port.lower() for port in ports] != [port.lower() for port in driver.ports]:
-        raise StrikeError(f"{source}: {cell} has ports {' '.join(ports)}, not {' '.join(driver.ports)}")
-    nets = set()
+
+def nets_of(body):
+    """Every net that a device or capacitor of the body touches, in order of first use."""
+    nets = {}
     for line in body:
-        if line.strip() and not line.lstrip().startswith("*"):
-            nets.update(token.lower() for token in line.split()[1:] if "=" not in token)
-    missing = [net for net in driver.exposed if net.lower() not in nets]
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        words = [word for word in line.split()[1:] if "=" not in word]
+        kind = line.lstrip()[0].lower()
+        touched = words[:-1] if kind == "x" else words[:4] if kind == "m" else words[:2]
+        for net in touched:
+            nets.setdefault(net.lower(), net)
+    return list(nets.values())
+
+
+def probe(cell, ports, nets, text, source):
+    """A copy of the cell's subcircuit with nets brought out after its ports."""
+    found, body = subcircuit(text, cell, source)
+    if [port.lower() for port in found] != [port.lower() for port in ports]:
+        raise StrikeError(f"{source}: {cell} has ports {' '.join(found)}, not {' '.join(ports)}")
+    inner = {net.lower() for net in nets_of(body)}
+    missing = [net for net in nets if net.lower() not in inner]
     if missing:
         raise StrikeError(f"{source}: {cell} has no net {', '.join(missing)}")
-    return "\n".join([text, f".subckt probe_{driver.name} {' '.join(ports + driver.exposed)}", *body, ".ends"])
+    return "\n".join([f".subckt probe_{cell} {' '.join(found + list(nets))}", *body, ".ends"])
 
 
-def driver_text(driver, paths):
-    if driver.cell is None:
-        return "\n".join([f".subckt {driver.name} {' '.join(driver.ports)}", *driver.body, ".ends"]), "the study"
-    return paths[driver.cell].read_text(), str(paths[driver.cell])
+# decks
+
+def peak_current_ma(charge_fc):
+    return charge_fc / (TAU_FALL_PS - TAU_RISE_PS)
 
 
-def node(case, net):
-    return "n" if net == case.driver.output else f"n_{net.lower()}"
-
-
-def circuit(case, wire_ff=0.0):
-    """The driver in the case's state with three flip-flop pins and wire_ff to ground on its output."""
-    driver, state = case.driver, case.state
-    supplies = {"VDD": "vdd", "VSS": "0"}
-    connections = []
-    for port in driver.ports:
-        if port in supplies:
-            connections.append(supplies[port])
-        elif port in state.inputs:
-            connections.append("vdd" if state.inputs[port] else "0")
-        else:
-            connections.append(node(case, port))
-    connections += [node(case, net) for net in driver.exposed]
-    lines = [f"* {driver.name} in state {state.name}, {case.node} struck",
-             f"xdriver {' '.join(connections)} probe_{driver.name}"]
-    for copy in range(3):
-        ports = {"D": "0", "CK": "0", "Q": f"q_load{copy}"}
-        ports[NETS[case.net]] = "n"
-        lines.append(f"xload{copy} {ports['D']} {ports['CK']} {ports['Q']} vdd 0 {LOAD}")
-    if wire_ff:
-        lines.append(f"cwire n 0 {wire_ff:.6g}f")
-    return "\n".join(lines)
-
-
-def initial(case, vdd):
-    """Stored values of a TMR driver's copies, pinned while ngspice solves the operating point."""
-    return {node(case, net): vdd if value else 0 for net, value in case.state.initial.items()}
-
-
-def poles(case):
-    """Nodes between which a current pulls the struck net away from its level."""
-    struck = node(case, case.node)
-    return (struck, "0") if case.level == "high" else ("vdd", struck)
-
-
-def strike_source(case, charge_fc, strike_ns):
-    source, sink = poles(case)
-    peak = peak_current_ma(charge_fc)
-    return "\n".join([
-        f"* one {charge_fc:g} fC double-exponential strike at {strike_ns:g} ns",
-        f"istrike {source} {sink} EXP(0 {peak:.6g}m {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p)",
-    ])
-
-
-def held_source(case, charge_fc):
-    """The strike's peak current ramped up over 1 ns and held, since solving for it at once fails on some nets."""
-    source, sink = poles(case)
-    return "\n".join([
-        f"* the peak current of one {charge_fc:g} fC strike, ramped up over {HELD_RAMP_NS:g} ns and held",
-        f"ihold {source} {sink} PWL(0 0 {HELD_RAMP_NS:g}n {peak_current_ma(charge_fc):.6g}m)",
-    ])
-
-
-def names(case):
-    """Measurements that every strike run must give; away and back come only from an output that crosses."""
-    return ["peak", "swing"] + [f"rest_{net.lower()}" for net in case.watched]
-
-
-def measures(case, strike_ns, vdd):
-    struck = f"v({node(case, case.node)})"
-    if case.output_level == "high":
-        away, back, extreme, beyond = "fall", "rise", "min", "<"
-    else:
-        away, back, extreme, beyond = "rise", "fall", "max", ">"
-    lines = [
-        f"let half = {vdd / 2}",
-        f"meas tran peak {'min' if case.level == 'high' else 'max'} {struck} from={strike_ns}n",
-        f"meas tran swing {extreme} v(n) from={strike_ns}n",
-        f"if swing {beyond} half",
-        f"  meas tran away when v(n)=$&half {away}=1 td={strike_ns}n",
-        f"  meas tran back when v(n)=$&half {back}=1 td={strike_ns}n",
-        "end",
-    ]
-    rest_ns = strike_ns - 0.1
-    lines += [f"meas tran rest_{net.lower()} find v({node(case, net)}) at={rest_ns:.6g}n" for net in case.watched]
-    return "\n".join(lines)
+def window(strike_ns):
+    """The strike, from its start until its current has fallen to 7 % of the peak, as the runner's fastest event."""
+    return strike_ns * 1e-9, strike_ns * 1e-9 + FINE_PS * 1e-12
 
 
 def fill(template, **fields):
@@ -433,97 +281,453 @@ def fill(template, **fields):
     return title, lines, control["measures"]
 
 
-def window(strike_ns):
-    """The strike, from its start until its current has fallen to 7 % of the peak, as the runner's fastest event."""
-    return strike_ns * 1e-9, strike_ns * 1e-9 + FINE_PS * 1e-12
+def connections(entry, inputs, struck=None):
+    """Nodes on the cell's ports: rails, input levels, the output on out, and a struck inner net last."""
+    supplies = {"power": "vdd", "ground": "0"}
+    nodes = []
+    for pin, use in entry.pins:
+        if use in supplies:
+            nodes.append(supplies[use])
+        elif use == "input":
+            nodes.append("vdd" if inputs[pin] else "0")
+        else:
+            nodes.append("out")
+    return nodes + ([struck_node(struck)] if struck else [])
 
 
-def deck(corner, case, netlist, probe_text, kit, charge_fc=CHARGE_FC, strike_ns=1.0, stop_ns=STOP_NS,
-         wire_ff=0.0):
-    process, vdd, temp = CORNERS[corner]
-    title, lines, control = fill(WIDTH_TEMPLATE, driver=probe_text, circuit=circuit(case, wire_ff),
-                                 source=strike_source(case, charge_fc, strike_ns),
-                                 measures=measures(case, strike_ns, vdd))
-    return runner.Deck(title, tuple(runner.models(process, temp, vdd, kit)), (netlist,), lines, control,
-                       stop=stop_ns * 1e-9, step=TAU_RISE_PS * 1e-12, start_step=START_STEP_PS * 1e-12,
-                       state=initial(case, vdd), options=OPTIONS, event=window(strike_ns))
+def struck_node(net):
+    return f"s_{net.lower()}"
 
 
-def held_deck(corner, case, netlist, probe_text, kit, charge_fc=CHARGE_FC, hold_ns=3.0, wire_ff=0.0):
-    """The second run, which holds the strike's peak current on the struck net, or None where no peak is checked."""
-    if not case.held:
-        return None
-    process, vdd, temp = CORNERS[corner]
-    found = f"meas tran held find v({node(case, case.node)}) at={hold_ns - 0.5}n"
-    title, lines, control = fill(WIDTH_TEMPLATE, driver=probe_text, circuit=circuit(case, wire_ff),
-                                 source=held_source(case, charge_fc), measures=found)
-    return runner.Deck(title + ", peak current held", tuple(runner.models(process, temp, vdd, kit)), (netlist,),
-                       lines, control, stop=hold_ns * 1e-9, step=runner.hold_step(hold_ns * 1e-9),
-                       start_step=START_STEP_PS * 1e-12, state=initial(case, vdd), options=OPTIONS)
+def node(case, net):
+    """A net's node in a case's deck."""
+    if net == case.driver.output:
+        return "out"
+    if net.lower() == case.net.lower():
+        return struck_node(net)
+    return f"xdut.{net.lower()}"
 
 
-def check_rest(values, case, vdd, tolerance=REST_TOLERANCE):
-    """Before the strike the output must sit at its rail and every other listed net on its side of VDD/2."""
-    for net, side in case.state.sides.items():
-        level = values[f"rest_{net.lower()}"]
-        if net == case.driver.output:
-            rail = vdd if side == "high" else 0.0
-            if abs(level - rail) > tolerance * vdd:
-                raise StrikeError(f"{case.name}: {net} rests at {level:.3f} V, more than "
-                                  f"{tolerance:.0%} of VDD from its rail")
-        elif (level > vdd / 2) != (side == "high"):
-            raise StrikeError(f"{case.name}: {net} rests at {level:.3f} V, not {side} of VDD/2")
+@dataclass(frozen=True)
+class Corner:
+    """A corner's name, supply and the deck lines that load its models."""
+    name: str
+    vdd: float
+    header: tuple
+
+    @classmethod
+    def of(cls, name, kit):
+        process, vdd, temp = CORNERS[name]
+        return cls(name, vdd, tuple(runner.models(process, temp, vdd, kit)))
 
 
-def result(values, vdd, case):
+def state_deck(driver, state, corner, netlist):
+    """The cell in one state with its stored nets pinned, whose node voltages are saved at the end."""
+    vdd = corner.vdd
+    entry = driver.entry
+    circuit = [f"vvdd vdd 0 {vdd:g}", f"xdut {' '.join(connections(entry, state.inputs))} {entry.name}"]
+    pinned = {("out" if net == entry.output else f"xdut.{net.lower()}"): level * vdd
+              for net, level in state.pinned.items()}
+    return runner.Deck(f"{entry.name} in state {state.name} at {corner.name}", corner.header,
+                       (Path(netlist).resolve(),), tuple(circuit), stop=STATE_NS * 1e-9,
+                       step=STATE_STEP_PS * 1e-12, state=pinned, options=OPTIONS, save=NODES)
+
+
+def check_state(driver, state, nodes, vdd, tolerance=REST_TOLERANCE):
+    """Node voltages of a state must hold the output at its rail and every pinned net on its side."""
+    level = driver.level(state)
+    rail = vdd if level else 0.0
+    if "out" not in nodes:
+        raise StrikeError(f"{driver.cell} in state {state.name}: no voltage of the output")
+    if abs(nodes["out"] - rail) > tolerance * vdd:
+        raise StrikeError(f"{driver.cell} in state {state.name}: the output rests at {nodes['out']:.3f} V, more "
+                          f"than {tolerance:.0%} of VDD from its rail")
+    for net, value in state.pinned.items():
+        name = "out" if net == driver.output else f"xdut.{net.lower()}"
+        if name not in nodes:
+            raise StrikeError(f"{driver.cell} in state {state.name}: no voltage of {net}")
+        if (nodes[name] > vdd / 2) != bool(value):
+            raise StrikeError(f"{driver.cell} in state {state.name}: {net} rests at {nodes[name]:.3f} V, not "
+                              f"{side(value)}")
+
+
+def levels(driver, state, nodes, vdd, every):
+    """Each struck net of a state with the level that a strike pulls it away from."""
+    found = {}
+    for net in driver.nets(state, every):
+        name = "out" if net == driver.output else f"xdut.{net.lower()}"
+        if name not in nodes:
+            raise StrikeError(f"{driver.cell} in state {state.name}: no voltage of the struck net {net}")
+        found[net] = side(nodes[name] > vdd / 2)
+    return found
+
+
+def started(case, nodes):
+    """The state's node voltages under the names of the case's deck, where the struck net is a port."""
+    inner = f"xdut.{case.net.lower()}"
+    return {(struck_node(case.net) if name == inner else name): volts for name, volts in nodes.items()}
+
+
+def strike_source(case, charge_fc, strike_ns):
+    struck = node(case, case.net)
+    source, sink = (struck, "0") if case.level == "high" else ("vdd", struck)
+    peak = peak_current_ma(charge_fc)
+    return "\n".join([
+        f"* one {charge_fc:g} fC double-exponential strike at {strike_ns:g} ns",
+        f"istrike {source} {sink} EXP(0 {peak:.6g}m {strike_ns}n {TAU_RISE_PS}p {strike_ns}n {TAU_FALL_PS}p)",
+    ])
+
+
+def names(case):
+    """Measurements that every run must give; away and back come only from an output that crosses."""
+    kept = [net.lower() for net in case.state.kept]
+    return ["peak", "swing", "rest_out", "end_out", *(f"rest_{net}" for net in kept), *(f"end_{net}" for net in kept)]
+
+
+def measures(case, vdd, strike_ns=STRIKE_NS, stop_ns=STOP_NS):
+    struck = f"v({node(case, case.net)})"
+    if case.output_level == "high":
+        away, back, extreme, beyond = "fall", "rise", "min", "<"
+    else:
+        away, back, extreme, beyond = "rise", "fall", "max", ">"
+    lines = [
+        f"let half = {vdd / 2}",
+        f"meas tran peak {'min' if case.level == 'high' else 'max'} {struck} from={strike_ns}n",
+        f"meas tran swing {extreme} v(out) from={strike_ns}n",
+    ]
+    # read the end 1 ps before the stop time, since the last point can land one rounding short of it
+    for net in ("out", *case.state.kept):
+        place = "out" if net == "out" else node(case, net)
+        lines.append(f"meas tran rest_{net.lower()} find v({place}) at={strike_ns - 0.1:.6g}n")
+        lines.append(f"meas tran end_{net.lower()} find v({place}) at={stop_ns - 0.001:.6g}n")
+
+    # an output that stays flipped has no return to measure
+    returned = "<" if beyond == ">" else ">"
+    lines += [
+        f"if swing {beyond} half",
+        f"  meas tran away when v(out)=$&half {away}=1 td={strike_ns}n",
+        f"  if end_out {returned} half",
+        f"    meas tran back when v(out)=$&half {back}=1 td={strike_ns}n",
+        "  end",
+        "end",
+    ]
+    return "\n".join(lines)
+
+
+def deck(corner, case, netlist, probe_text, nodes, load_ff, charge_fc=CHARGE_FC, step_ps=STEP_PS):
+    """One strike on the case's net, with load_ff on the output."""
+    vdd = corner.vdd
+    entry = case.driver.entry
+    exposed = case.net != case.driver.output
+    instance = (f"xdut {' '.join(connections(entry, case.state.inputs, case.net if exposed else None))} "
+                f"{'probe_' if exposed else ''}{entry.name}")
+    circuit = "\n".join([f"* {entry.name} in state {case.state.name}, {case.net} struck, {load_ff:.4g} fF on its output",
+                         instance, f"cload out 0 {load_ff:.6g}f"])
+    title, lines, control = fill(WIDTH_TEMPLATE, vdd=f"{vdd:g}", cell=probe_text if exposed else "", circuit=circuit,
+                                 source=strike_source(case, charge_fc, STRIKE_NS), measures=measures(case, vdd))
+    return runner.Deck(title, corner.header, (Path(netlist).resolve(),), lines,
+                       control, stop=STOP_NS * 1e-9, step=step_ps * 1e-12, start_step=START_STEP_PS * 1e-12,
+                       state=started(case, nodes), options=OPTIONS, event=window(STRIKE_NS))
+
+
+# outcomes
+
+def outcome(values, case, vdd, load_ff, tolerance=REST_TOLERANCE):
+    """What the strike did: masked, a width at the output, or an upset where a stored net or the output stays flipped.
+
+    Before the strike the output must sit at its rail and every stored net on
+    its side, so that the case started in its state.
+    """
+    high = case.output_level == "high"
+    rail = vdd if high else 0.0
+    if abs(values["rest_out"] - rail) > tolerance * vdd:
+        raise StrikeError(f"{case.name}: the output rests at {values['rest_out']:.3f} V before the strike, more than "
+                          f"{tolerance:.0%} of VDD from its rail")
+    for net in case.state.kept:
+        want = bool(case.state.pinned[net])
+        if (values[f"rest_{net.lower()}"] > vdd / 2) != want:
+            raise StrikeError(f"{case.name}: {net} rests at {values[f'rest_{net.lower()}']:.3f} V before the strike, "
+                              f"not {side(want)}")
+
+    flipped = [net for net in case.state.kept
+               if (values[f"end_{net.lower()}"] > vdd / 2) != bool(case.state.pinned[net])]
+    returned = (values["end_out"] > vdd / 2) == high
     swing = values["swing"]
-    crossed = swing < vdd / 2 if case.output_level == "high" else swing > vdd / 2
-    width_ps = None
+    crossed = swing < vdd / 2 if high else swing > vdd / 2
+    row = {"case": case.name, "cell": case.cell, "state": case.state.name, "net": case.net, "level": case.level,
+           "load_ff": load_ff, "peak_v": values["peak"], "swing_v": swing, "width_ps": None, "upset": False}
+    if flipped:
+        row["upset"] = True
+        row["flipped"] = flipped
+        return row
+    if not returned:
+        raise StrikeError(f"{case.name}: the output ends at {values['end_out']:.3f} V, not back at its rail, "
+                          f"with no stored net flipped; the run is too short to decide")
     if crossed:
         missing = [kind for kind in ("away", "back") if kind not in values]
         if missing:
             raise StrikeError(f"{case.name}: the output passes VDD/2 (to {swing:.3f} V) but ngspice gave no "
                               f"{' or '.join(missing)} time")
-        width_ps = (values["back"] - values["away"]) * 1e12
-        if width_ps <= 0:
-            raise StrikeError(f"{case.name}: the output returns before it leaves ({width_ps:.1f} ps)")
-    elif case.certain:
-        raise StrikeError(f"{case.name}: the output stays on its side of VDD/2 (to {swing:.3f} V)")
-    bounded = case.node not in (case.driver.bound, case.driver.output)
-    return {
-        "case": case.name, "net": case.net, "driver": case.driver.name, "state": case.state.name,
-        "node": case.node, "level": case.level, "stepped": case.stepped,
-        "bound": case.driver.bound if bounded else None, "width_ps": width_ps, "peak_v": values["peak"],
-        "swing_v": swing, "held_v": values.get("held") if case.held else None,
-        "rest_v": values[f"rest_{case.node.lower()}"],
-    }
+        width = (values["back"] - values["away"]) * 1e12
+        if width <= 0:
+            raise StrikeError(f"{case.name}: the output returns before it leaves ({width:.1f} ps)")
+        row["width_ps"] = width
+    return row
 
 
-def widest(rows, net=None):
-    chosen = [row for row in rows if (net is None or row["net"] == net) and row["width_ps"] is not None]
-    if not chosen:
-        raise StrikeError(f"no result for net {net}" if net else "no result")
-    return max(chosen, key=lambda row: row["width_ps"])
+def widest(rows):
+    """The row with the widest transient; None where every strike was masked or an upset."""
+    chosen = [row for row in rows if row["width_ps"] is not None]
+    return max(chosen, key=lambda row: row["width_ps"]) if chosen else None
 
 
-def charge_steps(rows, doubled, tolerance=STEP_TOLERANCE):
-    """Doubling the charge must widen a transient by the fall time constant times ln 2.
+def bound_ps(cutoff_ps, margin=MARGIN):
+    return (1 - margin) * cutoff_ps
 
-    Once the strike outruns the net's restoring device, the net stays away
-    until the strike's exponential tail falls below that device's current, so
-    twice the charge holds it away for ln 2 fall time constants longer. This
-    holds where one device restores the struck net and the strike does not
-    move its gate.
+
+# running
+
+class Study:
+    """Strike runs of cells at one corner: their states once, then any case at any load, on a shared pool."""
+
+    def __init__(self, corner, netlist, kit, folder, pool, charge_fc=CHARGE_FC, step_ps=STEP_PS):
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.netlist = netlist
+        self.kit = Path(kit)
+        self.folder = Path(folder)
+        self.pool = pool
+        self.charge_fc = charge_fc
+        self.step_ps = step_ps
+        self.nodes = {}
+        self.probes = {}
+        self.runs = 0
+        self.lock = threading.Lock()
+
+    def simulate(self, deck_text, folder, wanted):
+        values, result = runner.simulate(deck_text, folder, self.kit, wanted, StrikeError)
+        with self.lock:
+            self.runs += 1
+        return values, result
+
+    def state(self, driver, state):
+        """The node voltages of a state, solved once."""
+        key = (driver.cell, state.name)
+        if key not in self.nodes:
+            folder = self.folder / "states" / f"{driver.cell}_{state.name}"
+            _, result = self.simulate(state_deck(driver, state, self.corner, self.netlist(driver.cell)), folder, [])
+            found = {name.lower(): volts for name, volts in runner.read_nodes(result.folder / NODES, StrikeError).items()}
+            check_state(driver, state, found, self.vdd)
+            self.nodes[key] = found
+        return self.nodes[key]
+
+    def cases(self, driver):
+        """Every case of a driver, each net struck away from the level it rests at."""
+        text = read(self.netlist(driver.cell))
+        _, body = subcircuit(text, driver.cell, str(self.netlist(driver.cell)))
+        every = nets_of(body)
+        found = list(self.pool.map(lambda state: (state, self.state(driver, state)), driver.states))
+        return [Case(driver, state, net, level) for state, nodes in found
+                for net, level in levels(driver, state, nodes, self.vdd, every).items()]
+
+    def probe(self, case):
+        key = (case.cell, case.net)
+        if key not in self.probes:
+            path = self.netlist(case.cell)
+            self.probes[key] = probe(case.cell, case.driver.entry.ports, [case.net], read(path), str(path))
+        return self.probes[key]
+
+    def run(self, case, load_ff, charge_fc=None):
+        charge = charge_fc or self.charge_fc
+        text = deck(self.corner, case, self.netlist(case.cell), self.probe(case),
+                    self.nodes[(case.cell, case.state.name)], load_ff, charge, self.step_ps)
+        folder = self.folder / f"{case.name}_{load_ff:.4g}fF_{charge:g}fC"
+        try:
+            values, _ = self.simulate(text, folder, names(case))
+            return outcome(values, case, self.vdd, load_ff)
+        except StrikeError as error:
+            raise StrikeError(f"{self.corner.name} {case.name} at {load_ff:.4g} fF: {error}") from None
+
+    def every(self, cases, load_ff):
+        return list(self.pool.map(lambda case: self.run(case, load_ff), cases))
+
+
+def search(study, cases, axis_ff, bound, resolution=RESOLUTION, rounds=ROUNDS, report=print):
+    """The largest load on the axis at which the widest case stays within bound, bisected to resolution of the axis.
+
+    Every case runs at the axis end. Where the widest passes the bound, the
+    load is bisected on that case, then every case runs again at the found
+    load; where another case now passes the bound, the bisection repeats on it
+    below that load.
+    """
+    top = axis_ff[-1]
+    rows = first = study.every(cases, top)
+    found = widest(rows)
+    high = top
+    for _ in range(rounds):
+        if found is None or found["width_ps"] <= bound:
+            return {"limit_ff": high, "rows": rows, "widest": found, "first": first}
+        chosen = next(case for case in cases if case.name == found["case"])
+        low, high = 0.0, found["load_ff"]
+        while high - low > resolution * top:
+            middle = (low + high) / 2
+            width = study.run(chosen, middle)["width_ps"]
+            report(f"{study.corner.name} {chosen.name}: {width if width is None else round(width)} ps at {middle:.4g} fF")
+            if width is None or width <= bound:
+                low = middle
+            else:
+                high = middle
+        if low < axis_ff[0]:
+            raise StrikeError(f"{study.corner.name} {chosen.name}: the strike leaves more than {bound:.0f} ps even at "
+                              f"{high:.3g} fF, under the axis's first load of {axis_ff[0]:g} fF")
+        rows = study.every(cases, low)
+        found = widest(rows)
+        high = low
+    raise StrikeError(f"{study.corner.name} {cases[0].cell}: no limit settled in {rounds} rounds")
+
+
+# strikes passed through a stage
+
+# A stage loaded to its own limit passes on a transient that arrives at its
+# input, but its rise and fall delays differ at that load, so the transient
+# leaves it wider or narrower. Each single-input stage is driven by the
+# weakest output, hvinv_x1, loaded to that output's limit, and hvinv_x1's
+# output is struck in both states.
+FIRST = "hvinv_x1"
+# A stage at 300 fF stretches its output edges to about 2 ns at ss, so the
+# output of a chain is still away from its rail 5 ns after the strike.
+CHAIN_STOP_NS = 10.0
+STAGES = tuple(entry.name for entry in library.CELLS if entry.function in ("A", "!A") and not entry.dont_use)
+
+
+@dataclass(frozen=True)
+class Chain:
+    stage: str
+    level: int
+
+    @property
+    def name(self):
+        return f"{FIRST}_a{self.level}_into_{self.stage}"
+
+    @property
+    def levels(self):
+        """Levels of the struck net between the cells and of the stage's output."""
+        middle = 1 - self.level
+        return middle, library.evaluate(library.cell(self.stage).function, {"A": middle})
+
+
+def chain_deck(corner, chain, netlists, middle_ff, load_ff, charge_fc=CHARGE_FC, step_ps=STEP_PS):
+    """hvinv_x1 into the stage, the net between them loaded to middle_ff with the stage's pin, the stage to load_ff."""
+    vdd = corner.vdd
+    middle, out = chain.levels
+    half = vdd / 2
+    struck = ("mid", "0") if middle else ("vdd", "mid")
+    peak = peak_current_ma(charge_fc)
+    circuit = [
+        f"vvdd vdd 0 {vdd:g}",
+        f"xfirst {'vdd' if chain.level else '0'} mid vdd 0 {FIRST}",
+        f"cmid mid 0 {middle_ff:.6g}f",
+        f"xstage mid out vdd 0 {chain.stage}",
+        f"cload out 0 {load_ff:.6g}f",
+        f"istrike {struck[0]} {struck[1]} EXP(0 {peak:.6g}m {STRIKE_NS}n {TAU_RISE_PS}p {STRIKE_NS}n {TAU_FALL_PS}p)",
+    ]
+    control = [f"let half = {half}"]
+    for net, level in (("mid", middle), ("out", out)):
+        away, back = ("fall", "rise") if level else ("rise", "fall")
+        control += [
+            f"meas tran rest_{net} find v({net}) at={STRIKE_NS - 0.1:.6g}n",
+            f"meas tran end_{net} find v({net}) at={CHAIN_STOP_NS - 0.001:.6g}n",
+            f"meas tran swing_{net} {'min' if level else 'max'} v({net}) from={STRIKE_NS}n",
+            f"if swing_{net} {'<' if level else '>'} half",
+            f"  meas tran away_{net} when v({net})=$&half {away}=1 td={STRIKE_NS}n",
+            f"  meas tran back_{net} when v({net})=$&half {back}=1 td={STRIKE_NS}n",
+            "end",
+        ]
+    includes = tuple(Path(netlists(cell)).resolve() for cell in dict.fromkeys((FIRST, chain.stage)))
+    return runner.Deck(f"{chain.name} at {corner.name}, {middle_ff:.4g} and {load_ff:.4g} fF", corner.header,
+                       includes, tuple(circuit), tuple(control), stop=CHAIN_STOP_NS * 1e-9, step=step_ps * 1e-12,
+                       start_step=START_STEP_PS * 1e-12, options=OPTIONS, event=window(STRIKE_NS))
+
+
+def chain_names():
+    return [f"{kind}_{net}" for net in ("mid", "out") for kind in ("rest", "end", "swing")]
+
+
+def chain_outcome(values, chain, vdd, tolerance=REST_TOLERANCE):
+    """Widths at VDD/2 between the cells and at the stage's output; None where the net stays on its side."""
+    found = {}
+    for net, level in zip(("mid", "out"), chain.levels):
+        rail = vdd if level else 0.0
+        for when in ("rest", "end"):
+            if abs(values[f"{when}_{net}"] - rail) > tolerance * vdd:
+                raise StrikeError(f"{chain.name}: {net} is at {values[f'{when}_{net}']:.3f} V "
+                                  f"{'before the strike' if when == 'rest' else 'at the end'}, more than "
+                                  f"{tolerance:.0%} of VDD from its rail")
+        crossed = values[f"swing_{net}"] < vdd / 2 if level else values[f"swing_{net}"] > vdd / 2
+        if not crossed:
+            found[net] = None
+            continue
+        missing = [kind for kind in ("away", "back") if f"{kind}_{net}" not in values]
+        if missing:
+            raise StrikeError(f"{chain.name}: {net} passes VDD/2 but ngspice gave no {' or '.join(missing)} time")
+        width = (values[f"back_{net}"] - values[f"away_{net}"]) * 1e12
+        if width <= 0:
+            raise StrikeError(f"{chain.name}: {net} returns before it leaves ({width:.1f} ps)")
+        found[net] = width
+    return {"chain": chain.name, "stage": chain.stage, "level": chain.level, "middle_ps": found["mid"],
+            "width_ps": found["out"]}
+
+
+def chains(study, limits, pins, report=print):
+    """Every stage struck through hvinv_x1, both loaded to their limits; limits and pins by cell, in fF."""
+    jobs = [Chain(stage, level) for stage in STAGES for level in (0, 1)]
+
+    def one(chain):
+        middle = limits[FIRST] - pins[chain.stage]
+        if middle <= 0:
+            raise StrikeError(f"{chain.name}: the pin of {chain.stage} ({pins[chain.stage]:g} fF) leaves no wire "
+                              f"under the limit of {FIRST} ({limits[FIRST]:g} fF)")
+        text = chain_deck(study.corner, chain, study.netlist, middle, limits[chain.stage], step_ps=study.step_ps)
+        values, _ = study.simulate(text, study.folder / "chains" / chain.name, chain_names())
+        row = chain_outcome(values, chain, study.vdd)
+        widths = [f"{width:.0f} ps" if width is not None else "masked" for width in (row["middle_ps"], row["width_ps"])]
+        report(f"{study.corner.name} {chain.name}: {widths[0]} between the cells, {widths[1]} out of {chain.stage}")
+        return row
+
+    return list(study.pool.map(one, jobs))
+
+
+# limits file
+
+def write_limits(limits, path=LIMITS):
+    """The max_capacitance of every output in fF by cell and corner, for the Liberty writer."""
+    lines = ["# Generated by gridtmrgen (gridtmrgen/benches/strike.py) with make strike. Do not edit.",
+             "# max_capacitance in fF of each cell's output at each corner: the largest load at which the widest",
+             f"# {CHARGE_FC:g} fC strike transient stays {MARGIN:.0%} under the guard gate's cut-off."]
+    for cell in sorted(limits):
+        lines += ["", f"[{cell}]"]
+        lines += [f"{corner} = {value:.4g}" for corner, value in limits[cell].items()]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# charge step and hand figure
+
+def charge_steps(single, doubled, tolerance=STEP_TOLERANCE):
+    """Twice the charge must widen a transient on an inverter's output by the fall time constant times ln 2.
+
+    The net stays away until the strike's exponential tail falls below the
+    current of the one device that restores it, so twice the charge holds it
+    away for ln 2 fall time constants longer.
     """
     hand = TAU_FALL_PS * math.log(2)
     by_case = {row["case"]: row for row in doubled}
     steps = {}
-    for row in rows:
-        if not row["stepped"] or row["width_ps"] is None:
-            continue
-        if row["case"] not in by_case or by_case[row["case"]]["width_ps"] is None:
-            raise StrikeError(f"{row['case']}: no result at twice the charge")
-        step = by_case[row["case"]]["width_ps"] - row["width_ps"]
+    for row in single:
+        twice = by_case.get(row["case"])
+        if row["width_ps"] is None or twice is None or twice["width_ps"] is None:
+            raise StrikeError(f"{row['case']}: no width at both charges")
+        step = twice["width_ps"] - row["width_ps"]
         if abs(step - hand) > tolerance * hand:
             raise StrikeError(f"{row['case']}: twice the charge widens it by {step:.0f} ps, "
                               f"not {hand:.0f} ps within {tolerance:.0%}")
@@ -531,19 +735,35 @@ def charge_steps(rows, doubled, tolerance=STEP_TOLERANCE):
     return steps
 
 
-def check_bound(rows):
-    """No joined net of a voter may leave a wider transient than the voter's out in the same state."""
-    by_key = {(row["net"], row["driver"], row["state"], row["node"]): row for row in rows}
-    for row in rows:
-        if row["bound"] is None or row["width_ps"] is None:
-            continue
-        limit = by_key.get((row["net"], row["driver"], row["state"], row["bound"]))
-        if limit is None or limit["width_ps"] is None:
-            raise StrikeError(f"{row['case']}: no width for {row['bound']} in the same state")
-        if row["width_ps"] > limit["width_ps"]:
-            raise StrikeError(f"{row['case']}: {row['width_ps']:.0f} ps, wider than {row['bound']} in the same "
-                              f"state ({limit['width_ps']:.0f} ps); every cell that holds this voter must be "
-                              f"struck on {row['node']} too")
+def recharge_width_ps(load_f, current_a, excursion_v, charge_fc=CHARGE_FC):
+    """Width of a strike transient on a net that one device restores with current_a, as a hand calculation gives it.
+
+    The net is at its peak where the strike's falling current equals the
+    device's, tau ln(Ipeak / I) after the strike. From there the device
+    recharges the load through excursion_v, from the peak back to VDD/2, with
+    its current less the strike's decaying tail.
+    """
+    peak = peak_current_ma(charge_fc) * 1e-3
+    fall = TAU_FALL_PS * 1e-12
+    if not 0 < current_a < peak:
+        raise StrikeError(f"a restoring current of {current_a * 1e6:.0f} uA never meets the strike's peak of "
+                          f"{peak * 1e3:.2f} mA")
+    charge = load_f * excursion_v
+    low, high = 0.0, charge / current_a + fall
+    for _ in range(60):
+        middle = (low + high) / 2
+        if current_a * (middle - fall * (1 - math.exp(-middle / fall))) < charge:
+            low = middle
+        else:
+            high = middle
+    return (fall * math.log(peak / current_a) + high) * 1e12
+
+
+# lock bit of three plain flip-flops on one strobe
+
+def pair(out, gate, fingers):
+    return (f"xp_{out} {out} {gate} VDD VDD sg13_hv_pmos w=0.76u l=0.45u m={fingers}",
+            f"xn_{out} {out} {gate} VSS VSS sg13_hv_nmos w=0.76u l=0.45u m={fingers}")
 
 
 def lock_circuit(drive, charge_fc, strike_ns):
@@ -568,13 +788,13 @@ def lock_deck(corner, netlist, kit, charge_fc=1000.0, strike_ns=5.0, stop_ns=8.0
     measure_lines = []
     for drive in DRIVES:
         for copy in range(3):
-            node = f"v(q{copy}_x{drive})"
-            measure_lines.append(f"meas tran before{copy}_x{drive} find {node} at={strike_ns - 0.5}n")
-            measure_lines.append(f"meas tran after{copy}_x{drive} find {node} at={stop_ns}n")
+            place = f"v(q{copy}_x{drive})"
+            measure_lines.append(f"meas tran before{copy}_x{drive} find {place} at={strike_ns - 0.5}n")
+            measure_lines.append(f"meas tran after{copy}_x{drive} find {place} at={stop_ns}n")
     title, lines, control = fill(LOCK_TEMPLATE, strike_ns=f"{strike_ns:g}",
                                  circuits="\n\n".join(lock_circuit(drive, charge_fc, strike_ns) for drive in DRIVES),
                                  measures="\n".join(measure_lines))
-    return runner.Deck(title, tuple(runner.models(process, temp, vdd, kit)), (netlist,), lines, control,
+    return runner.Deck(title, tuple(runner.models(process, temp, vdd, kit)), (Path(netlist).resolve(),), lines, control,
                        stop=stop_ns * 1e-9, step=TAU_RISE_PS * 1e-12, start_step=START_STEP_PS * 1e-12,
                        options=LOCK_OPTIONS, event=window(strike_ns))
 
@@ -596,6 +816,11 @@ def lock_results(values, vdd):
     return flipped
 
 
+def lock_run(corner, netlist, folder, kit, charge_fc=1000.0):
+    values, _ = runner.simulate(lock_deck(corner, netlist, kit, charge_fc), folder, kit, lock_names(), StrikeError)
+    return lock_results(values, CORNERS[corner][1])
+
+
 def pdk():
     """The kit that PDK_ROOT points to."""
     if not os.environ.get("PDK_ROOT"):
@@ -603,198 +828,288 @@ def pdk():
     return Path(os.environ["PDK_ROOT"]) / runner.KIT
 
 
-def lock_run(corner, netlist, folder, kit, charge_fc=1000.0):
-    values, _ = runner.simulate(lock_deck(corner, Path(netlist).resolve(), kit, charge_fc), folder, kit,
-                                lock_names(), StrikeError)
-    return lock_results(values, CORNERS[corner][1])
+def pin_figure(cell, corner, pin, attribute, folder):
+    """A number that a cell's Liberty at a corner gives on one pin."""
+    path = Path(folder) / corner / f"{cell}.lib"
+    try:
+        found = liberty_view.parse(path.read_text())
+    except (OSError, liberty_view.LibertyError) as error:
+        raise StrikeError(f"cannot read {path}: {error}") from None
+    values = [each[2].get(attribute) for group in liberty_view.children(found, "cell", cell)
+              for each in liberty_view.children(group, "pin", pin)]
+    if len(values) != 1 or values[0] is None:
+        raise StrikeError(f"{path}: no {attribute} on pin {pin} of {cell}")
+    try:
+        return float(values[0])
+    except (ValueError, TypeError):
+        raise StrikeError(f"{path}: {attribute} of pin {pin} is {values[0]!r}, not a number") from None
 
 
-def check_peaks(rows, vdd, tolerance=PEAK_TOLERANCE):
-    """The peak must come close to the level at which the strike's peak current, held steady, puts the node.
+def axis(cell):
+    """The cell's output load axis in fF, from the characterisation settings."""
+    try:
+        return [load * 1e15 for load in characterise.loads(characterise.settings(), cell)]
+    except characterise.CharacteriseError as error:
+        raise StrikeError(str(error)) from None
 
-    The strike's peak lasts only tens of picoseconds, so the node falls short
-    of that level and never passes it. The excursion is measured from the
-    node's level before the strike, and 25 % still catches a factor of 2 or a
-    swapped sense.
-    """
+
+def cutoff_ps(corner, netlist, kit, folder, report=print):
+    """The guard gate's cut-off at a corner, from the filter bench's own measurement."""
+    from . import filter as guard
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.sp"
+    header.write_text("\n".join(corner.header) + "\n")
+    try:
+        figures = guard.measure(guard.runner(folder, header, netlist, corner.vdd, kit), corner.vdd,
+                                lambda text: report(f"{corner.name} cut-off: {text}"))
+    except guard.FilterError as error:
+        raise StrikeError(f"cut-off of {GUARD} at {corner.name}: {error}") from None
+    return figures["cutoff_ps"]
+
+
+# the study
+
+def netlists(cells, folder=EXTRACTED):
+    """The extracted netlist of every cell that the study needs, the guard gate and the lock's flip-flop among them."""
+    folder = Path(folder)
+    wanted = list(dict.fromkeys([*cells, GUARD, LOAD]))
+    paths = {cell: folder / f"{cell}.spice" for cell in wanted}
+    missing = [cell for cell, path in paths.items() if not path.is_file()]
+    if missing:
+        raise StrikeError("no extracted netlist for " + ", ".join(f"{cell} ({paths[cell]})" for cell in missing)
+                          + f"; make it with {EXTRACT} {' '.join(missing)}")
+    return paths
+
+
+def limit_of(study, driver, bound, report):
+    """A driver's limit at the study's corner, the widest case there, and the widest at OVER times it."""
+    begun = time.monotonic()
+    cases = study.cases(driver)
+    load_axis = axis(driver.cell)
+    found = search(study, cases, load_axis, bound, report=report)
+    over = None
+    if found["widest"] is not None and OVER * found["limit_ff"] <= load_axis[-1]:
+        chosen = next(case for case in cases if case.name == found["widest"]["case"])
+        over = study.run(chosen, OVER * found["limit_ff"])
+    report(f"{study.corner.name} {driver.cell}: limit {found['limit_ff']:.4g} fF of {load_axis[-1]:g} fF, "
+           f"{len(cases)} cases ({time.monotonic() - begun:.0f} s)")
+    return {"cell": driver.cell, "axis_ff": load_axis[-1], "cases": len(cases), "over": over, **found}
+
+
+def stepped_cases(study, chosen, load_ff):
+    """Strikes on the output of each chosen inverter at 1000 and twice the charge."""
+    single, doubled = [], []
+    for driver in chosen:
+        cases = [case for case in study.cases(driver) if case.net == driver.output]
+        single += study.pool.map(lambda case: study.run(case, load_ff * driver.entry.drive), cases)
+        doubled += study.pool.map(lambda case: study.run(case, load_ff * driver.entry.drive, 2 * CHARGE_FC), cases)
+    return charge_steps(single, doubled)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def study(cells, paths, out, kit, workers, report=print):
+    """Limits of every named cell at every corner, with the checks and figures of the report."""
+    netlist = paths.__getitem__
+    results, cutoffs, steps, locks, cost, passed = {}, {}, {}, {}, {}, {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        for name in CORNERS:
+            begun = time.monotonic()
+            used = children_cpu()
+            corner = Corner.of(name, kit)
+            runs = Study(corner, netlist, kit, Path(out) / name, pool)
+            cutoffs[name] = cutoff_ps(corner, paths[GUARD], kit, Path(out) / name / "cutoff", report)
+            bound = bound_ps(cutoffs[name])
+            report(f"{name}: cut-off {cutoffs[name]:.0f} ps, widths bound to {bound:.0f} ps")
+            chosen = drivers(cells, netlist)
+            with ThreadPoolExecutor(max_workers=len(chosen)) as coordinators:
+                found = list(coordinators.map(lambda driver: limit_of(runs, driver, bound, report), chosen))
+            results[name] = {row["cell"]: row for row in found}
+            if {FIRST, *STAGES} <= set(results[name]):
+                limits = {cell: row["limit_ff"] for cell, row in results[name].items()}
+                pins = {stage: pin_figure(stage, name, "A", "capacitance", LIBERTY) for stage in STAGES}
+                passed[name] = chains(runs, limits, pins, report)
+            inverters = [driver for driver in chosen if driver.entry.row == "inverter"]
+            if name == "tt" and inverters:
+                steps = stepped_cases(runs, inverters, 12.0)
+            locks[name] = lock_run(name, paths[LOAD], Path(out) / name / "lock", kit)
+            cost[name] = (runs.runs, children_cpu() - used, time.monotonic() - begun)
+    return results, cutoffs, steps, locks, cost, passed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gridtmrgen.benches.strike")
+    parser.add_argument("cells", nargs="*", default=list(OUTPUT_CELLS))
+    parser.add_argument("--extracted", default=str(EXTRACTED))
+    parser.add_argument("--out", default="build/strike")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
+    args = parser.parse_args(argv)
+
+    def report(text):
+        print(f"strike: {text}", flush=True)
+
+    try:
+        paths = netlists(args.cells, args.extracted)
+        results, cutoffs, steps, locks, cost, passed = study(args.cells, paths, args.out, pdk(), args.workers, report)
+        limits = {cell: {name: results[name][cell]["limit_ff"] for name in results} for cell in args.cells}
+        if set(args.cells) != set(OUTPUT_CELLS):
+            report(f"only {', '.join(args.cells)} were run, so {args.limits} is left as it is")
+        else:
+            write_limits(limits, args.limits)
+        write_report(results, cutoffs, steps, locks, cost, passed, args.report)
+    except (StrikeError, library.CellError) as error:
+        print(f"strike: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def upsets(rows):
+    """Struck nets that flipped a stored value, each with the states where they did."""
+    found = {}
     for row in rows:
-        if row["held_v"] is None:
-            continue
-        start = row["rest_v"]
-        held = row["held_v"] - start
-        reached = row["peak_v"] - start
-        if held == 0 or reached / held > 1 + 1e-3 or reached / held < 1 - tolerance:
-            raise StrikeError(f"{row['case']}: peak {row['peak_v']:.2f} V against {row['held_v']:.2f} V with the "
-                              f"peak current held, outside {tolerance:.0%}")
+        if row["upset"]:
+            found.setdefault(row["net"], []).append(row["state"])
+    return found
 
 
-def run(corner, case, netlist, probe_text, folder, kit, charge_fc=CHARGE_FC, wire_ff=0.0, with_held=True):
-    vdd = CORNERS[corner][1]
-    netlist = Path(netlist).resolve()
-    values, _ = runner.simulate(deck(corner, case, netlist, probe_text, kit, charge_fc, wire_ff=wire_ff), folder, kit,
-                                names(case), StrikeError)
-    held = held_deck(corner, case, netlist, probe_text, kit, charge_fc, wire_ff=wire_ff) if with_held else None
-    if held is not None:
-        values |= runner.simulate(held, Path(folder) / "held", kit, ["held"], StrikeError)[0]
-    check_rest(values, case, vdd)
-    return result(values, vdd, case)
-
-
-def report(all_rows, steps, locks, drivers, path, loads, pins):
+def write_report(results, cutoffs, steps, locks, cost, passed, path):
     hand = TAU_FALL_PS * math.log(2)
+    corners = list(results)
+    cells = list(next(iter(results.values())))
     lines = [
         "<!-- Generated by gridtmrgen (gridtmrgen/benches/strike.py) with make strike. Do not edit. -->",
         "# Strike width study",
         "",
-        "The guard delay of the TMR cells must exceed the widest transient that one 1000 fC strike can",
-        "put on a CK or D net. This study drives such a net with each library cell that can sit upstream",
-        "of it, strikes the cell on each net that can move its output, and measures how long the driven",
-        "net stays past VDD/2. The net carries the heaviest load that the driving cell's Liberty allows",
-        "at the corner (its max_capacitance): the CK or D pins of three hvdff_x1 and a capacitor to",
-        "ground for the rest. Every cell but the transistor-level inverters and buffer comes from its",
-        "extracted netlist (`signoff extract`). The strike is an ideal current source between the",
-        "struck net and a rail",
-        "that pulls the net away from its level, a double exponential with 5 ps rise and 150 ps fall",
-        f"time constants and a peak of {peak_current_ma(CHARGE_FC):.1f} mA. Every figure below comes from one run",
-        "of `make strike`, which you rerun after any change to these cells.",
+        "A TMR cell is hard only if no strike upstream of its D or CK pin leaves a transient that its guard",
+        "gates pass. The width of such a transient grows with the load on the struck net, so every output of",
+        "the library has a max_capacitance: the largest load at which the widest",
+        f"{CHARGE_FC:g} fC transient of that cell stays at least {MARGIN:.0%} under the guard gate's cut-off at the",
+        "same corner. STA and OpenROAD's repair_design then keep every legal net inside it. This study finds",
+        "the limits and writes them to `views/max_capacitance.toml`, from which the Liberty writer takes",
+        "max_capacitance. The strike_margin bench of signoff strikes every output again at its Liberty limit",
+        "on every build. Every figure below comes from one run of `make strike`, which you rerun after any",
+        "change to a cell's layout or to the guard gate, and then `make liberty`.",
         "",
-        "## Widest transients",
+        "## Limits",
         "",
-        "| corner | load | net | width ps | driver | state | struck net |",
-        "|---|---|---|---|---|---|---|",
+        "The margin is the share by which the widest transient at the limit lies under the cut-off. The last",
+        f"column gives the widest case again at {OVER:g} times the limit, where that lies inside the table, and",
+        "it must pass the bound. An output whose widest transient stays within the bound at the end of its",
+        "load axis takes the axis end as its limit.",
+        "",
+        "| cell | corner | load axis fF | max_capacitance fF | widest case at the limit | width ps | margin | "
+        f"width at {OVER:g} times ps |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for load, chosen in (("heaviest", all_rows), ("three pins", pins)):
-        for corner, rows in chosen.items():
-            for net in NETS:
-                row = widest(rows, net)
-                lines.append(f"| {corner} | {load} | {NETS[net]} | {row['width_ps']:.0f} | {row['driver']} | "
-                             f"{row['state']} | {row['node']} |")
-    for corner, rows in all_rows.items():
-        row = widest(rows)
-        heaviest = loads[corner][0][row["driver"]]
-        lines += ["", f"The widest transient at {corner} over all cells is {row['width_ps']:.0f} ps, from "
-                      f"{row['driver']} in state {row['state']} struck on {row['node']} (on {NETS[row['net']]}, "
-                      f"{heaviest:g} fF). The guard delay at {corner} must exceed it."]
-    ran = {driver.name for driver in drivers}
-    left_out = [driver.name for driver in DRIVERS if driver.name not in ran]
-    if left_out:
-        lines += ["", f"This run left out {', '.join(left_out)}, so these figures do not cover it."]
+    for cell in cells:
+        for corner in corners:
+            row = results[corner][cell]
+            top = row["widest"]
+            case = f"{top['state']}, {top['net']}" if top else "all masked"
+            width = f"{top['width_ps']:.0f}" if top else ""
+            margin = f"{1 - top['width_ps'] / cutoffs[corner]:.1%}" if top else ""
+            over = row["over"]
+            beyond = "outside the table" if over is None else (
+                "masked" if over["width_ps"] is None else f"{over['width_ps']:.0f}")
+            lines.append(f"| {cell} | {corner} | {row['axis_ff']:g} | {row['limit_ff']:.4g} | {case} | {width} | "
+                         f"{margin} | {beyond} |")
     lines += [
         "",
-        "## Loads",
+        "The cut-off is the narrower of the two polarities, bisected on the extracted hvggf_x1 as the ggf",
+        "bench does it.",
         "",
-        "A model of no library cell (inv_x2) takes the largest max_capacitance of the others.",
+        "| corner | cut-off ps | bound ps |",
+        "|---|---|---|",
+        *(f"| {corner} | {cutoffs[corner]:.0f} | {bound_ps(cutoffs[corner]):.0f} |" for corner in corners),
         "",
-        "| driver | " + " | ".join(f"load {corner} fF | wire {corner} fF, CK / D" for corner in loads) + " |",
-        "|---|" + "---|---|" * len(loads),
+        "## Strikes",
+        "",
+        "Each cell comes from its extracted netlist and drives a capacitor to ground on its output. The",
+        "strike is an ideal current source between the struck net and the rail that pulls the net away",
+        "from the level it rests at, a double exponential with 5 ps rise and 150 ps fall time constants",
+        f"and a peak of {peak_current_ma(CHARGE_FC):.2f} mA. Nothing clamps it at a junction, so it drives nets",
+        f"far past the rails and the widths err long. It comes {STRIKE_NS:g} ns into a run of {STOP_NS:g} ns with a",
+        f"largest step of {STEP_PS:g} ps, which `tests/test_strike_step.py` compares with 5 ps on nine cases.",
+        "",
+        "A logic cell is struck in every input vector, hvdff_x1 in the eight states of D, CK and its stored",
+        "value, and each TMR cell in the eight values that its copies store, with CK low and D opposite",
+        "voted Q. Each state starts from the node voltages that a run with the stored nets pinned left,",
+        "which must hold the output at its rail and each stored net on its side. Every net of a cell but",
+        "the rails and inputs is struck. In the TMR cells these are the nets outside the copies, Q and the",
+        "voter's. A copy's output there is the node that its flip-flop's keeper reads, so a strike on it",
+        "flips the copy, which is an upset and not a transient.",
+        "",
+        "A strike is masked where the output stays on its side of VDD/2, and leaves a width where the",
+        "output crosses VDD/2 and returns. Where a stored net is still flipped when the run ends, the",
+        "strike is an upset of that cell. Upsets are the SEU sweep's cases and set no limit. An output",
+        "still away from its rail with every stored net in place stops the study, since the run was too",
+        "short to decide.",
+        "",
+        "| cell | corner | cases | masked | widths | upsets | widest at the axis end ps | its case |",
+        "|---|---|---|---|---|---|---|---|",
     ]
-    for driver in drivers:
-        cells = [driver.name]
-        for corner, (heaviest, wire) in loads.items():
-            cells += [f"{heaviest[driver.name]:g}",
-                      " / ".join(f"{wire[(net, driver.name)]:.1f}" for net in NETS)]
-        lines.append("| " + " | ".join(cells) + " |")
+    for cell in cells:
+        for corner in corners:
+            first = results[corner][cell]["first"]
+            top = widest(first)
+            counts = (sum(each["width_ps"] is None and not each["upset"] for each in first),
+                      sum(each["width_ps"] is not None for each in first), sum(each["upset"] for each in first))
+            lines.append(f"| {cell} | {corner} | {len(first)} | {counts[0]} | {counts[1]} | {counts[2]} | "
+                         + (f"{top['width_ps']:.0f} | {top['state']}, {top['net']} |" if top else " | |"))
+    found = [(cell, corner, net, states) for cell in cells for corner in corners
+             for net, states in upsets(results[corner][cell]["first"]).items()]
+    lines += ["", "Upsets at the axis end, by struck net and the states in which it flipped the cell:", ""]
+    if found:
+        lines += ["| cell | corner | struck net | states |", "|---|---|---|---|"]
+        lines += [f"| {cell} | {corner} | {net} | {', '.join(states)} |" for cell, corner, net, states in found]
+    else:
+        lines.append("None.")
+    if passed:
+        lines += [
+            "",
+            "## Through a stage",
+            "",
+            f"A stage loaded to its own limit passes on a transient that arrives at its input, and its rise and",
+            "fall delays differ at that load, so the transient leaves it wider or narrower. Here each inverter",
+            f"and buffer is driven by {FIRST} loaded to {FIRST}'s limit (less the stage's input pin), the output",
+            f"of {FIRST} is struck with its input A low and high, and the stage is loaded to its own limit.",
+            "",
+            "| corner | stage | A | width between the cells ps | width out of the stage ps | margin |",
+            "|---|---|---|---|---|---|",
+        ]
+        for corner, rows in passed.items():
+            for row in rows:
+                widths = [f"{width:.0f}" if width is not None else "masked" for width in (row["middle_ps"],
+                                                                                          row["width_ps"])]
+                margin = "" if row["width_ps"] is None else f"{1 - row['width_ps'] / cutoffs[corner]:.1%}"
+                lines.append(f"| {corner} | {row['stage']} | {row['level']} | {widths[0]} | {widths[1]} | {margin} |")
+        lines += ["", "A margin under 10 % here is a transient that a legal net passes to a guarded pin wider than",
+                  "the limits allow (row strike_margin_through_stage)."]
     lines += [
         "",
-        "## Drivers",
+        "## Charge step",
         "",
-        "| driver | netlist | states | struck nets |",
-        "|---|---|---|---|",
-    ]
-    for driver in drivers:
-        source = "extracted" if driver.cell else "transistor level"
-        if driver.stands_for:
-            source += f", stands for {driver.stands_for}"
-        states = ", ".join(state.name for state in driver.states)
-        struck = ", ".join(dict.fromkeys(net for state in driver.states for net in state.struck))
-        lines.append(f"| {driver.name} | {source} | {states} | {struck} |")
-    lines += [
+        f"Twice the charge must widen a transient on an inverter's output by 150 ps times ln 2 ({hand:.0f} ps)",
+        f"within {STEP_TOLERANCE:.0%}, because the output returns once the strike's tail falls below the current of",
+        "the one device that restores it. The run strikes each inverter's output at tt with 12 fF a finger",
+        "of drive.",
         "",
-        "The inverters inv_x1, inv_x2 and inv_x4 have 1, 2 and 4 fingers of 0.76 um. Each is struck on",
-        "its output, held high (input 0) and low (input 1). buf_x2 is an inv_x1 into an inv_x2, struck",
-        "on the net between the two (mid) with input A at 0 and at 1.",
-        "",
-        "The state of hvmaj3_x1 is its inputs A, B and C. In each of the eight states the output Y and",
-        "the state node out are struck, and so are the two inner nets that a conducting device joins to",
-        "out (x or px through the C devices, n1 or p1 through the A devices). An inner net that an off",
-        "device cuts from out is not struck, because a strike that pulls it away from its own level",
-        "leaves that device off.",
-        "",
-        "hvggf_x1 holds A at 0 or 1 from the start of the run, so its delay line and C-element have",
-        "settled. Its state node c and its output Y are struck, together with the stack nets that one",
-        "device joins to c (cp and cpx with A at 0, cn and cx with A at 1) and the line nets ai and ad.",
-        "",
-        "The state of hvtmrdff_x1 is the value stored in each of its three copies (q0, q1, q2), set as",
-        "an initial condition on each copy's Q, with CK low and D opposite voted Q. A state in which one",
-        "copy differs is the one that a configuration bit waits in after an upset until it is",
-        "rewritten. The voter's state node (xvote_out) is struck in all eight states. Q is struck where",
-        "the copies agree, because the voter's output inverter restores it alike in every state. The",
-        "voter's inner nets are struck in hvmaj3_x1, which is the same cell.",
-        "",
-        "## Checks",
-        "",
-        "You can trust a width only if the cell sat in its state when the strike came, so at that",
-        f"instant the driven net must lie within {REST_TOLERANCE:.0%} of VDD of its rail, and the state node,",
-        "the line nets and every inner net that is not struck because it is cut off must lie on their",
-        "stated side of VDD/2. A strike on a state node or on an output must take the driven net past",
-        "VDD/2. A strike on another net may leave it on its side, and the results then give masked",
-        "with the farthest voltage that the driven net reached.",
-        "",
-        "The peak is the farthest voltage of the struck net. A second run ramps the strike's peak",
-        "current up on the same net over 1 ns and holds it, which gives the held level. Measured from",
-        "the net's level before the strike, the peak must reach at least",
-        f"{1 - PEAK_TOLERANCE:.0%} of the held excursion and never pass it. The check",
-        "is not made on the inner nets of hvggf_x1. Its keeper takes its gate from Y, so a strike on c",
-        "or on a stack net switches the keeper and there is no single steady level to hold. ai drives",
-        "the gates of the whole delay line and ad is restored through its stacks, so both settle too",
-        "slowly for the peak to approach a held level.",
-        "",
-        "The step is the extra width that 2000 fC gives at tt, taken on the three pins alone, against",
-        "1000 fC on the same load. It must lie within",
-        f"{STEP_TOLERANCE:.0%} of 150 ps times ln 2 ({hand:.0f} ps), because the net returns when the strike's tail",
-        "falls below the current of its restoring device. That holds where one device restores the",
-        "struck net and the strike does not move its gate, which are the inverter outputs, mid of",
-        "buf_x2 and the outputs Y of hvmaj3_x1 and Q of hvtmrdff_x1. Elsewhere the net returns through",
-        "two devices in series, through a pass device from another net, or with the keeper switched,",
-        "and the 2000 fC run is not made. At the heaviest load the net's own recharge adds to the step,",
-        "so the step is not taken there.",
-        "",
-        "No inner net of hvmaj3_x1 may leave a wider transient than out in the same state, which is",
-        "what allows hvtmrdff_x1 to be struck on its voter's out alone.",
-        "",
-        "## Results",
-        "",
-        "Widths and steps are in ps, peaks and held levels in V. A plain current source drives a net",
-        "far past the rails, which the peaks show, so the widths err long. The widths are given at the",
-        "heaviest load and on the three pins alone, the peaks and held levels on the three pins.",
-        "",
-        "| net | driver | state | struck net | width tt | width ss | width tt, pins | width ss, pins | "
-        "peak tt | peak ss | held tt | held ss | step |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    runs = {**{corner: rows for corner, rows in all_rows.items()},
-            **{f"{corner} pins": rows for corner, rows in pins.items()}}
-    by_run = {name: {row["case"]: row for row in rows} for name, rows in runs.items()}
-    first = next(iter(all_rows))
-    for row in all_rows[first]:
-        found = [by_run[name][row["case"]] for name in runs]
-        light = [by_run[f"{corner} pins"][row["case"]] for corner in pins]
-        cells = [NETS[row["net"]], row["driver"], row["state"], row["node"]]
-        cells += ["masked, " + f"{each['swing_v']:.2f}" if each["width_ps"] is None else f"{each['width_ps']:.0f}"
-                  for each in found]
-        cells += [f"{each['peak_v']:.2f}" for each in light]
-        cells += ["" if each["held_v"] is None else f"{each['held_v']:.2f}" for each in light]
-        cells.append(f"{steps[row['case']]:.0f}" if row["case"] in steps else "")
-        lines.append("| " + " | ".join(cells) + " |")
-    lines += [
+        "| case | step ps |",
+        "|---|---|",
+        *(f"| {case} | {step:.0f} |" for case, step in steps.items()),
         "",
         "## Lock bit",
         "",
-        "Three hvdff_x1 share one strobe net, as the plain lock bit of the plan does. A 1 is",
-        "written at 1 ns, D falls to 0 at 3 ns, and one 1000 fC strike pushes the idle-low",
-        "strobe up at 5 ns. The table gives the copies that hold 0 at 8 ns. Each copy must",
-        "hold the written 1 before the strike. A second run at tt with 10 fC, whose peak current",
-        "lies below every driver's, must flip no copy.",
+        "Three hvdff_x1 share one strobe net, as a lock bit without guard gates would. A 1 is written at",
+        "1 ns, D falls to 0 at 3 ns, and one 1000 fC strike pushes the idle-low strobe up at 5 ns. The table",
+        "gives the copies that hold 0 at 8 ns, behind a strobe driven by an inverter of one, two and four",
+        "fingers.",
         "",
         "| corner | driver | copies flipped |",
         "|---|---|---|",
@@ -802,73 +1117,11 @@ def report(all_rows, steps, locks, drivers, path, loads, pins):
     for corner, flipped in locks.items():
         for drive, count in flipped.items():
             lines.append(f"| {corner} | x{drive} | {count} of 3 |")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def study(drivers, load, out, doc):
-    paths = netlists(drivers, load)
-    probes = {driver.name: probe(driver, *driver_text(driver, paths)) for driver in drivers}
-    kit = pdk()
-    loads = {corner: wires(drivers, corner) for corner in CORNERS}
-
-    # give every simulation a folder and an ngspice process of its own
-    jobs = {}
-    for run_name, (corner, charge, heaviest) in RUNS.items():
-        for case in every_case(drivers):
-            if charge == CHARGE_FC or case.stepped:
-                wire = loads[corner][1][(case.net, case.driver.name)] if heaviest else 0.0
-                jobs[("width", run_name, case.name)] = (
-                    run, corner, case, paths[LOAD], probes[case.driver.name], out / run_name / case.name, kit, charge,
-                    wire, not heaviest)
-    for corner in CORNERS:
-        jobs[("lock", corner)] = (lock_run, corner, paths[LOAD], out / f"lock_{corner}", kit, CHARGE_FC)
-    jobs[("lock", "tt_10fC")] = (lock_run, "tt", paths[LOAD], out / "lock_tt_10fC", kit, 10.0)
-
-    # run them on one worker a core that this process may use, the largest driver first
-    size = {key: len(job[4]) if key[0] == "width" else 0 for key, job in jobs.items()}
-    done = {}
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        futures = {pool.submit(jobs[key][0], *jobs[key][1:]): key for key in sorted(jobs, key=size.get, reverse=True)}
-        try:
-            for future in as_completed(futures):
-                key = futures[future]
-                try:
-                    done[key] = future.result()
-                except StrikeError as error:
-                    raise StrikeError(f"{' '.join(key)}: {error}") from None
-                print(f"strike: {' '.join(key)} done ({len(done)} of {len(jobs)})", flush=True)
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-
-    # collect the results in table order, check them and write the report
-    all_rows = {run_name: [done[key] for key in jobs if key[:2] == ("width", run_name)] for run_name in RUNS}
-    steps = charge_steps(all_rows["tt_pins"], all_rows["tt_pins_2000fC"])
-    for corner in CORNERS:
-        check_peaks(all_rows[PINS[corner]], CORNERS[corner][1])
-        check_bound(all_rows[corner])
-        check_bound(all_rows[PINS[corner]])
-    small = done[("lock", "tt_10fC")]
-    if any(small.values()):
-        raise StrikeError(f"10 fC flipped lock copies {small}; its peak current is below every driver's")
-    locks = {corner: done[("lock", corner)] for corner in CORNERS}
-    widths = {corner: all_rows[corner] for corner in CORNERS}
-    pins = {corner: all_rows[PINS[corner]] for corner in CORNERS}
-    report(widths, steps, locks, drivers, doc, loads, pins)
-    return widths
-
-
-def main(argv=None, drivers=DRIVERS):
-    argv = sys.argv[1:] if argv is None else argv
-    load = Path(argv[0] if argv else f"build/extracted/{LOAD}.spice")
-    try:
-        study(drivers, load, Path("build/strike"), Path("doc/studies/strike_width.md"))
-    except StrikeError as error:
-        print(f"strike: {error}", file=sys.stderr)
-        return 1
-    return 0
+    lines += ["", "## Cost", "", "The CPU time is that of every ngspice run, the guard gate's cut-off and the lock bit",
+              "included.", "", "| corner | strike runs | CPU s | wall s |", "|---|---|---|---|"]
+    lines += [f"| {corner} | {runs} | {cpu:.0f} | {wall:.0f} |" for corner, (runs, cpu, wall) in cost.items()]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -59,6 +59,11 @@ def model(cell):
     return None
 
 
+def loads(setup, cell):
+    """The cell's output load axis: the settings' axis, which an x1 output ends, times the cell's drive."""
+    return [load * library.cell(cell).drive for load in setup["loads"]]
+
+
 def plain_flop(cell):
     """The flip-flop whose constraints a composed flip-flop's copies take."""
     return library.cell(cell).subcells["flop"]
@@ -293,12 +298,13 @@ def flop_delay(task, context):
     timing = setup["timing"][cell]
     length = slew / (HIGH - LOW)
     slot = length + timing["settle"][corner.name]
-    loads = [setup["loads"][slew_at]] if flop.composed else setup["loads"]
+    axis = loads(setup, cell)
+    axis = [axis[slew_at]] if flop.composed else axis
     events = [START_NS * 1e-9 + length + k * slot for k in range(len(FLOP_SLOTS))]
     stop = events[-1] + slot
 
     circuit, measures, wanted, initial = [], [], [], {}
-    for u, load in enumerate(loads):
+    for u, load in enumerate(axis):
         dut = f"xdut{u}"
         levels = {"D": [], "CK": []}
         for at, (pin, level) in zip(events, FLOP_SLOTS):
@@ -351,7 +357,7 @@ def flop_delay(task, context):
     values = simulate(folder, text, context["kit"], wanted)
 
     found = []
-    for u, load in enumerate(loads):
+    for u, load in enumerate(axis):
         settled(values[f"q{u}_start"], 0, vdd, f"{cell} Q before the first clock edge")
         for k, after in enumerate(Q_AFTER):
             settled(values[f"q{u}_{k}"], after, vdd, f"{cell} Q at the end of slot {k} ({folder})")
@@ -418,7 +424,7 @@ def logic_delay(task, context):
         raise CharacteriseError(f"{cell}: {logic.output} never follows {pin}")
 
     circuit, measures, wanted, duts = [], [], [], []
-    for (state, sense), load in itertools.product(sides, setup["loads"]):
+    for (state, sense), load in itertools.product(sides, loads(setup, cell)):
         u = len(duts)
         duts.append((state, sense, load))
         nodes = []
@@ -772,7 +778,7 @@ def assemble_logic(cell, corner, setup, results):
             worst = []
             for row in rows:
                 line = []
-                for load in setup["loads"]:
+                for load in loads(setup, cell):
                     line.append(max((one for one in row if one["load"] == load), key=lambda one: one["delay"][edge]))
                 worst.append(line)
             arc[f"cell_{edge}"] = table(worst, lambda one: one["delay"][edge])
@@ -782,7 +788,7 @@ def assemble_logic(cell, corner, setup, results):
 
         # pin charge at the middle slew and the lightest load
         middle = rows[len(slews) // 2]
-        light = [one for one in middle if one["load"] == setup["loads"][0]]
+        light = [one for one in middle if one["load"] == loads(setup, cell)[0]]
         pins[pin] = {edge: max(one["capacitance"][edge] for one in light) for edge in ("rise", "fall")}
     return {"function": logic.function, "output": logic.output, "inputs": list(logic.inputs), "arcs": arcs,
             "capacitance": pins}
@@ -810,7 +816,7 @@ def bilinear(axis, grid, x, y):
 
 def assemble_flop(cell, corner, setup, results, plain):
     flop = model(cell)
-    slews, loads = setup["slews"], setup["loads"]
+    slews, axis = setup["slews"], loads(setup, cell)
     rows = [results[("delay", (i,))] for i in range(len(slews))]
     middle = rows[len(slews) // 2][0]
     found = {
@@ -831,10 +837,10 @@ def assemble_flop(cell, corner, setup, results, plain):
         diagonal = [row[0] for row in rows]
         for edge in ("rise", "fall"):
             arc[f"cell_{edge}"] = [[diagonal[i]["to_voter"][edge] + diagonal[j]["voter"][edge]
-                                    for j in range(len(loads))] for i in range(len(slews))]
-            arc[f"{edge}_transition"] = [[diagonal[j]["slew"][edge] for j in range(len(loads))]
+                                    for j in range(len(axis))] for i in range(len(slews))]
+            arc[f"{edge}_transition"] = [[diagonal[j]["slew"][edge] for j in range(len(axis))]
                                          for _ in range(len(slews))]
-            arc[f"{edge}_power"] = [[diagonal[i]["energy"][edge] for _ in range(len(loads))]
+            arc[f"{edge}_power"] = [[diagonal[i]["energy"][edge] for _ in range(len(axis))]
                                     for i in range(len(slews))]
         found["constraints"], found["copies"] = compose_constraints(cell, setup, diagonal, plain)
     found["arcs"] = [arc]
@@ -895,7 +901,7 @@ def inputs(cell, extracted=EXTRACTED, kit=None):
 
 def assemble(cell, corner, setup, results, plain=None):
     entry = model(cell)
-    found = {"cell": cell, "corner": vars(corner), "slews": setup["slews"], "loads": setup["loads"],
+    found = {"cell": cell, "corner": vars(corner), "slews": setup["slews"], "loads": loads(setup, cell),
              "constraint_slews": setup["constraint_slews"], "leakage": results.get(("leakage", ()), [])}
     if isinstance(entry, Flop):
         found["kind"] = "flop"

@@ -9,8 +9,8 @@ module hvbuf_x2 (A, Y);
   assign Y = A;
 
   specify
-    // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
-    (A +=> Y) = (0.190, 0.252);
+    // tt Liberty: delays at an input slew of 0.25 ns and a load of 24 fF
+    (A +=> Y) = (0.252, 0.286);
   endspecify
 endmodule
 `endcelldefine

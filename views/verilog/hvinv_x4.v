@@ -9,8 +9,8 @@ module hvinv_x4 (A, Y);
   assign Y = !A;
 
   specify
-    // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
-    (A -=> Y) = (0.134, 0.034);
+    // tt Liberty: delays at an input slew of 0.25 ns and a load of 48 fF
+    (A -=> Y) = (0.235, 0.108);
   endspecify
 endmodule
 `endcelldefine

@@ -58,6 +58,7 @@ views with a fresh build.
 | hvinv_x1 | A, Y | Y = !A, one finger | 3 | drawn |
 | hvinv_x4 | A, Y | Y = !A, four fingers | 8 | drawn |
 | hvbuf_x2 | A, Y | Y = A, one finger into two | 7 | drawn |
+| hvbuf_x4 | A, Y | Y = A, one finger into four | 10 | drawn |
 | hvtiehi | Y | constant 1 | 3 | drawn |
 | hvtielo | Y | constant 0 | 3 | drawn |
 | hvfill_1, hvfill_2, hvfill_4 | VDD, VSS | rails, wells and ThickGateOx only | 1, 2, 4 | drawn |
@@ -67,7 +68,8 @@ Widths come from `build/report/generator.md`, which also gives each cell's
 device and net count and says which tool drew it.
 
 The row cells use fingers of the one device width of the template (0.76 um),
-so drive grows with width. For comparison, the kit's thin-oxide sg13g2_inv_1
+so drive grows with width. hvbuf_x4 drives strobe and clock nets into several
+TMR pins, and hvbuf_x2 or hvinv_x4 one TMR pin. For comparison, the kit's thin-oxide sg13g2_inv_1
 is 3 sites and sg13g2_buf_2 5 sites wide on its 3.78 um row. The tie cells hold
 the gate of their output device through a diode-connected device of the other
 type, so no gate connects to a rail. The fill cells carry the row's NWell
@@ -139,6 +141,7 @@ tie of its well than the rule file allows.
 | abstract (LEF) | `views/lef/CELL.lef`, site in `views/lef/hv33_site.lef` | `build/lef` |
 | functional model (Verilog) with typical specify delays | `views/verilog/CELL.v` | `build/verilog` |
 | timing and power (Liberty) | `views/liberty/CORNER/CELL.lib` | `build/liberty` |
+| max_capacitance of every output | `views/max_capacitance.toml` | `make strike` |
 | generator report | not committed | `build/report/generator.md` |
 
 The schematic is written from the cell's own netlist in
@@ -164,7 +167,7 @@ run to some cells.
 
 | figure | method |
 |---|---|
-| delay and output slew | one deck per arc and input slew, one DUT per load; 5 slews (0.04 to 2 ns, 20 to 80 %) by 5 loads (1 to 75 fF), delays at 50 % |
+| delay and output slew | one deck per arc and input slew, one DUT per load; 5 slews (0.04 to 2 ns, 20 to 80 %) by 5 loads (1 to 75 fF on an x1 output, times the drive of the cell's output stage: 150 fF for hvbuf_x2, 300 fF for hvinv_x4 and hvbuf_x4), delays at 50 % |
 | voter arcs | every side state that lets the input through, the slowest taken at each point |
 | pin capacitance | input charge over the swing at 0.25 ns and the lightest load |
 | internal energy | supply charge times VDD, less the load's C V^2 where the output rises |
@@ -205,6 +208,15 @@ as the test printed them on the committed Liberty):
 | fall delay of hvdff_x1 from 12 to 75 fF at 0.25 ns | 287 ps | 268 ps, the added charge to VDD/2 over the output NFET's mean current (388 uA) |
 | CK rise plus fall energy of hvdff_x1 at 0.25 ns | 275 fJ | 322 fJ, C V^2 of the clock phases ckn and ckb, gates and wire |
 | leakage of hvmaj3_x1 in A&B&C | 0.7463 pW | 0.7458 pW, every device alone at the cell's operating point |
+
+The same file compares the strike width that sets max_capacitance, which
+signoff does not re-simulate: a 1000 fC strike on the Y of hvinv_x1, held high
+and loaded to its tt limit of 43.36 fF, simulated by the study's code, leaves
+1442 ps with a peak of -5.75 V. In the hand calculation the output peaks where
+the strike's tail falls to the restoring current and then recharges the load
+from the peak to VDD/2 at that current less the rest of the tail, which gives
+1553 ps at the 341 uA that a DC sweep of the cell's output over that range
+gives, averaged as the recharge weighs it.
 
 CI characterises every cell, and signoff re-simulates the Liberty of every
 cell at tt and ss. Each Liberty file records the sha256 of the netlist, the
@@ -247,6 +259,7 @@ judges the specification's rows with their figures.
 | ggf | `gridtmrgen/benches/filter.py` | cut-off of hvggf_x1 by bisection in both polarities, line and switching delays, excursion of Y at 0.9 times the cut-off, 1.1 times the cut-off passed, leakage with A at 0 and 1 | ggf_short_removed, ggf_long_passed |
 | spacing | `gridtmrgen/benches/spacing.py` | least distance between same-type diffusions of two copies, read from the GDS of each TMR cell | tmr_copy_spacing, ttmr_tight_copy_spacing, ttmr_slow_copy_spacing |
 | leakage | `gridtmrgen/benches/leakage.py` | every when-state of every characterised cell, clocked in through a transient, then held 80 ms in a deck of its own from the node voltages where the writes ended, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
+| strike_margin | `gridtmrgen/benches/margin.py` | the guard gate's cut-off, then every case of every output at its Liberty max_capacitance and the widest again at 1.25 times the limit where that lies inside the table, and hvinv_x1 at its limit struck into every inverter and buffer at its own | strike_margin, strike_limit_largest, strike_margin_through_stage |
 | offset_tight, offset_slow | `gridtmrgen/benches/offset.py` | delay from D to each copy's sampled node ds, both edges, and the offset between successive copies farthest from T | ttmr_tight_offset, ttmr_slow_offset (tt only) |
 
 `tests/test_tmr_strike.py` strikes the idle CK net of each extracted TMR cell
@@ -266,16 +279,31 @@ The offsets of the committed cells, at tt from the bench in the CI run ci8 of
 
 ## Studies
 
-`make strike` extracts the library's cells and measures how long one 1000 fC
-strike holds a CK or D net past VDD/2, loaded to the driving cell's
-max_capacitance and to three flip-flop pins alone, for every cell that can
-drive such a net: HV inverters of one, two and four fingers, a two-stage
-buffer, hvmaj3_x1, hvggf_x1 and the TMR cells, each struck on its output and
-inner nets in every state. It also strikes the shared strobe of three plain
-flip-flops, as a lock bit without guard gates would have. The results go to
-`doc/studies/strike_width.md`, and the widest sets the guard gate's cut-off.
-`doc/studies/guard_gate.md` gives the guard gate's cut-off, its margin over
-that transient and its leakage.
+`make strike` extracts the library's cells and finds, for every output, the
+largest load at which the widest transient of one 1000 fC strike stays 10 %
+under the guard gate's cut-off at the same corner. Each cell is struck on
+every net but its rails and inputs (in the TMR cells, on Q and the voter) in
+every static state, and a strike that leaves a stored value flipped is an
+upset, which sets no limit. The load is bisected on the widest case to 2 % of
+the cell's load axis. The limits go to `views/max_capacitance.toml`, from which
+`make liberty` takes every output's max_capacitance, and the study to
+`doc/studies/strike_width.md`. Run both after any change to a cell's layout or
+to the guard gate.
+
+| output | max_capacitance tt | ss |
+|---|---|---|
+| hvinv_x1, hvmaj3_x1, Q of the TMR cells | 43.36 fF | 52.73 fF |
+| hvdff_x1, hvggf_x1 | 39.84 fF | 48.05 fF |
+| hvbuf_x2 | 103.1 fF | 114.8 fF |
+| hvinv_x4, hvbuf_x4 | 300 fF (axis end) | 300 fF (axis end) |
+| hvtiehi | 30.47 fF | 30.47 fF |
+| hvtielo | 75 fF (axis end) | 75 fF (axis end) |
+
+The figures are those of run s28 (`doc/budget.md`). A strike that hvinv_x1
+at its limit passes through a buffer or inverter loaded to its own limit can
+still leave more than the cut-off (1964 ps through hvbuf_x4 at tt), which the
+row strike_margin_through_stage shows and the pending list holds.
+`doc/studies/guard_gate.md` gives the guard gate's cut-off and its leakage.
 
 `make blockstrike` builds cfgreg8's strobe path and lock bit from the
 extracted cells as `block/cfgreg8.v` connects them, with the other registers'
@@ -318,8 +346,8 @@ positive.
 |---|---|
 | die | 213.12 x 94.08 um |
 | core | 14 rows of 420 sites, 201.6 x 82.32 um |
-| instances | 89 cells, 28 hvtap and 598 hvfill |
-| utilisation | 61.7 % |
+| instances | 99 cells, 28 hvtap and 579 hvfill |
+| utilisation | 62.0 % |
 | least spacing of the lock copies | 18.735 um (spacing bench) |
 | flow wall time | 129 s on 2 cores (`taskset -c 6,7 make block`) |
 

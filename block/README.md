@@ -24,9 +24,17 @@ netlist, and the flow places it as written.
 
 Each bit's next value is `(d & !locked) | (q & locked)`, made from three
 hvmaj3_x1 (two used as AND with a tied-low input, one as OR with a tied-high
-input). The strobe enters through one hvggf_x1 and an hvbuf_x2, then two
-levels of hvinv_x4. Every register has a clock inverter of its own, because a
-TMR cell's CK pin is about 62 fF and every driver's max_capacitance is 75 fF.
+input), and an hvbuf_x2 drives it into the register's D pin. The strobe
+enters through one hvggf_x1 and an hvbuf_x4, then two levels of hvinv_x4, and
+every register has a clock inverter of its own.
+
+Every output's max_capacitance keeps a strike on its net under the guard
+gates' cut-off (the Strike width study), so no x1 output drives a TMR pin,
+whose D pin is 65 to 70 fF and CK pin about 62 fF. An hvbuf_x2 (103.1 fF at tt)
+drives each D pin, and an hvinv_x4 (300 fF) each CK pin. The voted lock's
+inverter into the four lower bits' hold gates is an hvinv_x4 for the same
+reason, and the two high bits of the identification code are buffered,
+because hvtiehi's limit (30.47 fF) is under the ports' 50 fF load.
 
 ## Building
 
@@ -82,12 +90,14 @@ its SPEF and the tt and ss Liberty).
 
 | figure | tt | ss |
 |---|---|---|
-| worst setup slack | 53.66 ns | 50.69 ns |
-| worst hold slack | 2.98 ns | 2.98 ns |
-| least max_transition slack | 0.90 ns | 0.27 ns |
-| least max_capacitance slack | 0.40 fF | 1.64 fF |
+| worst setup slack | 53.77 ns | 50.89 ns |
+| worst hold slack | 2.95 ns | 3.10 ns |
+| least max_transition slack | 1.43 ns | 1.12 ns |
+| least max_capacitance slack | 5.30 fF | 15.78 fF |
 
-The least capacitance slack is on bit6_join, the hvmaj3_x1 that drives the D
-pin of hvttmrdff_slow_x1. The die is 213.12 by 94.08 um (20050 um²), the core
-201.6 by 82.32 um, and the 89 logic cells (10234 um²) fill 61.7 % of it, with
-28 hvtap and 598 hvfill besides.
+The least slacks are on lock_inv1, the hvinv_x1 that drives the hold gates of
+the four upper bits (38.06 fF at tt against its 43.36 fF). The die is 213.12
+by 94.08 um (20050 um²), the core 201.6 by 82.32 um, and the 99 logic cells
+(10296 um²) fill 62.0 % of it, with 28 hvtap and 579 hvfill besides. Before
+the strike limits the block had 89 logic cells (10234 um², 61.7 %), and an
+hvmaj3_x1 drove each TMR D pin.

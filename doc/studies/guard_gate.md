@@ -46,25 +46,24 @@ then failed to pass as a negative pulse at ss, so the stack holds 8 PFETs.
 
 ## Margin over the widest strike
 
-The Strike width study, written by `make strike`, gives the widest transient
-that one 1000 fC strike leaves on a CK or D net, over every driver in the
-library. It loads the net to the heaviest load that the driver's Liberty
-allows (max_capacitance, 75 fF for every cell) and, as before, to three
-hvdff_x1 pins alone. The figures come from the run of the study made with this
-page (run s19).
+The width of a strike transient grows with the load on the struck net, so the
+cut-off holds only up to some load on each output. The Strike width study,
+written by `make strike`, gives every output the largest load at which its
+widest 1000 fC transient stays 10 % under the cut-off at the same corner, and
+that load is the output's max_capacitance in Liberty. The figures come from
+run s28.
 
-| corner | load | widest transient | from | cut-off D | margin |
-|---|---|---|---|---|---|
-| tt | 75 fF | 2109 ps | output Y of hvggf_x1, A at 1, on D | 1625 ps | -23 % |
-| ss | 75 fF | 3015 ps | output Y of hvggf_x1, A at 1, on D | 2497 ps | -17 % |
-| tt | three pins | 1079 ps | voter state node of a TMR cell, one copy disagreeing | 1625 ps | 51 % |
-| ss | three pins | 1332 ps | voter state node of a TMR cell, one copy disagreeing | 2497 ps | 87 % |
+| corner | cut-off D | bound | x1 outputs | hvggf_x1 Y | hvbuf_x2 | hvinv_x4, hvbuf_x4 |
+|---|---|---|---|---|---|---|
+| tt | 1625 ps | 1462 ps | 43.36 fF | 39.84 fF | 103.1 fF | 300 fF |
+| ss | 2497 ps | 2247 ps | 52.73 fF | 48.05 fF | 114.8 fF | 300 fF |
 
-At the heaviest load that Liberty allows, the cut-off is not met at either
-corner, so the rule stands as a listed miss (`review:transient_at_max_load`,
-case W1 of the design review). Every x1 output (hvinv_x1, hvmaj3_x1, the Q of
-the TMR cells and the Y of hvggf_x1) leaves about 2.0 to 2.1 ns at tt and 2.9
-to 3.0 ns at ss on 75 fF. The strike source is ideal and errs long.
+Every x1 output (hvinv_x1, hvmaj3_x1 and the Q of the TMR cells) leaves 2.0 to
+2.1 ns at tt on 75 fF, so without these limits the cut-off held only up to
+about 43 fF. The strike source is ideal and errs long. A transient that is
+legal at the input of a buffer loaded to its own limit can still leave it wider
+than the cut-off, because its rise and fall delays differ there (design review
+N1).
 
 Schematic trials of other delay lines (run t19, the filter bench's bisection
 on schematic netlists through the runner, without wiring) show which way the
@@ -77,15 +76,12 @@ two ways out lead.
 | 4 NFETs and 3 PFETs, 17 MOS capacitors on ad | 14 | 38 | 1194 ps | 1728 ps | no |
 | 2 and 2 into 3 and 2, 15 MOS capacitors on ad | 14 | 36 | 1006 ps | 1541 ps | yes |
 
-A cut-off above the widest transient at 75 fF needs a deeper stack than the
-drawn one, with more nets, while a line of about 14 nets and no more devices
-reaches only about 70 % of today's cut-off. The other way is a max_capacitance
-for each output that keeps its widest transient under the cut-off with a
-stated margin. In trials of the same study (run t19) with the driven net at
-about 28 and 43 fF in total, the widest transient was 1185 and 1463 ps at tt
-and 1540 and 1978 ps at ss, against 1079 and 1332 ps on the three pins (about
-15 fF). Today's guard gate therefore holds its rule with a margin of 10 % up to
-about 40 fF, and a line of 14 nets only up to about 15 fF.
+A cut-off above the widest transient at 75 fF would need a deeper stack than
+the drawn one, with more nets, while a line of about 14 nets and no more
+devices reaches only about 70 % of today's cut-off, under the 1079 ps that a
+strike on the voter's state node leaves on the Q of hvtmrdff_x1 at three
+flip-flop pins. The line of 27 nets is therefore kept, and the limits above
+carry the rule.
 
 ## Leakage
 
