@@ -663,10 +663,12 @@ plan's figures.
        more at ss, past the 2 ns top of the input-slew index, and bit 6's
        next gate drives 74.6 fF.
      - medium
-     - Not fixed in this part. max_capacitance and max_transition are to be
-       set from the output slew at ss and the strike width at that load (W1),
-       and the block's nets reported at tt and ss.
-     - Not covered yet. Pending row ``review:transient_at_max_load``.
+     - max_capacitance comes from the strike width at each output (W1, M2),
+       which keeps the x1 outputs under 53 fF and their slews under the
+       2 ns of default_max_transition. An hvbuf_x2 drives each TMR D pin.
+     - ``tests/test_timing.py``: cfgreg8's routed nets at tt and ss, whose
+       least max_capacitance slack is 5.30 fF at tt and 15.78 fF at ss, on
+       lock_inv1 (``block/README.md``).
    * - Z4
      - The routed block lacks the metal, Activ and GatPoly densities of the
        kit's density rules (TopMetal1 covers 3.1 % against 25 %).

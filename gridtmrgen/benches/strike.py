@@ -139,10 +139,6 @@ def side(value):
     return "high" if value else "low"
 
 
-def other(level):
-    return "low" if level == "high" else "high"
-
-
 # drivers of every output in the cell table
 
 def logic_driver(entry):

@@ -356,14 +356,14 @@ positive.
 `.ci/run` installs what it needs, builds and extracts every cell,
 characterises every cell, routes the block on the fresh views and then runs
 `make test`. It prints each stage's wall and CPU time. On the 8-core machine
-(clean clone, run ci8b) it took 3064 s, 51 minutes: 47 s install, 22 s
-generation and extraction, 773 s characterisation, 82 s routing and 2137 s
+(clean clone, run ci28a) it took 2888 s, 48 minutes: 46 s install, 14 s
+generation and extraction, 708 s characterisation, 73 s routing and 2044 s
 for `signoff run` with the unit tests beside it. On two cores (`taskset -c
 0,1`, run ci2b, of e749089, before the TMR cells' delay decks took their
-coarser step at the larger slews) it took 9104 s, 152 minutes, over the 60
-minutes that the plan allows, and `signoff/pending` lists the overrun. The CI
-budget in `doc/budget.md` gives the runs by stage, by signoff check and by
-cell.
+coarser step at the larger slews and before the strike_margin bench, which
+adds about 18 minutes there) it took 9104 s, 152 minutes, over the 60 minutes
+that the plan allows, and `signoff/pending` lists the overrun. The CI budget
+in `doc/budget.md` gives the runs by stage, by signoff check and by cell.
 
 ## Sign-off state
 

@@ -15,6 +15,7 @@ issue that adds a stage adds its line here.
 | ci6 | bb53cd9 | as ci8b under `taskset -c 2-7`, beside ci2b; its rebuilt check failed on the three TMR cells' Verilog models, which 1f03485 then renewed from this run |
 | ci18 | dea52db | as ci8b, the cell table and the package in stages |
 | ci19a | d68deeb | as ci8b, the strike-width study at the heaviest load (not part of CI) |
+| ci28a | 5fc05a4 | as ci8b, max_capacitance from the strike width, hvbuf_x4 and the strike_margin bench |
 
 ci2b ran the code before the step list of the TMR cells' delay decks
 (bb53cd9), so its characterisation is slower than that commit's would be.
@@ -52,6 +53,37 @@ tests of the strike study) take 0.07 s on 8 cores and 0.05 s under `taskset
 either, almost all of it importing the kit's flexcell package, which the
 suite pays once. No 2-core run of these commits was made, so
 `ci:two_core_time` keeps the figure of ci2b.
+
+### The strike limits
+
+Run ci28a took 2888 s (48.1 min) on 8 cores: install 46 s, generate 10, extract
+4, characterise 708 (5615 s of CPU), block 73, and the signoff run with the
+unit tests beside it 2044 s (11445 s of CPU), of which the unit tests 879 s.
+Against ci19a's 2620 s it adds the strike_margin bench, hvbuf_x4 and the new
+tests. The signoff checks took, in seconds of report.json: drc 447, abutment
+1262, lvs 10, pex 11, lef 3, original 6, routed 854, logic 958, liberty 11,
+arcs 1759, spec 724, rebuilt 13, faults 284.
+
+| part | 8 cores (ci28a) | 2 cores |
+|---|---|---|
+| strike_margin bench at tt, 433 ngspice runs | 308 s wall beside the other checks | 1041 s wall |
+| strike_margin bench at ss, 433 ngspice runs | 360 s wall beside the other checks | 1037 s wall |
+| both corners of strike_margin side by side, as signoff runs them | | 1054 s wall, 2090 s of CPU |
+| `tests/test_strike_step.py` (nine cases at 20 and 5 ps) | 45 s | 45 s |
+| `tests/test_hand_figures.py`, the strike width | 0.5 s | 0.5 s |
+| the other new tests (`tests/test_strike.py`, `tests/test_margin.py`, `tests/test_liberty.py`) | under 1 s | under 1 s |
+
+The strike width study (`make strike`) is not part of CI. Run s28 (the
+working copy of 5fc05a4, `make strike` on 8 otherwise idle cores) took 502 s:
+257 s and 1756 s of CPU at tt, 244 s and 1682 s at ss, with 851 and 843 strike
+runs. A TMR strike case costs 5.0 s of CPU at its 20 ps largest step against
+11.8 s at 5 ps (hvtmrdff_x1, 75 fF, tt).
+
+The 8-core test times come from pytest's durations on the idle machine, the
+2-core ones from `signoff sim signoff/hvlib.toml strike_margin` under `taskset
+-c 0,1` and the tests under `taskset -c 2,3`, both on the built clone of
+ci28a. No whole 2-core run of ci28a's commit was made, so `ci:two_core_time`
+keeps the figure of ci2b, to which these parts add about 18 minutes.
 
 ## signoff checks
 
