@@ -311,8 +311,9 @@ CK guard gates as load, and strikes the strobe filter's state node, every
 buffer and clock net and lock_d with 1000 fC at tt and ss, while lock_d is
 opposite the stored lock. A strike passes only if no lock copy's guarded clock
 crosses VDD/2 and no copy or voted value changes. The results go to
-`doc/studies/block_strike.md`: all 68 strikes pass, and the widest clock
-transient is 934 ps at tt and 1077 ps at ss with 60 fF of wire a net, against
+`doc/studies/block_strike.md`. On the netlist before an hvbuf_x4 took over the
+strobe buffer (it has not run since) all 68 strikes passed, and the widest clock
+transient was 934 ps at tt and 1077 ps at ss with 60 fF of wire a net, against
 cut-offs of 1625 ps and 2497 ps. `--spef` takes the routed wiring instead,
 which widens the strikes upstream of the clock nets (1005 ps and 1211 ps in
 three strikes rerun that way).
