@@ -55,9 +55,9 @@ Review of the plan
      - The characteriser takes each copy's setup and hold from hvdff_x1's
        own table, moved by the copy's D path less its CK path, and the
        Liberty gives the worst copy at each point. signoff's arcs check
-       re-simulates them at tt and ss in CI (run ci8b of the CI budget). The
-       project's own copy-by-copy constraint bench: not built yet
-       (``review:tmr_constraint_bench``).
+       re-simulates them at tt and ss in CI (run ci8b of the CI budget).
+       tmr_constraints judges every copy one tolerance either side of each
+       limit at the middle table point, tt and ss.
    * - R4
      - A pulse of 1.1 times the line delay cannot pass a correct filter.
      - medium
@@ -180,8 +180,9 @@ is built, and each case that is not covered yet is a row of the pending list
        the worst copy's stored node, and the constraint bench checks that all
        three copies capture at those limits.
      - The characteriser takes each copy's setup and hold and the worst copy
-       at each point, and a pulse width only where every copy stores. The
-       constraint bench: not built yet (``review:tmr_constraint_bench``).
+       at each point, and a pulse width only where every copy stores.
+       tmr_constraints judges every copy one tolerance either side of each
+       limit at the middle table point, tt and ss.
 
 Review of row template version 1
 --------------------------------
@@ -340,8 +341,8 @@ limits, hardened limits, 20 ps window steps, guard gates for the lock bit).
      - ``models.differs`` applies to the whole library, so it is not
        declared (Y1). signoff's arcs check in CI passes every setup and hold
        item of the three TMR cells at tt and ss (run ci8 of
-       ``doc/budget.md``). Copy by copy: not covered yet
-       (``review:tmr_constraint_bench``).
+       ``doc/budget.md``). Copy by copy: tmr_constraints at the middle table
+       point, tt and ss (row tmr_constraint_history).
 
 Review of the guard gate and TMR cells as built
 -----------------------------------------------
@@ -507,8 +508,8 @@ marked as trials come from those schematic simulations.
        check every copy at the Liberty limits and 30 % short of them.
      - signoff's arcs check in CI passes every setup and hold item of the
        three TMR cells at tt and ss (run ci8), so the case did not arise
-       there. Copy by copy: not covered yet
-       (``review:tmr_constraint_bench``).
+       there. Copy by copy: tmr_constraints, one tolerance (5 % or 2 ps)
+       either side of each limit at the middle table point, tt and ss.
    * - Y2
      - The TMR cells' setup and hold are composed from hvdff_x1's table and
        the copies' path delays, and never simulated on the TMR netlist. A
@@ -518,7 +519,7 @@ marked as trials come from those schematic simulations.
        TMR netlist is the constraint bench of Y1.
      - ``tests/test_characterise.py``: slews just past both ends refused,
        worst copy taken with unequal copies in both orders. On the netlist:
-       not covered yet (``review:tmr_constraint_bench``).
+       tmr_constraints at the middle table point, tt and ss.
    * - Y3
      - The voter's delay depends on its side state (270 against 333 ps for A
        falling into 10 fF at tt in a trial), and a re-simulation in the faster
@@ -609,6 +610,12 @@ marked as trials come from those schematic simulations.
        one's figures exactly.
      - signoff rebuilt on the Liberty of hvdff_x1, hvmaj3_x1, hvggf_x1 and
        hvtap in CI.
+   * - Y12
+     - Composed from paths whose pins had just moved, the TMR cells' setup
+       and hold missed once D or CK rested, as guard gates slow at rest.
+     - high
+     - Paths also from rest and after a short rest; worst pair taken.
+     - Row tmr_constraint_history.
 
 Review of the row cells and the block
 -------------------------------------
@@ -1101,3 +1108,115 @@ the limits file, the Liberty writer and the strike_margin bench as built.
      - The struck nets of a TMR cell are every net of its extracted netlist
        outside the copies, less its rails, inputs and the copies' outputs.
      - ``tests/test_strike.py``: the struck nets of a TMR netlist.
+
+Review of the constraint histories
+----------------------------------
+
+One reviewer read the requirements, the plan and a description of the change
+that measures each TMR copy's D and CK paths from rest and after a short rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - H1
+     - STA accepts a value that stands on D only from its setup before the
+       edge to the other edge's hold after it: 8 to 202 ps in hvtmrdff_x1 and
+       at most 1.93 ns in hvttmrdff_slow_x1 at ss, under the D guard gate's
+       cut-off (1625 ps at tt, 2497 ps at ss), so no copy stores it. A value that stands longer than the cut-off but under the D rest
+       meets a faster D path than hold was composed from.
+     - high
+     - Not fixed. Padding each setup so that it and the other edge's hold
+       span the D rest would make STA enforce the window, but the padded
+       setup would need ``models.differs``, which signoff applies to every
+       cell of the library (Y1). The plan must choose. The README states
+       that the limits hold wherever D moves at most once a clock period.
+     - tmr_constraints' window cases; row tmr_data_window fails and is on
+       the pending list (``hvlib:spec:tmr_data_window``).
+   * - H2
+     - A clock running at its shortest period, or D toggling every D rest,
+       could leave a faster path than one move the other way.
+     - medium
+     - Measured on hvtmrdff_x1 at tt: a clock of 2 ns high and 2 ns low gave
+       1878 ps against 1864 ps after one low time, and D toggled every
+       3.5 ns arrived 0.4 to 0.5 ps later than after one move, so one move
+       stays the recent history.
+     - Run p36b (hvtmrdff_x1, tt). Not run at ss or on the temporal cells.
+   * - H3
+     - The plan's Liberty carries hardened limits, which a 1000 fC strike in
+       the capture window cannot beat; the bench's loose side would fail
+       them, and the hardened figures would use one guard delay.
+     - medium
+     - The Liberty carries electrical limits today. When hardened limits are
+       built, the loose side is to be judged against the electrical figures
+       and the window strikes are to start from the rest histories.
+     - Not covered (``review:strike_at_liberty_limits``).
+   * - H4
+     - Picking the slowest D path and the fastest CK path each with its own
+       slew can miss a pair whose slews give hvdff_x1 a longer limit; the
+       bench checks the middle table point only.
+     - medium
+     - Every pair of a D history and a CK history is composed at each point
+       and the largest limit taken. hvdff_x1's own limits are searched on a
+       grid of the copies' slews at each corner, since its Liberty table
+       read between 0.04, 0.25 and 2 ns was up to 7 ps off there (run p36d).
+       The other eight points are not simulated on the TMR netlists.
+     - ``tests/test_characterise.py``: a pair with the wider slew wins in
+       both orders. tmr_constraints at the middle point, tt and ss.
+   * - H5
+     - The temporal copies take D through offset lines of stacked devices,
+       which drift at rest too.
+     - medium
+     - None needed: each copy's D path ends at ds, the flip-flop's D after
+       its line, so the line's drift is in the measured path.
+     - tmr_constraints on both temporal cells at tt and ss.
+   * - H6
+     - min_pulse_width_low becomes 2.0 ns at tt and 3.0 ns at ss, 17 % and
+       12 % over the narrowest low pulse that stores with 0.04 ns slews.
+     - medium
+     - Kept: the narrowest pulse grows with the slew, while the Liberty has
+       one width for every slew. After a low pulse of 1.77 ns with 0.25 ns
+       slews hvtmrdff_x1's guarded CK did not rise at tt (run p36b), nor
+       copy 0's of hvttmrdff_slow_x1 after 3.8 ns with 2 ns slews at ss (run
+       c36c). Widths at slews slower than 0.04 ns are not characterised.
+     - signoff's arcs check stores at each width and is disturbed 30 %
+       short; tmr_constraints' pulses from rest and after the other level.
+       Slower slews: not covered (``review:pulse_width_slews``).
+   * - H7
+     - The operating point that defines rest could depend on the
+       simulator's gmin, since an off HV device leaks about 0.15 pA at tt.
+     - low
+     - Not checked: the rest delays have not been run with a lower gmin.
+     - Not covered.
+   * - H8
+     - The bench's figures on the old Liberty differ from the issue's for
+       the temporal cells, and a passing run on the new Liberty is needed.
+     - low
+     - The bench's CK rests 2.0 ns (tt) before the setup edge against 5 ns
+       in the issue, so its CK path is faster and more setups miss. A fault
+       that composes from the delay deck alone is not planted, since its
+       build is a characterisation of a TMR cell.
+     - Runs b36a (old Liberty, tt and ss) and the CI run of this change.
+   * - H9
+     - Found by tmr_constraints on the rebuilt Liberty: for a falling D the
+       copies store as if D fell about 10 ps earlier than the composition
+       takes it. On hvtmrdff_x1 at tt every copy stored D falling 39 to
+       42 ps before the edge (setup 51.2 ps) and lost it when D fell under
+       58 ps after it (hold 47.6 ps), run p36h. Rising D, and setup and hold
+       read on the old 3 by 3 table, are not the cause: hvdff_x1's own
+       limits moved by at most 4 ps with 10 ps steps, the other way (run
+       p36g).
+     - high
+     - Not fixed. The paths are measured with D and CK apart, and
+       hvdff_x1's limits with ideal ramps; when both guarded pins switch
+       together at the copy's flip-flop they do not add up. A search on the
+       TMR netlist itself at each corner, at least at the middle point, is
+       the fix to weigh against its CI time.
+     - Row tmr_constraint_history fails at tt and ss: every cell late one
+       tolerance after its falling-D hold, hvtmrdff_x1 loose one tolerance
+       before its falling-D setup (``hvlib:spec:tmr_constraint_history``).

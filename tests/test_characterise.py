@@ -14,6 +14,12 @@ constraint_slew_ns = { value = [0.04, 2.0], reason = "r" }
 [search]
 bracket_ps = { value = 256, reason = "r" }
 steps = { value = 8, reason = "r" }
+[composition]
+tap_slew_ns = { value = { tt = [0.06, 0.3], ss = [0.1, 0.46] }, reason = "r" }
+bracket_ps = { value = 1024, reason = "r" }
+[rest]
+ck_low_ns = { value = { tt = 2.0, ss = 3.0 }, reason = "r" }
+d_ns = { value = { tt = 3.5, ss = 5.5 }, reason = "r" }
 [timing.hvdff_x1]
 settle_ns = { value = { tt = 2.0, ss = 3.0 }, reason = "r" }
 step_ps = { value = 10, reason = "r" }
@@ -34,6 +40,10 @@ def test_settings_read(tmp_path):
     assert found["slews"] == pytest.approx([0.04e-9, 0.25e-9, 2.0e-9])
     assert found["timing"]["hvdff_x1"]["settle"]["ss"] == pytest.approx(3e-9)
     assert found["timing"]["hvdff_x1"]["step"] == pytest.approx([10e-12] * 3)
+    assert found["composition"]["slews"]["ss"] == pytest.approx([0.1e-9, 0.46e-9])
+    assert found["composition"]["bracket"] == pytest.approx(1024e-12)
+    assert found["rest"] == {"ck_low": {"tt": pytest.approx(2e-9), "ss": pytest.approx(3e-9)},
+                             "d": {"tt": pytest.approx(3.5e-9), "ss": pytest.approx(5.5e-9)}}
 
 
 def test_step_for_each_slew(tmp_path):
@@ -54,6 +64,16 @@ def test_step_for_each_slew(tmp_path):
     ('step_ps = { value = 10,', 'step_ps = { value = [5, 0, 10],'),
     ('step_ps = { value = 10,', 'step_ps = { value = -10,'),
     ('step_ps = { value = 10,', 'step_ps = { value = "fine",'),
+    ('ck_low_ns = { value = { tt = 2.0, ss = 3.0 }, reason = "r" }', ''),
+    ('ck_low_ns = { value = { tt = 2.0, ss = 3.0 }', 'ck_low_ns = { value = { tt = 0.0, ss = 3.0 }'),
+    ('d_ns = { value = { tt = 3.5, ss = 5.5 }', 'd_ns = { value = 3.5'),
+    ('d_ns = { value = { tt = 3.5, ss = 5.5 }', 'd_ns = { value = { tt = "3.5", ss = 5.5 }'),
+    ('d_ns = { value = { tt = 3.5, ss = 5.5 }', 'd_ns = { value = { tt = true, ss = 5.5 }'),
+    ('tt = [0.06, 0.3]', 'tt = [0.3, 0.06]'),
+    ('tt = [0.06, 0.3]', 'tt = [0.06]'),
+    ('tt = [0.06, 0.3]', 'tt = [0.0, 0.3]'),
+    ('tt = [0.06, 0.3]', 'tt = 0.06'),
+    ('bracket_ps = { value = 1024, reason = "r" }', ''),
 ])
 def test_settings_refused(tmp_path, old, new):
     print(f"changing {old!r}")
@@ -164,16 +184,84 @@ def copy_paths(d_delay, ck_delay):
             "d_slew": {"rise": 1e-10, "fall": 1e-10}, "ck_slew": 1e-10}
 
 
+def same_paths(diagonal):
+    """Histories that repeat the delay deck's figures, at each slew of the diagonal."""
+    found = {}
+    for at, row in enumerate(diagonal):
+        found[at] = {}
+        for name, pin, edge, _, _ in characterise.PATHS:
+            found[at][name] = [{"delay": copy["d_delay"][edge] if pin == "D" else copy["ck_delay"],
+                                "slew": copy["d_slew"][edge] if pin == "D" else copy["ck_slew"]}
+                               for copy in row["copies"]]
+    return found
+
+
 @pytest.mark.parametrize("skews", [(0.0, 50e-12, 20e-12), (50e-12, 0.0, 20e-12)])
 def test_worst_copy_taken(skews):
     setup = {"slews": [0.04e-9, 2e-9], "constraint_slews": [0.04e-9, 2e-9]}
     diagonal = [{"copies": [copy_paths(1.6e-9 + skew, 1.6e-9) for skew in skews]} for _ in range(2)]
     flat = [[100e-12, 100e-12], [100e-12, 100e-12]]
     plain = {kind: {edge: flat for edge in ("rise", "fall")} for kind in ("setup", "hold")}
-    tables, copies = characterise.compose_constraints("hvtmrdff_x1", setup, diagonal, plain)
+    tables, copies = characterise.compose_constraints("hvtmrdff_x1", setup, diagonal, (setup["constraint_slews"], plain), same_paths(diagonal))
     assert tables["setup"]["rise"][0][0] == pytest.approx(150e-12)
     assert tables["hold"]["rise"][0][0] == pytest.approx(100e-12)
     assert [copy["setup"]["rise"][0][0] for copy in copies] == pytest.approx([100e-12 + skew for skew in skews])
+
+
+@pytest.mark.parametrize("rest, recent", [(30e-12, -20e-12), (-20e-12, 30e-12)])
+def test_setup_slowest_d_fastest_ck_and_hold_the_reverse(rest, recent):
+    """D and CK 30 ps slower in one history and 20 ps faster in the other: setup grows by 50 ps, hold by
+    50 ps, whichever history holds which."""
+    setup = {"slews": [0.04e-9, 2e-9], "constraint_slews": [0.04e-9, 2e-9]}
+    diagonal = [{"copies": [copy_paths(1.6e-9 + rest, 1.6e-9 + rest) for _ in range(3)]} for _ in range(2)]
+    paths = same_paths(diagonal)
+    for at in paths:
+        for name in paths[at]:
+            if name.endswith("recent"):
+                for copy in paths[at][name]:
+                    copy["delay"] += recent - rest
+    flat = [[100e-12, 100e-12], [100e-12, 100e-12]]
+    plain = {kind: {edge: flat for edge in ("rise", "fall")} for kind in ("setup", "hold")}
+    tables, _ = characterise.compose_constraints("hvtmrdff_x1", setup, diagonal, (setup["constraint_slews"], plain), paths)
+    for edge in ("rise", "fall"):
+        assert tables["setup"][edge][1][0] == pytest.approx(150e-12)
+        assert tables["hold"][edge][0][1] == pytest.approx(150e-12)
+
+
+def test_missing_history_refused():
+    setup = {"slews": [0.04e-9, 2e-9], "constraint_slews": [0.04e-9, 2e-9]}
+    diagonal = [{"copies": [copy_paths(1.6e-9, 1.6e-9) for _ in range(3)]} for _ in range(2)]
+    paths = same_paths(diagonal)
+    del paths[1]["ck_recent"]
+    flat = [[100e-12, 100e-12], [100e-12, 100e-12]]
+    plain = {kind: {edge: flat for edge in ("rise", "fall")} for kind in ("setup", "hold")}
+    with pytest.raises(CharacteriseError, match="every history"):
+        characterise.compose_constraints("hvtmrdff_x1", setup, diagonal, (setup["constraint_slews"], plain), paths)
+
+
+REST = {"rest": {"ck_low": {"tt": 2.0e-9}, "d": {"tt": 3.5e-9}}}
+TT = characterise.Corner("tt", "tt", 3.3, 25.0)
+
+
+@pytest.mark.parametrize("low, found", [(1.7e-9, 2.0e-9), (2.1e-9, 2.1e-9)])
+def test_low_pulse_at_least_the_ck_rest(low, found):
+    widths = characterise.pulse_widths("hvtmrdff_x1", TT, REST, {"high": 1.8e-9, "low": low})
+    assert widths == {"high": 1.8e-9, "low": pytest.approx(found)}
+
+
+@pytest.mark.parametrize("high, refused", [(1.49e-9, True), (1.51e-9, False)])
+def test_clock_period_under_the_d_rest_refused(high, refused):
+    if refused:
+        with pytest.raises(CharacteriseError, match="shortest clock period"):
+            characterise.pulse_widths("hvtmrdff_x1", TT, REST, {"high": high, "low": 1.7e-9})
+    else:
+        characterise.pulse_widths("hvtmrdff_x1", TT, REST, {"high": high, "low": 1.7e-9})
+
+
+def test_pulse_widths_without_a_rest_at_the_corner_refused():
+    corner = characterise.Corner("ff", "ff", 3.6, 0.0)
+    with pytest.raises(CharacteriseError, match="no time at ff"):
+        characterise.pulse_widths("hvtmrdff_x1", corner, REST, {"high": 1.8e-9, "low": 1.7e-9})
 
 
 def test_interpolation_between_and_beyond_points():
@@ -242,3 +330,65 @@ def test_longest_tasks_first(tmp_path):
     ordered = sorted(found, key=characterise.task_order(tmp_path))
     assert [task.label for task in ordered] == ["small_tt_states", "small_tt_pulse", "large_tt_delay_4",
                                                 "large_tt_delay_0", "small_tt_delay_A_3", "small_tt_delay_0"]
+
+
+@pytest.mark.parametrize("slow, wide", [("rest", "recent"), ("recent", "rest")])
+def test_worst_pair_of_histories_with_their_slews(slow, wide):
+    """One D history 10 ps slower at a sharp slew, another on time at a slew where hvdff_x1's own setup is 46 ps
+    longer: the second sets the limit, whichever history it is."""
+    setup = {"slews": [0.04e-9, 2e-9], "constraint_slews": [0.04e-9, 2e-9]}
+    diagonal = [{"copies": [copy_paths(1.6e-9, 1.6e-9) for _ in range(3)]} for _ in range(2)]
+    paths = same_paths(diagonal)
+    for at in paths:
+        for copy in paths[at][f"d_fall_{slow}"]:
+            copy["delay"] += 10e-12
+        for copy in paths[at][f"d_fall_{wide}"]:
+            copy["slew"] = 1e-9
+    rising = [[100e-12, 200e-12], [100e-12, 200e-12]]
+    flat = [[100e-12, 100e-12], [100e-12, 100e-12]]
+    plain = {kind: {edge: rising if (kind, edge) == ("setup", "fall") else flat for edge in ("rise", "fall")}
+             for kind in ("setup", "hold")}
+    tables, _ = characterise.compose_constraints("hvtmrdff_x1", setup, diagonal, (setup["constraint_slews"], plain), paths)
+    assert tables["setup"]["fall"][0][0] == pytest.approx(100e-12 + 0.96 / 1.96 * 100e-12)
+
+
+@pytest.mark.parametrize("slew, found", [(0.04e-9, 2.0e-9), (0.25e-9, 2.35e-9), (2e-9, 5.2667e-9)])
+def test_recent_rest_as_long_at_the_other_rail_at_every_slew(slew, found):
+    assert characterise.recent(2.0e-9, slew, 0.04e-9) == pytest.approx(found, rel=1e-4)
+
+
+def fake_search(monkeypatch):
+    seen = {}
+
+    def bisect(run, count, centre, bracket, steps, what):
+        seen.update(count=count, bracket=bracket)
+        return [[1e-12 * u] * len(characterise.TESTS) for u in range(count)]
+
+    monkeypatch.setattr(characterise, "bisect", bisect)
+    return seen
+
+
+SEARCH = {"constraint_slews": [0.04e-9, 0.25e-9, 2e-9], "bracket": 4096e-12, "steps": 12,
+          "composition": {"slews": {"tt": [0.06e-9, 0.14e-9, 0.22e-9, 0.3e-9]}, "bracket": 1024e-12}}
+
+
+def test_taps_task_searches_the_grid_of_its_corner(monkeypatch, tmp_path):
+    seen = fake_search(monkeypatch)
+    tables = characterise.flop_constraints(characterise.Task("taps", "hvdff_x1", TT),
+                                           {"settings": SEARCH, "runs": tmp_path})
+    assert seen == {"count": 16, "bracket": pytest.approx(1024e-12)}
+    assert len(tables["hold"]["fall"]) == 4 and tables["setup"]["rise"][1][2] == pytest.approx(6e-12)
+
+
+def test_constraint_task_keeps_the_liberty_slews(monkeypatch, tmp_path):
+    seen = fake_search(monkeypatch)
+    characterise.flop_constraints(characterise.Task("constraint", "hvdff_x1", TT), {"settings": SEARCH, "runs": tmp_path})
+    assert seen == {"count": 9, "bracket": pytest.approx(4096e-12)}
+
+
+def test_taps_without_a_grid_at_the_corner_refused(monkeypatch, tmp_path):
+    fake_search(monkeypatch)
+    corner = characterise.Corner("ff", "ff", 3.6, 0.0)
+    with pytest.raises(CharacteriseError, match="no slews at ff"):
+        characterise.flop_constraints(characterise.Task("taps", "hvdff_x1", corner),
+                                      {"settings": SEARCH, "runs": tmp_path})

@@ -118,6 +118,23 @@ def settings(path=SETTINGS):
             raise CharacteriseError(f"{path}: the {axis} must rise and be positive, not {values}")
     if not set(found["constraint_slews"]) <= set(found["slews"]):
         raise CharacteriseError(f"{path}: every constraint slew must be one of the delay slews")
+    taps = value("composition", "tap_slew_ns")
+    if not isinstance(taps, dict) or not taps:
+        raise CharacteriseError(f"{path}: composition.tap_slew_ns must give a list of slews at each corner")
+    found["composition"] = {"slews": {}, "bracket": float(value("composition", "bracket_ps")) * 1e-12}
+    for corner, values in taps.items():
+        if (not isinstance(values, list) or len(values) < 2
+                or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in values)
+                or values[0] <= 0 or any(b <= a for a, b in zip(values, values[1:]))):
+            raise CharacteriseError(f"{path}: the tap slews at {corner} must rise and be positive, not {values!r}")
+        found["composition"]["slews"][corner] = [float(x) * 1e-9 for x in values]
+    found["rest"] = {}
+    for key in ("ck_low_ns", "d_ns"):
+        given = value("rest", key)
+        if not isinstance(given, dict) or not given or not all(
+                isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0 for x in given.values()):
+            raise CharacteriseError(f"{path}: rest.{key} must give a positive time at each corner, not {given!r}")
+        found["rest"][key.removesuffix("_ns")] = {corner: float(x) * 1e-9 for corner, x in given.items()}
     for name, entry in data.get("timing", {}).items():
         settle = value("timing", name, "settle_ns")
         search_settle = value("timing", name, "search_settle_ns") if "search_settle_ns" in entry else settle
@@ -395,6 +412,79 @@ def flop_delay(task, context):
     return found
 
 
+# guarded D and CK of a composed flip-flop's copies, after the pins rested
+
+def recent(rest, slew, fastest):
+    """Time between a pin's 50 % points when it moved the settings' shortest rest before, at a slew: the rest
+    at the fastest constraint slew, and at a slower one as long again as its ramp is longer, so that the pin
+    stays as long at its other rail. A low CK pulse of 3.8 ns with 2 ns slews did not pass hvttmrdff_slow_x1's
+    first CK guard gate at ss (run c36c)."""
+    return rest + (slew - fastest) / (HIGH - LOW)
+
+
+# (name, pin, edge, state at rest, move before the edge as (time before it, level) or None). The delay
+# deck's first D edge, a rise, and first CK edge come from the operating point and its falling D from a D that
+# rose five slots before, so a rise of D and CK from rest is not repeated here.
+PATHS = (
+    ("d_fall_rest", "D", "fall", {"D": 1, "CK": 0, "Q": 0}, None),
+    ("d_rise_recent", "D", "rise", {"D": 1, "CK": 0, "Q": 0}, ("d", 0)),
+    ("d_fall_recent", "D", "fall", {"D": 0, "CK": 0, "Q": 0}, ("d", 1)),
+    ("ck_recent", "CK", "rise", {"D": 0, "CK": 1, "Q": 0}, ("ck_low", 0)),
+)
+
+
+def flop_paths(task, context):
+    """One input slew: each copy's guarded D and CK, delay and slew, with the pin at rest from the operating
+    point and with it moved the shortest rest of the settings before (D the other way, CK low)."""
+    cell, corner, (slew_at,) = task.cell, task.corner, task.index
+    flop, setup = model(cell), context["settings"]
+    vdd, slew = corner.vdd, setup["slews"][slew_at]
+    timing = setup["timing"][cell]
+    length = slew / (HIGH - LOW)
+    try:
+        rest = {key: values[corner.name] for key, values in setup["rest"].items()}
+    except KeyError:
+        raise CharacteriseError(f"the settings' rest gives no time at {corner.name}") from None
+    rest = {key: recent(value, slew, setup["constraint_slews"][0]) for key, value in rest.items()}
+    edge = START_NS * 1e-9 + max(rest.values()) + length
+    stop = edge + length / 2 + timing["settle"][corner.name]
+
+    circuit, measures, wanted, initial = [], [], [], {}
+    for u, (name, pin, direction, state, before) in enumerate(PATHS):
+        dut = f"xdut{u}"
+        moves = {"D": [], "CK": []}
+        if before is not None:
+            moves[pin].append((edge - rest[before[0]], before[1]))
+        moves[pin].append((edge, 1 if direction == "rise" else 0))
+        circuit += [
+            f"vsup{u} vdd{u} 0 {vdd:g}",
+            f"vd{u} d{u} 0 {ramp(state['D'], moves['D'], vdd, slew)}",
+            f"vck{u} ck{u} 0 {ramp(state['CK'], moves['CK'], vdd, slew)}",
+            f"{dut} d{u} ck{u} q_{dut} vdd{u} 0 {cell}",
+            f"cload{u} q_{dut} 0 {setup['loads'][0]:.6e}",
+        ]
+        initial |= stored_state(context, cell, corner, when_text(state), u)
+        taps = flop.d_taps if pin == "D" else flop.ck_taps
+        for c, tap in enumerate(taps):
+            for level_name, level in (("half", HALF), ("low", LOW), ("high", HIGH)):
+                label = f"{level_name}{u}_{c}"
+                measures.append(when(label, f"{dut}.{tap}", level * vdd, direction, edge - length / 2))
+                wanted.append(label)
+
+    folder = context["runs"] / task.label
+    text = deck(task.label, corner, context["kit"], context["netlist"](cell), circuit, stop,
+                timing["step"][slew_at], measures, initial)
+    values = simulate(folder, text, context["kit"], wanted)
+    found = {}
+    for u, (name, pin, direction, _, _) in enumerate(PATHS):
+        found[name] = []
+        for c in range(len(flop.stored)):
+            low, high = values[f"low{u}_{c}"], values[f"high{u}_{c}"]
+            found[name].append({"delay": values[f"half{u}_{c}"] - edge,
+                                "slew": high - low if direction == "rise" else low - high})
+    return found
+
+
 # combinational delay decks
 
 def side_states(logic, pin):
@@ -573,10 +663,16 @@ def bisect(run, count, centre, bracket, steps, what):
 
 
 def flop_constraints(task, context):
+    """A plain flip-flop's own setup and hold at the Liberty's constraint slews, or in a taps task at the slews
+    that the composed cells' guard gates give their copies' flip-flops at the task's corner."""
     cell, corner = task.cell, task.corner
     setup = context["settings"]
-    slews = [(ck, d) for ck in setup["constraint_slews"] for d in setup["constraint_slews"]]
-    size = len(setup["constraint_slews"])
+    if task.kind == "taps":
+        axis, bracket = tap_slews(setup, corner), setup["composition"]["bracket"]
+    else:
+        axis, bracket = setup["constraint_slews"], setup["bracket"]
+    slews = [(ck, d) for ck in axis for d in axis]
+    size = len(axis)
     centre = [[0.0] * len(TESTS) for _ in slews]
 
     # The DUTs of a run share its time steps, so a limit moves by a picosecond or
@@ -586,11 +682,18 @@ def flop_constraints(task, context):
         label = f"{task.label}_{step}"
         return constraint_run(context["runs"] / label, cell, corner, context, offsets, slews, label)
 
-    limits = bisect(run, len(slews), centre, setup["bracket"], setup["steps"], f"{cell} {corner.name} constraints")
+    limits = bisect(run, len(slews), centre, bracket, setup["steps"], f"{cell} {corner.name} {task.kind}")
     tables = {}
     for t, (kind, edge) in enumerate(TESTS):
         tables.setdefault(kind, {})[edge] = [[limits[i * size + j][t] for j in range(size)] for i in range(size)]
     return tables
+
+
+def tap_slews(setup, corner):
+    try:
+        return setup["composition"]["slews"][corner.name]
+    except KeyError:
+        raise CharacteriseError(f"the settings' composition gives no slews at {corner.name}") from None
 
 
 # minimum clock pulse widths
@@ -735,13 +838,16 @@ def tasks(cell, corner, setup):
         found.append(Task("pulse", cell, corner))
         if not entry.composed:
             found.append(Task("constraint", cell, corner))
+        else:
+            found += [Task("paths", cell, corner, (setup["slews"].index(slew),)) for slew in setup["constraint_slews"]]
         found += [Task("delay", cell, corner, (i,)) for i in range(len(setup["slews"]))]
     elif isinstance(entry, Logic):
         found += [Task("delay", cell, corner, (pin, i)) for pin in entry.inputs for i in range(len(setup["slews"]))]
     return found
 
 
-RUNNERS = {"leakage": leakage, "pulse": flop_pulses, "constraint": flop_constraints, "states": flop_states}
+RUNNERS = {"leakage": leakage, "pulse": flop_pulses, "constraint": flop_constraints, "states": flop_states,
+           "paths": flop_paths, "taps": flop_constraints}
 
 
 def run_task(task, context):
@@ -842,18 +948,41 @@ def assemble_flop(cell, corner, setup, results, plain):
                                          for _ in range(len(slews))]
             arc[f"{edge}_power"] = [[diagonal[i]["energy"][edge] for _ in range(len(axis))]
                                     for i in range(len(slews))]
-        found["constraints"], found["copies"] = compose_constraints(cell, setup, diagonal, plain)
+        at = [slews.index(s) for s in setup["constraint_slews"]]
+        paths = {i: results[("paths", (i,))] for i in at}
+        found["paths"] = {f"{slews[i] * 1e9:g} ns": paths[i] for i in at}
+        found["constraints"], found["copies"] = compose_constraints(cell, setup, diagonal, plain, paths)
+        found["pulse"] = pulse_widths(cell, corner, setup, found["pulse"])
     found["arcs"] = [arc]
     return found
 
 
-def compose_constraints(cell, setup, diagonal, plain):
+def histories(diagonal, paths, at, c, pin, edge):
+    """(delay, slew) of copy c's guarded pin at delay slew at, in each history measured: the delay deck's and
+    those of the paths deck."""
+    one = diagonal[at]["copies"][c]
+    if pin == "D":
+        found = [(one["d_delay"][edge], one["d_slew"][edge])]
+    else:
+        found = [(one["ck_delay"], one["ck_slew"])]
+    names = [name for name, each_pin, each_edge, _, _ in PATHS if (each_pin, each_edge) == (pin, edge)]
+    try:
+        found += [(paths[at][name][c]["delay"], paths[at][name][c]["slew"]) for name in names]
+    except (KeyError, IndexError):
+        raise CharacteriseError(f"no guarded {pin} of copy {c} at slew {at} in every history") from None
+    return found
+
+
+def compose_constraints(cell, setup, diagonal, plain, paths):
     """Each copy's setup and hold at the pins: the plain flip-flop's own at the slews that its guard gates give,
-    moved by the copy's D path less its CK path. The cell takes the worst copy at each point."""
+    read from plain (its slew axis and its tables at those slews), moved by the copy's D path less its CK path.
+    Each pair of a D history and a CK history is composed and the largest limit taken, so setup comes from
+    about the slowest D path with the fastest CK path and hold from the reverse. The cell takes the worst copy
+    at each point."""
     flop = model(cell)
     slews, chosen = setup["slews"], setup["constraint_slews"]
     at = [slews.index(s) for s in chosen]
-    axis = chosen
+    axis, own_tables = plain
     tables, copies = {}, []
     for c in range(len(flop.stored)):
         mine = {}
@@ -863,11 +992,13 @@ def compose_constraints(cell, setup, diagonal, plain):
                 for i in at:
                     line = []
                     for j in at:
-                        skew = diagonal[j]["copies"][c]["d_delay"][edge] - diagonal[i]["copies"][c]["ck_delay"]
-                        ck_slew = diagonal[i]["copies"][c]["ck_slew"]
-                        d_slew = diagonal[j]["copies"][c]["d_slew"][edge]
-                        own = bilinear(axis, plain[kind][edge], ck_slew, d_slew)
-                        line.append(own + skew if kind == "setup" else own - skew)
+                        found = []
+                        for d_delay, d_slew in histories(diagonal, paths, j, c, "D", edge):
+                            for ck_delay, ck_slew in histories(diagonal, paths, i, c, "CK", "rise"):
+                                skew = d_delay - ck_delay
+                                own = bilinear(axis, own_tables[kind][edge], ck_slew, d_slew)
+                                found.append(own + skew if kind == "setup" else own - skew)
+                        line.append(max(found))
                     grid.append(line)
                 mine.setdefault(kind, {})[edge] = grid
         copies.append(mine)
@@ -876,6 +1007,21 @@ def compose_constraints(cell, setup, diagonal, plain):
             tables.setdefault(kind, {})[edge] = [
                 [max(copy[kind][edge][i][j] for copy in copies) for j in range(len(at))] for i in range(len(at))]
     return tables, copies
+
+
+def pulse_widths(cell, corner, setup, measured):
+    """A composed flip-flop's pulse widths: CK low at least as long as its constraints took it, and a
+    clock period, the two widths together, no shorter than the D rest that hold took."""
+    try:
+        ck_low, d_rest = setup["rest"]["ck_low"][corner.name], setup["rest"]["d"][corner.name]
+    except KeyError:
+        raise CharacteriseError(f"the settings' rest gives no time at {corner.name}") from None
+    widths = {"high": measured["high"], "low": max(measured["low"], ck_low)}
+    if widths["high"] + widths["low"] < d_rest:
+        period = (widths["high"] + widths["low"]) * 1e9
+        raise CharacteriseError(f"{cell} at {corner.name}: the shortest clock period, {period:.3f} ns, is under the "
+                                f"D rest of the settings, {d_rest * 1e9:.3f} ns, so hold would not hold at it")
+    return widths
 
 
 MODEL_FILES = ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")
@@ -917,7 +1063,7 @@ def assemble(cell, corner, setup, results, plain=None):
 def task_order(extracted):
     """Sort key that puts the longest tasks first: states, searches, then the large cells, and of a
     cell's delay decks the slowest input slew first."""
-    weight = {"states": 4, "constraint": 3, "pulse": 2, "leakage": 1, "delay": 0}
+    weight = {"states": 4, "constraint": 3, "taps": 3, "pulse": 2, "paths": 1, "leakage": 1, "delay": 0}
     return lambda task: (-weight[task.kind], -(Path(extracted) / f"{task.cell}.spice").stat().st_size,
                          -task.index[-1] if task.kind == "delay" else 0)
 
@@ -935,6 +1081,7 @@ def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, w
     names = [*(flop for flop in plain_flops if flop not in names), *names]
     states = [Task("states", name, corner) for corner in corner_list for name in names if isinstance(model(name), Flop)]
     jobs = [task for corner in corner_list for name in names for task in tasks(name, corner, setup)]
+    jobs += [Task("taps", flop, corner) for corner in corner_list for flop in plain_flops]
 
     order = task_order(extracted)
     context = {"settings": setup, "kit": str(kit), "runs": out / "runs", "netlist": _Netlists(extracted), "states": {}}
@@ -962,11 +1109,17 @@ def characterise(names, corner_list, setup, kit, out=OUT, extracted=EXTRACTED, w
 
     written = []
     for corner in corner_list:
-        plain = {flop: assemble(flop, corner, setup, results[(flop, corner.name)])["constraints"]
-                 for flop in plain_flops}
+        plain = {}
+        for flop in plain_flops:
+            try:
+                plain[flop] = (tap_slews(setup, corner), results[(flop, corner.name)][("taps", ())])
+            except KeyError:
+                raise CharacteriseError(f"no constraints of {flop} at the tap slews at {corner.name}") from None
         for name in names:
             own = plain[plain_flop(name)] if name in composed else None
             found = assemble(name, corner, setup, results.get((name, corner.name), {}), own)
+            if name in plain:
+                found["tap_constraints"] = {"slews": plain[name][0], "tables": plain[name][1]}
             found["digests"] = inputs(name, extracted, kit)
             path = out / corner.name / f"{name}.json"
             path.parent.mkdir(parents=True, exist_ok=True)

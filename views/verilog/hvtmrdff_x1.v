@@ -14,10 +14,10 @@ module hvtmrdff_x1 (D, CK, Q);
     // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
     // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
     (posedge CK => (Q +: D)) = (2.646, 2.497);
-    $setuphold(posedge CK, posedge D, 0.106, -0.058);
-    $setuphold(posedge CK, negedge D, -0.019, 0.026);
+    $setuphold(posedge CK, posedge D, 0.137, -0.043);
+    $setuphold(posedge CK, negedge D, 0.051, 0.048);
     $width(posedge CK, 1.756);
-    $width(negedge CK, 1.689);
+    $width(negedge CK, 2.000);
   endspecify
 endmodule
 `endcelldefine

@@ -14,10 +14,10 @@ module hvttmrdff_slow_x1 (D, CK, Q);
     // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
     // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
     (posedge CK => (Q +: D)) = (2.677, 2.528);
-    $setuphold(posedge CK, posedge D, 1.233, -0.058);
-    $setuphold(posedge CK, negedge D, 1.055, 0.025);
+    $setuphold(posedge CK, posedge D, 1.264, -0.043);
+    $setuphold(posedge CK, negedge D, 1.126, 0.047);
     $width(posedge CK, 1.779);
-    $width(negedge CK, 1.706);
+    $width(negedge CK, 2.000);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,326 @@
+# Setup, hold and minimum CK pulse widths of the TMR cells, from pins that rested, against their Liberty
+import os
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import bench
+from .. import characterise, library, runner
+from ..characterise import HIGH, LOW, SETTLED, ramp
+from ..views import liberty as liberty_view
+
+LIBERTY = Path("views") / "liberty"
+CELLS = tuple(entry.name for entry in library.CELLS if entry.flop is not None and entry.flop.composed)
+
+# A figure re-simulates within 5 % or 2 ps, as the specification asks of Liberty.
+SHARE, FLOOR = 0.05, 2e-12
+
+# The node voltages at which every deck starts are the operating point of the
+# state with each copy's stored nets pinned, so a pin that has not moved has
+# rested since power-up. EDGE_AT is where the tested CK edge or pulse begins.
+EDGE_AT_NS = 12.0
+# The CK pulse that stores the old value again in a setup case lasts twice
+# the shortest CK low time and ends that low time before the tested edge.
+EARLIER_PULSE = 2.0
+
+
+class ConstraintError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    """One DUT: its state at rest, its D and CK moves as (time, level), and the value that each copy must hold."""
+    name: str
+    state: dict
+    d: tuple
+    ck: tuple
+    wanted: int
+    side: str
+    limit: float
+    slews: tuple
+
+
+def tolerance(limit):
+    """How far a limit may lie from the simulated one: 5 % of it or 2 ps, whichever is more."""
+    return max(FLOOR, SHARE * abs(limit))
+
+
+def figures(path):
+    """Setup, hold and pulse widths of one cell's Liberty at the middle constraint point, in seconds."""
+    try:
+        found = liberty_view.specify_figures(path)
+    except liberty_view.LibertyError as error:
+        raise ConstraintError(f"{path}: {error}") from None
+    limits = {}
+    for kind in ("setup", "hold"):
+        for edge in ("rise", "fall"):
+            if edge not in found[kind]:
+                raise ConstraintError(f"{path}: no {kind} of a {edge} D")
+            pin, related, value = found[kind][edge]
+            if (pin, related) != ("D", "CK"):
+                raise ConstraintError(f"{path}: the {kind} is of {pin} against {related}, not of D against CK")
+            limits[(kind, edge)] = value * 1e-9
+    for level in ("high", "low"):
+        if level not in found["width"]:
+            raise ConstraintError(f"{path}: no min_pulse_width_{level}")
+        limits[("width", level)] = found["width"][level][1] * 1e-9
+    if limits[("width", "high")] <= 0 or limits[("width", "low")] <= 0:
+        raise ConstraintError(f"{path}: a minimum pulse width is not positive")
+    point = found["point"].get("constraint_template")
+    if point is None:
+        raise ConstraintError(f"{path}: no constraint_template")
+    return limits, (point[0] * 1e-9, point[1] * 1e-9)
+
+
+def cases(limits, point, rest, fastest):
+    """Every case of one cell. rest holds the shortest CK low time and D rest of the corner at the fastest
+    constraint slew, which the pulses take, in seconds.
+
+    Setup: D rests at its old level from power-up, a CK pulse stores that value
+    again and ends the shortest CK low time before the tested edge, so D's path
+    is at its slowest and CK's at its fastest. Hold: CK rests low from power-up
+    and D took the value to be stored the shortest D rest before the edge, so
+    D's path is at its fastest and CK's at its slowest. Each limit is tried one
+    tolerance after it, where every copy and voted Q must be right, and one
+    tolerance before it, where some copy must miss. Pulses of the Liberty width
+    plus one tolerance must store either value in every copy, with CK at rest
+    before them and with CK only the shortest time at its other level. A window case gives D the stored value
+    only from one tolerance before its setup to one tolerance after the other edge's hold, which STA accepts.
+    """
+    edge_at = EDGE_AT_NS * 1e-9
+    ck_low, d_rest = (characterise.recent(rest["ck_low"], point[0], fastest),
+                      characterise.recent(rest["d"], point[1], fastest))
+    pulse_slew = fastest
+    found = []
+    for kind, edge in characterise.TESTS:
+        before, after, stored = characterise.test_levels((kind, edge))
+        limit = limits[(kind, edge)]
+        for side, sign in (("after", 1), ("before", -1)):
+            offset = limit + sign * tolerance(limit)
+            if kind == "setup":
+                state = {"D": before, "CK": 0, "Q": before}
+                pulse = (edge_at - ck_low - EARLIER_PULSE * ck_low, edge_at - ck_low)
+                ck = ((pulse[0], 1), (pulse[1], 0), (edge_at, 1))
+                d = ((edge_at - offset, after),)
+            else:
+                state = {"D": after, "CK": 0, "Q": after}
+                ck = ((edge_at, 1),)
+                d = ((edge_at - d_rest, before), (edge_at + offset, after))
+            found.append(Case(f"{kind}_{edge}_{side}", state, d, ck, stored, side, limit, point))
+    for value in (1, 0):
+        # D holds the stored value only from its setup before the edge to the other edge's hold after it
+        first, second = ("rise", "fall") if value else ("fall", "rise")
+        lead, lag = limits[("setup", first)], limits[("hold", second)]
+        start, end = edge_at - lead - tolerance(lead), edge_at + lag + tolerance(lag)
+        # where the two limits leave less than two ramps, a pulse of two ramps about their middle still meets both
+        shortest = 2 * point[1] / (HIGH - LOW)
+        if end - start < shortest:
+            start, end = (start + end) / 2 - shortest / 2, (start + end) / 2 + shortest / 2
+        d = ((start, value), (end, 1 - value))
+        found.append(Case(f"window_{value}", {"D": 1 - value, "CK": 0, "Q": 1 - value}, d, ((edge_at, 1),), value,
+                          "after", lead + lag, point))
+    for level in ("high", "low"):
+        limit = limits[("width", level)]
+        width = limit + tolerance(limit)
+        other = limits[("width", "low" if level == "high" else "high")]
+        for data in (1, 0):
+            rested = 1 if level == "low" else 0
+            pulse = ((edge_at, 1 - rested), (edge_at + width, rested))
+            found.append(Case(f"pulse_{level}_{data}_rested", {"D": data, "CK": rested, "Q": 1 - data}, (), pulse,
+                              data, "after", limit, (pulse_slew, pulse_slew)))
+            if level == "high":
+                # CK low only the shortest low time before the pulse, at the pulse's slew
+                state = {"D": data, "CK": 1, "Q": 1 - data}
+                ck = ((edge_at - rest["ck_low"], 0), *pulse)
+                d = ()
+            else:
+                # CK high only the Liberty's shortest high time before the pulse; D takes the new value meanwhile
+                state = {"D": 1 - data, "CK": 0, "Q": 1 - data}
+                ck = ((edge_at - other, 1), *pulse)
+                d = ((edge_at - other / 2, data),)
+            found.append(Case(f"pulse_{level}_{data}_recent", state, d, ck, data, "after", limit,
+                              (pulse_slew, pulse_slew)))
+    return found
+
+
+def pinned(entry, state, vdd, dut):
+    """Stored nets of every copy at the state's levels: its Q and slave, and its master where CK holds it."""
+    nodes = {}
+    for k, node in enumerate(entry.flop.stored):
+        copy = f"xcopy{k}_xff"
+        nodes[f"{dut}.{node}"] = state["Q"] * vdd
+        nodes[f"{dut}.{copy}_slv"] = (1 - state["Q"]) * vdd
+        nodes[f"{dut}.{copy}_mst"] = (state["Q"] if state["CK"] else state["D"]) * vdd
+    return nodes
+
+
+def judged_at(chosen):
+    """Where the old value is read (the tested edge) and where the new one is (after the last move settled)."""
+    edge_at = EDGE_AT_NS * 1e-9
+    last = max(at for case in chosen for at, _ in (*case.d, *case.ck))
+    return edge_at, last
+
+
+def deck(cell, group, chosen, corner, header, netlist, load, settle, step):
+    entry = library.cell(cell)
+    vdd = corner["vdd"]
+    check, last = judged_at(chosen)
+    stop = last + settle
+    circuit, measures, state = [f"vvdd vdd 0 {vdd:g}"], [], {}
+    for u, case in enumerate(chosen):
+        ck_slew, d_slew = case.slews
+        circuit += [
+            f"vd{u} d{u} 0 {ramp(case.state['D'], case.d, vdd, d_slew)}",
+            f"vck{u} ck{u} 0 {ramp(case.state['CK'], case.ck, vdd, ck_slew)}",
+            f"xdut{u} d{u} ck{u} q{u} vdd 0 {cell}",
+            f"cload{u} q{u} 0 {load:.6e}",
+        ]
+        state |= pinned(entry, case.state, vdd, f"xdut{u}")
+        for k, node in enumerate(entry.flop.stored):
+            measures += [characterise.find(f"old{u}_{k}", f"xdut{u}.{node}", check),
+                         characterise.find(f"new{u}_{k}", f"xdut{u}.{node}", stop - 1e-12)]
+        measures.append(characterise.find(f"voted{u}", f"q{u}", stop - 1e-12))
+    return runner.Deck(f"{cell} {group} at {corner['name']}", tuple(header), (Path(netlist).resolve(),),
+                       tuple(circuit), tuple(measures), stop=stop, step=step, state=state)
+
+
+def names(chosen, copies):
+    return [f"{kind}{u}_{k}" for u in range(len(chosen)) for kind in ("old", "new") for k in range(copies)] + \
+        [f"voted{u}" for u in range(len(chosen))]
+
+
+def level(value, vdd, what):
+    share = value / vdd
+    if SETTLED < share < 1 - SETTLED:
+        raise ConstraintError(f"{what} is undecided at {value:.3f} V")
+    return int(share >= 0.5)
+
+
+def judge(cell, chosen, values, vdd, copies):
+    """Each case's copies and voted Q, and whether it misses: late where the limit is too short, loose where
+    every copy still captures one tolerance before it."""
+    rows = []
+    for u, case in enumerate(chosen):
+        old = [level(values[f"old{u}_{k}"], vdd, f"{cell} {case.name}: copy {k} at the edge") for k in range(copies)]
+        if any(value != case.state["Q"] for value in old):
+            raise ConstraintError(f"{cell} {case.name}: the copies hold {old} at the edge, not the old value "
+                                  f"{case.state['Q']}")
+        new = [level(values[f"new{u}_{k}"], vdd, f"{cell} {case.name}: copy {k}") for k in range(copies)]
+        voted = level(values[f"voted{u}"], vdd, f"{cell} {case.name}: voted Q")
+        right = [value == case.wanted for value in new]
+        if case.side == "after":
+            miss = "late" if not all(right) or voted != case.wanted else None
+        else:
+            miss = "loose" if all(right) else None
+        rows.append({"case": case.name, "limit_ps": case.limit * 1e12, "copies": right, "voted": voted == case.wanted,
+                     "miss": miss})
+    return rows
+
+
+# Each cell runs its constraint cases and its pulse cases as two decks, since
+# every DUT of a deck takes the small steps of every other DUT's edges. The
+# constraint cases step at most as the characteriser's delay decks do at their
+# slew: at the search step of 100 ps the setup of a rising D on hvtmrdff_x1 at
+# tt came out between 130 and 132 ps in one deck and 132 and 136 ps in another,
+# and at 10 ps between 136 and 138 ps (runs p36e and p36f). The pulses are judged one
+# tolerance, about 90 ps, from their limits, where the search step serves.
+GROUPS = (("constraints", ("setup", "hold", "window")), ("pulses", ("pulse",)))
+
+
+def check(cell, group, corner, header, netlist, kit, folder, setup, liberty=LIBERTY):
+    """One group of a cell's cases in one deck; its rows."""
+    path = Path(liberty) / corner["name"] / f"{cell}.lib"
+    limits, point = figures(path)
+    try:
+        rest = {key: values[corner["name"]] for key, values in setup["rest"].items()}
+        timing = setup["timing"][cell]
+    except KeyError as error:
+        raise ConstraintError(f"the characterisation settings give no {error} for {cell} at {corner['name']}") from None
+    kinds = dict(GROUPS)[group]
+    chosen = [case for case in cases(limits, point, rest, setup["constraint_slews"][0])
+              if case.name.split("_")[0] in kinds]
+    if group == "constraints":
+        at = [k for slew in point for k, each in enumerate(setup["slews"]) if abs(each - slew) < 1e-15]
+        if len(at) != len(point):
+            raise ConstraintError(f"{path}: the constraint point's slews {point} are not delay slews of the settings")
+        step = min(timing["step"][k] for k in at)
+    else:
+        step = timing["search_step"]
+    text = deck(cell, group, chosen, corner, header, netlist, setup["loads"][0], timing["settle"][corner["name"]], step)
+    copies = len(library.cell(cell).flop.stored)
+    try:
+        values, _ = runner.simulate(text, Path(folder) / f"{cell}_{group}", kit, names(chosen, copies),
+                                    ConstraintError)
+    except runner.RunError as error:
+        raise ConstraintError(str(error)) from None
+    return judge(cell, chosen, values, corner["vdd"], copies)
+
+
+def summary(found):
+    """Misses of every cell: late limits, loose ones, both together, and the window cases that miss."""
+    if not found or any(not rows for rows in found.values()):
+        raise ConstraintError("a cell was not judged")
+    def count(miss, window):
+        return sum(row["miss"] == miss and row["case"].startswith("window") == window
+                   for rows in found.values() for row in rows)
+    late, loose = count("late", False), count("loose", False)
+    return {"misses": late + loose, "late": late, "loose": loose, "window_misses": count("late", True)}
+
+
+def chosen_cells(argv):
+    if not argv:
+        raise ConstraintError("name the TMR cells to judge")
+    unknown = [name for name in argv if name not in CELLS]
+    if unknown:
+        raise ConstraintError(f"{', '.join(unknown)}: not a TMR cell; the TMR cells are {', '.join(CELLS)}")
+    if len(set(argv)) != len(argv):
+        raise ConstraintError("a cell is named twice")
+    return list(argv)
+
+
+def main(argv=None):
+    begun = time.monotonic()
+    name = os.environ.get("SIGNOFF_CORNER", "?")
+    lock = threading.Lock()
+
+    def report(text):
+        with lock:
+            print(f"tmr_constraints {name}: {text}", file=sys.stderr, flush=True)
+
+    try:
+        name, vdd, folder, header, netlist, kit = bench.setting(ConstraintError)
+        cells = chosen_cells(sys.argv[1:] if argv is None else argv)
+        try:
+            setup = characterise.settings()
+        except characterise.CharacteriseError as error:
+            raise ConstraintError(str(error)) from None
+        corner = {"name": name, "vdd": vdd}
+        lines = runner.signoff(header)
+        jobs = [(cell, group) for cell in cells for group, _ in GROUPS]
+        with ThreadPoolExecutor(max_workers=min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
+            rows = list(pool.map(lambda job: check(*job, corner, lines, netlist, kit, folder, setup), jobs))
+        found = {cell: [] for cell in cells}
+        for (cell, _), each in zip(jobs, rows):
+            found[cell] += each
+        totals = summary(found)
+    except ConstraintError as error:
+        report(f"failed: {error}")
+        return 1
+    for cell, rows in found.items():
+        for row in rows:
+            copies = "".join("+" if good else "-" for good in row["copies"])
+            report(f"{cell} {row['case']} at {row['limit_ps']:.1f} ps: copies {copies}, voted "
+                   f"{'right' if row['voted'] else 'wrong'}{', ' + row['miss'] if row['miss'] else ''}")
+        print(f"{cell}_misses = {sum(row['miss'] is not None and not row['case'].startswith('window') for row in rows)}")
+    for key, value in totals.items():
+        print(f"{key} = {value}")
+    report(f"done in {time.monotonic() - begun:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

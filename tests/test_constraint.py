@@ -1,0 +1,168 @@
+# Tests of the TMR constraint bench, whose pins rest before the edge
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gridtmrgen.benches import constraint
+from gridtmrgen.benches.constraint import ConstraintError
+
+LIBERTY = Path("views/liberty/tt/hvtmrdff_x1.lib")
+REST = {"ck_low": 2.0e-9, "d": 3.5e-9}
+EDGE = constraint.EDGE_AT_NS * 1e-9
+LIMITS = {("setup", "rise"): 105e-12, ("setup", "fall"): -19e-12, ("hold", "rise"): -58e-12,
+          ("hold", "fall"): 26e-12, ("width", "high"): 1.76e-9, ("width", "low"): 2.0e-9}
+
+
+@pytest.mark.parametrize("limit, allowed", [(30e-12, 2e-12), (-30e-12, 2e-12), (40e-12, 2e-12), (100e-12, 5e-12),
+                                            (-100e-12, 5e-12)])
+def test_tolerance_five_percent_or_two_ps(limit, allowed):
+    assert constraint.tolerance(limit) == pytest.approx(allowed)
+
+
+def chosen(name):
+    return next(case for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, 0.04e-9) if case.name == name)
+
+
+def test_setup_one_tolerance_either_side():
+    after, before = chosen("setup_rise_after"), chosen("setup_rise_before")
+    assert after.d == ((EDGE - 105e-12 - 5.25e-12, 1),)
+    assert before.d == ((EDGE - 105e-12 + 5.25e-12, 1),)
+    assert after.state == {"D": 0, "CK": 0, "Q": 0} and after.wanted == 1
+
+
+def test_setup_takes_ck_low_only_the_shortest_time():
+    case = chosen("setup_fall_after")
+    # 2.0 ns at 0.04 ns slews, and as long again as the 0.25 ns ramp is longer
+    assert case.ck[-2][0] == pytest.approx(EDGE - 2.35e-9) and case.ck[-1] == (EDGE, 1)
+    assert case.state["D"] == 1 and case.wanted == 0 and not any(at < EDGE - 2.35e-9 for at, level in case.d)
+
+
+def test_hold_takes_d_moved_the_shortest_rest_before():
+    after, before = chosen("hold_fall_after"), chosen("hold_fall_before")
+    assert after.ck == ((EDGE, 1),) and after.state == {"D": 0, "CK": 0, "Q": 0}
+    assert [at for at, _ in after.d] == pytest.approx([EDGE - 3.85e-9, EDGE + 26e-12 + 2e-12])
+    assert [level for _, level in after.d] == [1, 0]
+    assert before.d[-1][0] == pytest.approx(EDGE + 26e-12 - 2e-12)
+    assert after.wanted == 1
+
+
+def test_pulses_one_tolerance_over_the_liberty_width():
+    rested, recent = chosen("pulse_high_1_rested"), chosen("pulse_high_1_recent")
+    width = 1.76e-9 * 1.05
+    assert rested.ck == ((EDGE, 1), (EDGE + width, 0)) and rested.state == {"D": 1, "CK": 0, "Q": 0}
+    assert recent.ck == ((EDGE - 2e-9, 0), (EDGE, 1), (EDGE + width, 0)) and recent.state["CK"] == 1
+    low = chosen("pulse_low_0_recent")
+    assert low.ck[0] == (EDGE - 1.76e-9, 1) and low.d == ((EDGE - 0.88e-9, 0),) and low.state["Q"] == 1
+
+
+def test_every_test_on_both_sides_and_every_pulse():
+    names = [case.name for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, 0.04e-9)]
+    assert len(names) == len(set(names)) == 18
+
+
+def values(old, new, voted):
+    found = {"voted0": voted}
+    for k in range(3):
+        found[f"old0_{k}"] = old[k]
+        found[f"new0_{k}"] = new[k]
+    return found
+
+
+@pytest.mark.parametrize("name, new, voted, miss", [
+    ("setup_rise_after", (3.3, 3.3, 3.3), 3.3, None),
+    ("setup_rise_after", (3.3, 0.0, 3.3), 3.3, "late"),
+    ("setup_rise_after", (0.0, 3.3, 3.3), 3.3, "late"),
+    ("setup_rise_after", (3.3, 3.3, 3.3), 0.0, "late"),
+    ("setup_rise_before", (3.3, 3.3, 3.3), 3.3, "loose"),
+    ("setup_rise_before", (3.3, 3.3, 0.0), 3.3, None),
+    ("setup_rise_before", (0.0, 3.3, 3.3), 3.3, None),
+])
+def test_judged_copy_by_copy(name, new, voted, miss):
+    rows = constraint.judge("hvtmrdff_x1", [chosen(name)], values((0.0,) * 3, new, voted), 3.3, 3)
+    assert rows[0]["miss"] == miss
+
+
+@pytest.mark.parametrize("new, voted", [((3.3, 1.65, 3.3), 3.3), ((3.3, 3.3, 3.3), 1.2)])
+def test_undecided_level_fails(new, voted):
+    with pytest.raises(ConstraintError, match="undecided"):
+        constraint.judge("hvtmrdff_x1", [chosen("setup_rise_after")], values((0.0,) * 3, new, voted), 3.3, 3)
+
+
+def test_copy_not_holding_the_old_value_at_the_edge_fails():
+    with pytest.raises(ConstraintError, match="not the old value"):
+        constraint.judge("hvtmrdff_x1", [chosen("setup_rise_after")], values((0.0, 3.3, 0.0), (3.3,) * 3, 3.3), 3.3,
+                         3)
+
+
+def test_missing_value_fails():
+    found = values((0.0,) * 3, (3.3,) * 3, 3.3)
+    del found["new0_2"]
+    with pytest.raises(KeyError):
+        constraint.judge("hvtmrdff_x1", [chosen("setup_rise_after")], found, 3.3, 3)
+
+
+def test_figures_of_the_committed_liberty():
+    limits, point = constraint.figures(LIBERTY)
+    assert point == pytest.approx((0.25e-9, 0.25e-9))
+    assert set(limits) == set(LIMITS)
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(ConstraintError, match="cannot read"):
+        constraint.figures(tmp_path / "none.lib")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : hold_rising", "timing_type : hold_falling", "no hold"),
+    ("min_pulse_width_low", "min_pulse_width_lo", "no min_pulse_width_low"),
+    ("rise_constraint (constraint_template) {", "rise_constraint (constraint_template) { {", "expected"),
+])
+def test_garbled_liberty_fails(tmp_path, old, new, message):
+    text = LIBERTY.read_text()
+    assert old in text
+    path = tmp_path / "hvtmrdff_x1.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(ConstraintError, match=message):
+        constraint.figures(path)
+
+
+def test_summary_counts_both_kinds_of_miss():
+    found = {"a": [{"case": "setup_rise_after", "miss": "late"}, {"case": "hold_rise_after", "miss": None}],
+             "b": [{"case": "setup_fall_before", "miss": "loose"}, {"case": "pulse_low_1_rested", "miss": "late"},
+                   {"case": "window_1", "miss": "late"}, {"case": "window_0", "miss": None}]}
+    assert constraint.summary(found) == {"misses": 3, "late": 2, "loose": 1, "window_misses": 1}
+
+
+def test_window_from_setup_to_the_other_edges_hold():
+    limits = dict(LIMITS)
+    limits[("setup", "rise")] = 1e-9
+    case = next(case for case in constraint.cases(limits, (0.25e-9, 0.25e-9), REST, 0.04e-9)
+                if case.name == "window_1")
+    assert case.state == {"D": 0, "CK": 0, "Q": 0} and case.wanted == 1 and case.ck == ((EDGE, 1),)
+    assert [at for at, _ in case.d] == pytest.approx([EDGE - 1e-9 - 50e-12, EDGE + 26e-12 + 2e-12])
+    assert [level for _, level in case.d] == [1, 0]
+    # -19 ps and -58 ps leave no time between them: two ramps of 0.25 ns (20 to 80 %) about the middle
+    case = chosen("window_0")
+    middle = EDGE + (19e-12 - 2e-12 - 58e-12 + 2.9e-12) / 2
+    assert [at for at, _ in case.d] == pytest.approx([middle - 0.25e-9 / 0.6, middle + 0.25e-9 / 0.6])
+
+
+@pytest.mark.parametrize("found", [{}, {"a": []}])
+def test_summary_of_nothing_fails(found):
+    with pytest.raises(ConstraintError):
+        constraint.summary(found)
+
+
+@pytest.mark.parametrize("argv, message", [([], "name the TMR cells"), (["hvdff_x1"], "not a TMR cell"),
+                                           (["hvtmrdff_x1", "hvtmrdff_x1"], "named twice")])
+def test_cells_refused(argv, message):
+    with pytest.raises(ConstraintError, match=message):
+        constraint.chosen_cells(argv)
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert constraint.main(["hvtmrdff_x1"]) == 1
+    assert "run the bench through signoff" in capsys.readouterr().err

@@ -171,7 +171,7 @@ run to some cells.
 | voter arcs | every side state that lets the input through, the slowest taken at each point |
 | pin capacitance | input charge over the swing at 0.25 ns and the lightest load |
 | internal energy | supply charge times VDD, less the load's C V^2 where the output rises |
-| setup and hold (hvdff_x1) | bisection of all 9 points of the 3 by 3 table in one ngspice run per step, 12 steps from a 4096 ps bracket; each DUT meets the four limits on four successive clock edges |
+| setup and hold (hvdff_x1) | bisection of all 9 points of the 3 by 3 table in one ngspice run per step, 12 steps from a 4096 ps bracket; each DUT meets the four limits on four successive clock edges; the same on the 4 by 4 grid of the TMR copies' slews from a 1024 ps bracket |
 | minimum CK pulse width | bisection on a high and a low pulse that must store D in every copy |
 | leakage | operating point of every when-state, from node voltages that a transient left after clocking the state in |
 
@@ -192,11 +192,39 @@ are composed from measured parts:
   the same index.
 - Each copy's setup and hold at the pins is hvdff_x1's own limit at the slews
   that the copy's guard gates (or delay lines) give its flip-flop, moved by the
-  copy's D path delay less its CK path delay. The table takes the worst copy
-  at each point, which in the temporal cells is the last copy for setup and the
-  first for hold.
-- Minimum CK pulse widths are simulated on the whole cell, and lie above the
-  guard gates' cut-off.
+  copy's D path delay less its CK path delay. hvdff_x1's own limits are
+  searched for this on a 4 by 4 grid of those slews at each corner
+  (`[composition]` in `rules/liberty.toml`, 0.06 to 0.30 ns at tt and 0.10 to
+  0.46 ns at ss), since its Liberty table, read between 0.04, 0.25 and 2 ns,
+  was up to 7 ps off there. A guard gate's delay grows while
+  its input rests, as the inner nodes of its stacked line drift, so at each
+  constraint slew each path is measured in three histories: the delay deck's,
+  from the operating point (the pin at rest since power-up), and after one
+  move the other way a short rest before (`[rest]` in `rules/liberty.toml`:
+  CK low 2.0 ns at tt and 3.0 ns at ss, D 3.5 and 5.5 ns, at the fastest
+  constraint slew; at a slower slew the pin stays as long at its other rail,
+  so the rest grows with the ramp). Every pair of a D history and a CK history is
+  composed and the largest limit taken, which gives setup from about the
+  slowest D path with the fastest CK path and hold from the reverse. The table
+  takes the worst copy at each point, which in the temporal cells is the last
+  copy for setup and the first for hold.
+- Minimum CK pulse widths are simulated on the whole cell with CK at rest
+  before the pulse and 0.04 ns slews, and lie above the guard gates' cut-off.
+  A slower clock needs a wider pulse, which the Liberty does not say
+  (`review:pulse_width_slews` on the pending list). min_pulse_width_low
+  is at least the CK rest above, and the characteriser refuses a cell whose
+  shortest clock period, the two widths together, is under the D rest. Setup
+  and hold are meant to hold wherever D moves at most once a clock period. For
+  a falling D they do not yet: on hvtmrdff_x1 at tt with 10 ps steps every copy
+  stored a falling D 39 to 42 ps before the edge against a setup of 51.2 ps,
+  and needed D held 56 to 58 ps after it against a hold of 47.6 ps (run p36h),
+  so the composition takes the falling D about 10 ps late when D and CK move
+  together. tmr_constraints finds the same at ss, and the pending list holds it
+  (`hvlib:spec:tmr_constraint_history`). A value
+  that stands on D for less than the guard gate's cut-off never reaches a copy,
+  while STA accepts a value that stands only from its setup before the edge to
+  the other edge's hold after it; the pending list holds that
+  (`hvlib:spec:tmr_data_window`).
 
 `tests/test_hand_figures.py` compares one figure of each kind with a hand
 calculation from the extracted netlist and the kit's devices, at tt (figures
@@ -260,6 +288,7 @@ judges the specification's rows with their figures.
 | spacing | `gridtmrgen/benches/spacing.py` | least distance between same-type diffusions of two copies, read from the GDS of each TMR cell | tmr_copy_spacing, ttmr_tight_copy_spacing, ttmr_slow_copy_spacing |
 | leakage | `gridtmrgen/benches/leakage.py` | every when-state of every characterised cell, clocked in through a transient, then held 80 ms in a deck of its own from the node voltages where the writes ended, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
 | strike_margin | `gridtmrgen/benches/margin.py` | the guard gate's cut-off, then every case of every output at its Liberty max_capacitance and the widest again at 1.25 times the limit where that lies inside the table, and hvinv_x1 at its limit struck into every inverter and buffer at its own | strike_margin, strike_limit_largest, strike_margin_through_stage |
+| tmr_constraints | `gridtmrgen/benches/constraint.py` | each TMR cell at the middle table point (0.25 ns slews), every deck from the operating point: setup with D at rest and CK low only the characterisation's CK rest before the edge, hold with CK at rest and D moved the D rest before, each tried one tolerance (5 % or 2 ps) after the Liberty limit, where every copy and voted Q must store, and one tolerance before it, where some copy must miss; CK pulses of the Liberty width plus one tolerance storing 0 and 1, with CK at rest before them and after the shortest time at its other level; and a value on D that stands only from one tolerance before its setup to one after the other edge's hold | tmr_constraint_history, tmr_data_window |
 | offset_tight, offset_slow | `gridtmrgen/benches/offset.py` | delay from D to each copy's sampled node ds, both edges, and the offset between successive copies farthest from T | ttmr_tight_offset, ttmr_slow_offset (tt only) |
 
 `tests/test_tmr_strike.py` strikes the idle CK net of each extracted TMR cell

@@ -91,7 +91,7 @@ its SPEF and the tt and ss Liberty).
 | figure | tt | ss |
 |---|---|---|
 | worst setup slack | 53.77 ns | 50.89 ns |
-| worst hold slack | 2.95 ns | 3.10 ns |
+| worst hold slack | 2.92 ns | 3.10 ns |
 | least max_transition slack | 1.43 ns | 1.12 ns |
 | least max_capacitance slack | 5.30 fF | 15.78 fF |
 
