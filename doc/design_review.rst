@@ -1201,7 +1201,7 @@ that measures each TMR copy's D and CK paths from rest and after a short rest.
        in the issue, so its CK path is faster and more setups miss. A fault
        that composes from the delay deck alone is not planted, since its
        build is a characterisation of a TMR cell.
-     - Runs b36a (old Liberty, tt and ss) and the CI run of this change.
+     - Run b36a (old Liberty, tt and ss) and run ci36a of the CI budget.
    * - H9
      - Found by tmr_constraints on the rebuilt Liberty: for a falling D the
        copies store as if D fell about 10 ps earlier than the composition

@@ -386,12 +386,13 @@ positive.
 `.ci/run` installs what it needs, builds and extracts every cell,
 characterises every cell, routes the block on the fresh views and then runs
 `make test`. It prints each stage's wall and CPU time. On the 8-core machine
-(clean clone, run ci28a) it took 2888 s, 48 minutes: 46 s install, 14 s
-generation and extraction, 708 s characterisation, 73 s routing and 2044 s
+(clean clone, run ci36a) it took 3001 s, 50 minutes: 40 s install, 13 s
+generation and extraction, 877 s characterisation, 61 s routing and 2007 s
 for `signoff run` with the unit tests beside it. On two cores (`taskset -c
 0,1`, run ci2b, of e749089, before the TMR cells' delay decks took their
-coarser step at the larger slews and before the strike_margin bench, which
-adds about 18 minutes there) it took 9104 s, 152 minutes, over the 60 minutes
+coarser step at the larger slews, before the strike_margin bench, which adds
+about 18 minutes there, and before the tmr_constraints bench and the paths
+decks, which add about 39) it took 9104 s, 152 minutes, over the 60 minutes
 that the plan allows, and `signoff/pending` lists the overrun. The CI budget
 in `doc/budget.md` gives the runs by stage, by signoff check and by cell.
 

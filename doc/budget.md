@@ -16,6 +16,7 @@ issue that adds a stage adds its line here.
 | ci18 | dea52db | as ci8b, the cell table and the package in stages |
 | ci19a | d68deeb | as ci8b, the strike-width study at the heaviest load (not part of CI) |
 | ci28a | 5fc05a4 | as ci8b, max_capacitance from the strike width, hvbuf_x4 and the strike_margin bench |
+| ci36a | efcdfaf | as ci8b without `CI=true`, the TMR constraints from the histories of D and CK and the tmr_constraints bench |
 
 ci2b ran the code before the step list of the TMR cells' delay decks
 (bb53cd9), so its characterisation is slower than that commit's would be.
@@ -84,6 +85,33 @@ The 8-core test times come from pytest's durations on the idle machine, the
 -c 0,1` and the tests under `taskset -c 2,3`, both on the built clone of
 ci28a. No whole 2-core run of ci28a's commit was made, so `ci:two_core_time`
 keeps the figure of ci2b, to which these parts add about 18 minutes.
+
+### The constraint histories
+
+Run ci36a took 3001 s (50.0 min) on 8 cores: install 40 s, generate 10,
+extract 3, characterise 877 (6949 s of CPU), block 61, and the signoff run
+with the unit tests beside it 2007 s (11490 s of CPU), of which the unit tests
+821 s. Against ci28a the characterisation took 169 s more. The signoff checks
+took, in seconds of the log: drc 51, abutment 1101, lvs 9, pex 9, lef 7,
+original 7, routed 352, logic 1279, liberty 9, arcs 1771, spec 1345, rebuilt
+9, faults 234.
+
+| part | 8 cores | 2 cores |
+|---|---|---|
+| paths decks of the three TMR cells, 18 tasks | 1846 s of CPU, the longest 156 s (run c36d) | not measured |
+| hvdff_x1 on the grid of the copies' slews, 2 tasks | 509 s of CPU, the longest 277 s (run c36d) | not measured |
+| tmr_constraints at tt, 6 decks | 391 s wall beside the other checks (ci36a) | |
+| tmr_constraints at ss, 6 decks | 457 s wall beside the other checks (ci36a) | |
+| both corners of tmr_constraints side by side, as signoff runs them | | 1126 s wall, 2163 s of CPU (run b36e) |
+| `tests/test_constraint.py` and the new tests of `tests/test_characterise.py` | under 1 s | |
+
+Run c36d is `make liberty` on the committed tree on 8 otherwise idle cores
+(913 s); its task times come from `build/characterise/tasks.json`. Run b36e
+is `signoff sim signoff/hvlib.toml tmr_constraints --corner tt,ss` under
+`taskset -c 0,1` on the same tree, with the unit tests on cores 2 to 7. No
+whole 2-core run was made; at half their CPU time the new characterisation
+tasks would add about 20 minutes there and the bench 19, so
+`ci:two_core_time` stays pending with ci2b's figure and names these parts.
 
 ## signoff checks
 
