@@ -131,7 +131,9 @@ CELLS = (
          nets={"i": "A", "a": "A", "c": "Y", "y": "Y", **RAIL_NETS},
          parameters={"nmos_depth": "ggf.line_nmos", "pmos_depth": "ggf.line_pmos"},
          buses={"A": 3.36, "Y": 2.52}, function="A",
-         note="pulses on A shorter than the filter's cut-off do not reach Y", dont_use=True, flow_dont_use=True),
+         note=("Y follows A. This model does not filter: with specify delays a simulator drops pulses shorter "
+               "than the path delay, and without them every pulse passes."),
+         dont_use=True, flow_dont_use=True),
     Cell("hvtmrdff_x1", FLOP_PINS, "hvtmrdff", subcells=TMR_PARTS, flop=tmr_flop("dg"), flow_dont_use=True),
     Cell("hvttmrdff_tight_x1", FLOP_PINS, "hvttmrdff", subcells=TMR_PARTS, parameters={"stages": "ttmr_tight.line"},
          flop=tmr_flop("ds"), flow_dont_use=True),

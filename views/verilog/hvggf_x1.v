@@ -6,7 +6,7 @@ module hvggf_x1 (A, Y);
   input A;
   output Y;
 
-  // pulses on A shorter than the filter's cut-off do not reach Y
+  // Y follows A. This model does not filter: with specify delays a simulator drops pulses shorter than the path delay, and without them every pulse passes.
   assign Y = A;
 
   specify

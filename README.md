@@ -158,12 +158,12 @@ figures below give each cell's timing, power and leakage.
 
 `make liberty` characterises every drawn cell at the specification's corners
 (tt at 3.3 V and 25 C, ss at 3.0 V and 125 C) with the kit's cornerMOShv.lib,
-on the netlists that `signoff extract` writes to `build/extracted`. Each
-ngspice run has one thread and a folder of its own under
-`build/characterise/runs`, and a process pool runs as many as the machine has
-cores. `rules/liberty.toml` holds the table indices and the time each event is
-given to settle, with their reasons. `MODELS="hvdff_x1 hvmaj3_x1"` limits the
-run to some cells.
+on the netlists that `signoff extract` writes to `build/extracted`. No colder
+corner is characterised. Each ngspice run has one thread and a folder of its
+own under `build/characterise/runs`, and a process pool runs as many as the
+machine has cores. `rules/liberty.toml` holds the table indices and the time
+each event is given to settle, with their reasons.
+`MODELS="hvdff_x1 hvmaj3_x1"` limits the run to some cells.
 
 | figure | method |
 |---|---|
@@ -310,12 +310,15 @@ The offsets of the committed cells, at tt from the bench in the CI run ci8 of
 
 `make strike` extracts the library's cells and finds, for every output, the
 largest load at which the widest transient of one 1000 fC strike stays 10 %
-under the guard gate's cut-off at the same corner. Each cell is struck on
-every net but its rails and inputs (in the TMR cells, on Q and the voter) in
-every static state, and a strike that leaves a stored value flipped is an
-upset, which sets no limit. The load is bisected on the widest case to 2 % of
-the cell's load axis. The limits go to `views/max_capacitance.toml`, from which
-`make liberty` takes every output's max_capacitance, and the study to
+under the guard gate's cut-off at the same corner. The limits are found at tt
+and ss (125 C) only. At ss, 3.0 V and -40 C a 1000 fC strike on an output at
+its ss limit outlasts the guard gate's cut-off and passes it, so these limits
+do not keep a block hard when cold. Each cell is struck on every net but its
+rails and inputs (in the TMR cells, on Q and the voter) in every static state,
+and a strike that leaves a stored value flipped is an upset, which sets no
+limit. The load is bisected on the widest case to 2 % of the cell's load axis.
+The limits go to `views/max_capacitance.toml`, from which `make liberty` takes
+every output's max_capacitance, and the study to
 `doc/studies/strike_width.md`. Run both after any change to a cell's layout or
 to the guard gate.
 

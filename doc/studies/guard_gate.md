@@ -58,6 +58,10 @@ run s28.
 | tt | 1625 ps | 1462 ps | 43.36 fF | 39.84 fF | 103.1 fF | 300 fF |
 | ss | 2497 ps | 2247 ps | 52.73 fF | 48.05 fF | 114.8 fF | 300 fF |
 
+The limits are found at tt and ss (125 C) only. At ss, 3.0 V and -40 C a
+1000 fC strike on an output at its ss limit outlasts the guard gate's cut-off
+and passes it, so these limits do not keep a block hard when cold.
+
 Every x1 output (hvinv_x1, hvmaj3_x1 and the Q of the TMR cells) leaves 2.0 to
 2.1 ns at tt on 75 fF, so without these limits the cut-off held only up to
 about 43 fF. The strike source is ideal and errs long. A transient that is
