@@ -98,7 +98,7 @@ module cfgreg8 (strobe, d, lock_d, q, locked, id);
   // bit 4, temporal TMR at 300 ps
   hvtielo bit4_tielo (.Y(low[4]));
   hvtiehi bit4_tiehi (.Y(high[4]));
-  hvmaj3_x1 bit4_load (.A(d[4]), .B(lock_n[1]), .C(low[4]), .Y(loaded[4]));
+  hvmaj3_x1 bit4_load (.A(d[4]), .B(lock_n[0]), .C(low[4]), .Y(loaded[4]));
   hvmaj3_x1 bit4_hold (.A(stored[4]), .B(lock[1]), .C(low[4]), .Y(held[4]));
   hvmaj3_x1 bit4_join (.A(loaded[4]), .B(held[4]), .C(high[4]), .Y(next[4]));
   hvbuf_x2 bit4_drive (.A(next[4]), .Y(next_driven[4]));
@@ -108,7 +108,7 @@ module cfgreg8 (strobe, d, lock_d, q, locked, id);
   // bit 5, temporal TMR at 300 ps
   hvtielo bit5_tielo (.Y(low[5]));
   hvtiehi bit5_tiehi (.Y(high[5]));
-  hvmaj3_x1 bit5_load (.A(d[5]), .B(lock_n[1]), .C(low[5]), .Y(loaded[5]));
+  hvmaj3_x1 bit5_load (.A(d[5]), .B(lock_n[0]), .C(low[5]), .Y(loaded[5]));
   hvmaj3_x1 bit5_hold (.A(stored[5]), .B(lock[1]), .C(low[5]), .Y(held[5]));
   hvmaj3_x1 bit5_join (.A(loaded[5]), .B(held[5]), .C(high[5]), .Y(next[5]));
   hvbuf_x2 bit5_drive (.A(next[5]), .Y(next_driven[5]));

@@ -338,11 +338,11 @@ limits, hardened limits, 20 ps window steps, guard gates for the lock bit).
      - medium
      - Limits stay on the worst copy, with setup and hold declared in
        [models] differs where needed and checked copy by copy.
-     - ``models.differs`` applies to the whole library, so it is not
-       declared (Y1). signoff's arcs check in CI passes every setup and hold
-       item of the three TMR cells at tt and ss (run ci8 of
-       ``doc/budget.md``). Copy by copy: tmr_constraints at the middle table
-       point, tt and ss (row tmr_constraint_history).
+     - Setup is declared in ``models.differs`` for the whole library, since
+       a contour setup stores 30 % short of it (K3); signoff's arcs check
+       compares every hold. Copy by copy: tmr_constraints at the middle table
+       point, tt and ss (row tmr_constraint_history), and hvdff_x1's setup and
+       hold by dff_constraints.
 
 Review of the guard gate and TMR cells as built
 -----------------------------------------------
@@ -503,13 +503,14 @@ marked as trials come from those schematic simulations.
        signoff's arcs check sees no disturbance at voted Q. ``models.differs``
        applies to every cell of the library at once.
      - high
-     - No ``differs`` is declared, so hvdff_x1's setup and hold stay
-       re-simulated. The project's own copy-by-copy constraint bench is to
-       check every copy at the Liberty limits and 30 % short of them.
-     - signoff's arcs check in CI passes every setup and hold item of the
-       three TMR cells at tt and ss (run ci8), so the case did not arise
-       there. Copy by copy: tmr_constraints, one tolerance (5 % or 2 ps)
-       either side of each limit at the middle table point, tt and ss.
+     - Setup is declared in ``models.differs`` since it became a contour
+       point (K3), so hvdff_x1's setup is judged by the project's
+       dff_constraints bench; every hold stays re-simulated by signoff. The
+       copy-by-copy constraint bench checks every copy one tolerance either
+       side of the Liberty limits.
+     - Copy by copy: tmr_constraints, one tolerance (5 % or 2 ps) either
+       side of each limit at the middle table point, tt and ss; row
+       dff_constraint_limits for hvdff_x1.
    * - Y2
      - The TMR cells' setup and hold are composed from hvdff_x1's table and
        the copies' path delays, and never simulated on the TMR netlist. A
@@ -614,7 +615,8 @@ marked as trials come from those schematic simulations.
      - Composed from paths whose pins had just moved, the TMR cells' setup
        and hold missed once D or CK rested, as guard gates slow at rest.
      - high
-     - Paths also from rest and after a short rest; worst pair taken.
+     - A contour point: setup the widened D rest, hold after the shortest take,
+       searched at the middle point (K rows).
      - Row tmr_constraint_history.
 
 Review of the row cells and the block
@@ -1131,13 +1133,11 @@ that measures each TMR copy's D and CK paths from rest and after a short rest.
        cut-off (1625 ps at tt, 2497 ps at ss), so no copy stores it. A value that stands longer than the cut-off but under the D rest
        meets a faster D path than hold was composed from.
      - high
-     - Not fixed. Padding each setup so that it and the other edge's hold
-       span the D rest would make STA enforce the window, but the padded
-       setup would need ``models.differs``, which signoff applies to every
-       cell of the library (Y1). The plan must choose. The README states
-       that the limits hold wherever D moves at most once a clock period.
-     - tmr_constraints' window cases; row tmr_data_window fails and is on
-       the pending list (``hvlib:spec:tmr_data_window``).
+     - Fixed. Setup is the widened D rest (K2), longer than the cut-off, and hold is
+       taken after D took the value only that long before the edge, so
+       every value that STA accepts reaches and stays in every copy; setup
+       is declared in ``models.differs`` for the library (K3).
+     - tmr_constraints' window cases, row tmr_data_window.
    * - H2
      - A clock running at its shortest period, or D toggling every D rest,
        could leave a faster path than one move the other way.
@@ -1212,11 +1212,101 @@ that measures each TMR copy's D and CK paths from rest and after a short rest.
        limits moved by at most 4 ps with 10 ps steps, the other way (run
        p36g).
      - high
-     - Not fixed. The paths are measured with D and CK apart, and
-       hvdff_x1's limits with ideal ramps; when both guarded pins switch
-       together at the copy's flip-flop they do not add up. A search on the
-       TMR netlist itself at each corner, at least at the middle point, is
-       the fix to weigh against its CI time.
-     - Row tmr_constraint_history fails at tt and ss: every cell late one
-       tolerance after its falling-D hold, hvtmrdff_x1 loose one tolerance
-       before its falling-D setup (``hvlib:spec:tmr_constraint_history``).
+     - Fixed at the middle point: hold there is searched on the TMR
+       netlist itself, and setup is the widened D rest (K2). At the other points the
+       composition is raised by the middle point's shortfall (K5).
+     - Row tmr_constraint_history at tt and ss.
+
+Review of the contour constraints
+---------------------------------
+
+One reviewer read the requirements, the plan and a description of the change
+that takes each TMR cell's setup and hold as a point of its setup and hold
+contour.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - K1
+     - A 1000 fC strike on D just before D legally moves away at the hold
+       lets every D guard gate pass the new value up to one guard delay
+       early, and a CK strike just before the edge clocks every copy early;
+       the contour point is an electrical figure, not a hardened one.
+     - high
+     - Not fixed. The contour point is the electrical figure from which
+       the plan's hardened setup, hold and pulse widths are to be derived,
+       with the window strikes at the Liberty limits.
+     - Not covered (``review:strike_at_liberty_limits``).
+   * - K2
+     - STA looks hold up at the slew of the edge that moves D away, but D
+       may have taken the value through a faster edge only the setup at
+       that slew before: at tt a hold taken after 2.35 ns would miss after
+       2.0 ns by about 50 ps.
+     - high
+     - Fixed. Setup is the same at every point, the D rest as long again as
+       the slowest ramp is longer than the fastest (5.27 ns at tt, 6.27 ns
+       at ss), since with a setup that grew with the taking edge's slew a
+       value taken 2.0 ns before through a 0.04 ns edge and ended through a
+       2 ns one never reached copy 0 of hvttmrdff_slow_x1 at tt (run c40b).
+       Every hold, searched or composed, is taken after D took the value
+       through the fastest slew only that setup before the edge, and the
+       bench's hold cases take it so.
+     - ``tests/test_characterise.py``: the contour and paths decks' ramps.
+       tmr_constraints' hold cases at tt and ss.
+   * - K3
+     - signoff's hold comparison uses a D history of its own; if D rests
+       longer there, the cell still stores 30 % short of a contour hold.
+     - high
+     - Measured: signoff's arcs check passed every TMR hold at tt and ss
+       on the contour Liberty, so only setup is declared in
+       ``models.differs``; hvdff_x1's setup is judged by dff_constraints.
+     - Runs s40a and s40b of the CI budget (signoff on the contour
+       Liberty, arcs 270 of 270); row dff_constraint_limits.
+   * - K4
+     - Six hold searches of 11 decks each add about 1000 s of CPU to a CI
+       run that took 50 to 57 minutes.
+     - medium
+     - The searches start first once their cell's states are stored and
+       read the copies 4.0 ns (tt) and 5.5 ns (ss) after the last move
+       rather than the delay decks' 6 and 9 ns, and the tmr_constraints
+       decks begin 1 ns before their first ramp instead of at a fixed
+       12 ns. A search seeded from the composed hold would need the paths
+       first and was not built. The searches took 935 s of CPU.
+     - The CI budget, runs l40b and s40b.
+   * - K5
+     - The middle point's shortfall is added to the eight composed points,
+       where the composition error may be larger: in the 0.04 ns column
+       the rest is shortest and hold steepest.
+     - medium
+     - Not fixed: a search at every point costs about nine times as much.
+     - Not covered (``review:tmr_constraint_points``).
+   * - K6
+     - cfgreg8's lock bit takes D and CK through hvggf_x1 into hvdff_x1, so
+       STA checks only hvdff_x1's own limits, accepts a lock value shorter
+       than the cut-off, and takes one A to Y delay of hvggf_x1 whatever
+       its input did before.
+     - medium
+     - Not fixed: a block timing check of the lock's window, or hvggf_x1
+       characterised from rest and after a recent move as late and early
+       libraries, is to follow.
+     - Not covered (``review:lock_guard_history``).
+   * - K7
+     - The specification's fault of a temporal setup taken from voted Q
+       can no longer reach Liberty, since setup is the widened D rest.
+     - medium
+     - The fault stays on the pending list with its new reach: a hold
+       taken from voted Q, which two good copies hide.
+     - Not planted (``fault:ttmr_setup_from_voted_q``).
+   * - K8
+     - With the clock-period rule gone, only min_pulse_width_low keeps CK
+       low for the CK rest that setup was composed from, and the block's
+       STA reports no pulse-width check.
+     - low
+     - Not fixed in the block's timing script.
+     - Not covered (``review:block_pulse_width``).

@@ -17,6 +17,9 @@ steps = { value = 8, reason = "r" }
 [composition]
 tap_slew_ns = { value = { tt = [0.06, 0.3], ss = [0.1, 0.46] }, reason = "r" }
 bracket_ps = { value = 1024, reason = "r" }
+[contour]
+bracket_ps = { value = 512, reason = "r" }
+steps = { value = 9, reason = "r" }
 [rest]
 ck_low_ns = { value = { tt = 2.0, ss = 3.0 }, reason = "r" }
 d_ns = { value = { tt = 3.5, ss = 5.5 }, reason = "r" }
@@ -42,6 +45,7 @@ def test_settings_read(tmp_path):
     assert found["timing"]["hvdff_x1"]["step"] == pytest.approx([10e-12] * 3)
     assert found["composition"]["slews"]["ss"] == pytest.approx([0.1e-9, 0.46e-9])
     assert found["composition"]["bracket"] == pytest.approx(1024e-12)
+    assert found["contour"] == {"bracket": pytest.approx(512e-12), "steps": 9}
     assert found["rest"] == {"ck_low": {"tt": pytest.approx(2e-9), "ss": pytest.approx(3e-9)},
                              "d": {"tt": pytest.approx(3.5e-9), "ss": pytest.approx(5.5e-9)}}
 
@@ -74,6 +78,10 @@ def test_step_for_each_slew(tmp_path):
     ('tt = [0.06, 0.3]', 'tt = [0.0, 0.3]'),
     ('tt = [0.06, 0.3]', 'tt = 0.06'),
     ('bracket_ps = { value = 1024, reason = "r" }', ''),
+    ('bracket_ps = { value = 512, reason = "r" }', ''),
+    ('bracket_ps = { value = 512, reason = "r" }', 'bracket_ps = { value = 0, reason = "r" }'),
+    ('steps = { value = 9, reason = "r" }', 'steps = { value = 0, reason = "r" }'),
+    ('steps = { value = 9, reason = "r" }', 'steps = { value = "many", reason = "r" }'),
 ])
 def test_settings_refused(tmp_path, old, new):
     print(f"changing {old!r}")
@@ -98,6 +106,22 @@ def test_corner_without_supply_refused(tmp_path):
 def test_ramp_is_centred_on_its_time():
     text = characterise.ramp(0, [(1e-9, 1), (3e-9, 0)], 3.3, 0.6e-9)
     assert text == "pwl(0.000000e+00 0 5.000000e-10 0 1.500000e-09 3.3 2.500000e-09 3.3 3.500000e-09 0)"
+
+
+def test_ramp_with_a_slew_of_its_own():
+    text = characterise.ramp(0, [(1e-9, 1, 0.06e-9), (3e-9, 0)], 3.3, 0.6e-9)
+    assert text == "pwl(0.000000e+00 0 9.500000e-10 0 1.050000e-09 3.3 2.500000e-09 3.3 3.500000e-09 0)"
+
+
+@pytest.mark.parametrize("second, refused", [(1.999e-9, True), (2.001e-9, False)])
+def test_ramp_that_begins_before_the_last_one_ends_refused(second, refused):
+    """Ramps of 1 ns (20 to 80 % in 0.6 ns) whose 50 % points lie just under and just over 1 ns apart."""
+    points = [(1e-9, 1), (second, 0)]
+    if refused:
+        with pytest.raises(CharacteriseError, match="begins before"):
+            characterise.ramp(0, points, 3.3, 0.6e-9)
+    else:
+        characterise.ramp(0, points, 3.3, 0.6e-9)
 
 
 def test_settled_limits():
@@ -249,18 +273,9 @@ def test_low_pulse_at_least_the_ck_rest(low, found):
     assert widths == {"high": 1.8e-9, "low": pytest.approx(found)}
 
 
-@pytest.mark.parametrize("high, refused", [(1.49e-9, True), (1.51e-9, False)])
-def test_clock_period_under_the_d_rest_refused(high, refused):
-    if refused:
-        with pytest.raises(CharacteriseError, match="shortest clock period"):
-            characterise.pulse_widths("hvtmrdff_x1", TT, REST, {"high": high, "low": 1.7e-9})
-    else:
-        characterise.pulse_widths("hvtmrdff_x1", TT, REST, {"high": high, "low": 1.7e-9})
-
-
 def test_pulse_widths_without_a_rest_at_the_corner_refused():
     corner = characterise.Corner("ff", "ff", 3.6, 0.0)
-    with pytest.raises(CharacteriseError, match="no time at ff"):
+    with pytest.raises(CharacteriseError, match="no CK time at ff"):
         characterise.pulse_widths("hvtmrdff_x1", corner, REST, {"high": 1.8e-9, "low": 1.7e-9})
 
 
@@ -392,3 +407,170 @@ def test_taps_without_a_grid_at_the_corner_refused(monkeypatch, tmp_path):
     with pytest.raises(CharacteriseError, match="no slews at ff"):
         characterise.flop_constraints(characterise.Task("taps", "hvdff_x1", corner),
                                       {"settings": SEARCH, "runs": tmp_path})
+
+
+# setup and hold of a composed flip-flop, a point of its contour
+
+CONTOUR = {"constraint_slews": [0.04e-9, 0.25e-9, 2e-9], "rest": {"d": {"tt": 2.0e-9}}}
+
+
+def composed(setup=100e-12, hold=50e-12):
+    """Composed tables of a 3 by 3 grid, each point 1 ps more than the one before, from setup and hold."""
+    grid = lambda base: [[base + (3 * i + j) * 1e-12 for j in range(3)] for i in range(3)]
+    return {"setup": {edge: grid(setup) for edge in ("rise", "fall")},
+            "hold": {edge: grid(hold) for edge in ("rise", "fall")}}
+
+
+def test_setup_is_the_d_rest_at_the_slowest_slew_at_every_point():
+    tables = characterise.contour_constraints("hvtmrdff_x1", TT, CONTOUR, composed(), {"rise": 54e-12, "fall": 54e-12})
+    # 2.0 ns, and as long again as the slowest ramp (20 to 80 %) is longer than the fastest
+    assert tables["setup"]["rise"] == [pytest.approx([2.0e-9 + 1.96e-9 / 0.6] * 3)] * 3
+
+
+@pytest.mark.parametrize("searched, shift", [(60e-12, 6e-12), (48e-12, 0.0)])
+def test_hold_searched_at_the_middle_and_never_lowered_elsewhere(searched, shift):
+    """The middle point of the composed hold is 54 ps: a search 6 ps longer raises the other points by 6 ps,
+    one 6 ps shorter leaves them as composed."""
+    tables = characterise.contour_constraints("hvtmrdff_x1", TT, CONTOUR, composed(),
+                                              {"rise": searched, "fall": 54e-12})
+    assert tables["hold"]["rise"][1][1] == pytest.approx(searched)
+    assert tables["hold"]["rise"][0][0] == pytest.approx(50e-12 + shift)
+    assert tables["hold"]["rise"][2][2] == pytest.approx(58e-12 + shift)
+    assert tables["hold"]["fall"] == [pytest.approx(row) for row in composed()["hold"]["fall"]]
+
+
+@pytest.mark.parametrize("setup, refused", [(5.2667e-9 - 0.5e-12, False), (5.2667e-9 + 0.5e-12, True)])
+def test_composed_setup_longer_than_the_d_rest_refused(setup, refused):
+    """A composed setup just under and just over the setup of 5.2667 ns."""
+    tables = composed()
+    tables["setup"]["fall"][2][0] = setup
+    searched = {"rise": 54e-12, "fall": 54e-12}
+    if refused:
+        with pytest.raises(CharacteriseError, match="longer than the setup of"):
+            characterise.contour_constraints("hvtmrdff_x1", TT, CONTOUR, tables, searched)
+    else:
+        characterise.contour_constraints("hvtmrdff_x1", TT, CONTOUR, tables, searched)
+
+
+def test_contour_without_a_searched_edge_refused():
+    with pytest.raises(CharacteriseError, match="no composed or searched limit of a fall D"):
+        characterise.contour_constraints("hvtmrdff_x1", TT, CONTOUR, composed(), {"rise": 54e-12})
+
+
+def test_contour_without_a_d_rest_at_the_corner_refused():
+    corner = characterise.Corner("ff", "ff", 3.6, 0.0)
+    with pytest.raises(CharacteriseError, match="no D time at ff"):
+        characterise.contour_constraints("hvtmrdff_x1", corner, CONTOUR, composed(), {"rise": 0.0, "fall": 0.0})
+
+
+def contour_context(monkeypatch, tmp_path, levels):
+    """A context whose simulator returns the copies at levels (before, after) for each DUT, and keeps the deck."""
+    seen = {}
+
+    def simulate(folder, text, kit, wanted):
+        seen["text"] = text.text()
+        found = {}
+        for u, (before, after) in enumerate(levels):
+            for c in range(3):
+                found[f"p{u}_{c}"], found[f"s{u}_{c}"] = before[c], after[c]
+        return found
+
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    monkeypatch.setattr(characterise, "stored_state", lambda *args: {})
+    setup = {**CONTOUR, "slews": [0.04e-9, 0.25e-9, 2e-9], "loads": [1e-15],
+             "timing": {"hvtmrdff_x1": {"settle": {"tt": 6e-9}, "search_settle": {"tt": 4e-9},
+                                        "step": [5e-12, 10e-12, 20e-12]}}}
+    return {"settings": setup, "kit": "kit", "runs": tmp_path, "netlist": lambda cell: tmp_path / f"{cell}.spice"}, seen
+
+
+def test_contour_deck_takes_d_through_the_fastest_slew_and_moves_it_away_at_the_middle_one(monkeypatch, tmp_path):
+    context, seen = contour_context(monkeypatch, tmp_path, [((0.0,) * 3, (3.3,) * 3), ((3.3,) * 3, (0.0,) * 3)])
+    row = characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, [30e-12, -20e-12], "contour")
+    assert row == [[True, True]]
+    text = seen["text"]
+    length, fast, rest = 0.25e-9 / 0.6, 0.04e-9 / 0.6, 2.0e-9 + 1.96e-9 / 0.6
+    edge = 1e-9 + length + rest
+    # a falling D is the hold of a stored 1: D rises through the fastest slew the setup before the edge, and
+    # falls at the middle slew 30 ps after it
+    assert f"{edge - rest - fast / 2:.6e} 0 {edge - rest + fast / 2:.6e} 3.3" in text
+    assert f"{edge + 30e-12 - length / 2:.6e} 3.3 {edge + 30e-12 + length / 2:.6e} 0" in text
+    assert f"{edge - 20e-12 - length / 2:.6e} 0 {edge - 20e-12 + length / 2:.6e} 3.3" in text
+    # the copies are read 4 ns, the search's settling time, after the later move
+    assert f"find v(xdut0.q0) at={edge + 30e-12 + 4e-9 - 1e-12:.6e}" in text
+
+
+@pytest.mark.parametrize("after, good", [((3.3, 3.3, 0.0), False), ((0.0, 3.3, 3.3), False), ((3.3,) * 3, True)])
+def test_contour_passes_only_with_every_copy(monkeypatch, tmp_path, after, good):
+    context, _ = contour_context(monkeypatch, tmp_path, [((0.0,) * 3, after), ((3.3,) * 3, (0.0,) * 3)])
+    assert characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, [0.0, 0.0], "c") == [[good, True]]
+
+
+@pytest.mark.parametrize("before, after, message", [(((0.0, 3.3, 0.0)), (3.3,) * 3, "before the hold"),
+                                                    ((0.0,) * 3, (3.3, 1.6, 3.3), "undecided")])
+def test_contour_with_a_copy_wrong_before_or_undecided_fails(monkeypatch, tmp_path, before, after, message):
+    context, _ = contour_context(monkeypatch, tmp_path, [(before, after), ((3.3,) * 3, (0.0,) * 3)])
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, [0.0, 0.0], "c")
+
+
+def test_contour_task_searches_both_edges_in_one_deck(monkeypatch, tmp_path):
+    seen = {}
+
+    def bisect(run, count, centre, bracket, steps, what):
+        seen.update(count=count, centre=centre, bracket=bracket, steps=steps)
+        return [[40e-12, -30e-12]]
+
+    monkeypatch.setattr(characterise, "bisect", bisect)
+    found = characterise.flop_contour(characterise.Task("contour", "hvtmrdff_x1", TT),
+                                      {"settings": {"contour": {"bracket": 1024e-12, "steps": 11}}, "runs": tmp_path})
+    assert found == {"fall": 40e-12, "rise": -30e-12}
+    assert seen == {"count": 1, "centre": [[0.0, 0.0]], "bracket": pytest.approx(1024e-12), "steps": 11}
+
+
+def paths_context(monkeypatch, tmp_path, simulate):
+    """A context for the paths decks at tt whose simulator is simulate."""
+    monkeypatch.setattr(characterise, "simulate", simulate)
+    monkeypatch.setattr(characterise, "stored_state", lambda *args: {})
+    setup = {**CONTOUR, "slews": [0.04e-9, 0.25e-9, 2e-9], "loads": [1e-15],
+             "rest": {"d": {"tt": 2.0e-9}, "ck_low": {"tt": 2.0e-9}},
+             "timing": {"hvtmrdff_x1": {"settle": {"tt": 6e-9}, "step": [5e-12, 10e-12, 20e-12]}}}
+    return {"settings": setup, "kit": "kit", "runs": tmp_path, "netlist": lambda cell: tmp_path / f"{cell}.spice"}
+
+
+def test_paths_deck_moves_the_pin_through_the_fastest_slew_the_rest_before(monkeypatch, tmp_path):
+    """At the 2 ns slew D falls through a 0.04 ns ramp the setup (5.2667 ns) before the measured rise, CK falls
+    at the 2 ns slew the CK rest as long again as that ramp is longer (5.2667 ns) before its rise, and every
+    crossing of a guarded pin is the last one of the deck."""
+    seen = {}
+
+    def simulate(folder, text, kit, wanted):
+        seen["text"] = text.text()
+        return {name: 20e-9 for name in wanted}
+
+    context = paths_context(monkeypatch, tmp_path, simulate)
+    characterise.flop_paths(characterise.Task("paths", "hvtmrdff_x1", TT, (2,)), context)
+    length, fast, rest = 2e-9 / 0.6, 0.04e-9 / 0.6, 2.0e-9 + 1.96e-9 / 0.6
+    edge = 1e-9 + rest + length
+    lines = seen["text"].splitlines()
+    rising = next(line for line in lines if line.startswith("vd1 "))
+    assert rising == (f"vd1 d1 0 pwl(0.000000e+00 3.3 {edge - rest - fast / 2:.6e} 3.3 {edge - rest + fast / 2:.6e} 0 "
+                      f"{edge - length / 2:.6e} 0 {edge + length / 2:.6e} 3.3)")
+    clock = next(line for line in lines if line.startswith("vck3 "))
+    assert clock.startswith(f"vck3 ck3 0 pwl(0.000000e+00 3.3 {edge - rest - length / 2:.6e} 3.3 "
+                            f"{edge - rest + length / 2:.6e} 0")
+    assert "meas tran high1_0 when v(xdut1.xcopy0_dg)=2.64 rise=LAST" in seen["text"]
+
+
+@pytest.mark.parametrize("early, refused", [(True, True), (False, False)])
+def test_paths_crossing_before_the_pin_moved_refused(monkeypatch, tmp_path, early, refused):
+    """A last crossing that lies before the pin's ramp began is the history's earlier move, not the edge."""
+    def simulate(folder, text, kit, wanted):
+        return {name: (2e-9 if early and name == "high2_1" else 20e-9) for name in wanted}
+
+    context = paths_context(monkeypatch, tmp_path, simulate)
+    task = characterise.Task("paths", "hvtmrdff_x1", TT, (1,))
+    if refused:
+        with pytest.raises(CharacteriseError, match="copy 1's guarded D made its last fall before"):
+            characterise.flop_paths(task, context)
+    else:
+        characterise.flop_paths(task, context)

@@ -1,4 +1,4 @@
-# Tests of the TMR constraint bench, whose pins rest before the edge
+# Tests of the constraint bench, whose pins rest before the edge
 import shutil
 from pathlib import Path
 
@@ -11,7 +11,9 @@ LIBERTY = Path("views/liberty/tt/hvtmrdff_x1.lib")
 REST = {"ck_low": 2.0e-9, "d": 3.5e-9}
 EDGE = constraint.EDGE_AT_NS * 1e-9
 LIMITS = {("setup", "rise"): 105e-12, ("setup", "fall"): -19e-12, ("hold", "rise"): -58e-12,
-          ("hold", "fall"): 26e-12, ("width", "high"): 1.76e-9, ("width", "low"): 2.0e-9}
+          ("hold", "fall"): 26e-12, ("width", "high"): 1.76e-9, ("width", "low"): 2.0e-9,
+          ("setup_first", "rise"): 105e-12, ("setup_first", "fall"): -19e-12}
+FAST = 0.04e-9
 
 
 @pytest.mark.parametrize("limit, allowed", [(30e-12, 2e-12), (-30e-12, 2e-12), (40e-12, 2e-12), (100e-12, 5e-12),
@@ -27,7 +29,7 @@ def chosen(name):
 def test_setup_one_tolerance_either_side():
     after, before = chosen("setup_rise_after"), chosen("setup_rise_before")
     assert after.d == ((EDGE - 105e-12 - 5.25e-12, 1),)
-    assert before.d == ((EDGE - 105e-12 + 5.25e-12, 1),)
+    assert before.d == ((EDGE - 105e-12 + 5.25e-12, 1, FAST), (EDGE + 26e-12, 0))
     assert after.state == {"D": 0, "CK": 0, "Q": 0} and after.wanted == 1
 
 
@@ -35,16 +37,51 @@ def test_setup_takes_ck_low_only_the_shortest_time():
     case = chosen("setup_fall_after")
     # 2.0 ns at 0.04 ns slews, and as long again as the 0.25 ns ramp is longer
     assert case.ck[-2][0] == pytest.approx(EDGE - 2.35e-9) and case.ck[-1] == (EDGE, 1)
-    assert case.state["D"] == 1 and case.wanted == 0 and not any(at < EDGE - 2.35e-9 for at, level in case.d)
+    assert case.state["D"] == 1 and case.wanted == 0 and not any(move[0] < EDGE - 2.35e-9 for move in case.d)
 
 
-def test_hold_takes_d_moved_the_shortest_rest_before():
-    after, before = chosen("hold_fall_after"), chosen("hold_fall_before")
+# a contour point of a TMR cell: setup the D rest, hold taken after it
+CONTOUR = {("setup", "rise"): 2.35e-9, ("setup", "fall"): 2.3e-9, ("hold", "rise"): -20e-12,
+           ("hold", "fall"): 140e-12, ("width", "high"): 1.76e-9, ("width", "low"): 2.0e-9,
+           ("setup_first", "rise"): 2.0e-9, ("setup_first", "fall"): 1.95e-9}
+
+
+def on_contour(name, contour=True, limits=CONTOUR):
+    return next(case for case in constraint.cases(limits, (0.25e-9, 0.25e-9), REST, 0.04e-9, contour)
+                if case.name == name)
+
+
+def test_hold_takes_d_moved_only_the_liberty_setup_at_the_first_slew_before():
+    after, before = on_contour("hold_fall_after"), on_contour("hold_fall_before")
     assert after.ck == ((EDGE, 1),) and after.state == {"D": 0, "CK": 0, "Q": 0}
-    assert [at for at, _ in after.d] == pytest.approx([EDGE - 3.85e-9, EDGE + 26e-12 + 2e-12])
-    assert [level for _, level in after.d] == [1, 0]
-    assert before.d[-1][0] == pytest.approx(EDGE + 26e-12 - 2e-12)
-    assert after.wanted == 1
+    # the stored 1 came with a rising D through the fastest slew, so the setup of a rising D at that slew
+    assert after.d[0] == (pytest.approx(EDGE - 2.0e-9), 1, FAST)
+    assert after.d[1] == (pytest.approx(EDGE + 140e-12 + 7e-12), 0)
+    assert before.d[-1][0] == pytest.approx(EDGE + 140e-12 - 7e-12)
+    assert after.wanted == 1 and after.side == "after" and before.side == "before"
+    rising = on_contour("hold_rise_after")
+    assert [move[0] for move in rising.d] == pytest.approx([EDGE - 1.95e-9, EDGE - 20e-12 + 2e-12])
+
+
+def test_setup_one_tolerance_short_on_the_contour():
+    """With CK at rest, D takes a 1 one tolerance short of its setup and falls at the Liberty's hold of a falling
+    D: some copy must miss."""
+    case = on_contour("setup_rise_before")
+    assert case.ck == ((EDGE, 1),) and case.state == {"D": 0, "CK": 0, "Q": 0} and case.side == "before"
+    assert case.d[0] == (pytest.approx(EDGE - 2.0e-9 + 100e-12), 1, FAST)
+    assert case.d[1] == (pytest.approx(EDGE + 140e-12), 0)
+    after = on_contour("setup_rise_after")
+    assert after.d == (pytest.approx((EDGE - 2.35e-9 - 117.5e-12, 1)),) and len(after.ck) == 3
+
+
+def test_plain_flop_limits_of_their_own():
+    """hvdff_x1's hold after D moved the D rest before, and its setup short of the limit with D held."""
+    hold = on_contour("hold_fall_after", False, LIMITS)
+    assert [at for at, _ in hold.d] == pytest.approx([EDGE - 3.85e-9, EDGE + 26e-12 + 2e-12])
+    setup = on_contour("setup_rise_before", False, LIMITS)
+    assert setup.d == ((EDGE - 105e-12 + 5.25e-12, 1),) and len(setup.ck) == 3
+    names = [case.name for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, 0.04e-9, False)]
+    assert len(names) == len(set(names)) == 8 and not any(name.startswith(("window", "pulse")) for name in names)
 
 
 def test_pulses_one_tolerance_over_the_liberty_width():
@@ -154,7 +191,7 @@ def test_summary_of_nothing_fails(found):
         constraint.summary(found)
 
 
-@pytest.mark.parametrize("argv, message", [([], "name the TMR cells"), (["hvdff_x1"], "not a TMR cell"),
+@pytest.mark.parametrize("argv, message", [([], "name the flip-flops"), (["hvmaj3_x1"], "not a flip-flop"),
                                            (["hvtmrdff_x1", "hvtmrdff_x1"], "named twice")])
 def test_cells_refused(argv, message):
     with pytest.raises(ConstraintError, match=message):
@@ -166,3 +203,26 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert constraint.main(["hvtmrdff_x1"]) == 1
     assert "run the bench through signoff" in capsys.readouterr().err
+
+
+def test_stored_nets_of_a_plain_flop_and_of_each_copy():
+    from gridtmrgen import library
+    assert constraint.stored_nets(library.cell("hvdff_x1"), 2) == [("q2", "xdut2.slv", "xdut2.mst")]
+    nodes = constraint.pinned(library.cell("hvtmrdff_x1"), {"D": 1, "CK": 0, "Q": 0}, 3.3, 0)
+    assert nodes["xdut0.q2"] == 0.0 and nodes["xdut0.xcopy2_xff_slv"] == 3.3 and nodes["xdut0.xcopy2_xff_mst"] == 3.3
+    assert len(nodes) == 9
+
+
+def test_deck_moves_its_cases_to_begin_one_ns_after_the_start():
+    """The setup cases' CK pulse begins 3 CK rests (2.35 ns at 0.25 ns) before the edge, less half its ramp; the
+    deck starts that ramp at 1 ns and reads the old value at the edge moved as much."""
+    chosen = [on_contour("setup_rise_after"), on_contour("hold_fall_after")]
+    shift, check, last = constraint.judged_at(chosen)
+    first = EDGE - 3 * 2.35e-9 - 0.25e-9 / 0.6 / 2
+    assert shift == pytest.approx(first - 1e-9)
+    assert check == pytest.approx(EDGE - shift)
+    assert last == pytest.approx(EDGE + 147e-12 - shift)
+    # a case that begins before 1 ns is not moved later
+    early = constraint.Case("early", {"D": 0, "CK": 0, "Q": 0}, ((0.5e-9, 1),), ((EDGE, 1),), 1, "after", 0.0,
+                            (0.25e-9, 0.25e-9))
+    assert constraint.judged_at([early])[0] == 0.0

@@ -1,4 +1,4 @@
-# Setup, hold and minimum CK pulse widths of the TMR cells, from pins that rested, against their Liberty
+# Setup, hold and minimum CK pulse widths of the flip-flops, from pins that rested, against their Liberty
 import os
 import sys
 import threading
@@ -13,15 +13,18 @@ from ..characterise import HIGH, LOW, SETTLED, ramp
 from ..views import liberty as liberty_view
 
 LIBERTY = Path("views") / "liberty"
-CELLS = tuple(entry.name for entry in library.CELLS if entry.flop is not None and entry.flop.composed)
+CELLS = tuple(entry.name for entry in library.CELLS if entry.flop is not None)
 
 # A figure re-simulates within 5 % or 2 ps, as the specification asks of Liberty.
 SHARE, FLOOR = 0.05, 2e-12
 
 # The node voltages at which every deck starts are the operating point of the
 # state with each copy's stored nets pinned, so a pin that has not moved has
-# rested since power-up. EDGE_AT is where the tested CK edge or pulse begins.
+# rested since power-up. EDGE_AT is where the cases put the tested CK edge or
+# pulse; a deck moves its cases earlier until its first ramp begins START
+# after the start, since the time before it is rest all the same.
 EDGE_AT_NS = 12.0
+START_NS = 1.0
 # The CK pulse that stores the old value again in a setup case lasts twice
 # the shortest CK low time and ends that low time before the tested edge.
 EARLIER_PULSE = 2.0
@@ -50,7 +53,8 @@ def tolerance(limit):
 
 
 def figures(path):
-    """Setup, hold and pulse widths of one cell's Liberty at the middle constraint point, in seconds."""
+    """Setup, hold and pulse widths of one cell's Liberty at the middle constraint point, and setup at its CK
+    slew and the first D slew, in seconds."""
     try:
         found = liberty_view.specify_figures(path)
     except liberty_view.LibertyError as error:
@@ -64,6 +68,10 @@ def figures(path):
             if (pin, related) != ("D", "CK"):
                 raise ConstraintError(f"{path}: the {kind} is of {pin} against {related}, not of D against CK")
             limits[(kind, edge)] = value * 1e-9
+    for edge in ("rise", "fall"):
+        if edge not in found["setup_first"]:
+            raise ConstraintError(f"{path}: no setup of a {edge} D at the first D slew")
+        limits[("setup_first", edge)] = found["setup_first"][edge][2] * 1e-9
     for level in ("high", "low"):
         if level not in found["width"]:
             raise ConstraintError(f"{path}: no min_pulse_width_{level}")
@@ -76,24 +84,34 @@ def figures(path):
     return limits, (point[0] * 1e-9, point[1] * 1e-9)
 
 
-def cases(limits, point, rest, fastest):
-    """Every case of one cell. rest holds the shortest CK low time and D rest of the corner at the fastest
-    constraint slew, which the pulses take, in seconds.
+def cases(limits, point, rest, fastest, contour=True):
+    """Every case of one flip-flop. rest holds the shortest CK low time and D rest of the corner at the fastest
+    constraint slew, in seconds.
 
-    Setup: D rests at its old level from power-up, a CK pulse stores that value
-    again and ends the shortest CK low time before the tested edge, so D's path
-    is at its slowest and CK's at its fastest. Hold: CK rests low from power-up
-    and D took the value to be stored the shortest D rest before the edge, so
-    D's path is at its fastest and CK's at its slowest. Each limit is tried one
-    tolerance after it, where every copy and voted Q must be right, and one
-    tolerance before it, where some copy must miss. Pulses of the Liberty width
-    plus one tolerance must store either value in every copy, with CK at rest
-    before them and with CK only the shortest time at its other level. A window case gives D the stored value
-    only from one tolerance before its setup to one tolerance after the other edge's hold, which STA accepts.
+    A TMR cell's setup and hold are a point of its contour (contour true). Its
+    setup is tried with D at rest from power-up and a CK pulse that stores the
+    old value again and ends the shortest CK low time before the tested edge, so
+    D's path is at its slowest and CK's at its fastest: one tolerance longer,
+    every copy and voted Q must store. Its hold is tried with CK at rest from
+    power-up and D taking the value through the fastest slew only the Liberty's
+    setup at that slew before the edge, the shortest that STA allows, so D's
+    path is at its fastest and CK's at its slowest: one tolerance longer, every
+    copy and voted Q must store, and one tolerance shorter some copy must miss.
+    One tolerance short of that setup in that history, with D moving away at the
+    Liberty's hold, some copy must miss too. Pulses of the Liberty width plus
+    one tolerance must store either value in every copy, with CK at rest before
+    them and with CK only the shortest time at its other level. A window case
+    gives D the stored value only from one tolerance before its setup to one
+    tolerance after the other edge's hold, which STA accepts.
+
+    A plain flip-flop's setup and hold are limits of their own (contour false):
+    setup in the history above with D held after the edge, hold with CK at
+    rest and D moved the D rest before, each one tolerance either side.
     """
     edge_at = EDGE_AT_NS * 1e-9
     ck_low, d_rest = (characterise.recent(rest["ck_low"], point[0], fastest),
                       characterise.recent(rest["d"], point[1], fastest))
+    other = {"rise": "fall", "fall": "rise"}
     pulse_slew = fastest
     found = []
     for kind, edge in characterise.TESTS:
@@ -101,16 +119,29 @@ def cases(limits, point, rest, fastest):
         limit = limits[(kind, edge)]
         for side, sign in (("after", 1), ("before", -1)):
             offset = limit + sign * tolerance(limit)
-            if kind == "setup":
+            if kind == "setup" and (side == "after" or not contour):
                 state = {"D": before, "CK": 0, "Q": before}
-                pulse = (edge_at - ck_low - EARLIER_PULSE * ck_low, edge_at - ck_low)
-                ck = ((pulse[0], 1), (pulse[1], 0), (edge_at, 1))
+                ck = ((edge_at - ck_low - EARLIER_PULSE * ck_low, 1), (edge_at - ck_low, 0), (edge_at, 1))
                 d = ((edge_at - offset, after),)
+            elif kind == "setup":
+                # the contour one tolerance short of the setup at the first slew: D moves away at the other
+                # edge's hold
+                first = limits[("setup_first", edge)]
+                state = {"D": before, "CK": 0, "Q": before}
+                ck = ((edge_at, 1),)
+                d = ((edge_at - first + tolerance(first), after, fastest),
+                     (edge_at + limits[("hold", other[edge])], before))
+            elif contour:
+                state = {"D": after, "CK": 0, "Q": after}
+                ck = ((edge_at, 1),)
+                d = ((edge_at - limits[("setup_first", other[edge])], before, fastest), (edge_at + offset, after))
             else:
                 state = {"D": after, "CK": 0, "Q": after}
                 ck = ((edge_at, 1),)
                 d = ((edge_at - d_rest, before), (edge_at + offset, after))
             found.append(Case(f"{kind}_{edge}_{side}", state, d, ck, stored, side, limit, point))
+    if not contour:
+        return found
     for value in (1, 0):
         # D holds the stored value only from its setup before the edge to the other edge's hold after it
         first, second = ("rise", "fall") if value else ("fall", "rise")
@@ -126,7 +157,7 @@ def cases(limits, point, rest, fastest):
     for level in ("high", "low"):
         limit = limits[("width", level)]
         width = limit + tolerance(limit)
-        other = limits[("width", "low" if level == "high" else "high")]
+        other_width = limits[("width", "low" if level == "high" else "high")]
         for data in (1, 0):
             rested = 1 if level == "low" else 0
             pulse = ((edge_at, 1 - rested), (edge_at + width, rested))
@@ -140,49 +171,61 @@ def cases(limits, point, rest, fastest):
             else:
                 # CK high only the Liberty's shortest high time before the pulse; D takes the new value meanwhile
                 state = {"D": 1 - data, "CK": 0, "Q": 1 - data}
-                ck = ((edge_at - other, 1), *pulse)
-                d = ((edge_at - other / 2, data),)
+                ck = ((edge_at - other_width, 1), *pulse)
+                d = ((edge_at - other_width / 2, data),)
             found.append(Case(f"pulse_{level}_{data}_recent", state, d, ck, data, "after", limit,
                               (pulse_slew, pulse_slew)))
     return found
 
 
-def pinned(entry, state, vdd, dut):
+def stored_nets(entry, u):
+    """Each copy's stored nets in DUT u: its Q, slave and master. A plain flip-flop's Q is the DUT's output."""
+    dut = f"xdut{u}"
+    if not entry.flop.composed:
+        return [(f"q{u}", f"{dut}.slv", f"{dut}.mst")]
+    return [(f"{dut}.{node}", f"{dut}.xcopy{k}_xff_slv", f"{dut}.xcopy{k}_xff_mst")
+            for k, node in enumerate(entry.flop.stored)]
+
+
+def pinned(entry, state, vdd, u):
     """Stored nets of every copy at the state's levels: its Q and slave, and its master where CK holds it."""
     nodes = {}
-    for k, node in enumerate(entry.flop.stored):
-        copy = f"xcopy{k}_xff"
-        nodes[f"{dut}.{node}"] = state["Q"] * vdd
-        nodes[f"{dut}.{copy}_slv"] = (1 - state["Q"]) * vdd
-        nodes[f"{dut}.{copy}_mst"] = (state["Q"] if state["CK"] else state["D"]) * vdd
+    for q, slave, master in stored_nets(entry, u):
+        nodes[q] = state["Q"] * vdd
+        nodes[slave] = (1 - state["Q"]) * vdd
+        nodes[master] = (state["Q"] if state["CK"] else state["D"]) * vdd
     return nodes
 
 
 def judged_at(chosen):
-    """Where the old value is read (the tested edge) and where the new one is (after the last move settled)."""
-    edge_at = EDGE_AT_NS * 1e-9
-    last = max(at for case in chosen for at, _ in (*case.d, *case.ck))
-    return edge_at, last
+    """How much earlier the deck puts every case, and in the deck's time where the old value is read (the tested
+    edge) and the last move of a pin (its 50 % point)."""
+    first = min(move[0] - (move[2] if len(move) > 2 else slew) / (HIGH - LOW) / 2 for case in chosen
+                for moves, slew in ((case.d, case.slews[1]), (case.ck, case.slews[0])) for move in moves)
+    shift = max(0.0, first - START_NS * 1e-9)
+    last = max(move[0] for case in chosen for move in (*case.d, *case.ck))
+    return shift, EDGE_AT_NS * 1e-9 - shift, last - shift
 
 
 def deck(cell, group, chosen, corner, header, netlist, load, settle, step):
     entry = library.cell(cell)
     vdd = corner["vdd"]
-    check, last = judged_at(chosen)
+    shift, check, last = judged_at(chosen)
     stop = last + settle
     circuit, measures, state = [f"vvdd vdd 0 {vdd:g}"], [], {}
     for u, case in enumerate(chosen):
         ck_slew, d_slew = case.slews
+        d, ck = ([(move[0] - shift, *move[1:]) for move in moves] for moves in (case.d, case.ck))
         circuit += [
-            f"vd{u} d{u} 0 {ramp(case.state['D'], case.d, vdd, d_slew)}",
-            f"vck{u} ck{u} 0 {ramp(case.state['CK'], case.ck, vdd, ck_slew)}",
+            f"vd{u} d{u} 0 {ramp(case.state['D'], d, vdd, d_slew)}",
+            f"vck{u} ck{u} 0 {ramp(case.state['CK'], ck, vdd, ck_slew)}",
             f"xdut{u} d{u} ck{u} q{u} vdd 0 {cell}",
             f"cload{u} q{u} 0 {load:.6e}",
         ]
-        state |= pinned(entry, case.state, vdd, f"xdut{u}")
-        for k, node in enumerate(entry.flop.stored):
-            measures += [characterise.find(f"old{u}_{k}", f"xdut{u}.{node}", check),
-                         characterise.find(f"new{u}_{k}", f"xdut{u}.{node}", stop - 1e-12)]
+        state |= pinned(entry, case.state, vdd, u)
+        for k, (node, _, _) in enumerate(stored_nets(entry, u)):
+            measures += [characterise.find(f"old{u}_{k}", node, check),
+                         characterise.find(f"new{u}_{k}", node, stop - 1e-12)]
         measures.append(characterise.find(f"voted{u}", f"q{u}", stop - 1e-12))
     return runner.Deck(f"{cell} {group} at {corner['name']}", tuple(header), (Path(netlist).resolve(),),
                        tuple(circuit), tuple(measures), stop=stop, step=step, state=state)
@@ -241,7 +284,8 @@ def check(cell, group, corner, header, netlist, kit, folder, setup, liberty=LIBE
     except KeyError as error:
         raise ConstraintError(f"the characterisation settings give no {error} for {cell} at {corner['name']}") from None
     kinds = dict(GROUPS)[group]
-    chosen = [case for case in cases(limits, point, rest, setup["constraint_slews"][0])
+    contour = library.cell(cell).flop.composed
+    chosen = [case for case in cases(limits, point, rest, setup["constraint_slews"][0], contour)
               if case.name.split("_")[0] in kinds]
     if group == "constraints":
         at = [k for slew in point for k, each in enumerate(setup["slews"]) if abs(each - slew) < 1e-15]
@@ -273,10 +317,10 @@ def summary(found):
 
 def chosen_cells(argv):
     if not argv:
-        raise ConstraintError("name the TMR cells to judge")
+        raise ConstraintError("name the flip-flops to judge")
     unknown = [name for name in argv if name not in CELLS]
     if unknown:
-        raise ConstraintError(f"{', '.join(unknown)}: not a TMR cell; the TMR cells are {', '.join(CELLS)}")
+        raise ConstraintError(f"{', '.join(unknown)}: not a flip-flop; the flip-flops are {', '.join(CELLS)}")
     if len(set(argv)) != len(argv):
         raise ConstraintError("a cell is named twice")
     return list(argv)
@@ -289,7 +333,7 @@ def main(argv=None):
 
     def report(text):
         with lock:
-            print(f"tmr_constraints {name}: {text}", file=sys.stderr, flush=True)
+            print(f"constraints {name}: {text}", file=sys.stderr, flush=True)
 
     try:
         name, vdd, folder, header, netlist, kit = bench.setting(ConstraintError)
@@ -300,7 +344,9 @@ def main(argv=None):
             raise ConstraintError(str(error)) from None
         corner = {"name": name, "vdd": vdd}
         lines = runner.signoff(header)
-        jobs = [(cell, group) for cell in cells for group, _ in GROUPS]
+        # a plain flip-flop's pulse widths are signoff's to judge
+        jobs = [(cell, group) for cell in cells for group, _ in GROUPS
+                if library.cell(cell).flop.composed or group == "constraints"]
         with ThreadPoolExecutor(max_workers=min(len(jobs), len(os.sched_getaffinity(0)))) as pool:
             rows = list(pool.map(lambda job: check(*job, corner, lines, netlist, kit, folder, setup), jobs))
         found = {cell: [] for cell in cells}

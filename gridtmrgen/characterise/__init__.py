@@ -128,6 +128,12 @@ def settings(path=SETTINGS):
                 or values[0] <= 0 or any(b <= a for a, b in zip(values, values[1:]))):
             raise CharacteriseError(f"{path}: the tap slews at {corner} must rise and be positive, not {values!r}")
         found["composition"]["slews"][corner] = [float(x) * 1e-9 for x in values]
+    bracket, steps = value("contour", "bracket_ps"), value("contour", "steps")
+    if not (isinstance(bracket, (int, float)) and not isinstance(bracket, bool) and bracket > 0
+            and isinstance(steps, int) and not isinstance(steps, bool) and steps > 0):
+        raise CharacteriseError(f"{path}: contour.bracket_ps and contour.steps must be positive numbers, not "
+                                f"{bracket!r} and {steps!r}")
+    found["contour"] = {"bracket": float(bracket) * 1e-12, "steps": steps}
     found["rest"] = {}
     for key in ("ck_low_ns", "d_ns"):
         given = value("rest", key)
@@ -169,12 +175,16 @@ def header(corner, kit):
 
 
 def ramp(level, points, vdd, slew):
-    """PWL text of a source that starts at level and moves at each (time of its 50 % point, new level)."""
-    length = slew / (HIGH - LOW)
+    """PWL text of a source that starts at level and moves at each (time of its 50 % point, new level), with
+    slew or a point's own slew as a third element."""
     pairs = [(0.0, level)]
-    for at, new in points:
+    for point in points:
+        at, new = point[:2]
         if new == level:
             continue
+        length = (point[2] if len(point) > 2 else slew) / (HIGH - LOW)
+        if at - length / 2 < pairs[-1][0]:
+            raise CharacteriseError(f"a ramp at {at * 1e9:.3f} ns begins before the one before it ends")
         pairs += [(at - length / 2, level), (at + length / 2, new)]
         level = new
     return "pwl(" + " ".join(f"{t:.6e} {v * vdd:g}" for t, v in pairs) + ")"
@@ -422,9 +432,11 @@ def recent(rest, slew, fastest):
     return rest + (slew - fastest) / (HIGH - LOW)
 
 
-# (name, pin, edge, state at rest, move before the edge as (time before it, level) or None). The delay
-# deck's first D edge, a rise, and first CK edge come from the operating point and its falling D from a D that
-# rose five slots before, so a rise of D and CK from rest is not repeated here.
+# (name, pin, edge, state at rest, move before the edge as (rest of the settings, level) or None). D moves
+# as short a time before the edge as the TMR cells' setup allows, through the fastest constraint slew,
+# whatever the slew of the measured edge; CK falls the CK rest before at the measured edge's slew. The delay
+# deck's first D edge, a rise, and first CK edge come from the operating point and its falling D from a D
+# that rose five slots before, so a rise of D and CK from rest is not repeated here.
 PATHS = (
     ("d_fall_rest", "D", "fall", {"D": 1, "CK": 0, "Q": 0}, None),
     ("d_rise_recent", "D", "rise", {"D": 1, "CK": 0, "Q": 0}, ("d", 0)),
@@ -433,9 +445,16 @@ PATHS = (
 )
 
 
+def last_when(name, node, level, edge):
+    """The last crossing of a level in the deck: a guarded pin that had only just reached its rail can cross
+    the starting level of its next edge when its pin moves, some nanoseconds before the edge itself."""
+    return f"meas tran {name} when v({node})={level:.6g} {edge}=LAST"
+
+
 def flop_paths(task, context):
     """One input slew: each copy's guarded D and CK, delay and slew, with the pin at rest from the operating
-    point and with it moved the shortest rest of the settings before (D the other way, CK low)."""
+    point and with it moved the shortest time before that the settings allow: D the other way the TMR cells'
+    setup before, through the fastest constraint slew, and CK low the CK rest before."""
     cell, corner, (slew_at,) = task.cell, task.corner, task.index
     flop, setup = model(cell), context["settings"]
     vdd, slew = corner.vdd, setup["slews"][slew_at]
@@ -445,8 +464,9 @@ def flop_paths(task, context):
         rest = {key: values[corner.name] for key, values in setup["rest"].items()}
     except KeyError:
         raise CharacteriseError(f"the settings' rest gives no time at {corner.name}") from None
-    rest = {key: recent(value, slew, setup["constraint_slews"][0]) for key, value in rest.items()}
-    edge = START_NS * 1e-9 + max(rest.values()) + length
+    fastest = setup["constraint_slews"][0]
+    rest = {"d": (contour_rest(setup, corner), fastest), "ck_low": (recent(rest["ck_low"], slew, fastest), slew)}
+    edge = START_NS * 1e-9 + max(at for at, _ in rest.values()) + length
     stop = edge + length / 2 + timing["settle"][corner.name]
 
     circuit, measures, wanted, initial = [], [], [], {}
@@ -454,7 +474,8 @@ def flop_paths(task, context):
         dut = f"xdut{u}"
         moves = {"D": [], "CK": []}
         if before is not None:
-            moves[pin].append((edge - rest[before[0]], before[1]))
+            at, each = rest[before[0]]
+            moves[pin].append((edge - at, before[1], each))
         moves[pin].append((edge, 1 if direction == "rise" else 0))
         circuit += [
             f"vsup{u} vdd{u} 0 {vdd:g}",
@@ -468,7 +489,7 @@ def flop_paths(task, context):
         for c, tap in enumerate(taps):
             for level_name, level in (("half", HALF), ("low", LOW), ("high", HIGH)):
                 label = f"{level_name}{u}_{c}"
-                measures.append(when(label, f"{dut}.{tap}", level * vdd, direction, edge - length / 2))
+                measures.append(last_when(label, f"{dut}.{tap}", level * vdd, direction))
                 wanted.append(label)
 
     folder = context["runs"] / task.label
@@ -479,9 +500,11 @@ def flop_paths(task, context):
     for u, (name, pin, direction, _, _) in enumerate(PATHS):
         found[name] = []
         for c in range(len(flop.stored)):
-            low, high = values[f"low{u}_{c}"], values[f"high{u}_{c}"]
-            found[name].append({"delay": values[f"half{u}_{c}"] - edge,
-                                "slew": high - low if direction == "rise" else low - high})
+            low, high, half = values[f"low{u}_{c}"], values[f"high{u}_{c}"], values[f"half{u}_{c}"]
+            if min(low, high, half) <= edge - length / 2:
+                raise CharacteriseError(f"{cell}: copy {c}'s guarded {pin} made its last {direction} before its pin "
+                                        f"moved in the history {name} ({folder})")
+            found[name].append({"delay": half - edge, "slew": high - low if direction == "rise" else low - high})
     return found
 
 
@@ -761,6 +784,91 @@ def flop_pulses(task, context):
             for edge in ("high", "low")}
 
 
+# hold of a composed flip-flop on its own netlist
+
+# A TMR cell's setup and hold are a point of its setup and hold contour. Setup
+# is the contour rest below, so every value that STA accepts stands longer than
+# the guard gate's cut-off and reaches the copies, and hold is taken after D
+# took the value only that long before the edge, where a guard gate passes the
+# move away soonest, with CK at rest, where it passes CK latest.
+CONTOUR = ("fall", "rise")
+
+
+def contour_rest(setup, corner):
+    """How long D stands before the edge (50 % to 50 %), the setup of a composed flip-flop at every slew: the
+    D rest of the settings, as long again as the slowest constraint ramp is longer than the fastest. A value
+    that STA accepts then stands at its rail at least the D rest less the fastest ramp, whatever the slews of
+    the edges that bring and end it."""
+    try:
+        rest = setup["rest"]["d"][corner.name]
+    except KeyError:
+        raise CharacteriseError(f"the settings' rest gives no D time at {corner.name}") from None
+    return recent(rest, setup["constraint_slews"][-1], setup["constraint_slews"][0])
+
+
+def contour_run(folder, cell, corner, context, holds, label):
+    """One transient from the operating point with CK low: DUT u takes the value that a hold of a CONTOUR[u]
+    D keeps through the fastest constraint slew the setup before the CK edge, and moves away holds[u] after
+    it at the middle slew. A pass is every copy storing it."""
+    flop, setup = model(cell), context["settings"]
+    vdd = corner.vdd
+    chosen = setup["constraint_slews"]
+    slew = chosen[len(chosen) // 2]
+    length = slew / (HIGH - LOW)
+    rest = contour_rest(setup, corner)
+    timing = setup["timing"][cell]
+    edge = START_NS * 1e-9 + length + rest
+    stop = edge + max(0.0, *holds) + timing["search_settle"][corner.name]
+    circuit, measures, wanted, initial = [], [], [], {}
+    for u, (direction, hold) in enumerate(zip(CONTOUR, holds)):
+        dut = f"xdut{u}"
+        before, after, stored = test_levels(("hold", direction))
+        state = {"D": after, "CK": 0, "Q": after}
+        circuit += [
+            f"vsup{u} vdd{u} 0 {vdd:g}",
+            f"vd{u} d{u} 0 {ramp(after, [(edge - rest, before, chosen[0]), (edge + hold, after)], vdd, slew)}",
+            f"vck{u} ck{u} 0 {ramp(0, [(edge, 1)], vdd, slew)}",
+            f"{dut} d{u} ck{u} q_{dut} vdd{u} 0 {cell}",
+            f"cload{u} q_{dut} 0 {setup['loads'][0]:.6e}",
+        ]
+        initial |= stored_state(context, cell, corner, when_text(state), u)
+        for c, node in enumerate(flop.stored):
+            measures += [find(f"p{u}_{c}", node_name(dut, node), edge - length),
+                         find(f"s{u}_{c}", node_name(dut, node), stop - 1e-12)]
+            wanted += [f"p{u}_{c}", f"s{u}_{c}"]
+    step = timing["step"][setup["slews"].index(slew)]
+    text = deck(label, corner, context["kit"], context["netlist"](cell), circuit, stop, step, measures, initial)
+    values = simulate(folder, text, context["kit"], wanted)
+    row = []
+    for u, direction in enumerate(CONTOUR):
+        stored = test_levels(("hold", direction))[2]
+        good = True
+        for c in range(len(flop.stored)):
+            settled(values[f"p{u}_{c}"], 1 - stored, vdd,
+                    f"{cell} copy {c} before the hold of a {direction} D ({folder})")
+            level = values[f"s{u}_{c}"] / vdd
+            if SETTLED < level < 1 - SETTLED:
+                raise CharacteriseError(f"{cell}: copy {c} is undecided at {level * vdd:.3f} V after the hold of a "
+                                        f"{direction} D ({folder})")
+            good = good and round(level) == stored
+        row.append(good)
+    return [row]
+
+
+def flop_contour(task, context):
+    """Hold of both D edges at the middle constraint point, searched on the composed cell's own netlist."""
+    cell, corner = task.cell, task.corner
+    search = context["settings"]["contour"]
+
+    def run(offsets, step):
+        label = f"{task.label}_{step}"
+        return contour_run(context["runs"] / label, cell, corner, context, offsets[0], label)
+
+    limits = bisect(run, 1, [[0.0] * len(CONTOUR)], search["bracket"], search["steps"],
+                    f"{cell} {corner.name} contour hold")
+    return dict(zip(CONTOUR, limits[0]))
+
+
 # leakage
 
 def leakage_states(cell):
@@ -840,6 +948,7 @@ def tasks(cell, corner, setup):
             found.append(Task("constraint", cell, corner))
         else:
             found += [Task("paths", cell, corner, (setup["slews"].index(slew),)) for slew in setup["constraint_slews"]]
+            found.append(Task("contour", cell, corner))
         found += [Task("delay", cell, corner, (i,)) for i in range(len(setup["slews"]))]
     elif isinstance(entry, Logic):
         found += [Task("delay", cell, corner, (pin, i)) for pin in entry.inputs for i in range(len(setup["slews"]))]
@@ -847,7 +956,7 @@ def tasks(cell, corner, setup):
 
 
 RUNNERS = {"leakage": leakage, "pulse": flop_pulses, "constraint": flop_constraints, "states": flop_states,
-           "paths": flop_paths, "taps": flop_constraints}
+           "paths": flop_paths, "taps": flop_constraints, "contour": flop_contour}
 
 
 def run_task(task, context):
@@ -951,7 +1060,9 @@ def assemble_flop(cell, corner, setup, results, plain):
         at = [slews.index(s) for s in setup["constraint_slews"]]
         paths = {i: results[("paths", (i,))] for i in at}
         found["paths"] = {f"{slews[i] * 1e9:g} ns": paths[i] for i in at}
-        found["constraints"], found["copies"] = compose_constraints(cell, setup, diagonal, plain, paths)
+        found["composed"], found["copies"] = compose_constraints(cell, setup, diagonal, plain, paths)
+        found["searched"] = results[("contour", ())]
+        found["constraints"] = contour_constraints(cell, corner, setup, found["composed"], found["searched"])
         found["pulse"] = pulse_widths(cell, corner, setup, found["pulse"])
     found["arcs"] = [arc]
     return found
@@ -1009,19 +1120,42 @@ def compose_constraints(cell, setup, diagonal, plain, paths):
     return tables, copies
 
 
+def contour_constraints(cell, corner, setup, composed, searched):
+    """A composed flip-flop's setup and hold, a point of its contour: setup is the contour rest at every
+    point, and hold the searched one at the middle point. At the other points hold is the composed one, raised
+    by as much as the composition fell short at the middle point; where it came out long there, they keep the
+    composed one. A composed setup longer than the contour rest is refused, since the history that makes setup
+    hardest would then miss at the Liberty's setup."""
+    chosen = setup["constraint_slews"]
+    middle = len(chosen) // 2
+    stands = [contour_rest(setup, corner)] * len(chosen)
+    tables = {"setup": {}, "hold": {}}
+    for edge in ("rise", "fall"):
+        try:
+            setups, holds, found = composed["setup"][edge], composed["hold"][edge], searched[edge]
+        except KeyError:
+            raise CharacteriseError(f"{cell} at {corner.name}: no composed or searched limit of a {edge} D") from None
+        for i, row in enumerate(setups):
+            for j, value in enumerate(row):
+                if value > stands[j]:
+                    raise CharacteriseError(
+                        f"{cell} at {corner.name}: the composed setup of a {edge} D, {value * 1e12:.1f} ps at CK slew "
+                        f"{chosen[i] * 1e9:g} ns and D slew {chosen[j] * 1e9:g} ns, is longer than the setup of "
+                        f"{stands[j] * 1e12:.1f} ps, after which hold is taken")
+        tables["setup"][edge] = [list(stands) for _ in chosen]
+        short = max(0.0, found - holds[middle][middle])
+        tables["hold"][edge] = [[found if (i, j) == (middle, middle) else value + short
+                                 for j, value in enumerate(row)] for i, row in enumerate(holds)]
+    return tables
+
+
 def pulse_widths(cell, corner, setup, measured):
-    """A composed flip-flop's pulse widths: CK low at least as long as its constraints took it, and a
-    clock period, the two widths together, no shorter than the D rest that hold took."""
+    """A composed flip-flop's pulse widths: CK low at least as long as its setup history took it."""
     try:
-        ck_low, d_rest = setup["rest"]["ck_low"][corner.name], setup["rest"]["d"][corner.name]
+        ck_low = setup["rest"]["ck_low"][corner.name]
     except KeyError:
-        raise CharacteriseError(f"the settings' rest gives no time at {corner.name}") from None
-    widths = {"high": measured["high"], "low": max(measured["low"], ck_low)}
-    if widths["high"] + widths["low"] < d_rest:
-        period = (widths["high"] + widths["low"]) * 1e9
-        raise CharacteriseError(f"{cell} at {corner.name}: the shortest clock period, {period:.3f} ns, is under the "
-                                f"D rest of the settings, {d_rest * 1e9:.3f} ns, so hold would not hold at it")
-    return widths
+        raise CharacteriseError(f"the settings' rest gives no CK time at {corner.name}") from None
+    return {"high": measured["high"], "low": max(measured["low"], ck_low)}
 
 
 MODEL_FILES = ("cornerMOShv.lib", "sg13g2_moshv_mod.lib", "sg13g2_moshv_parm.lib")
@@ -1063,7 +1197,8 @@ def assemble(cell, corner, setup, results, plain=None):
 def task_order(extracted):
     """Sort key that puts the longest tasks first: states, searches, then the large cells, and of a
     cell's delay decks the slowest input slew first."""
-    weight = {"states": 4, "constraint": 3, "taps": 3, "pulse": 2, "paths": 1, "leakage": 1, "delay": 0}
+    weight = {"states": 4, "contour": 4, "constraint": 3, "taps": 3, "pulse": 2, "paths": 1, "leakage": 1,
+              "delay": 0}
     return lambda task: (-weight[task.kind], -(Path(extracted) / f"{task.cell}.spice").stat().st_size,
                          -task.index[-1] if task.kind == "delay" else 0)
 

@@ -14,8 +14,8 @@ module hvtmrdff_x1 (D, CK, Q);
     // tt Liberty: delays at an input slew of 0.25 ns and a load of 12 fF
     // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
     (posedge CK => (Q +: D)) = (2.646, 2.497);
-    $setuphold(posedge CK, posedge D, 0.137, -0.043);
-    $setuphold(posedge CK, negedge D, 0.051, 0.048);
+    $setuphold(posedge CK, posedge D, 5.267, -0.046);
+    $setuphold(posedge CK, negedge D, 5.267, 0.046);
     $width(posedge CK, 1.756);
     $width(negedge CK, 2.000);
   endspecify

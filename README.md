@@ -172,6 +172,7 @@ each event is given to settle, with their reasons.
 | pin capacitance | input charge over the swing at 0.25 ns and the lightest load |
 | internal energy | supply charge times VDD, less the load's C V^2 where the output rises |
 | setup and hold (hvdff_x1) | bisection of all 9 points of the 3 by 3 table in one ngspice run per step, 12 steps from a 4096 ps bracket; each DUT meets the four limits on four successive clock edges; the same on the 4 by 4 grid of the TMR copies' slews from a 1024 ps bracket |
+| hold of the TMR cells | bisection at the middle point on the whole cell, both D edges in one deck, CK at rest and D taking the value through the fastest slew the setup before the edge; 11 steps from a 1024 ps bracket |
 | minimum CK pulse width | bisection on a high and a low pulse that must store D in every copy |
 | leakage | operating point of every when-state, from node voltages that a transient left after clocking the state in |
 
@@ -184,47 +185,58 @@ node voltages are stored. Every later flip-flop deck starts from a stored
 state.
 
 The TMR cells are too large to simulate at every table point, so their tables
-are composed from measured parts:
+are composed from measured parts, and their hold is searched on the whole
+cell at one point:
 
 - CK to Q is the delay from CK to the second copy's stored node, which depends
   on the input slew only, plus the voter's delay from that node to Q, which
   depends on the load only. One deck per slew drives one cell at the load of
   the same index.
-- Each copy's setup and hold at the pins is hvdff_x1's own limit at the slews
-  that the copy's guard gates (or delay lines) give its flip-flop, moved by the
-  copy's D path delay less its CK path delay. hvdff_x1's own limits are
-  searched for this on a 4 by 4 grid of those slews at each corner
-  (`[composition]` in `rules/liberty.toml`, 0.06 to 0.30 ns at tt and 0.10 to
-  0.46 ns at ss), since its Liberty table, read between 0.04, 0.25 and 2 ns,
-  was up to 7 ps off there. A guard gate's delay grows while
-  its input rests, as the inner nodes of its stacked line drift, so at each
-  constraint slew each path is measured in three histories: the delay deck's,
-  from the operating point (the pin at rest since power-up), and after one
-  move the other way a short rest before (`[rest]` in `rules/liberty.toml`:
-  CK low 2.0 ns at tt and 3.0 ns at ss, D 3.5 and 5.5 ns, at the fastest
-  constraint slew; at a slower slew the pin stays as long at its other rail,
-  so the rest grows with the ramp). Every pair of a D history and a CK history is
-  composed and the largest limit taken, which gives setup from about the
-  slowest D path with the fastest CK path and hold from the reverse. The table
-  takes the worst copy at each point, which in the temporal cells is the last
-  copy for setup and the first for hold.
+- Setup and hold are one point of the cell's setup and hold contour. A guard
+  gate passes an edge sooner the more recently its input moved the other way,
+  as the inner nodes of its stacked line drift while it rests, and a value
+  that stands on D for less than the guard gate's cut-off never reaches a
+  copy. Setup is therefore the same at every table point: the D rest of
+  `[rest]` in `rules/liberty.toml`, 2.0 ns at tt and 3.0 ns at ss, as long
+  again as the slowest constraint ramp (2 ns, 20 to 80 %) is longer than the
+  fastest (0.04 ns), which gives 5.27 ns at tt and 6.27 ns at ss. A value
+  that STA accepts then stands at its rail at least 1.93 and 2.93 ns, over
+  the guard gate's cut-off of 1625 and 2497 ps, whatever the slews of the
+  edges that bring and end it. Hold is taken with CK at rest since power-up,
+  where the CK guard gates are slowest, after D took the value through the
+  fastest slew only the setup before the edge, where the D guard gates pass
+  the move away soonest. Setup and hold therefore hold for every D that meets
+  them, however D moved before. At the middle point (0.25 ns slews) hold is
+  bisected on the cell's own netlist, both D edges in one deck, every copy
+  having to store (`[contour]`, 11 steps from a 1024 ps bracket, 0.5 ps).
+- At the other eight points each copy's hold is composed: hvdff_x1's own limit
+  at the slews that the copy's guard gates (or delay lines) give its
+  flip-flop, moved by the copy's CK path delay less its D path delay, with
+  the D path measured after the same move the setup before through the
+  fastest slew and the CK path from rest, the worst copy taken. The table
+  takes these, raised by as much as the composition fell short of the search
+  at the middle point, and never lowered. hvdff_x1's own limits are searched
+  for this on a 4 by 4 grid of the copies' slews at each corner
+  (`[composition]`, 0.06 to 0.30 ns at tt and 0.10 to 0.46 ns at ss), since
+  its Liberty table, read between 0.04, 0.25 and 2 ns, was up to 7 ps off
+  there. These points are not simulated on the TMR netlists
+  (`review:tmr_constraint_points`).
+- The characteriser also composes setup from the slowest D path (from rest)
+  with the fastest CK path (CK low only the CK rest of `[rest]` before the
+  edge, 2.0 ns at tt and 3.0 ns at ss at the fastest slew, and as long again
+  as a slower ramp is longer) and refuses a cell whose composed setup is
+  longer than its setup at any point.
 - Minimum CK pulse widths are simulated on the whole cell with CK at rest
   before the pulse and 0.04 ns slews, and lie above the guard gates' cut-off.
   A slower clock needs a wider pulse, which the Liberty does not say
-  (`review:pulse_width_slews` on the pending list). min_pulse_width_low
-  is at least the CK rest above, and the characteriser refuses a cell whose
-  shortest clock period, the two widths together, is under the D rest. Setup
-  and hold are meant to hold wherever D moves at most once a clock period. For
-  a falling D they do not yet: on hvtmrdff_x1 at tt with 10 ps steps every copy
-  stored a falling D 39 to 42 ps before the edge against a setup of 51.2 ps,
-  and needed D held 56 to 58 ps after it against a hold of 47.6 ps (run p36h),
-  so the composition takes the falling D about 10 ps late when D and CK move
-  together. tmr_constraints finds the same at ss, and the pending list holds it
-  (`hvlib:spec:tmr_constraint_history`). A value
-  that stands on D for less than the guard gate's cut-off never reaches a copy,
-  while STA accepts a value that stands only from its setup before the edge to
-  the other edge's hold after it; the pending list holds that
-  (`hvlib:spec:tmr_data_window`).
+  (`review:pulse_width_slews` on the pending list). min_pulse_width_low is at
+  least the CK rest of `[rest]`, 2.0 ns at tt and 3.0 ns at ss, from which
+  setup was composed.
+- signoff's arcs check tries each setup 30 % short with D then held, where a
+  contour setup still stores, so signoff/hvlib.toml declares setup in
+  `[models] differs` for the library. The benches tmr_constraints and
+  dff_constraints judge every setup and hold one tolerance either side
+  instead, hvdff_x1's too.
 
 `tests/test_hand_figures.py` compares one figure of each kind with a hand
 calculation from the extracted netlist and the kit's devices, at tt (figures
@@ -288,7 +300,8 @@ judges the specification's rows with their figures.
 | spacing | `gridtmrgen/benches/spacing.py` | least distance between same-type diffusions of two copies, read from the GDS of each TMR cell | tmr_copy_spacing, ttmr_tight_copy_spacing, ttmr_slow_copy_spacing |
 | leakage | `gridtmrgen/benches/leakage.py` | every when-state of every characterised cell, clocked in through a transient, then held 80 ms in a deck of its own from the node voltages where the writes ended, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
 | strike_margin | `gridtmrgen/benches/margin.py` | the guard gate's cut-off, then every case of every output at its Liberty max_capacitance and the widest again at 1.25 times the limit where that lies inside the table, and hvinv_x1 at its limit struck into every inverter and buffer at its own | strike_margin, strike_limit_largest, strike_margin_through_stage |
-| tmr_constraints | `gridtmrgen/benches/constraint.py` | each TMR cell at the middle table point (0.25 ns slews), every deck from the operating point: setup with D at rest and CK low only the characterisation's CK rest before the edge, hold with CK at rest and D moved the D rest before, each tried one tolerance (5 % or 2 ps) after the Liberty limit, where every copy and voted Q must store, and one tolerance before it, where some copy must miss; CK pulses of the Liberty width plus one tolerance storing 0 and 1, with CK at rest before them and after the shortest time at its other level; and a value on D that stands only from one tolerance before its setup to one after the other edge's hold | tmr_constraint_history, tmr_data_window |
+| tmr_constraints | `gridtmrgen/benches/constraint.py` | each TMR cell at the middle table point (0.25 ns slews), every deck from the operating point: setup one tolerance (5 % or 2 ps) longer than the Liberty's with D at rest and CK low only min_pulse_width_low before the edge, where every copy and voted Q must store; hold with CK at rest and D taking the value through the fastest slew only the Liberty's setup at that slew before the edge, one tolerance later, where every copy and voted Q must store, and one tolerance shorter, where some copy must miss; that setup one tolerance shorter with D moving away at the Liberty's hold, where some copy must miss; CK pulses of the Liberty width plus one tolerance storing 0 and 1, with CK at rest before them and after the shortest time at its other level; and a value on D that stands only from one tolerance before its setup to one after the other edge's hold | tmr_constraint_history, tmr_data_window |
+| dff_constraints | `gridtmrgen/benches/constraint.py` | hvdff_x1 at the middle table point: setup with D at rest and CK low only min_pulse_width_low of the TMR cells before the edge, D held, and hold with CK at rest and D moved the TMR cells' D rest before, each one tolerance either side | dff_constraint_limits |
 | offset_tight, offset_slow | `gridtmrgen/benches/offset.py` | delay from D to each copy's sampled node ds, both edges, and the offset between successive copies farthest from T | ttmr_tight_offset, ttmr_slow_offset (tt only) |
 
 `tests/test_tmr_strike.py` strikes the idle CK net of each extracted TMR cell
@@ -390,14 +403,17 @@ positive.
 characterises every cell, routes the block on the fresh views and then runs
 `make test`. It prints each stage's wall and CPU time. On the 8-core machine
 (clean clone, run ci36a) it took 3001 s, 50 minutes: 40 s install, 13 s
-generation and extraction, 877 s characterisation, 61 s routing and 2007 s
-for `signoff run` with the unit tests beside it. On two cores (`taskset -c
-0,1`, run ci2b, of e749089, before the TMR cells' delay decks took their
-coarser step at the larger slews, before the strike_margin bench, which adds
-about 18 minutes there, and before the tmr_constraints bench and the paths
-decks, which add about 39) it took 9104 s, 152 minutes, over the 60 minutes
-that the plan allows, and `signoff/pending` lists the overrun. The CI budget
-in `doc/budget.md` gives the runs by stage, by signoff check and by cell.
+generation and extraction, 877 s characterisation, 61 s routing and 2007 s for
+`signoff run` with the unit tests beside it. With the contour constraints,
+`make liberty` took 552 s and `make test` 1034 s on 8 otherwise idle cores
+(runs l40b and s40b of the CI budget). On two cores (`taskset -c 0,1`, run
+ci2b, of e749089, before the TMR cells' delay decks took their coarser step at
+the larger slews, before the strike_margin bench, which adds about 18 minutes
+there, before the tmr_constraints bench and the paths decks, which add about
+39, and before the TMR cells' hold searches, about 8) it took 9104 s, 152
+minutes, over the 60 minutes that the plan allows, and `signoff/pending` lists
+the overrun. The CI budget in `doc/budget.md` gives the runs by stage, by
+signoff check and by cell.
 
 ## Sign-off state
 

@@ -32,7 +32,7 @@ Every output's max_capacitance keeps a strike on its net under the guard
 gates' cut-off (the Strike width study), so no x1 output drives a TMR pin,
 whose D pin is 65 to 70 fF and CK pin about 62 fF. An hvbuf_x2 (103.1 fF at tt)
 drives each D pin, and an hvinv_x4 (300 fF) each CK pin. The voted lock's
-inverter into the four lower bits' hold gates is an hvinv_x4 for the same
+inverter into the load gates of bits 0 to 5 is an hvinv_x4 for the same
 reason, and the two high bits of the identification code are buffered,
 because hvtiehi's limit (30.47 fF) is under the ports' 50 fF load.
 
@@ -90,13 +90,17 @@ its SPEF and the tt and ss Liberty).
 
 | figure | tt | ss |
 |---|---|---|
-| worst setup slack | 53.77 ns | 50.89 ns |
-| worst hold slack | 2.92 ns | 3.10 ns |
-| least max_transition slack | 1.43 ns | 1.12 ns |
-| least max_capacitance slack | 5.30 fF | 15.78 fF |
+| worst setup slack | 53.58 ns | 50.57 ns |
+| worst hold slack | 2.92 ns | 3.03 ns |
+| least max_transition slack | 1.45 ns | 1.14 ns |
+| least max_capacitance slack | 10.44 fF | 20.24 fF |
 
-The least slacks are on lock_inv1, the hvinv_x1 that drives the hold gates of
-the four upper bits (38.06 fF at tt against its 43.36 fF). The die is 213.12
+The least max_transition slack is on bit5_drive, the hvbuf_x2 in front of bit
+5's D pin (0.55 ns at tt against 2 ns), and the least max_capacitance slack on
+the Q of bit7_reg (32.92 fF at tt against its 43.36 fF). lock_inv1, the one
+hvinv_x1, drives the load gates of bits 6 and 7 and lock_inv0 those of bits 0
+to 5: with the four upper bits on lock_inv1, the route on the TMR cells'
+contour setup left it 46.94 fF at tt, over its 43.36 fF. The die is 213.12
 by 94.08 um (20050 um²), the core 201.6 by 82.32 um, and the 99 logic cells
 (10296 um²) fill 62.0 % of it, with 28 hvtap and 579 hvfill besides. Before
 the strike limits the block had 89 logic cells (10234 um², 61.7 %), and an

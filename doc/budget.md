@@ -17,6 +17,7 @@ issue that adds a stage adds its line here.
 | ci19a | d68deeb | as ci8b, the strike-width study at the heaviest load (not part of CI) |
 | ci28a | 5fc05a4 | as ci8b, max_capacitance from the strike width, hvbuf_x4 and the strike_margin bench |
 | ci36a | efcdfaf | as ci8b without `CI=true`, the TMR constraints from the histories of D and CK and the tmr_constraints bench |
+| l40b, s40b | this change's working tree | `make liberty`, then `make block` and `make test`, on 8 otherwise idle cores; not a clean clone and not `.ci/run` |
 
 ci2b ran the code before the step list of the TMR cells' delay decks
 (bb53cd9), so its characterisation is slower than that commit's would be.
@@ -112,6 +113,29 @@ is `signoff sim signoff/hvlib.toml tmr_constraints --corner tt,ss` under
 whole 2-core run was made; at half their CPU time the new characterisation
 tasks would add about 20 minutes there and the bench 19, so
 `ci:two_core_time` stays pending with ci2b's figure and names these parts.
+
+### The contour constraints
+
+Run l40b is `make liberty` on the working tree of this change, on 8
+otherwise idle cores: 552 s, 4396 s of CPU. Run s40b is `make test` on the
+same tree after `make block`, on the same idle machine: 1034 s, with the unit
+tests (796, 497 s) beside the signoff run. The signoff checks took, in
+seconds of the log: routed 436, spec 553, abutment 574, logic 576, arcs 877,
+faults 155, the others under 5. The arcs check no longer simulates any setup
+(`models.differs`), and its 270 items are 16 fewer than ci36a's 286.
+
+| part | 8 cores | 2 cores |
+|---|---|---|
+| hold searches of the three TMR cells, 6 tasks of 11 decks | 935 s of CPU, the longest 181 s (l40b) | not measured |
+| paths decks of the three TMR cells, 18 tasks | 902 s of CPU, the longest 77 s (l40b) | not measured |
+| hvdff_x1 on the grid of the copies' slews, 2 tasks | 242 s of CPU, the longest 132 s (l40b) | not measured |
+| tmr_constraints at tt and ss, 6 decks each | 320 and 328 s wall beside the other checks (s40b) | not measured |
+| dff_constraints at tt and ss, 1 deck each | 3.5 and 5.6 s (s40b) | not measured |
+| the new tests of `tests/test_characterise.py` and `tests/test_constraint.py` | under 1 s | |
+
+No whole run of `.ci/run` on this change is in this page, which was
+written before it; no 2-core run was made. At half their CPU time the hold
+searches would add about 8 minutes on 2 cores.
 
 ## signoff checks
 
