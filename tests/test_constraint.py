@@ -226,3 +226,15 @@ def test_deck_moves_its_cases_to_begin_one_ns_after_the_start():
     early = constraint.Case("early", {"D": 0, "CK": 0, "Q": 0}, ((0.5e-9, 1),), ((EDGE, 1),), 1, "after", 0.0,
                             (0.25e-9, 0.25e-9))
     assert constraint.judged_at([early])[0] == 0.0
+
+
+def test_limits_that_leave_d_less_than_its_ramps_fail():
+    """A setup of 149 ps at the first D slew with a hold of 47.6 ps: D would move away before its 0.25 ns ramp
+    could begin after the 0.04 ns one that took the value."""
+    limits = dict(CONTOUR)
+    limits[("setup_first", "rise")] = 149e-12
+    limits[("hold", "fall")] = 47.6e-12
+    chosen = [on_contour("hold_fall_after", limits=limits)]
+    corner = {"name": "tt", "vdd": 3.3}
+    with pytest.raises(ConstraintError, match="hold_fall_after: a ramp at .* less time than its ramps"):
+        constraint.deck("hvtmrdff_x1", "constraints", chosen, corner, (), "x.spice", 1e-15, 6e-9, 10e-12)

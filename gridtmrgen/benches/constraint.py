@@ -216,9 +216,14 @@ def deck(cell, group, chosen, corner, header, netlist, load, settle, step):
     for u, case in enumerate(chosen):
         ck_slew, d_slew = case.slews
         d, ck = ([(move[0] - shift, *move[1:]) for move in moves] for moves in (case.d, case.ck))
+        try:
+            sources = (ramp(case.state['D'], d, vdd, d_slew), ramp(case.state['CK'], ck, vdd, ck_slew))
+        except characterise.CharacteriseError as error:
+            raise ConstraintError(f"{cell} {case.name}: {error}, so the Liberty's limits leave a pin less time "
+                                  f"than its ramps") from None
         circuit += [
-            f"vd{u} d{u} 0 {ramp(case.state['D'], d, vdd, d_slew)}",
-            f"vck{u} ck{u} 0 {ramp(case.state['CK'], ck, vdd, ck_slew)}",
+            f"vd{u} d{u} 0 {sources[0]}",
+            f"vck{u} ck{u} 0 {sources[1]}",
             f"xdut{u} d{u} ck{u} q{u} vdd 0 {cell}",
             f"cload{u} q{u} 0 {load:.6e}",
         ]
