@@ -505,7 +505,7 @@ def test_contour_passes_only_with_every_copy(monkeypatch, tmp_path, after, good)
     assert characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, [0.0, 0.0], "c") == [[good, True]]
 
 
-@pytest.mark.parametrize("before, after, message", [(((0.0, 3.3, 0.0)), (3.3,) * 3, "before the hold"),
+@pytest.mark.parametrize("before, after, message", [(((0.0, 3.3, 0.0)), (3.3,) * 3, "copy 1 before it"),
                                                     ((0.0,) * 3, (3.3, 1.6, 3.3), "undecided")])
 def test_contour_with_a_copy_wrong_before_or_undecided_fails(monkeypatch, tmp_path, before, after, message):
     context, _ = contour_context(monkeypatch, tmp_path, [(before, after), ((3.3,) * 3, (0.0,) * 3)])
@@ -574,3 +574,16 @@ def test_paths_crossing_before_the_pin_moved_refused(monkeypatch, tmp_path, earl
             characterise.flop_paths(task, context)
     else:
         characterise.flop_paths(task, context)
+
+
+@pytest.mark.parametrize("after, wanted, good", [((3.3, 3.3, 3.3), 1, True), ((3.3, 0.0, 3.3), 1, False),
+                                                 ((0.0, 3.3, 3.3), 1, False), ((0.0,) * 3, 0, True)])
+def test_copies_store_only_when_every_copy_does(after, wanted, good):
+    values = {f"p{c}": (1 - wanted) * 3.3 for c in range(3)} | {f"s{c}": v for c, v in enumerate(after)}
+    names = [(f"p{c}", f"s{c}") for c in range(3)]
+    assert characterise.copies_store(values, names, wanted, 3.3, "case") == good
+
+
+def test_copies_store_with_a_missing_value_fails():
+    with pytest.raises(KeyError):
+        characterise.copies_store({"p0": 0.0}, [("p0", "s0")], 1, 3.3, "case")

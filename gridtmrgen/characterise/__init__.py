@@ -217,6 +217,19 @@ def settled(value, level, vdd, what):
         raise CharacteriseError(f"{what} is at {value:.3f} V, not within {SETTLED:.0%} of {level * vdd:g} V")
 
 
+def copies_store(values, names, wanted, vdd, what):
+    """Whether every copy ends at the wanted level. names holds, for each copy, the values read before and after
+    the test; before it each copy must hold the other level, and after it neither level may be in doubt."""
+    good = True
+    for c, (before, after) in enumerate(names):
+        settled(values[before], 1 - wanted, vdd, f"{what}: copy {c} before it")
+        level = values[after] / vdd
+        if SETTLED < level < 1 - SETTLED:
+            raise CharacteriseError(f"{what}: copy {c} is undecided at {level * vdd:.3f} V after it")
+        good = good and round(level) == wanted
+    return good
+
+
 def stored_state(context, cell, corner, when, u):
     """Every node of flip-flop DUT u, supply and inputs included, at the operating point of the when-state."""
     try:
@@ -646,17 +659,9 @@ def constraint_run(folder, cell, corner, context, offsets, slews, label):
     for u in range(len(slews)):
         row = []
         for t, test in enumerate(TESTS):
-            wanted_level = test_levels(test)[2]
-            good = True
-            for c in range(len(flop.stored)):
-                settled(values[f"p{u}_{t}_{c}"], 1 - wanted_level, vdd,
-                        f"{cell} copy {c} before test {'/'.join(test)} ({folder})")
-                level = values[f"s{u}_{t}_{c}"] / vdd
-                if SETTLED < level < 1 - SETTLED:
-                    raise CharacteriseError(f"{cell}: copy {c} is undecided at {level * vdd:.3f} V after test "
-                                            f"{'/'.join(test)} ({folder})")
-                good = good and round(level) == wanted_level
-            row.append(good)
+            names = [(f"p{u}_{t}_{c}", f"s{u}_{t}_{c}") for c in range(len(flop.stored))]
+            row.append(copies_store(values, names, test_levels(test)[2], vdd,
+                                    f"{cell} test {'/'.join(test)} ({folder})"))
         outcomes.append(row)
     return outcomes
 
@@ -755,15 +760,8 @@ def pulse_run(folder, cell, corner, context, widths, label):
     values = simulate(folder, text, context["kit"], wanted)
     outcomes = []
     for u, (_, _, data) in enumerate(PULSES):
-        good = True
-        for c in range(len(flop.stored)):
-            settled(values[f"b{u}_{c}"], 1 - data, vdd, f"{cell} copy {c} before the pulse ({folder})")
-            level = values[f"s{u}_{c}"] / vdd
-            if SETTLED < level < 1 - SETTLED:
-                raise CharacteriseError(f"{cell}: copy {c} is undecided at {level * vdd:.3f} V after a pulse "
-                                        f"({folder})")
-            good = good and round(level) == data
-        outcomes.append([good])
+        names = [(f"b{u}_{c}", f"s{u}_{c}") for c in range(len(flop.stored))]
+        outcomes.append([copies_store(values, names, data, vdd, f"{cell} pulse {u} ({folder})")])
     return outcomes
 
 
@@ -841,17 +839,9 @@ def contour_run(folder, cell, corner, context, holds, label):
     values = simulate(folder, text, context["kit"], wanted)
     row = []
     for u, direction in enumerate(CONTOUR):
-        stored = test_levels(("hold", direction))[2]
-        good = True
-        for c in range(len(flop.stored)):
-            settled(values[f"p{u}_{c}"], 1 - stored, vdd,
-                    f"{cell} copy {c} before the hold of a {direction} D ({folder})")
-            level = values[f"s{u}_{c}"] / vdd
-            if SETTLED < level < 1 - SETTLED:
-                raise CharacteriseError(f"{cell}: copy {c} is undecided at {level * vdd:.3f} V after the hold of a "
-                                        f"{direction} D ({folder})")
-            good = good and round(level) == stored
-        row.append(good)
+        names = [(f"p{u}_{c}", f"s{u}_{c}") for c in range(len(flop.stored))]
+        row.append(copies_store(values, names, test_levels(("hold", direction))[2], vdd,
+                                f"{cell} hold of a {direction} D ({folder})"))
     return [row]
 
 
