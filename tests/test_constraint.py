@@ -12,8 +12,10 @@ REST = {"ck_low": 2.0e-9, "d": 3.5e-9}
 EDGE = constraint.EDGE_AT_NS * 1e-9
 LIMITS = {("setup", "rise"): 105e-12, ("setup", "fall"): -19e-12, ("hold", "rise"): -58e-12,
           ("hold", "fall"): 26e-12, ("width", "high"): 1.76e-9, ("width", "low"): 2.0e-9,
-          ("setup_first", "rise"): 105e-12, ("setup_first", "fall"): -19e-12}
-FAST = 0.04e-9
+          ("setup_first", "rise"): 105e-12, ("setup_first", "fall"): -19e-12,
+          ("setup_last", "rise"): 105e-12, ("setup_last", "fall"): -19e-12}
+FAST, SLOW = 0.04e-9, 2e-9
+BOUNDS = (FAST, SLOW)
 
 
 @pytest.mark.parametrize("limit, allowed", [(30e-12, 2e-12), (-30e-12, 2e-12), (40e-12, 2e-12), (100e-12, 5e-12),
@@ -23,7 +25,7 @@ def test_tolerance_five_percent_or_two_ps(limit, allowed):
 
 
 def chosen(name):
-    return next(case for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, 0.04e-9) if case.name == name)
+    return next(case for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, BOUNDS) if case.name == name)
 
 
 def test_setup_one_tolerance_either_side():
@@ -43,11 +45,12 @@ def test_setup_takes_ck_low_only_the_shortest_time():
 # a contour point of a TMR cell: setup the D rest, hold taken after it
 CONTOUR = {("setup", "rise"): 2.35e-9, ("setup", "fall"): 2.3e-9, ("hold", "rise"): -20e-12,
            ("hold", "fall"): 140e-12, ("width", "high"): 1.76e-9, ("width", "low"): 2.0e-9,
-           ("setup_first", "rise"): 2.0e-9, ("setup_first", "fall"): 1.95e-9}
+           ("setup_first", "rise"): 2.0e-9, ("setup_first", "fall"): 1.95e-9,
+           ("setup_last", "rise"): 2.3e-9, ("setup_last", "fall"): 2.25e-9}
 
 
 def on_contour(name, contour=True, limits=CONTOUR):
-    return next(case for case in constraint.cases(limits, (0.25e-9, 0.25e-9), REST, 0.04e-9, contour)
+    return next(case for case in constraint.cases(limits, (0.25e-9, 0.25e-9), REST, BOUNDS, contour)
                 if case.name == name)
 
 
@@ -61,6 +64,20 @@ def test_hold_takes_d_moved_only_the_liberty_setup_at_the_first_slew_before():
     assert after.wanted == 1 and after.side == "after" and before.side == "before"
     rising = on_contour("hold_rise_after")
     assert [move[0] for move in rising.d] == pytest.approx([EDGE - 1.95e-9, EDGE - 20e-12 + 2e-12])
+
+
+def test_hold_again_after_the_value_came_through_the_slowest_slew():
+    """The stored 1 came with a rising D through the slowest slew the Liberty's setup at that slew before; D
+    falls one tolerance after the hold, where every copy must store."""
+    case = on_contour("hold_fall_after_slow")
+    assert case.ck == ((EDGE, 1),) and case.state == {"D": 0, "CK": 0, "Q": 0} and case.wanted == 1
+    assert case.d[0] == (pytest.approx(EDGE - 2.3e-9), 1, SLOW)
+    assert case.d[1] == (pytest.approx(EDGE + 140e-12 + 7e-12), 0) and case.side == "after"
+    rising = on_contour("hold_rise_after_slow")
+    assert rising.d[0] == (pytest.approx(EDGE - 2.25e-9), 0, SLOW) and rising.wanted == 0
+    assert rising.d[1][0] == pytest.approx(EDGE - 20e-12 + 2e-12)
+    assert not any(case.name.endswith("slow") for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST,
+                                                                           BOUNDS, False))
 
 
 def test_setup_one_tolerance_short_on_the_contour():
@@ -80,7 +97,7 @@ def test_plain_flop_limits_of_their_own():
     assert [at for at, _ in hold.d] == pytest.approx([EDGE - 3.85e-9, EDGE + 26e-12 + 2e-12])
     setup = on_contour("setup_rise_before", False, LIMITS)
     assert setup.d == ((EDGE - 105e-12 + 5.25e-12, 1),) and len(setup.ck) == 3
-    names = [case.name for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, 0.04e-9, False)]
+    names = [case.name for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, BOUNDS, False)]
     assert len(names) == len(set(names)) == 8 and not any(name.startswith(("window", "pulse")) for name in names)
 
 
@@ -94,8 +111,8 @@ def test_pulses_one_tolerance_over_the_liberty_width():
 
 
 def test_every_test_on_both_sides_and_every_pulse():
-    names = [case.name for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, 0.04e-9)]
-    assert len(names) == len(set(names)) == 18
+    names = [case.name for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, BOUNDS)]
+    assert len(names) == len(set(names)) == 20
 
 
 def values(old, new, voted):
@@ -174,7 +191,7 @@ def test_summary_counts_both_kinds_of_miss():
 def test_window_from_setup_to_the_other_edges_hold():
     limits = dict(LIMITS)
     limits[("setup", "rise")] = 1e-9
-    case = next(case for case in constraint.cases(limits, (0.25e-9, 0.25e-9), REST, 0.04e-9)
+    case = next(case for case in constraint.cases(limits, (0.25e-9, 0.25e-9), REST, BOUNDS)
                 if case.name == "window_1")
     assert case.state == {"D": 0, "CK": 0, "Q": 0} and case.wanted == 1 and case.ck == ((EDGE, 1),)
     assert [at for at, _ in case.d] == pytest.approx([EDGE - 1e-9 - 50e-12, EDGE + 26e-12 + 2e-12])

@@ -56,6 +56,9 @@ def test_flop_written_and_read_back(tmp_path):
     i, j = liberty.CONSTRAINT_POINT
     assert figures["setup"]["rise"][2] == pytest.approx(0.01 * (1 + i + 10 * j))
     assert figures["hold"]["fall"][2] == pytest.approx(-0.01 * (1 + i + 10 * j))
+    # the setup at the same CK slew and the first and the last D slew
+    assert figures["setup_first"]["fall"][2] == pytest.approx(0.01 * (1 + i))
+    assert figures["setup_last"]["fall"][2] == pytest.approx(0.01 * (1 + i + 20))
     assert figures["width"] == {"high": ("CK", 0.15), "low": ("CK", 0.34)}
     assert figures["point"]["delay_template"] == (0.25, 12)
 

@@ -54,7 +54,7 @@ def tolerance(limit):
 
 def figures(path):
     """Setup, hold and pulse widths of one cell's Liberty at the middle constraint point, and setup at its CK
-    slew and the first D slew, in seconds."""
+    slew and the first and the last D slew, in seconds."""
     try:
         found = liberty_view.specify_figures(path)
     except liberty_view.LibertyError as error:
@@ -68,10 +68,11 @@ def figures(path):
             if (pin, related) != ("D", "CK"):
                 raise ConstraintError(f"{path}: the {kind} is of {pin} against {related}, not of D against CK")
             limits[(kind, edge)] = value * 1e-9
-    for edge in ("rise", "fall"):
-        if edge not in found["setup_first"]:
-            raise ConstraintError(f"{path}: no setup of a {edge} D at the first D slew")
-        limits[("setup_first", edge)] = found["setup_first"][edge][2] * 1e-9
+    for which in ("first", "last"):
+        for edge in ("rise", "fall"):
+            if edge not in found[f"setup_{which}"]:
+                raise ConstraintError(f"{path}: no setup of a {edge} D at the {which} D slew")
+            limits[(f"setup_{which}", edge)] = found[f"setup_{which}"][edge][2] * 1e-9
     for level in ("high", "low"):
         if level not in found["width"]:
             raise ConstraintError(f"{path}: no min_pulse_width_{level}")
@@ -84,20 +85,21 @@ def figures(path):
     return limits, (point[0] * 1e-9, point[1] * 1e-9)
 
 
-def cases(limits, point, rest, fastest, contour=True):
+def cases(limits, point, rest, bounds, contour=True):
     """Every case of one flip-flop. rest holds the shortest CK low time and D rest of the corner at the fastest
-    constraint slew, in seconds.
+    constraint slew, in seconds, and bounds the fastest and the slowest constraint slew.
 
     A TMR cell's setup and hold are a point of its contour (contour true). Its
     setup is tried with D at rest from power-up and a CK pulse that stores the
     old value again and ends the shortest CK low time before the tested edge, so
     D's path is at its slowest and CK's at its fastest: one tolerance longer,
     every copy and voted Q must store. Its hold is tried with CK at rest from
-    power-up and D taking the value through the fastest slew only the Liberty's
-    setup at that slew before the edge, the shortest that STA allows, so D's
-    path is at its fastest and CK's at its slowest: one tolerance longer, every
-    copy and voted Q must store, and one tolerance shorter some copy must miss.
-    One tolerance short of that setup in that history, with D moving away at the
+    power-up, where CK's path is at its slowest, and D taking the value only the
+    Liberty's setup before the edge, the shortest that STA allows, once through
+    the fastest slew and once through the slowest, which reaches its rail
+    latest: one tolerance longer, every copy and voted Q must store, and after
+    the fastest slew one tolerance shorter some copy must miss. One tolerance
+    short of the setup at the fastest slew, with D moving away at the
     Liberty's hold, some copy must miss too. Pulses of the Liberty width plus
     one tolerance must store either value in every copy, with CK at rest before
     them and with CK only the shortest time at its other level. A window case
@@ -109,6 +111,7 @@ def cases(limits, point, rest, fastest, contour=True):
     rest and D moved the D rest before, each one tolerance either side.
     """
     edge_at = EDGE_AT_NS * 1e-9
+    fastest, slowest = bounds
     ck_low, d_rest = (characterise.recent(rest["ck_low"], point[0], fastest),
                       characterise.recent(rest["d"], point[1], fastest))
     other = {"rise": "fall", "fall": "rise"}
@@ -142,6 +145,14 @@ def cases(limits, point, rest, fastest, contour=True):
             found.append(Case(f"{kind}_{edge}_{side}", state, d, ck, stored, side, limit, point))
     if not contour:
         return found
+    for edge in ("rise", "fall"):
+        # the stored value came through the slowest slew
+        before, after, stored = characterise.test_levels(("hold", edge))
+        limit = limits[("hold", edge)]
+        d = ((edge_at - limits[("setup_last", other[edge])], before, slowest),
+             (edge_at + limit + tolerance(limit), after))
+        found.append(Case(f"hold_{edge}_after_slow", {"D": after, "CK": 0, "Q": after}, d, ((edge_at, 1),), stored,
+                          "after", limit, point))
     for value in (1, 0):
         # D holds the stored value only from its setup before the edge to the other edge's hold after it
         first, second = ("rise", "fall") if value else ("fall", "rise")
@@ -290,7 +301,8 @@ def check(cell, group, corner, header, netlist, kit, folder, setup, liberty=LIBE
         raise ConstraintError(f"the characterisation settings give no {error} for {cell} at {corner['name']}") from None
     kinds = dict(GROUPS)[group]
     contour = library.cell(cell).flop.composed
-    chosen = [case for case in cases(limits, point, rest, setup["constraint_slews"][0], contour)
+    bounds = (setup["constraint_slews"][0], setup["constraint_slews"][-1])
+    chosen = [case for case in cases(limits, point, rest, bounds, contour)
               if case.name.split("_")[0] in kinds]
     if group == "constraints":
         at = [k for slew in point for k, each in enumerate(setup["slews"]) if abs(each - slew) < 1e-15]

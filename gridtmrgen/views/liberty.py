@@ -398,7 +398,8 @@ def specify_figures(path):
     if len(cells) != 1:
         raise LibertyError(f"{path} holds {len(cells)} cells, not one")
     cell = cells[0]
-    figures = {"delays": [], "setup": {}, "hold": {}, "width": {}, "point": {}, "setup_first": {}}
+    figures = {"delays": [], "setup": {}, "hold": {}, "width": {}, "point": {}, "setup_first": {},
+               "setup_last": {}}
     for kind, name, (i, j) in (("lu_table_template", "delay_template", DELAY_POINT),
                                ("lu_table_template", "constraint_template", CONSTRAINT_POINT)):
         for template in children(library, kind, name):
@@ -423,8 +424,9 @@ def specify_figures(path):
                     values = table_values(children(timing, f"{edge}_constraint")[0])
                     figures[kind.split("_")[0]][edge] = (pin[1], related, values[i][j])
                     if kind == "setup_rising":
-                        # at the same CK slew and the first D slew
+                        # at the same CK slew and the first and last D slews
                         figures["setup_first"][edge] = (pin[1], related, values[i][0])
+                        figures["setup_last"][edge] = (pin[1], related, values[i][-1])
         for edge in ("high", "low"):
             if f"min_pulse_width_{edge}" in pin[2]:
                 figures["width"][edge] = (pin[1], float(pin[2][f"min_pulse_width_{edge}"]))

@@ -300,7 +300,7 @@ judges the specification's rows with their figures.
 | spacing | `gridtmrgen/benches/spacing.py` | least distance between same-type diffusions of two copies, read from the GDS of each TMR cell | tmr_copy_spacing, ttmr_tight_copy_spacing, ttmr_slow_copy_spacing |
 | leakage | `gridtmrgen/benches/leakage.py` | every when-state of every characterised cell, clocked in through a transient, then held 80 ms in a deck of its own from the node voltages where the writes ended, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
 | strike_margin | `gridtmrgen/benches/margin.py` | the guard gate's cut-off, then every case of every output at its Liberty max_capacitance and the widest again at 1.25 times the limit where that lies inside the table, and hvinv_x1 at its limit struck into every inverter and buffer at its own | strike_margin, strike_limit_largest, strike_margin_through_stage |
-| tmr_constraints | `gridtmrgen/benches/constraint.py` | each TMR cell at the middle table point (0.25 ns slews), every deck from the operating point: setup one tolerance (5 % or 2 ps) longer than the Liberty's with D at rest and CK low only the CK rest of the settings before the edge (2.35 ns at tt and 3.35 ns at ss at these slews), where every copy and voted Q must store; hold with CK at rest and D taking the value through the fastest slew only the Liberty's setup at that slew before the edge, one tolerance later, where every copy and voted Q must store, and one tolerance shorter, where some copy must miss; that setup one tolerance shorter with D moving away at the Liberty's hold, where some copy must miss; CK pulses of the Liberty width plus one tolerance storing 0 and 1, with CK at rest before them and after the shortest time at its other level; and a value on D that stands only from one tolerance before its setup to one after the other edge's hold | tmr_constraint_history, tmr_data_window |
+| tmr_constraints | `gridtmrgen/benches/constraint.py` | each TMR cell at the middle table point (0.25 ns slews), every deck from the operating point: setup one tolerance (5 % or 2 ps) longer than the Liberty's with D at rest and CK low only the CK rest of the settings before the edge (2.35 ns at tt and 3.35 ns at ss at these slews), where every copy and voted Q must store; hold with CK at rest and D taking the value through the fastest slew only the Liberty's setup at that slew before the edge, one tolerance later, where every copy and voted Q must store, and one tolerance shorter, where some copy must miss; hold one tolerance later again after D took the value through the slowest slew only the Liberty's setup at that slew before, where every copy and voted Q must store; the setup at the fastest slew one tolerance shorter with D moving away at the Liberty's hold, where some copy must miss; CK pulses of the Liberty width plus one tolerance storing 0 and 1, with CK at rest before them and after the shortest time at its other level; and a value on D that stands only from one tolerance before its setup to one after the other edge's hold | tmr_constraint_history, tmr_data_window |
 | dff_constraints | `gridtmrgen/benches/constraint.py` | hvdff_x1 at the middle table point: setup with D at rest and CK low only the TMR cells' CK rest before the edge, D held, and hold with CK at rest and D moved the TMR cells' D rest before, each one tolerance either side | dff_constraint_limits |
 | offset_tight, offset_slow | `gridtmrgen/benches/offset.py` | delay from D to each copy's sampled node ds, both edges, and the offset between successive copies farthest from T | ttmr_tight_offset, ttmr_slow_offset (tt only) |
 
