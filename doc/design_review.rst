@@ -1255,8 +1255,8 @@ contour.
        value taken 2.0 ns before through a 0.04 ns edge and ended through a
        2 ns one never reached copy 0 of hvttmrdff_slow_x1 at tt (run c40b).
        Every hold, searched or composed, is taken after D took the value
-       through the fastest slew only that setup before the edge, and the
-       bench's hold cases take it so.
+       through the fastest and the slowest slew only that setup before the
+       edge (K9), and the bench's hold cases take it so.
      - ``tests/test_characterise.py``: the contour and paths decks' ramps.
        tmr_constraints' hold cases at tt and ss.
    * - K3
@@ -1310,3 +1310,10 @@ contour.
      - low
      - Not fixed in the block's timing script.
      - Not covered (``review:block_pulse_width``).
+   * - K9
+     - A falling D taken through the slowest slew lost a copy one
+       tolerance past the ss hold (run b43a).
+     - high
+     - Fixed: hold searched and composed after both takes, the later
+       kept; short cases judged after both.
+     - tmr_constraints, ``hold_*_slow``.

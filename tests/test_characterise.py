@@ -252,6 +252,26 @@ def test_setup_slowest_d_fastest_ck_and_hold_the_reverse(rest, recent):
         assert tables["hold"][edge][0][1] == pytest.approx(150e-12)
 
 
+@pytest.mark.parametrize("fast, slow", [(0.0, -6e-12), (-6e-12, 0.0)])
+def test_hold_from_the_take_after_which_d_is_faster(fast, slow):
+    """D 6 ps faster after the slowest take than after the fastest, or the reverse: hold grows by 6 ps either
+    way, and setup keeps the slower D of the delay deck."""
+    setup = {"slews": [0.04e-9, 2e-9], "constraint_slews": [0.04e-9, 2e-9]}
+    diagonal = [{"copies": [copy_paths(1.6e-9, 1.6e-9) for _ in range(3)]} for _ in range(2)]
+    paths = same_paths(diagonal)
+    for at in paths:
+        for name in ("d_rise_recent", "d_fall_recent", "d_rise_recent_slow", "d_fall_recent_slow"):
+            for copy in paths[at][name]:
+                copy["delay"] += slow if name.endswith("slow") else fast
+    flat = [[100e-12, 100e-12], [100e-12, 100e-12]]
+    plain = {kind: {edge: flat for edge in ("rise", "fall")} for kind in ("setup", "hold")}
+    tables, _ = characterise.compose_constraints("hvtmrdff_x1", setup, diagonal, (setup["constraint_slews"], plain),
+                                                 paths)
+    for edge in ("rise", "fall"):
+        assert tables["hold"][edge] == [pytest.approx([106e-12] * 2)] * 2
+        assert tables["setup"][edge] == [pytest.approx([100e-12] * 2)] * 2
+
+
 def test_missing_history_refused():
     setup = {"slews": [0.04e-9, 2e-9], "constraint_slews": [0.04e-9, 2e-9]}
     diagonal = [{"copies": [copy_paths(1.6e-9, 1.6e-9) for _ in range(3)]} for _ in range(2)]
@@ -483,48 +503,91 @@ def contour_context(monkeypatch, tmp_path, levels):
     return {"settings": setup, "kit": "kit", "runs": tmp_path, "netlist": lambda cell: tmp_path / f"{cell}.spice"}, seen
 
 
-def test_contour_deck_takes_d_through_the_fastest_slew_and_moves_it_away_at_the_middle_one(monkeypatch, tmp_path):
-    context, seen = contour_context(monkeypatch, tmp_path, [((0.0,) * 3, (3.3,) * 3), ((3.3,) * 3, (0.0,) * 3)])
-    row = characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, [30e-12, -20e-12], "contour")
+# the copies of a falling D (storing 1) and a rising D (storing 0)
+STORED = [((0.0,) * 3, (3.3,) * 3), ((3.3,) * 3, (0.0,) * 3)]
+
+
+@pytest.mark.parametrize("take, slew", [(0, 0.04e-9), (2, 2e-9)])
+def test_contour_deck_takes_d_through_the_tasks_slew_and_moves_it_away_at_the_middle_one(monkeypatch, tmp_path,
+                                                                                          take, slew):
+    context, seen = contour_context(monkeypatch, tmp_path, STORED)
+    row = characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, take, [30e-12, -20e-12], "contour")
     assert row == [[True, True]]
     text = seen["text"]
-    length, fast, rest = 0.25e-9 / 0.6, 0.04e-9 / 0.6, 2.0e-9 + 1.96e-9 / 0.6
-    edge = 1e-9 + length + rest
-    # a falling D is the hold of a stored 1: D rises through the fastest slew the setup before the edge, and
+    length, ramp, rest = 0.25e-9 / 0.6, slew / 0.6, 2.0e-9 + 1.96e-9 / 0.6
+    # the take's ramp begins at 1 ns
+    edge = 1e-9 + rest + ramp / 2
+    lines = text.splitlines()
+    source = {u: next(line for line in lines if line.startswith(f"vd{u} ")) for u in range(2)}
+    # a falling D is the hold of a stored 1: D rises through the task's slew the setup before the edge, and
     # falls at the middle slew 30 ps after it
-    assert f"{edge - rest - fast / 2:.6e} 0 {edge - rest + fast / 2:.6e} 3.3" in text
-    assert f"{edge + 30e-12 - length / 2:.6e} 3.3 {edge + 30e-12 + length / 2:.6e} 0" in text
-    assert f"{edge - 20e-12 - length / 2:.6e} 0 {edge - 20e-12 + length / 2:.6e} 3.3" in text
+    assert source[0] == (f"vd0 d0 0 pwl(0.000000e+00 0 {1e-9:.6e} 0 {1e-9 + ramp:.6e} 3.3 "
+                         f"{edge + 30e-12 - length / 2:.6e} 3.3 {edge + 30e-12 + length / 2:.6e} 0)")
+    assert source[1] == (f"vd1 d1 0 pwl(0.000000e+00 3.3 {1e-9:.6e} 3.3 {1e-9 + ramp:.6e} 0 "
+                         f"{edge - 20e-12 - length / 2:.6e} 0 {edge - 20e-12 + length / 2:.6e} 3.3)")
     # the copies are read 4 ns, the search's settling time, after the later move
     assert f"find v(xdut0.q0) at={edge + 30e-12 + 4e-9 - 1e-12:.6e}" in text
 
 
-@pytest.mark.parametrize("after, good", [((3.3, 3.3, 0.0), False), ((0.0, 3.3, 3.3), False), ((3.3,) * 3, True)])
-def test_contour_passes_only_with_every_copy(monkeypatch, tmp_path, after, good):
-    context, _ = contour_context(monkeypatch, tmp_path, [((0.0,) * 3, after), ((3.3,) * 3, (0.0,) * 3)])
-    assert characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, [0.0, 0.0], "c") == [[good, True]]
+@pytest.mark.parametrize("u", range(2))
+@pytest.mark.parametrize("after", [(3.3, 3.3, 0.0), (0.0, 3.3, 3.3)])
+def test_contour_passes_only_with_every_copy(monkeypatch, tmp_path, after, u):
+    levels = list(STORED)
+    wanted = levels[u][1][0]
+    levels[u] = (levels[u][0], tuple(wanted if v else 3.3 - wanted for v in after))
+    context, _ = contour_context(monkeypatch, tmp_path, levels)
+    assert characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, 2, [0.0] * 2, "c") == [[u != 0, u != 1]]
 
 
 @pytest.mark.parametrize("before, after, message", [(((0.0, 3.3, 0.0)), (3.3,) * 3, "copy 1 before it"),
                                                     ((0.0,) * 3, (3.3, 1.6, 3.3), "undecided")])
 def test_contour_with_a_copy_wrong_before_or_undecided_fails(monkeypatch, tmp_path, before, after, message):
-    context, _ = contour_context(monkeypatch, tmp_path, [(before, after), ((3.3,) * 3, (0.0,) * 3)])
-    with pytest.raises(CharacteriseError, match=message):
-        characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, [0.0, 0.0], "c")
+    context, _ = contour_context(monkeypatch, tmp_path, [(before, after), STORED[1]])
+    with pytest.raises(CharacteriseError, match=f"fall D .*{message}"):
+        characterise.contour_run(tmp_path, "hvtmrdff_x1", TT, context, 2, [0.0] * 2, "c")
 
 
-def test_contour_task_searches_both_edges_in_one_deck(monkeypatch, tmp_path):
+def test_contour_task_searches_both_edges_in_one_deck_after_the_tasks_take(monkeypatch, tmp_path):
     seen = {}
 
     def bisect(run, count, centre, bracket, steps, what):
         seen.update(count=count, centre=centre, bracket=bracket, steps=steps)
+        run([[0.0, 0.0]], 0)
         return [[40e-12, -30e-12]]
 
     monkeypatch.setattr(characterise, "bisect", bisect)
-    found = characterise.flop_contour(characterise.Task("contour", "hvtmrdff_x1", TT),
+    monkeypatch.setattr(characterise, "contour_run", lambda folder, cell, corner, context, take, holds, label:
+                        seen.update(take=take, label=label) or [[True, True]])
+    found = characterise.flop_contour(characterise.Task("contour", "hvtmrdff_x1", TT, (2,)),
                                       {"settings": {"contour": {"bracket": 1024e-12, "steps": 11}}, "runs": tmp_path})
     assert found == {"fall": 40e-12, "rise": -30e-12}
-    assert seen == {"count": 1, "centre": [[0.0, 0.0]], "bracket": pytest.approx(1024e-12), "steps": 11}
+    assert seen == {"count": 1, "centre": [[0.0, 0.0]], "bracket": pytest.approx(1024e-12), "steps": 11, "take": 2,
+                    "label": "hvtmrdff_x1_tt_contour_2_0"}
+
+
+@pytest.mark.parametrize("fast, slow, fall, rise", [((40e-12, -30e-12), (46e-12, -28e-12), 46e-12, -28e-12),
+                                                    ((46e-12, -28e-12), (40e-12, -30e-12), 46e-12, -28e-12),
+                                                    ((46e-12, -30e-12), (40e-12, -28e-12), 46e-12, -28e-12)])
+def test_the_later_hold_of_the_two_takes_stands(fast, slow, fall, rise):
+    setup = {"constraint_slews": [0.04e-9, 0.25e-9, 2e-9]}
+    results = {("contour", (0,)): dict(zip(("fall", "rise"), fast)),
+               ("contour", (2,)): dict(zip(("fall", "rise"), slow))}
+    found = characterise.searched_holds(setup, results)
+    assert found["fall"] == fall and found["rise"] == rise
+    assert found["takes"] == {"0.04": dict(zip(("fall", "rise"), fast)), "2": dict(zip(("fall", "rise"), slow))}
+
+
+def test_a_take_without_its_search_refused():
+    setup = {"constraint_slews": [0.04e-9, 0.25e-9, 2e-9]}
+    with pytest.raises(CharacteriseError, match="no hold searched after a take through constraint slew 2"):
+        characterise.searched_holds(setup, {("contour", (0,)): {"fall": 0.0, "rise": 0.0}})
+
+
+def test_a_composed_flop_has_a_hold_search_after_each_take():
+    setup = {"slews": [0.04e-9, 0.1e-9, 0.25e-9, 0.7e-9, 2e-9], "constraint_slews": [0.04e-9, 0.25e-9, 2e-9]}
+    found = [task for task in characterise.tasks("hvtmrdff_x1", TT, setup) if task.kind == "contour"]
+    assert [task.index for task in found] == [(0,), (2,)]
+    assert not any(task.kind == "contour" for task in characterise.tasks("hvdff_x1", TT, setup))
 
 
 def paths_context(monkeypatch, tmp_path, simulate):
@@ -537,10 +600,10 @@ def paths_context(monkeypatch, tmp_path, simulate):
     return {"settings": setup, "kit": "kit", "runs": tmp_path, "netlist": lambda cell: tmp_path / f"{cell}.spice"}
 
 
-def test_paths_deck_moves_the_pin_through_the_fastest_slew_the_rest_before(monkeypatch, tmp_path):
-    """At the 2 ns slew D falls through a 0.04 ns ramp the setup (5.2667 ns) before the measured rise, CK falls
-    at the 2 ns slew the CK rest as long again as that ramp is longer (5.2667 ns) before its rise, and every
-    crossing of a guarded pin is the last one of the deck."""
+def test_paths_deck_moves_the_pin_through_the_fastest_and_slowest_slews_the_rest_before(monkeypatch, tmp_path):
+    """At the 2 ns slew D falls through a 0.04 ns ramp and, in another DUT, through a 2 ns ramp the setup
+    (5.2667 ns) before the measured rise, CK falls at the 2 ns slew the CK rest as long again as that ramp is
+    longer (5.2667 ns) before its rise, and every crossing of a guarded pin is the last one of the deck."""
     seen = {}
 
     def simulate(folder, text, kit, wanted):
@@ -550,13 +613,18 @@ def test_paths_deck_moves_the_pin_through_the_fastest_slew_the_rest_before(monke
     context = paths_context(monkeypatch, tmp_path, simulate)
     characterise.flop_paths(characterise.Task("paths", "hvtmrdff_x1", TT, (2,)), context)
     length, fast, rest = 2e-9 / 0.6, 0.04e-9 / 0.6, 2.0e-9 + 1.96e-9 / 0.6
-    edge = 1e-9 + rest + length
+    edge = 1e-9 + rest + length / 2
     lines = seen["text"].splitlines()
     rising = next(line for line in lines if line.startswith("vd1 "))
     assert rising == (f"vd1 d1 0 pwl(0.000000e+00 3.3 {edge - rest - fast / 2:.6e} 3.3 {edge - rest + fast / 2:.6e} 0 "
                       f"{edge - length / 2:.6e} 0 {edge + length / 2:.6e} 3.3)")
-    clock = next(line for line in lines if line.startswith("vck3 "))
-    assert clock.startswith(f"vck3 ck3 0 pwl(0.000000e+00 3.3 {edge - rest - length / 2:.6e} 3.3 "
+    slow = next(line for line in lines if line.startswith("vd3 "))
+    assert slow == (f"vd3 d3 0 pwl(0.000000e+00 3.3 {edge - rest - length / 2:.6e} 3.3 {edge - rest + length / 2:.6e} 0 "
+                    f"{edge - length / 2:.6e} 0 {edge + length / 2:.6e} 3.3)")
+    # the earliest ramp begins at 1 ns
+    assert edge - rest - length / 2 == pytest.approx(1e-9)
+    clock = next(line for line in lines if line.startswith("vck5 "))
+    assert clock.startswith(f"vck5 ck5 0 pwl(0.000000e+00 3.3 {edge - rest - length / 2:.6e} 3.3 "
                             f"{edge - rest + length / 2:.6e} 0")
     assert "meas tran high1_0 when v(xdut1.xcopy0_dg)=2.64 rise=LAST" in seen["text"]
 

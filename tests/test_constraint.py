@@ -80,6 +80,18 @@ def test_hold_again_after_the_value_came_through_the_slowest_slew():
                                                                            BOUNDS, False))
 
 
+def test_setup_short_and_hold_short_again_after_the_slowest_slew():
+    """One tolerance short of the setup at the last D slew, D rising through the slowest slew and falling at
+    the Liberty's hold of a falling D; and the hold of a falling D one tolerance short after that take."""
+    case = on_contour("setup_rise_before_slow")
+    assert case.d[0] == (pytest.approx(EDGE - 2.3e-9 + 115e-12), 1, SLOW)
+    assert case.d[1] == (pytest.approx(EDGE + 140e-12), 0)
+    assert case.side == "before" and case.together == "setup_rise_before" == on_contour("setup_rise_before").together
+    hold = on_contour("hold_fall_before_slow")
+    assert hold.d[0] == (pytest.approx(EDGE - 2.3e-9), 1, SLOW) and hold.d[1][0] == pytest.approx(EDGE + 133e-12)
+    assert hold.together == "hold_fall_before" and on_contour("hold_fall_after_slow").side == "after"
+
+
 def test_setup_one_tolerance_short_on_the_contour():
     """With CK at rest, D takes a 1 one tolerance short of its setup and falls at the Liberty's hold of a falling
     D: some copy must miss."""
@@ -112,7 +124,7 @@ def test_pulses_one_tolerance_over_the_liberty_width():
 
 def test_every_test_on_both_sides_and_every_pulse():
     names = [case.name for case in constraint.cases(LIMITS, (0.25e-9, 0.25e-9), REST, BOUNDS)]
-    assert len(names) == len(set(names)) == 20
+    assert len(names) == len(set(names)) == 24
 
 
 def values(old, new, voted):
@@ -135,6 +147,32 @@ def values(old, new, voted):
 def test_judged_copy_by_copy(name, new, voted, miss):
     rows = constraint.judge("hvtmrdff_x1", [chosen(name)], values((0.0,) * 3, new, voted), 3.3, 3)
     assert rows[0]["miss"] == miss
+
+
+def pair_values(first, second):
+    """Every copy and voted Q of two DUTs that held 0 at the edge: first and second after it."""
+    found = {}
+    for u, new in enumerate((first, second)):
+        found[f"voted{u}"] = new[0]
+        for k in range(3):
+            found[f"old{u}_{k}"], found[f"new{u}_{k}"] = 0.0, new[k]
+    return found
+
+
+@pytest.mark.parametrize("fast, slow, miss", [((3.3,) * 3, (3.3,) * 3, "loose"), ((3.3,) * 3, (3.3, 0.0, 3.3), None),
+                                              ((0.0, 3.3, 3.3), (3.3,) * 3, None)])
+def test_short_setup_loose_only_when_every_copy_stores_after_both_takes(fast, slow, miss):
+    pair = [on_contour("setup_rise_before"), on_contour("setup_rise_before_slow")]
+    rows = constraint.judge("hvtmrdff_x1", pair, pair_values(fast, slow), 3.3, 3)
+    assert [row["miss"] for row in rows] == [miss, miss]
+
+
+def test_a_case_judged_alone_beside_another_limits_pair():
+    """hvdff_x1's setup one tolerance short, alone, is loose even where a TMR pair's other case misses."""
+    plain = on_contour("setup_rise_before", False, LIMITS)
+    other = on_contour("hold_fall_before_slow")
+    rows = constraint.judge("hvtmrdff_x1", [plain, other], pair_values((3.3,) * 3, (0.0,) * 3), 3.3, 3)
+    assert rows[0]["miss"] == "loose" and rows[1]["miss"] is None
 
 
 @pytest.mark.parametrize("new, voted", [((3.3, 1.65, 3.3), 3.3), ((3.3, 3.3, 3.3), 1.2)])

@@ -45,6 +45,8 @@ class Case:
     side: str
     limit: float
     slews: tuple
+    # the cases judged together on the side before the limit: loose only when every one of them stores
+    together: str = ""
 
 
 def tolerance(limit):
@@ -96,11 +98,11 @@ def cases(limits, point, rest, bounds, contour=True):
     every copy and voted Q must store. Its hold is tried with CK at rest from
     power-up, where CK's path is at its slowest, and D taking the value only the
     Liberty's setup before the edge, the shortest that STA allows, once through
-    the fastest slew and once through the slowest, which reaches its rail
-    latest: one tolerance longer, every copy and voted Q must store, and after
-    the fastest slew one tolerance shorter some copy must miss. One tolerance
-    short of the setup at the fastest slew, with D moving away at the
-    Liberty's hold, some copy must miss too. Pulses of the Liberty width plus
+    the fastest slew and once through the slowest: one tolerance longer, every
+    copy and voted Q must store after each, and one tolerance shorter some copy
+    must miss after one of the two. In the same two histories, one tolerance
+    short of the setup with D moving away at the other edge's Liberty hold,
+    some copy must miss after one of the two. Pulses of the Liberty width plus
     one tolerance must store either value in every copy, with CK at rest before
     them and with CK only the shortest time at its other level. A window case
     gives D the stored value only from one tolerance before its setup to one
@@ -117,42 +119,37 @@ def cases(limits, point, rest, bounds, contour=True):
     other = {"rise": "fall", "fall": "rise"}
     pulse_slew = fastest
     found = []
+    # (suffix of the case's name, slew through which D takes the value, the Liberty's setup at that D slew)
+    takes = (("", fastest, "setup_first"), ("_slow", slowest, "setup_last"))
     for kind, edge in characterise.TESTS:
         before, after, stored = characterise.test_levels((kind, edge))
         limit = limits[(kind, edge)]
         for side, sign in (("after", 1), ("before", -1)):
             offset = limit + sign * tolerance(limit)
+            name = f"{kind}_{edge}_{side}"
             if kind == "setup" and (side == "after" or not contour):
                 state = {"D": before, "CK": 0, "Q": before}
                 ck = ((edge_at - ck_low - EARLIER_PULSE * ck_low, 1), (edge_at - ck_low, 0), (edge_at, 1))
-                d = ((edge_at - offset, after),)
-            elif kind == "setup":
-                # the contour one tolerance short of the setup at the first slew: D moves away at the other
-                # edge's hold
-                first = limits[("setup_first", edge)]
-                state = {"D": before, "CK": 0, "Q": before}
-                ck = ((edge_at, 1),)
-                d = ((edge_at - first + tolerance(first), after, fastest),
-                     (edge_at + limits[("hold", other[edge])], before))
-            elif contour:
+                found.append(Case(name, state, ((edge_at - offset, after),), ck, stored, side, limit, point))
+            elif not contour:
                 state = {"D": after, "CK": 0, "Q": after}
-                ck = ((edge_at, 1),)
-                d = ((edge_at - limits[("setup_first", other[edge])], before, fastest), (edge_at + offset, after))
-            else:
-                state = {"D": after, "CK": 0, "Q": after}
-                ck = ((edge_at, 1),)
                 d = ((edge_at - d_rest, before), (edge_at + offset, after))
-            found.append(Case(f"{kind}_{edge}_{side}", state, d, ck, stored, side, limit, point))
+                found.append(Case(name, state, d, ((edge_at, 1),), stored, side, limit, point))
+            else:
+                # once after each take, the Liberty's setup at its slew before the edge
+                for suffix, slew, setup_at in takes:
+                    if kind == "setup":
+                        # one tolerance short of that setup, D moving away at the other edge's hold
+                        state = {"D": before, "CK": 0, "Q": before}
+                        first = limits[(setup_at, edge)]
+                        d = ((edge_at - first + tolerance(first), after, slew),
+                             (edge_at + limits[("hold", other[edge])], before))
+                    else:
+                        state = {"D": after, "CK": 0, "Q": after}
+                        d = ((edge_at - limits[(setup_at, other[edge])], before, slew), (edge_at + offset, after))
+                    found.append(Case(name + suffix, state, d, ((edge_at, 1),), stored, side, limit, point, name))
     if not contour:
         return found
-    for edge in ("rise", "fall"):
-        # the stored value came through the slowest slew
-        before, after, stored = characterise.test_levels(("hold", edge))
-        limit = limits[("hold", edge)]
-        d = ((edge_at - limits[("setup_last", other[edge])], before, slowest),
-             (edge_at + limit + tolerance(limit), after))
-        found.append(Case(f"hold_{edge}_after_slow", {"D": after, "CK": 0, "Q": after}, d, ((edge_at, 1),), stored,
-                          "after", limit, point))
     for value in (1, 0):
         # D holds the stored value only from its setup before the edge to the other edge's hold after it
         first, second = ("rise", "fall") if value else ("fall", "rise")
@@ -261,7 +258,8 @@ def level(value, vdd, what):
 
 def judge(cell, chosen, values, vdd, copies):
     """Each case's copies and voted Q, and whether it misses: late where the limit is too short, loose where
-    every copy still captures one tolerance before it."""
+    every copy still captures one tolerance before it in this case and in every case judged together with it,
+    each of which then counts as a miss."""
     rows = []
     for u, case in enumerate(chosen):
         old = [level(values[f"old{u}_{k}"], vdd, f"{cell} {case.name}: copy {k} at the edge") for k in range(copies)]
@@ -271,12 +269,17 @@ def judge(cell, chosen, values, vdd, copies):
         new = [level(values[f"new{u}_{k}"], vdd, f"{cell} {case.name}: copy {k}") for k in range(copies)]
         voted = level(values[f"voted{u}"], vdd, f"{cell} {case.name}: voted Q")
         right = [value == case.wanted for value in new]
-        if case.side == "after":
-            miss = "late" if not all(right) or voted != case.wanted else None
-        else:
-            miss = "loose" if all(right) else None
+        miss = "late" if case.side == "after" and (not all(right) or voted != case.wanted) else None
         rows.append({"case": case.name, "limit_ps": case.limit * 1e12, "copies": right, "voted": voted == case.wanted,
                      "miss": miss})
+    captured = {}
+    for case, row in zip(chosen, rows):
+        if case.side == "before":
+            key = case.together or case.name
+            captured[key] = captured.get(key, True) and all(row["copies"])
+    for case, row in zip(chosen, rows):
+        if case.side == "before" and captured[case.together or case.name]:
+            row["miss"] = "loose"
     return rows
 
 

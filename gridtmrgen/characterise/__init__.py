@@ -445,16 +445,21 @@ def recent(rest, slew, fastest):
     return rest + (slew - fastest) / (HIGH - LOW)
 
 
-# (name, pin, edge, state at rest, move before the edge as (rest of the settings, level) or None). D moves
-# as short a time before the edge as the TMR cells' setup allows, through the fastest constraint slew,
-# whatever the slew of the measured edge; CK falls the CK rest before at the measured edge's slew. The delay
-# deck's first D edge, a rise, and first CK edge come from the operating point and its falling D from a D
-# that rose five slots before, so a rise of D and CK from rest is not repeated here.
+# (name, pin, edge, state at rest, move before the edge as (rest of the settings, level, index of the
+# constraint slew of that move, or None for the measured edge's slew) or None). D moves as short a time
+# before the edge as the TMR cells' setup allows, through the fastest and through the slowest constraint
+# slew, whatever the slew of the measured edge, and hold takes the faster D path of the two: at ss a
+# falling D passes the guard gates sooner after the slowest, whose ramp ends latest. CK falls the CK rest
+# before at the measured edge's slew. The delay deck's first D edge, a rise, and first CK edge come
+# from the operating point and its falling D from a D that rose five slots before, so a rise of D and CK
+# from rest is not repeated here.
 PATHS = (
     ("d_fall_rest", "D", "fall", {"D": 1, "CK": 0, "Q": 0}, None),
-    ("d_rise_recent", "D", "rise", {"D": 1, "CK": 0, "Q": 0}, ("d", 0)),
-    ("d_fall_recent", "D", "fall", {"D": 0, "CK": 0, "Q": 0}, ("d", 1)),
-    ("ck_recent", "CK", "rise", {"D": 0, "CK": 1, "Q": 0}, ("ck_low", 0)),
+    ("d_rise_recent", "D", "rise", {"D": 1, "CK": 0, "Q": 0}, ("d", 0, 0)),
+    ("d_fall_recent", "D", "fall", {"D": 0, "CK": 0, "Q": 0}, ("d", 1, 0)),
+    ("d_rise_recent_slow", "D", "rise", {"D": 1, "CK": 0, "Q": 0}, ("d", 0, -1)),
+    ("d_fall_recent_slow", "D", "fall", {"D": 0, "CK": 0, "Q": 0}, ("d", 1, -1)),
+    ("ck_recent", "CK", "rise", {"D": 0, "CK": 1, "Q": 0}, ("ck_low", 0, None)),
 )
 
 
@@ -467,7 +472,8 @@ def last_when(name, node, level, edge):
 def flop_paths(task, context):
     """One input slew: each copy's guarded D and CK, delay and slew, with the pin at rest from the operating
     point and with it moved the shortest time before that the settings allow: D the other way the TMR cells'
-    setup before, through the fastest constraint slew, and CK low the CK rest before."""
+    setup before, through the fastest and through the slowest constraint slew, and CK low the CK rest before.
+    The first ramp of the deck begins at START_NS."""
     cell, corner, (slew_at,) = task.cell, task.corner, task.index
     flop, setup = model(cell), context["settings"]
     vdd, slew = corner.vdd, setup["slews"][slew_at]
@@ -477,9 +483,11 @@ def flop_paths(task, context):
         rest = {key: values[corner.name] for key, values in setup["rest"].items()}
     except KeyError:
         raise CharacteriseError(f"the settings' rest gives no time at {corner.name}") from None
-    fastest = setup["constraint_slews"][0]
-    rest = {"d": (contour_rest(setup, corner), fastest), "ck_low": (recent(rest["ck_low"], slew, fastest), slew)}
-    edge = START_NS * 1e-9 + max(at for at, _ in rest.values()) + length
+    chosen = setup["constraint_slews"]
+    rest = {"d": contour_rest(setup, corner), "ck_low": recent(rest["ck_low"], slew, chosen[0])}
+    moves_before = {name: (rest[before[0]], before[1], slew if before[2] is None else chosen[before[2]])
+                    for name, _, _, _, before in PATHS if before is not None}
+    edge = START_NS * 1e-9 + max(at + each / (HIGH - LOW) / 2 for at, _, each in moves_before.values())
     stop = edge + length / 2 + timing["settle"][corner.name]
 
     circuit, measures, wanted, initial = [], [], [], {}
@@ -487,8 +495,8 @@ def flop_paths(task, context):
         dut = f"xdut{u}"
         moves = {"D": [], "CK": []}
         if before is not None:
-            at, each = rest[before[0]]
-            moves[pin].append((edge - at, before[1], each))
+            at, level, each = moves_before[name]
+            moves[pin].append((edge - at, level, each))
         moves[pin].append((edge, 1 if direction == "rise" else 0))
         circuit += [
             f"vsup{u} vdd{u} 0 {vdd:g}",
@@ -787,9 +795,16 @@ def flop_pulses(task, context):
 # A TMR cell's setup and hold are a point of its setup and hold contour. Setup
 # is the contour rest below, so every value that STA accepts stands longer than
 # the guard gate's cut-off and reaches the copies, and hold is taken after D
-# took the value only that long before the edge, where a guard gate passes the
-# move away soonest, with CK at rest, where it passes CK latest.
+# took the value only that long before the edge, with CK at rest, where it
+# passes CK latest. D takes the value through the fastest and through the
+# slowest constraint slew, in a task each, and the later hold stands.
 CONTOUR = ("fall", "rise")
+
+
+def contour_takes(setup):
+    """Indices of the constraint slews through which D takes the value before a hold search: the fastest and
+    the slowest."""
+    return (0, len(setup["constraint_slews"]) - 1)
 
 
 def contour_rest(setup, corner):
@@ -804,10 +819,10 @@ def contour_rest(setup, corner):
     return recent(rest, setup["constraint_slews"][-1], setup["constraint_slews"][0])
 
 
-def contour_run(folder, cell, corner, context, holds, label):
+def contour_run(folder, cell, corner, context, take, holds, label):
     """One transient from the operating point with CK low: DUT u takes the value that a hold of a CONTOUR[u]
-    D keeps through the fastest constraint slew the setup before the CK edge, and moves away holds[u] after
-    it at the middle slew. A pass is every copy storing it."""
+    D keeps through constraint slew take the setup before the CK edge, and moves away holds[u] after it at
+    the middle slew. A pass is every copy storing it. The first ramp begins at START_NS."""
     flop, setup = model(cell), context["settings"]
     vdd = corner.vdd
     chosen = setup["constraint_slews"]
@@ -815,7 +830,7 @@ def contour_run(folder, cell, corner, context, holds, label):
     length = slew / (HIGH - LOW)
     rest = contour_rest(setup, corner)
     timing = setup["timing"][cell]
-    edge = START_NS * 1e-9 + length + rest
+    edge = START_NS * 1e-9 + rest + chosen[take] / (HIGH - LOW) / 2
     stop = edge + max(0.0, *holds) + timing["search_settle"][corner.name]
     circuit, measures, wanted, initial = [], [], [], {}
     for u, (direction, hold) in enumerate(zip(CONTOUR, holds)):
@@ -824,7 +839,7 @@ def contour_run(folder, cell, corner, context, holds, label):
         state = {"D": after, "CK": 0, "Q": after}
         circuit += [
             f"vsup{u} vdd{u} 0 {vdd:g}",
-            f"vd{u} d{u} 0 {ramp(after, [(edge - rest, before, chosen[0]), (edge + hold, after)], vdd, slew)}",
+            f"vd{u} d{u} 0 {ramp(after, [(edge - rest, before, chosen[take]), (edge + hold, after)], vdd, slew)}",
             f"vck{u} ck{u} 0 {ramp(0, [(edge, 1)], vdd, slew)}",
             f"{dut} d{u} ck{u} q_{dut} vdd{u} 0 {cell}",
             f"cload{u} q_{dut} 0 {setup['loads'][0]:.6e}",
@@ -841,22 +856,36 @@ def contour_run(folder, cell, corner, context, holds, label):
     for u, direction in enumerate(CONTOUR):
         names = [(f"p{u}_{c}", f"s{u}_{c}") for c in range(len(flop.stored))]
         row.append(copies_store(values, names, test_levels(("hold", direction))[2], vdd,
-                                f"{cell} hold of a {direction} D ({folder})"))
+                                f"{cell} hold of a {direction} D after a {chosen[take] * 1e9:g} ns take ({folder})"))
     return [row]
 
 
 def flop_contour(task, context):
-    """Hold of both D edges at the middle constraint point, searched on the composed cell's own netlist."""
-    cell, corner = task.cell, task.corner
+    """Hold of both D edges at the middle constraint point, searched on the composed cell's own netlist after
+    D took the value through the constraint slew of the task's index."""
+    cell, corner, (take,) = task.cell, task.corner, task.index
     search = context["settings"]["contour"]
 
     def run(offsets, step):
         label = f"{task.label}_{step}"
-        return contour_run(context["runs"] / label, cell, corner, context, offsets[0], label)
+        return contour_run(context["runs"] / label, cell, corner, context, take, offsets[0], label)
 
     limits = bisect(run, 1, [[0.0] * len(CONTOUR)], search["bracket"], search["steps"],
                     f"{cell} {corner.name} contour hold")
     return dict(zip(CONTOUR, limits[0]))
+
+
+def searched_holds(setup, results):
+    """The later searched hold of each D edge over the takes, and under "takes" each take's, by the slew of
+    the take in ns."""
+    takes = {}
+    for take in contour_takes(setup):
+        try:
+            takes[f"{setup['constraint_slews'][take] * 1e9:g}"] = {edge: results[("contour", (take,))][edge]
+                                                                   for edge in CONTOUR}
+        except KeyError:
+            raise CharacteriseError(f"no hold searched after a take through constraint slew {take}") from None
+    return {edge: max(found[edge] for found in takes.values()) for edge in CONTOUR} | {"takes": takes}
 
 
 # leakage
@@ -938,7 +967,7 @@ def tasks(cell, corner, setup):
             found.append(Task("constraint", cell, corner))
         else:
             found += [Task("paths", cell, corner, (setup["slews"].index(slew),)) for slew in setup["constraint_slews"]]
-            found.append(Task("contour", cell, corner))
+            found += [Task("contour", cell, corner, (take,)) for take in contour_takes(setup)]
         found += [Task("delay", cell, corner, (i,)) for i in range(len(setup["slews"]))]
     elif isinstance(entry, Logic):
         found += [Task("delay", cell, corner, (pin, i)) for pin in entry.inputs for i in range(len(setup["slews"]))]
@@ -1051,7 +1080,7 @@ def assemble_flop(cell, corner, setup, results, plain):
         paths = {i: results[("paths", (i,))] for i in at}
         found["paths"] = {f"{slews[i] * 1e9:g} ns": paths[i] for i in at}
         found["composed"], found["copies"] = compose_constraints(cell, setup, diagonal, plain, paths)
-        found["searched"] = results[("contour", ())]
+        found["searched"] = searched_holds(setup, results)
         found["constraints"] = contour_constraints(cell, corner, setup, found["composed"], found["searched"])
         found["pulse"] = pulse_widths(cell, corner, setup, found["pulse"])
     found["arcs"] = [arc]

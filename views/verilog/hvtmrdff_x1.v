@@ -15,7 +15,7 @@ module hvtmrdff_x1 (D, CK, Q);
     // setup and hold at a CK slew of 0.25 ns and a D slew of 0.25 ns
     (posedge CK => (Q +: D)) = (2.646, 2.497);
     $setuphold(posedge CK, posedge D, 5.267, -0.046);
-    $setuphold(posedge CK, negedge D, 5.267, 0.046);
+    $setuphold(posedge CK, negedge D, 5.267, 0.047);
     $width(posedge CK, 1.756);
     $width(negedge CK, 2.000);
   endspecify

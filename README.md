@@ -172,7 +172,7 @@ each event is given to settle, with their reasons.
 | pin capacitance | input charge over the swing at 0.25 ns and the lightest load |
 | internal energy | supply charge times VDD, less the load's C V^2 where the output rises |
 | setup and hold (hvdff_x1) | bisection of all 9 points of the 3 by 3 table in one ngspice run per step, 12 steps from a 4096 ps bracket; each DUT meets the four limits on four successive clock edges; the same on the 4 by 4 grid of the TMR copies' slews from a 1024 ps bracket |
-| hold of the TMR cells | bisection at the middle point on the whole cell, both D edges in one deck, CK at rest and D taking the value through the fastest slew the setup before the edge; 11 steps from a 1024 ps bracket |
+| hold of the TMR cells | bisection at the middle point on the whole cell, both D edges in one deck, CK at rest and D taking the value the setup before the edge, through the fastest slew in one search and through the slowest in another, the later hold kept; 13 steps from a 1024 ps bracket |
 | minimum CK pulse width | bisection on a high and a low pulse that must store D in every copy |
 | leakage | operating point of every when-state, from node voltages that a transient left after clocking the state in |
 
@@ -203,19 +203,23 @@ cell at one point:
   that STA accepts then stands at its rail at least 1.93 and 2.93 ns, over
   the guard gate's cut-off of 1625 and 2497 ps, whatever the slews of the
   edges that bring and end it. Hold is taken with CK at rest since power-up,
-  where the CK guard gates are slowest, after D took the value through the
-  fastest slew only the setup before the edge, where the D guard gates pass
-  the move away soonest. Setup and hold therefore hold for every D that meets
-  them, however D moved before. At the middle point (0.25 ns slews) hold is
-  bisected on the cell's own netlist, both D edges in one deck, every copy
-  having to store (`[contour]`, 11 steps from a 1024 ps bracket, 0.5 ps).
+  where the CK guard gates are slowest, after D took the value only the setup
+  before the edge, once through the fastest constraint slew and once through
+  the slowest, and the later of the two stands. At the middle point (0.25 ns
+  slews) hold is bisected on the cell's own netlist, both D edges in one deck
+  for each take, every copy having to store (`[contour]`, 13 steps from a
+  1024 ps bracket, 0.125 ps). In every TMR cell the slowest take, whose ramp
+  ends latest, gave the later hold: 0.875 ps later at tt and 6.625 ps later
+  at ss for a falling D, 0.75 and 2.0 ps for a rising D (run l43c of the CI
+  budget). Takes through the slews in between are not searched.
 - At the other eight points each copy's hold is composed: hvdff_x1's own limit
   at the slews that the copy's guard gates (or delay lines) give its
   flip-flop, moved by the copy's CK path delay less its D path delay, with
-  the D path measured after the same move the setup before through the
-  fastest slew and the CK path from rest, the worst copy taken. The table
-  takes these, raised by as much as the composition fell short of the search
-  at the middle point, and never lowered. hvdff_x1's own limits are searched
+  the D path measured after the same moves the setup before through the
+  fastest and the slowest slew, the faster of the two taken, and the CK path
+  from rest, the worst copy taken. The table takes these, raised by as much
+  as the composition fell short of the search at the middle point, and never
+  lowered. hvdff_x1's own limits are searched
   for this on a 4 by 4 grid of the copies' slews at each corner
   (`[composition]`, 0.06 to 0.30 ns at tt and 0.10 to 0.46 ns at ss), since
   its Liberty table, read between 0.04, 0.25 and 2 ns, was up to 7 ps off
@@ -300,7 +304,7 @@ judges the specification's rows with their figures.
 | spacing | `gridtmrgen/benches/spacing.py` | least distance between same-type diffusions of two copies, read from the GDS of each TMR cell | tmr_copy_spacing, ttmr_tight_copy_spacing, ttmr_slow_copy_spacing |
 | leakage | `gridtmrgen/benches/leakage.py` | every when-state of every characterised cell, clocked in through a transient, then held 80 ms in a deck of its own from the node voltages where the writes ended, supply current averaged over 80 to 90 ms and 90 to 100 ms (which must agree within 1 %), against Liberty with a floor of 0.01 pW | leakage_states |
 | strike_margin | `gridtmrgen/benches/margin.py` | the guard gate's cut-off, then every case of every output at its Liberty max_capacitance and the widest again at 1.25 times the limit where that lies inside the table, and hvinv_x1 at its limit struck into every inverter and buffer at its own | strike_margin, strike_limit_largest, strike_margin_through_stage |
-| tmr_constraints | `gridtmrgen/benches/constraint.py` | each TMR cell at the middle table point (0.25 ns slews), every deck from the operating point: setup one tolerance (5 % or 2 ps) longer than the Liberty's with D at rest and CK low only the CK rest of the settings before the edge (2.35 ns at tt and 3.35 ns at ss at these slews), where every copy and voted Q must store; hold with CK at rest and D taking the value through the fastest slew only the Liberty's setup at that slew before the edge, one tolerance later, where every copy and voted Q must store, and one tolerance shorter, where some copy must miss; hold one tolerance later again after D took the value through the slowest slew only the Liberty's setup at that slew before, where every copy and voted Q must store; the setup at the fastest slew one tolerance shorter with D moving away at the Liberty's hold, where some copy must miss; CK pulses of the Liberty width plus one tolerance storing 0 and 1, with CK at rest before them and after the shortest time at its other level; and a value on D that stands only from one tolerance before its setup to one after the other edge's hold | tmr_constraint_history, tmr_data_window |
+| tmr_constraints | `gridtmrgen/benches/constraint.py` | each TMR cell at the middle table point (0.25 ns slews), every deck from the operating point: setup one tolerance (5 % or 2 ps) longer than the Liberty's with D at rest and CK low only the CK rest of the settings before the edge (2.35 ns at tt and 3.35 ns at ss at these slews), where every copy and voted Q must store; hold with CK at rest and D taking the value only the Liberty's setup before the edge, once through the fastest slew and once through the slowest, one tolerance later, where every copy and voted Q must store after each, and one tolerance shorter, where some copy must miss after one of the two; in the same two histories that setup one tolerance shorter with D moving away at the other edge's Liberty hold, where some copy must miss after one of the two (where both store, each counts as a miss); CK pulses of the Liberty width plus one tolerance storing 0 and 1, with CK at rest before them and after the shortest time at its other level; and a value on D that stands only from one tolerance before its setup to one after the other edge's hold | tmr_constraint_history, tmr_data_window |
 | dff_constraints | `gridtmrgen/benches/constraint.py` | hvdff_x1 at the middle table point: setup with D at rest and CK low only the TMR cells' CK rest before the edge, D held, and hold with CK at rest and D moved the TMR cells' D rest before, each one tolerance either side | dff_constraint_limits |
 | offset_tight, offset_slow | `gridtmrgen/benches/offset.py` | delay from D to each copy's sampled node ds, both edges, and the offset between successive copies farthest from T | ttmr_tight_offset, ttmr_slow_offset (tt only) |
 

@@ -137,6 +137,33 @@ No whole run of `.ci/run` on this change is in this page, which was
 written before it; no 2-core run was made. At half their CPU time the hold
 searches would add about 8 minutes on 2 cores.
 
+### The slow take
+
+The TMR cells' hold is searched after D took the value through the fastest
+and through the slowest constraint slew, each in a task of its own, to
+0.125 ps, and their paths decks measure D after both takes. All runs below
+are `make liberty` on 8 otherwise idle cores of this machine, whose speed
+varied from run to run: the pulse-width searches, whose code none of these
+runs changed, took 625, 811 and 566 s of CPU in them.
+
+| run | what ran | wall | CPU | hold searches | paths decks |
+|---|---|---|---|---|---|
+| l43a | both takes as four DUTs of one deck, 11 steps | 877 s | 6986 s | 2520 s of CPU in 6 tasks, the longest 484 s | 1605 s in 18 tasks, the longest 141 s |
+| l43b | one task for each take, 11 steps | 960 s | 7644 s | 2466 s in 12 tasks, the longest 248 s | 2012 s, the longest 177 s |
+| l43c | one task for each take, 13 steps (committed) | 908 s | 7235 s | 2752 s in 12 tasks, the longest 308 s | 1666 s, the longest 146 s |
+
+Four DUTs in one deck cost about as much CPU as two decks of two, so the
+takes run as separate tasks, which lets them run side by side. Against run
+l40b's 935 s of CPU for the searches after the fastest take alone, on the
+machine of that time, the hold searches now take about three times as much.
+`signoff sim` of tmr_constraints (16 constraint cases and 8 pulse cases a
+cell) on the committed Liberty took 319 s at tt and 385 s at ss, both
+corners side by side (run b43d). Run s43 is `make test` on the committed
+tree after `make block`, on the same machine with nothing else running:
+signoff 1166 s with the unit tests (817, 499 s) beside it, SIGNOFF OPEN with
+arcs 270 of 270 and the project's rows 14 of 24, every open row pending. No
+2-core run was made.
+
 ## signoff checks
 
 signoff runs its checks side by side on every core it may use, so the seconds
