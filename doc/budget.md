@@ -161,8 +161,12 @@ cell) on the committed Liberty took 319 s at tt and 385 s at ss, both
 corners side by side (run b43d). Run s43 is `make test` on the committed
 tree after `make block`, on the same machine with nothing else running:
 signoff 1166 s with the unit tests (817, 499 s) beside it, SIGNOFF OPEN with
-arcs 270 of 270 and the project's rows 14 of 24, every open row pending. No
-2-core run was made.
+arcs 270 of 270 and the project's rows 14 of 24, every open row pending.
+Run ci43 is `.ci/run` on a clean clone of e4a9a00 with the lock compared,
+on 8 otherwise idle cores: 1891 s in all, install 22 s, generate 5, extract
+2, characterise 829 s (6566 s of CPU), block 31 s, and the signoff run 998 s
+with the unit tests (817, 412 s) beside it; SIGNOFF OPEN with 13 checks
+passed, the lock among them. No 2-core run is in this page.
 
 ## signoff checks
 
