@@ -166,7 +166,13 @@ Run ci43 is `.ci/run` on a clean clone of e4a9a00 with the lock compared,
 on 8 otherwise idle cores: 1891 s in all, install 22 s, generate 5, extract
 2, characterise 829 s (6566 s of CPU), block 31 s, and the signoff run 998 s
 with the unit tests (817, 412 s) beside it; SIGNOFF OPEN with 13 checks
-passed, the lock among them. No 2-core run is in this page.
+passed, the lock among them. Run ci43_2core is `.ci/run` on a clean clone
+of bf0ac99 under `taskset -c 0,1`, its first 40 minutes beside run ci43b
+(the same commit on cores 2 to 7, 2406 s): 6924 s (115 minutes) in all,
+characterise 3230 s (6398 s of CPU), block 41 s, and the signoff run 3618 s
+(arcs 3400 s) with the unit tests (817, 454 s) beside it; SIGNOFF OPEN with
+13 checks passed. It is over the 60 minutes, so `ci:two_core_time` stays on
+the pending list.
 
 ## signoff checks
 
